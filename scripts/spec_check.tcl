@@ -1,0 +1,183 @@
+# Specification checker: compares results files against spec/spec.tcl.
+# Usage: tclsh scripts/spec_check.tcl -spec spec/spec.tcl -results DIR
+#          -netlist schematic -corners {typ c2 ...} ?-mc {label ...}? ?-rows {id ...}?
+# The first corner is the typical (nominal) one. Exit 0 all pass, 1 any FAIL,
+# 2 malformed spec/results or bad usage.
+
+source [file join [file dirname [file normalize [info script]]] results.tcl]
+
+namespace eval spec_check {
+    variable keys {id brief checks unit bench cond revised}
+}
+
+proc spec_check::Bad {path msg} {
+    return -level 2 -code error -errorcode {SPEC MALFORMED} "$path: $msg"
+}
+
+# Read the spec as data: strip comment lines, then treat the text as a list.
+# Never eval: the table must not be able to run code.
+proc spec_check::load_spec {path} {
+    variable keys
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {lappend kept $line}
+    }
+    set text [join $kept \n]
+    if {![string is list $text]} {Bad $path "not a valid Tcl list (unbalanced braces or quotes?)"}
+    set rows {}
+    set ids {}
+    set i 0
+    foreach row $text {
+        incr i
+        if {![string is list $row] || [llength $row] % 2} {Bad $path "row $i is not a dict"}
+        set rid [expr {[dict exists $row id] ? [dict get $row id] : "?"}]
+        set where "row $i ($rid)"
+        foreach k $keys {
+            if {![dict exists $row $k]} {Bad $path "$where: missing key '$k'"}
+        }
+        dict for {k -} $row {
+            if {$k ni $keys} {Bad $path "$where: unknown key '$k'"}
+        }
+        if {![regexp {^[A-Za-z0-9_]+$} $rid]} {Bad $path "$where: bad id"}
+        if {$rid in $ids} {Bad $path "$where: duplicate id"}
+        lappend ids $rid
+        set checks [dict get $row checks]
+        if {![string is list $checks] || [llength $checks] == 0} {Bad $path "$where: checks is empty"}
+        set norm {}
+        foreach c $checks {
+            if {![string is list $c] || [llength $c] ni {3 4}} {
+                Bad $path "$where: check {$c} is not {figure op limit ?scope?}"
+            }
+            lassign $c fig op lim scope
+            if {$scope eq ""} {set scope corner}
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $fig]} {Bad $path "$where: check {$c}: bad figure name '$fig'"}
+            if {$op ni {<= >=}} {Bad $path "$where: check {$c}: op '$op' is not <= or >="}
+            if {![results::finite $lim]} {Bad $path "$where: check {$c}: limit '$lim' is not a number"}
+            if {$scope ni {corner mc nominal all}} {
+                Bad $path "$where: check {$c}: scope '$scope' is not corner, mc, nominal or all"
+            }
+            lappend norm [list $fig $op $lim $scope]
+        }
+        dict set row checks $norm
+        lappend rows $row
+    }
+    if {![llength $rows]} {Bad $path "no rows"}
+    return $rows
+}
+
+# Core. opts: -spec -results -netlist -corners ?-mc? ?-rows?
+# Returns dict: passed failed lines errors (malformed results messages).
+# Spec or usage errors are raised, not returned.
+proc spec_check::run {opts} {
+    set o [dict merge {-mc {} -rows {}} $opts]
+    foreach k {-spec -results -netlist -corners} {
+        if {![dict exists $o $k] || [dict get $o $k] eq ""} {
+            return -code error -errorcode {SPEC USAGE} "spec_check: $k is required"
+        }
+    }
+    dict for {k -} $o {
+        if {$k ni {-spec -results -netlist -corners -mc -rows}} {
+            return -code error -errorcode {SPEC USAGE} "spec_check: unknown option $k"
+        }
+    }
+    set corners [dict get $o -corners]
+    set mc [dict get $o -mc]
+    set rows [load_spec [dict get $o -spec]]
+    set sel [dict get $o -rows]
+    set ids [lmap r $rows {dict get $r id}]
+    foreach id $sel {
+        if {$id ni $ids} {return -code error -errorcode {SPEC USAGE} "spec_check: no row '$id' in the spec"}
+    }
+    set passed 0; set failed 0; set lines {}; set errors {}
+    array set cache {}
+    foreach row $rows {
+        dict with row {}
+        if {[llength $sel] && $id ni $sel} continue
+        foreach c $checks {
+            lassign $c fig op lim scope
+            set where [switch $scope {
+                corner {set corners}
+                nominal {lindex $corners 0}
+                mc {set mc}
+                all {concat $corners $mc}
+            }]
+            # An mc check with no MC runs given must not vanish silently.
+            if {![llength $where]} {set where {(no-mc-runs)}}
+            set seen {}
+            foreach corner $where {
+                if {$corner in $seen} continue
+                lappend seen $corner
+                set file [results::path [dict get $o -results] $bench [dict get $o -netlist] $corner]
+                if {![info exists cache($file)]} {
+                    if {![file exists $file]} {
+                        set cache($file) {missing {}}
+                    } elseif {[catch {results::read $file} figs eo]} {
+                        # Unreadable or malformed: report once, count nothing for it.
+                        set cache($file) {malformed {}}
+                        lappend errors $figs
+                    } else {
+                        set cache($file) [list ok $figs]
+                    }
+                }
+                lassign $cache($file) state figs
+                if {$state eq "malformed"} continue
+                if {[dict exists $figs $fig]} {
+                    set value [dict get $figs $fig]
+                    set ok [expr {$op eq "<=" ? $value <= $lim : $value >= $lim}]
+                } else {
+                    set value missing
+                    set ok 0
+                }
+                set verdict [expr {$ok ? "PASS" : "FAIL"}]
+                incr [expr {$ok ? "passed" : "failed"}]
+                lappend lines [join [list $id $fig $corner "\"$brief\"" "$op $lim $unit" $value $verdict] " | "]
+            }
+        }
+    }
+    dict create passed $passed failed $failed lines $lines errors $errors
+}
+
+# CLI options: each -flag takes the words up to the next -flag, joined and read
+# as a list, so -corners "a b", -corners a b and a shell-passed {a b} all work.
+proc spec_check::parse_argv {argv} {
+    set opts [dict create]
+    set key ""
+    foreach w $argv {
+        if {[regexp {^-[a-z]+$} $w]} {
+            set key $w
+            dict set opts $key {}
+        } elseif {$key eq ""} {
+            return -code error -errorcode {SPEC USAGE} "spec_check: unexpected argument '$w'"
+        } else {
+            dict set opts $key [string trimleft "[dict get $opts $key] $w"]
+        }
+    }
+    dict for {k v} $opts {
+        if {![string is list $v]} {return -code error -errorcode {SPEC USAGE} "spec_check: $k value is not a list"}
+        # Unquoted {a b} in a shell arrives as "{a" "b}": unwrap the one group.
+        if {[llength $v] == 1 && [string match "\{*\}" $v]} {dict set opts $k [lindex $v 0]}
+    }
+    return $opts
+}
+
+proc spec_check::main {argv} {
+    set usage "usage: tclsh spec_check.tcl -spec FILE -results DIR -netlist NAME -corners {typ ...} ?-mc {label ...}? ?-rows {id ...}?"
+    if {[catch {run [parse_argv $argv]} r]} {
+        puts stderr $r
+        if {[string match "spec_check:*" $r]} {puts stderr $usage}
+        return 2
+    }
+    foreach l [dict get $r lines] {puts $l}
+    foreach e [dict get $r errors] {puts stderr "spec_check: malformed results: $e"}
+    set sum "spec_check: [dict get $r passed] passed, [dict get $r failed] failed"
+    if {[llength [dict get $r errors]]} {append sum ", [llength [dict get $r errors]] malformed results files"}
+    puts $sum
+    expr {[llength [dict get $r errors]] ? 2 : [dict get $r failed] ? 1 : 0}
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    exit [spec_check::main $::argv]
+}
