@@ -172,9 +172,67 @@ setseed 1
     return "$d.endc\n.end\n"
 }
 
+# Intrinsic gain: W=4u, the L set, all sharing one gate source; |Vgs| swept, the density picked by
+# interpolation in Tcl. Each |Vds| is swept at Vds-DV, Vds, Vds+DV so the gds probe can be checked by
+# central difference. Long 8/8 devices (moderate inversion at LONGI) ride along in the tt deck at |Vds|=1.
+set GAINL {n {0.45 1 2 4} p {0.40 1 2 4}}
+set GAINVDS {0.6 1.0 1.5}
+set GAINJD 0.5                              ;# uA/um
+set GAINW 4
+set GAINDV 0.01
+set GAINCOND {{tt 27} {ss 85 2 1.0} {ff -40 2 1.0}}   ;# corner temp ?L Vds? (tt: all)
+set LONGI {0.25 0.5 1 2}                    ;# uA, W/L=8/8
+proc gaindeck {c T {lsel {}} {vsel {}}} {
+    set d "* devchar intrinsic gain, mos_$c $T C\n.lib cornerMOShv.lib mos_$c\n"
+    set sv {}
+    foreach {x t} {n nmos p pmos} {
+        set s [expr {$x eq "n" ? 1 : -1}]
+        append d "vg$x g$x 0 0\n"
+        set i 0
+        foreach L [dict get $::GAINL $x] {
+            incr i
+            if {$lsel ne "" && $L != $lsel} continue
+            append d "X${x}A$i da$x$i g$x 0 0 sg13_hv_$t w=${::GAINW}u l=${L}u ng=1 m=1\nvda$x$i da$x$i 0 [expr {$s*1.0}]\n"
+            lappend sv [probe x${x}a$i gm] [probe x${x}a$i gds]
+        }
+        if {$c eq "tt"} {
+            append d "X${x}L dl$x g$x 0 0 sg13_hv_$t w=8u l=8u ng=1 m=1\nvdl$x dl$x 0 $s\n"
+            lappend sv [probe x${x}l gm]
+        }
+    }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption temp=$T\nsave all [join $sv]\n"
+    foreach vds [expr {$vsel eq "" ? $::GAINVDS : $vsel}] {
+        foreach dv [list -$::GAINDV 0 $::GAINDV] {
+            set v [expr {$vds + $dv}]
+            foreach {x s} {n 1 p -1} {
+                set i 0
+                foreach L [dict get $::GAINL $x] {
+                    incr i
+                    if {$lsel ne "" && $L != $lsel} continue
+                    append d "alter vda$x$i dc=[expr {$s*$v}]\n"
+                }
+            }
+            foreach {x s} {n 1 p -1} {
+                append d "dc vg$x [expr {$s*0.2}] [expr {$s*2.0}] [expr {$s*0.001}]\n"
+                set i 0
+                foreach L [dict get $::GAINL $x] {
+                    incr i
+                    if {$lsel ne "" && $L != $lsel} continue
+                    append d "wrdata gain${x}_${c}_${L}_${vds}_$dv.dat vda$x$i#branch [probe x${x}a$i gm] [probe x${x}a$i gds]\n"
+                }
+                if {$c eq "tt" && $vds == 1.0 && $dv == 0} {
+                    append d "wrdata long${x}.dat vdl$x#branch [probe x${x}l gm]\n"
+                }
+            }
+        }
+    }
+    return "$d.endc\n.end\n"
+}
+
 set decks {}
 foreach c $CORNERS { lappend decks mos_$c [mosdeck $c] }
 lappend decks mc [mcdeck] cap [capdeck]
+foreach g $GAINCOND { lappend decks gain_[lindex $g 0] [gaindeck {*}$g] }
 foreach c {typ bcs wcs} { lappend decks cmim_$c [cmimdeck $c] }
 
 # ---------------------------------------------------------------- run, 2 at a time
@@ -285,6 +343,54 @@ foreach {x W L} {n 2 0.45 p 2 0.40} {
                 "PSP gm probe / Id at Id/W=$j uA/um, W/L=$W/$L, |Vds|=1, mos_$c, $T C"
             emit vgs_$x$sfx [chk vgs_$x$sfx $vg 0 2.5] V "|Vgs| at that density"
         }
+    }
+}
+# intrinsic gain and output conductance at GAINJD uA/um; gds probe checked against the central
+# difference of Id (log-interpolated at the same Vgs) from the Vds-DV / Vds+DV sweeps
+proc ipol {rows k f} {   ;# |I| between rows k-1 and k at fraction f, interpolated in log
+    set a [expr {abs([lindex $rows $k-1 1])}]; set b [expr {abs([lindex $rows $k 1])}]
+    return [expr {exp(log($a) + $f*(log($b)-log($a)))}]
+}
+foreach cond $GAINCOND {
+    lassign $cond c T lsel vsel
+    foreach x {n p} {
+        foreach L [dict get $GAINL $x] {
+            if {$lsel ne "" && $L != $lsel} continue
+            foreach vds [expr {$vsel eq "" ? $GAINVDS : $vsel}] {
+                set sfx [expr {$c eq "tt" ? "($L,$vds)" : "($c,$T,$L,$vds)"}]
+                set id [expr {$GAINJD*$GAINW*1e-6}]
+                set rows [readdat gain${x}_${c}_${L}_${vds}_0.dat]
+                lassign [cross $rows $id] vg row
+                if {$vg eq "NaN"} { fail "gds_$x$sfx: density not reached" }
+                # locate the bracketing rows again for the +-DV sweeps (same Vgs grid)
+                set k 0
+                foreach r $rows { if {abs([lindex $r 1]) >= $id} break; incr k }
+                set v0 [expr {abs([lindex $rows $k-1 0])}]; set v1 [expr {abs([lindex $rows $k 0])}]
+                set f [expr {($vg-$v0)/($v1-$v0)}]
+                set im [ipol [readdat gain${x}_${c}_${L}_${vds}_-$GAINDV.dat] $k $f]
+                set ip [ipol [readdat gain${x}_${c}_${L}_${vds}_$GAINDV.dat] $k $f]
+                set gdsfd [expr {($ip-$im)/(2*$GAINDV)}]
+                set gm [expr {abs([lindex $row 2])}]; set gds [expr {abs([lindex $row 3])}]
+                if {abs($gm/$id/[lindex $row 4]-1) > 0.1} { fail "gm_$x$sfx: probe gm/Id [expr {$gm/$id}] vs dlnI/dV [lindex $row 4]" }
+                if {abs($gds/$gdsfd-1) > 0.05} { fail "gds_$x$sfx: probe $gds vs central difference $gdsfd" }
+                set how "W/L=$GAINW/$L, Id/W=$GAINJD uA/um (|Vgs|=[format %.4f $vg]), |Vds|=$vds, mos_$c, $T C"
+                emit gds_$x$sfx [chk gds_$x$sfx $gds 1e-10 1e-5] S "PSP gds probe (central-difference check [format %+.1f [expr {($gds/$gdsfd-1)*100}]] %), $how"
+                emit av_$x$sfx [chk av_$x$sfx [expr {$gm/$gds}] 3 3000] 1 "gm/gds, same bias"
+            }
+        }
+    }
+}
+# gm/Id of long devices, W/L=8/8, |Vds|=1, tt 27 C. Despite the 8 um length these currents are moderate
+# inversion (nmos gm/Id ~17..8, pmos ~12..5 /V); weak inversion (>~23 /V) only sets in below ~10-20 nA.
+foreach x {n p} {
+    set rows [readdat long$x.dat]
+    foreach i $LONGI {
+        lassign [cross $rows [expr {$i*1e-6}]] vg row
+        if {$vg eq "NaN"} { fail "gmid_${x}l($i): current not reached" }
+        set gmid [expr {abs([lindex $row 2])/($i*1e-6)}]
+        if {abs($gmid/[lindex $row 3]-1) > 0.1} { fail "gmid_${x}l($i): probe gm/Id $gmid vs dlnI/dV [lindex $row 3]" }
+        emit gmid_${x}l($i) [chk gmid_${x}l($i) $gmid 2 40] 1/V "PSP gm probe / Id at |Id|=$i uA, W/L=8/8, |Vds|=1, mos_tt, 27 C"
+        emit vgs_${x}l($i) [chk vgs_${x}l($i) $vg 0 2.5] V "|Vgs| at that current"
     }
 }
 # off current and drain junction leakage, 85 C

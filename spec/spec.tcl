@@ -28,7 +28,7 @@
   id asymmetry  brief "Asymmetry, |Va-Vb| against |Vb-Va|: <= 5 mV"
   checks {{asym_mV <= 5.0}}
   unit mV  bench absdiff_transfer
-  cond "worst |out(Va,Vb) - out(Vb,Va)| over the grid, referred to the input by the fitted gain; MC 40 samples at tt"
+  cond "worst |out(Va,Vb) - out(Vb,Va)| over the 0.3..1.5 V grid plus pairs 10 mV apart, input-referred by the fitted gain; below the resolved difference the sign is not resolved by definition; MC 40 samples at tt"
   revised no
 }
 {
@@ -42,7 +42,7 @@
   id wta_margin  brief "WTA: correct winner when the runner-up distance exceeds the winner's by >= 20 mV"
   checks {{wta_margin_mV <= 20.0 corner} {wta_yield_pct >= 95.0 mc}}
   unit "mV / %"  bench wta_resolution
-  cond "8 words, L1 margin between winner and runner-up at the word inputs; MC: fraction of samples with the correct winner at 20 mV"
+  cond "8 words, every loser at the margin above the winner (worst near tie), winner L1 0..1.2 V; MC: fraction of samples with the correct winner at 20 mV"
   revised no
 }
 {

@@ -1,0 +1,409 @@
+# Hand analysis of the Kenmatch analog CAM, from measured device data.
+# Reads sizing/devdata.tcl (ngspice measurements) and the spec table's limits,
+# writes the one source of sizes (sizing/sizes.tcl) and docs/sizing.md, and
+# prints every size with its equation and margin.
+#   tclsh sizing/hand.tcl -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md ?-quiet?
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts spec_check.tcl]
+array set opt {-spec "" -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md -quiet 0}
+foreach {k v} $argv { if {$k eq "-quiet"} { set opt(-quiet) 1 } else { set opt($k) $v } }
+if {[lsearch $argv -quiet] >= 0} { set opt(-quiet) 1 }
+source $opt(-dev)
+proc D {key} { set ::dev($key) }
+
+# --- limits, from the spec table (single source) ------------------------------
+if {$opt(-spec) eq ""} { set opt(-spec) [file join $here .. spec spec.tcl] }
+foreach row [spec_check::load_spec $opt(-spec)] {
+    foreach c [dict get $row checks] { set LIM([lindex $c 0]) [lindex $c 2] }
+}
+set VDD 3.3
+set VLO $LIM(range_lo); set VHI $LIM(range_hi); set FSIN [expr {$VHI - $VLO}]
+set kB 1.380649e-23; set q 1.602177e-19
+set THOT 358.15
+set CORNERS {tt ss ff sf fs}; set TEMPS {-40 27 85}
+
+# --- bookkeeping ---------------------------------------------------------------
+set SIZES {}; set CHECKS {}; set NOTES {}
+proc size {key value unit eq} {
+    set ::S($key) $value
+    lappend ::SIZES [list $key $value $unit $eq]
+}
+# a requirement: value must be >= need (or <= with op "<=")
+proc check {what value op need unit why} {
+    set ok [expr "$value $op $need"]
+    set m [expr {$op eq ">=" ? $value - $need : $need - $value}]
+    lappend ::CHECKS [list $what $value $op $need $unit $m $ok $why]
+    return $ok
+}
+proc note {sec text} { lappend ::NOTES [list $sec $text] }
+proc ceilto {x step} { expr {ceil($x/$step - 1e-9)*$step} }
+proc fmt {x} { if {$x == 0} {return 0}; format %.4g $x }
+# linear interpolation in a table {x y ...} sorted by x
+proc interp {tab x} {
+    set px ""; set py ""
+    foreach {tx ty} $tab {
+        if {$px ne "" && $x <= $tx} { return [expr {$py + ($ty-$py)*($x-$px)/($tx-$px)}] }
+        set px $tx; set py $ty
+        if {$x <= $tx} { return $ty }
+    }
+    return $py
+}
+proc gmid {type J} {
+    set t {}; foreach j {0.05 0.1 0.2 0.5 1 2 5 10} { lappend t [expr {log($j)}] [D gmid_${type}($j)] }
+    interp $t [expr {log($J)}]
+}
+proc vgs {type J} {
+    set t {}; foreach j {0.05 0.1 0.2 0.5 1 2 5 10} { lappend t [expr {log($j)}] [D vgs_${type}($j)] }
+    interp $t [expr {log($J)}]
+}
+# worst (max/min) of a per-corner, per-temperature quantity
+proc vth_extreme {type fn} {
+    set v {}
+    foreach c $::CORNERS { foreach t $::TEMPS { lappend v [D vth${type}($c,$t)] } }
+    tcl::mathfunc::$fn {*}$v
+}
+# normal CDF and the yield of an N-way WTA: winner offset x, N-1 losers at margin m
+proc Phi {x} { expr {0.5*erfc(-$x/sqrt(2.0))} }
+proc erfc {x} {
+    # Abramowitz-Stegun 7.1.26 (|error| < 1.5e-7), enough for yields
+    set z [expr {abs($x)}]; set t [expr {1.0/(1.0+0.3275911*$z)}]
+    set y [expr {$t*(0.254829592+$t*(-0.284496736+$t*(1.421413741+$t*(-1.453152027+$t*1.061405429))))*exp(-$z*$z)}]
+    expr {$x >= 0 ? $y : 2.0 - $y}
+}
+proc ::tcl::mathfunc::erfc {x} { ::erfc $x }
+proc wta_yield {sigma m n} {
+    set s 0.0; set dx 0.02
+    for {set x -8.0} {$x <= 8.0} {set x [expr {$x+$dx}]} {
+        set pdf [expr {exp(-$x*$x/2.0)/sqrt(2*acos(-1))}]
+        set s [expr {$s + $pdf*pow([Phi [expr {$x + $m/$sigma}]], $n-1)*$dx}]
+    }
+    return $s
+}
+
+# =============================================================================
+# 1. Differencing element: matched pairs from the asymmetry row
+# =============================================================================
+# Architecture (docs/sizing.md): PMOS sampling followers Fa (gate = search line)
+# and Fb (gate = storage node), each in its own n-well with body = source.
+# C1 bottom: Fa -> Fb, C2 bottom: Fb -> Fa (the operand swap). A clocked
+# comparator on the follower outputs steers the capacitor whose charge is
+# +C*|Va-Vb| onto the word's virtual ground and dumps the other to Vref, so the
+# transfer is linear (no follower knee). Asymmetry sources: the follower offset
+# d (seen with opposite sign after an operand swap: 2d) and C1/C2 mismatch
+# (times |Va-Vb|). Variance at full scale: 8*Avt^2/WLf + 2*(Ac*FS)^2/Ac_area.
+set zmc 3.5  ;# 40 fixed-seed MC samples all inside the limit with ~98 % probability
+set avtp [expr {[D avt_p]*1e9}]          ;# mV*um
+set acm  [expr {[D acmim]/100.0}]         ;# fraction*um
+set sgt  [expr {$LIM(asym_mV)/$zmc}]      ;# allowed sigma of the asymmetry, mV
+set a    [expr {8*$avtp**2}]
+set b    [expr {2*($acm*$FSIN*1000)**2}]
+set s2   [expr {$sgt**2}]
+# minimum total matched area for a/x + b/y = s2
+set WLf  [expr {sqrt($a)*(sqrt($a)+sqrt($b))/$s2}]
+set Acap [expr {sqrt($b)*(sqrt($a)+sqrt($b))/$s2}]
+set cside [ceilto [expr {sqrt($Acap)}] 0.5]
+set Cu [expr {[D cmim_area(typ)]*($cside*1e-6)**2 + [D cmim_perim(typ)]*4*$cside*1e-6}]
+size c12_side_um $cside um "C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*Avt_p^2, b=2*(Acmim*FS)^2, s2=(asym/$zmc)^2"
+size c12_F $Cu F "C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter)"
+# follower: square-ish long device, two fingers for layout
+set Lf [ceilto [expr {sqrt($WLf/2.0)}] 0.5]
+set Wf [ceilto [expr {$WLf/$Lf/2.0}] 0.5]
+size fol_w_um $Wf um "follower W per finger, ng=2: WLf/(2 Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = [fmt $WLf] um2"
+size fol_l_um $Lf um "follower L = sqrt(WLf/2)"
+size fol_ng 2 - "fingers"
+set WLf_real [expr {2*$Wf*$Lf}]; set Acap_real [expr {$cside**2}]
+set sig_asym [expr {sqrt($a/$WLf_real + $b/$Acap_real)}]
+check "asymmetry sigma at |dV|=FS (mV)" $sig_asym <= $sgt mV "z=$zmc below $LIM(asym_mV) mV"
+
+# kT/C: sampling events per element that reach the output (C1, C2 sample,
+# C1/C2 swap, reset of C3): 4, each sqrt(kT/C) on C at 85 C.
+set vn1 [expr {sqrt($kB*$THOT/$Cu)*1e3}]
+set vn  [expr {sqrt(4.0)*$vn1}]
+note "kT/C" "sqrt(kT/C) on C1 = [fmt $vn1] mV at 85 C (100 fF would give [fmt [expr {sqrt($kB*$THOT/100e-15)*1e3}]] mV); 4 events: [fmt $vn] mV rms"
+
+# comparator: decides which capacitor carries +C|dV|. A wrong decision only
+# happens for |dV| < its offset e and then costs 2|dV| < 2e, so e only has to be
+# small against the resolved difference: 3*sigma_e*2 <= 10 mV -> wait: the error
+# at the 10 mV step is zero once |dV| > e; require 3 sigma_e + noise < 10 mV.
+set sig_e_max [expr {($LIM(resolved_mV) - 3*$vn)/4.0}]
+# NMOS-input dynamic comparator on the follower outputs (1.0..2.4 V); latch
+# offset ~ 10 mV (feasibility study) divided by the dynamic preamp gain.
+set Gpre 6.0; set sig_latch 10.0
+set sig_pair_max [expr {sqrt(max($sig_e_max**2 - ($sig_latch/$Gpre)**2, 1e-6))}]
+set avtn [expr {[D avt_n]*1e9}]
+set WLc [expr {2*$avtn**2/$sig_pair_max**2}]
+set Lc 1.0; set Wc [ceilto [expr {$WLc/$Lc}] 0.5]
+size cmp_in_w_um $Wc um "comparator input pair W: 2*Avt_n^2/sigma_pair^2 / L, sigma_pair = sqrt(sigma_e^2 - (latch/Gpre)^2)"
+size cmp_in_l_um $Lc um "comparator input L"
+set sig_e [expr {sqrt(2*$avtn**2/($Wc*$Lc) + ($sig_latch/$Gpre)**2)}]
+check "10 mV step against 3*sigma_cmp + 3*noise (mV)" $LIM(resolved_mV) >= [expr {3*$sig_e + 3*$vn}] mV "resolution row"
+
+# =============================================================================
+# 2. Gain, Vref, output swing, validity
+# =============================================================================
+# out = Vref + (C/C3)*sum|dV|. C3 = C gives gain 1: the single-element full
+# scale (1.2 V) fits below the OTA's ceiling; C3 halved (gain 2) must clip.
+size c3_side_um $cside um "C3 = C1: gain C1/C3 = 1"
+set g 1.0
+set Vref 1.2
+size vref_V $Vref V "virtual ground and dump level; NMOS-pair OTA input common mode"
+# OTA: NMOS pair, tail at Vref - Vgs(with body); the tail needs Vdsat (0.2 V)
+set vsb 0.5
+set vgs_in_worst [expr {[D vthn_vsb(ss,-40,0.5)] + ([vgs n 1] - [D vthn(tt,27)])}]
+check "OTA tail headroom Vref - Vgs_in(ss,-40,Vsb 0.5) (V)" [expr {$Vref - $vgs_in_worst}] >= 0.2 V "tail source saturated"
+set Vdsat_p 0.2
+set Vceil [expr {$VDD - 2*$Vdsat_p}]
+note "swing" "OTA output ceiling with cascoded PMOS load: VDD - 2 Vdsat = [fmt $Vceil] V"
+set outmax [expr {$Vref + $g*$FSIN}]
+check "output headroom at single-element full scale (V)" [expr {$Vceil - $outmax}] >= 0.3 V "gain 1 unclipped"
+set fault_clip [expr {$Vref + 2*$g*$FSIN - $Vceil}]
+# clipping above |dV| = (Vceil-Vref)/2g: error vs best line, ~half the clipped excess
+set nl_fault [expr {100.0*0.5*$fault_clip/(2*$g*$FSIN)}]
+check "C3 halved: NL from clipping (% FS)" $nl_fault >= [expr {3*$LIM(nl_pct)}] % "planted fault caught with 3x margin"
+set L1_unclipped [expr {($Vceil - $Vref)/$g}]
+note "word" "word L1 is linear up to [fmt $L1_unclipped] V; larger distances clip (they lose in the WTA)"
+
+# follower validity: the brief's Vref - Vth > max(Va,Vb). Here the follower's
+# headroom plays Vref: Vhr = VDD - Vdsat(current source) - Vov(follower), and
+# Vth is |Vtp| with body = source (Vsb = 0) at every corner and temperature.
+set If 0.75e-6
+size fol_i_A $If A "follower bias; 8 per word inside the current budget"
+set Jf [expr {$If*1e6/($Wf*2)}]
+set Vov_f [expr {[vgs p $Jf] - [D vthp(tt,27)]}]
+set Vhr [expr {$VDD - $Vdsat_p - $Vov_f}]
+set worst 1e9
+foreach c $CORNERS { foreach t $TEMPS {
+    set m [expr {$Vhr - [D vthp($c,$t)] - $VHI}]
+    if {$m < $worst} { set worst $m; set wc "$c,$t" }
+}}
+check "validity Vhr-|Vtp|-max(Va,Vb) at 1.5 V, worst corner $wc (V)" $worst >= 0.2 V "body = source"
+# the rejected alternative: body tied to VDD, Vth rises with Vbs = VDD - Vout.
+# Solve Vout = Vin + Vov + Vth(VDD - Vout) on the tt table (linear beyond 1.5).
+set vt {}; foreach vb {0 0.5 1.0 1.5} { lappend vt $vb [D vthp_vbs(tt,27,$vb)] }
+proc vthbs {vt x} {
+    if {$x <= 1.5} { return [interp $vt $x] }
+    expr {[interp $vt 1.5] + ($x-1.5)*([interp $vt 1.5]-[interp $vt 1.0])/0.5}
+}
+set xs {}; set ys {}
+for {set vin $VLO} {$vin <= $VHI+1e-9} {set vin [expr {$vin+0.1}]} {
+    set vo [expr {$vin + 1.0}]
+    for {set i 0} {$i < 60} {incr i} { set vo [expr {$vin + $Vov_f + [vthbs $vt [expr {$VDD-$vo}]]}] }
+    lappend xs $vin; lappend ys $vo
+}
+set n [llength $xs]; set sx 0; set sy 0; set sxx 0; set sxy 0
+foreach x $xs y $ys { set sx [expr {$sx+$x}]; set sy [expr {$sy+$y}]; set sxx [expr {$sxx+$x*$x}]; set sxy [expr {$sxy+$x*$y}] }
+set sl [expr {($n*$sxy-$sx*$sy)/($n*$sxx-$sx*$sx)}]; set ic [expr {($sy-$sl*$sx)/$n}]
+set dev_max 0; foreach x $xs y $ys { set dev_max [expr {max($dev_max, abs($y-$ic-$sl*$x))}] }
+set nl_bodyvdd [expr {100.0*$dev_max/($sl*$FSIN)}]
+set top_bodyvdd [lindex $ys end]
+note "follower" "body to VDD: follower gain [fmt $sl], NL [fmt $nl_bodyvdd] % FS, top output [fmt $top_bodyvdd] V (headroom [fmt [expr {$VDD-$Vdsat_p-$top_bodyvdd}]] V); body = source: no body effect, chosen"
+check "NL share of the follower (body = source) (% FS)" 0.0 <= [expr {0.25*$LIM(nl_pct)}] % "body effect removed; rest of the budget to the OTA"
+
+# =============================================================================
+# 3. Word amplifier (one per word, the four elements charge-sum at its input)
+# =============================================================================
+# feedback factor during the integrate phase: C3 against C3 + 4 C (one cap per
+# element connected) + OTA input and wiring (~10 % of C)
+set Cin_par [expr {0.1*$Cu}]
+set beta_w [expr {$Cu/($Cu + 4*$Cu + $Cin_par)}]
+set beta_1 [expr {$Cu/($Cu + $Cu + $Cin_par)}]
+set Cwta 30e-15
+set CL [expr {$Cu*(1-$beta_w) + $Cwta + 20e-15}]
+set Iota 7e-6
+size ota_itail_A $Iota A "word OTA tail current"
+set Jin 0.5
+set Win [ceilto [expr {$Iota/2*1e6/$Jin}] 0.5]
+size ota_in_w_um $Win um "OTA input W at 0.5 uA/um (gm/Id [fmt [gmid n $Jin]])"
+size ota_in_l_um 1.0 um "OTA input L (gain and matching)"
+set gm_in [expr {[gmid n $Jin]*$Iota/2}]
+set gm_ss [expr {[D gmid_n(ss,85,0.5)]*$Iota/2}]
+set tau [expr {$CL/($beta_w*$gm_ss)}]
+set Tint 90e-9
+size t_int_s $Tint s "integrate (swap) phase"
+set ntau [expr {$Tint/$tau}]
+check "word OTA settling, integrate phase / tau at ss 85 C" $ntau >= 3.0 - "gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm"
+set sr [expr {$Iota/$CL}]
+note "ota" "slew rate [fmt [expr {$sr*1e-6}]] V/us; a 1 V word step slews for [fmt [expr {1.0/$sr*1e9}]] ns (losers only); beta word [fmt $beta_w], single element [fmt $beta_1]"
+# NL budget: gain error 1/(beta A0) must vary by < 0.5 % FS over the swing
+set A0_need [expr {1.0/($beta_1*0.005)}]
+note "ota" "NL budget: 1/(beta*A0) below 0.5 % needs A0 >= [fmt $A0_need] (cascoded load); settling is linear and cancels in the best-fit line"
+
+# =============================================================================
+# 4. Follower settling in the sample and swap phases
+# =============================================================================
+# precharge the bottom plates high, the follower then pulls down; the residual
+# after T depends on C/gm only (same in both phases) and cancels in the charge.
+set gm_f [expr {[gmid p [expr {min($Jf,0.05)}]]*$If}]
+set Cfol [expr {$Cu + 2*$Wf*$Lf*1e-12*0.15e-3*1e-0 + 20e-15}]
+set tau_f [expr {$Cfol/$gm_f}]
+set Tsamp 60e-9
+size t_sample_s $Tsamp s "reset + sample phase (comparator decides at its end)"
+check "follower settle: sample phase / tau_f" [expr {$Tsamp/$tau_f}] >= 2.5 - "residual common to both phases"
+
+# =============================================================================
+# 5. Storage element: hold capacitance, switch, pedestal, leakage, refresh
+# =============================================================================
+# The storage node sees Cs, the follower Fb gate and wiring. The write line is
+# parked at mid-range (0.9 V) during hold so the switch never sees Vgs > -0.3 V.
+set Cg_fb [expr {[D cgg_p]*$WLf_real*1e-12}]
+set Cov [D cgsov_n]
+# injected charge for a switch W/L on a node at V: half the channel charge
+# (scaled with W L and the corner's overdrive) plus the overlap swing after
+# cut-off and half of it before
+proc qinj {W L V c t} {
+    set vtt [D vthn(tt,27)]; set vt [D vthn($c,$t)]
+    set qov0 [expr {2*$::Cov*0.3e-6*3.3}]
+    set qchan [expr {([D qch_n($V)]-$qov0)*($W/0.3)*($L/0.45)*max(3.3-$V-$vt,0)/(3.3-$V-$vtt)}]
+    set cov [expr {$::Cov*$W*1e-6}]
+    expr {0.5*$qchan + $cov*($V+$vt) + 0.5*$cov*(3.3-$V-$vt)}
+}
+# worst-value pedestal charge (max over 0.3/0.9/1.5 V), worst and best corner
+proc qrange {W L} {
+    set qmax 0; set qmin 1e9
+    foreach c $::CORNERS { foreach t $::TEMPS {
+        set qw 0
+        foreach V {0.3 0.9 1.5} { set qw [expr {max($qw, [qinj $W $L $V $c $t])}] }
+        set qmax [expr {max($qmax,$qw)}]; set qmin [expr {min($qmin,$qw)}]
+    }}
+    list $qmax $qmin
+}
+set Wsw 0.3
+set lim $LIM(droop_mV)
+# Cs is kept small (the Fb gate already holds the value); the switch L is
+# chosen so that the pedestal sits in the window: worst <= 0.7 limit and the
+# 4x-wide switch's smallest pedestal >= 1.3 limit
+set sside 4.0
+set Cs_real [expr {[D cmim_area(typ)]*($sside*1e-6)**2 + [D cmim_perim(typ)]*4*$sside*1e-6}]
+set Chold [expr {$Cs_real + $Cg_fb + 10e-15}]
+set best ""
+for {set Lsw 0.45} {$Lsw <= 6.0} {set Lsw [expr {$Lsw + 0.05}]} {
+    lassign [qrange $Wsw $Lsw] qmax -
+    lassign [qrange [expr {4*$Wsw}] $Lsw] - qmin4
+    set lo [expr {$qmax/$Chold*1e3}]; set hi [expr {$qmin4/$Chold*1e3}]
+    # centre of the window in the log sense
+    set score [expr {abs(log($lo/(0.7*$lim)) + log($hi/(1.3*$lim)))}]
+    if {$best eq "" || $score < [lindex $best 0]} { set best [list $score $Lsw $qmax $qmin4] }
+}
+lassign $best - Lsw qmax qmin4
+set Lsw [format %.2f $Lsw]
+# leakage at 85 C, ff, Vgs = -0.3 V at worst (stored 0.3 V, park 0.9 V):
+# subthreshold slope n*Ut*ln10 from the weak-inversion gm/Id
+set Ss [expr {log(10)/[D gmid_n(0.05)]*$THOT/300.15}]
+set ileak [expr {[D ioff_n_vds0.1(ff,0.3)]*pow(10,-0.3/$Ss)*(0.6/0.1)**0.2 + [D jleak_n(ff,0.3)]}]
+size store_side_um $sside um "Cs side (small: the Fb gate, [fmt $Cg_fb] F, holds most of the charge)"
+size store_c_F $Cs_real F "Cs"
+size sw_w_um $Wsw um "storage switch W (minimum)"
+size sw_l_um $Lsw um "storage switch L: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)"
+size park_V 0.9 V "write line level during hold"
+set ped [expr {$qmax/$Chold*1e3}]
+set ped4 [expr {$qmin4/$Chold*1e3}]
+set dleak [expr {$ileak*1e-3/$Chold*1e3}]
+check "droop: worst pedestal + 1 ms leakage at 85 C (mV)" [expr {$ped+$dleak}] <= $lim mV "all corners, 0.3/0.9/1.5 V"
+check "4x switch: smallest worst-value pedestal over corners (mV)" $ped4 >= [expr {1.2*$lim}] mV "planted fault caught at every corner"
+set Tref [expr {min(1e-3, ($lim - $ped)*1e-3*$Chold/$ileak)}]
+size refresh_period_s $Tref s "refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms"
+note "store" "leakage at 85 C ff with park 0.9 V: [fmt $ileak] A -> [fmt $dleak] mV/ms; subthreshold slope [fmt [expr {$Ss*1e3}]] mV/dec"
+
+# =============================================================================
+# 6. WTA cell: 1 PMOS + 3 NMOS per word, shared common-drain node (Lazzaro)
+# =============================================================================
+# MP1 (source VDD, gate = word output Vref + L1) turns the distance into the
+# word's current Ik, largest for the smallest L1 and alive up to L1 ~ Vov(0).
+# MN1 (drain Vk, gate Vc) is Lazzaro's T1, MN2 (drain VDD, gate Vk, source Vc)
+# the common-drain max selector on the shared node Vc, MN3 (gate Vbn) the
+# word's share of the common sink. A margin dV at the input moves Ik by
+# 2 dV/VovP; the word's input-referred offset, worst at L1 = 0 (largest VovP):
+#   s_in^2 = sVtP^2 + (VovP/Vov1 * sVt1)^2
+set Ip 2e-6
+size wta_ip_A $Ip A "MP1 current of a winner at L1 = 0"
+set VovP [expr {$VDD - $Vref - [D vthp(tt,27)]}]
+set Vov1 0.5
+set margin $LIM(wta_margin_mV)
+set goal 0.99
+# smallest common device area for >= 99 % with all seven losers at the margin
+foreach A {1 2 4 8 12 16 24 32 48 64 96 128} {
+    set sP [expr {$avtp/sqrt($A)}]; set s1 [expr {$avtn/sqrt($A)}]
+    set sin [expr {sqrt($sP**2 + ($VovP/$Vov1*$s1)**2)}]
+    set y [wta_yield $sin $margin 8]
+    if {$y >= $goal} break
+}
+set WLw $A
+# MP1: W/L from the square law at Ip and VovP (kp from the 10 uA/um point)
+set kpP [expr {2*10e-6*0.4/([vgs p 10]-[D vthp(tt,27)])**2}]
+set kpN [expr {2*10e-6*0.45/([vgs n 10]-[D vthn(tt,27)])**2}]
+set rP [expr {2*$Ip/($kpP*$VovP**2)}]
+set LP [ceilto [expr {sqrt($WLw/$rP)}] 0.5]; set WP [ceilto [expr {$WLw/$LP}] 0.1]
+set r1 [expr {2*$Ip/($kpN*$Vov1**2)}]
+set L1d [ceilto [expr {sqrt($WLw/$r1)}] 0.5]; set W1 [ceilto [expr {max($WLw/$L1d,0.3)}] 0.1]
+size wta_p1_w_um $WP um "MP1 W: W/L = 2 Ip/(kp VovP^2), W L = [fmt $WLw] um2 (yield loop, s_in = [fmt $sin] mV)"
+size wta_p1_l_um $LP um "MP1 L"
+size wta_n1_w_um $W1 um "MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area"
+size wta_n1_l_um $L1d um "MN1 L"
+size wta_n2_w_um 2.0 um "MN2 common-drain follower W (its offset is divided by the Vk swing)"
+size wta_n2_l_um 0.45 um "MN2 L"
+set Ic 1e-6
+size wta_n3_w_um 1.0 um "MN3 common-sink share W (1 uA per word)"
+size wta_n3_l_um 4.0 um "MN3 L"
+set y95 [wta_yield $sin $margin 8]
+check "WTA yield at 20 mV, 8 words all at the margin (%)" [expr {100*$y95}] >= 95.0 % "aim 99 %"
+# decision: Vk regenerates with tau = Ck/gm1 from an initial split of
+# dI = 2 Ip margin/VovP; Vc is preset in reset and moves ~0.1 V, slewed by
+# the sink current against the eight MN1 gates.
+set Ck [expr {[D cgdov_n]*$W1*1e-6 + [D cgdov_p]*$WP*1e-6 + [D cgg_n]*2*0.45e-12 + 5e-15}]
+set gm1 [expr {2*$Ip/$Vov1}]
+set dI [expr {2*$Ip*$margin*1e-3/$VovP}]
+set tk [expr {$Ck/$gm1*log(1.0*$gm1/$dI)}]
+set Cvc [expr {8*[D cgg_n]*$W1*$L1d*1e-12}]
+set tc [expr {$Cvc*0.1/(8*$Ic)}]
+set Twta [expr {$tk + $tc}]
+size t_wta_s [ceilto [expr {2*$Twta}] 10e-9] s "WTA phase, 2x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic ([fmt [expr {$Twta*1e9}]] ns)"
+set tsearch [expr {$Tsamp + $Tint + $S(t_wta_s)}]
+check "search time sample + integrate + WTA (ns)" [expr {$tsearch*1e9}] <= $LIM(t_decision_ns) ns "decision row"
+note "wta" "MP1 VovP at L1 = 0: [fmt $VovP] V; the word current stays above leakage up to L1 ~ [fmt [expr {$VovP-0.1}]] V, covering the unclipped L1 range"
+
+# =============================================================================
+# 7. Word current and array area
+# =============================================================================
+# comparator: dynamic, ~40 fF switched per decision per element at 1/Tsearch
+set Icmp [expr {4*40e-15*$VDD/$tsearch}]
+set Iword [expr {$Iota + 8*$If + $Ip + $Ic + $Icmp}]
+check "supply current per word (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators"
+# area: caps (C1, C2, Cs) over the devices where they can sit (MIM above M5);
+# element devices: followers, comparator, switches; 40 % wiring overhead
+set a_el_cap [expr {2*$cside**2 + $sside**2}]
+set a_el_dev [expr {2*$WLf_real*1.6 + 2*$Wc*$Lc*2 + 30}]
+set a_el [expr {1.4*max($a_el_cap*1.3, $a_el_dev)}]
+set a_word [expr {1.4*($cside**2*1.3 + 2*$WLw*1.6 + 4*$Win*2 + 60)}]
+set area [expr {(32*$a_el + 8*$a_word)*1e-6}]
+check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "caps over devices, 40 % wiring"
+
+# =============================================================================
+# output
+# =============================================================================
+set out [open $opt(-sizes) w]
+puts $out "# sizes.tcl - GENERATED by sizing/hand.tcl from [file tail $opt(-dev)]; do not edit."
+puts $out "# The one source of device sizes: schematics, layout generators and the behavioural fit read it."
+foreach s $SIZES { lassign $s k v u e; puts $out [format "set size(%s) %s ;# %s, %s" $k [fmt $v] $u $e] }
+close $out
+
+set bad 0
+set lines {}
+lappend lines "| size | value | unit | equation |" "|---|---|---|---|"
+foreach s $SIZES { lassign $s k v u e; lappend lines "| $k | [fmt $v] | $u | $e |" }
+lappend lines "" "| requirement | value | need | margin | ok | why |" "|---|---|---|---|---|---|"
+foreach c $CHECKS {
+    lassign $c w v op need u m ok why
+    if {!$ok} { incr bad }
+    lappend lines "| $w | [fmt $v] | $op [fmt $need] | [fmt $m] | [expr {$ok ? "yes" : "NO"}] | $why |"
+}
+lappend lines "" "Notes:"
+foreach n $NOTES { lappend lines "- [lindex $n 0]: [lindex $n 1]" }
+if {!$opt(-quiet)} { puts [join $lines \n] }
+set doc [open $opt(-doc) w]
+puts $doc "# Sizing report (generated by \`make sizing\` from sizing/hand.tcl; do not edit)\n"
+puts $doc "Device data: [file tail $opt(-dev)], measured by sizing/devchar.tcl with ngspice on the kit's models."
+puts $doc "Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and docs/design.md.\n"
+puts $doc [join $lines \n]
+close $doc
+puts "sizing: [expr {[llength $CHECKS]-$bad}] passed, $bad failed"
+exit [expr {$bad > 0}]

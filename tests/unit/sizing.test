@@ -1,0 +1,63 @@
+# Hand analysis and drift check must fail on planted faults.
+package require tcltest
+namespace import tcltest::*
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sizing_test_[pid]]
+file mkdir $tmp
+# copy devdata with one key's value scaled
+proc plant {key factor out} {
+    set in [open $::root/sizing/devdata.tcl]; set o [open $out w]
+    while {[gets $in line] >= 0} {
+        if {[string first "set dev($key) " $line] == 0} {
+            regexp {^set dev\(\S+\) (\S+)(.*)$} $line -> v rest
+            set line "set dev($key) [expr {$v*$factor}]$rest"
+        }
+        puts $o $line
+    }
+    close $in; close $o
+}
+proc hand {dev} {
+    set rc [catch {exec tclsh $::root/sizing/hand.tcl -dev $dev -sizes $::tmp/s.tcl -doc $::tmp/s.md -quiet} out]
+    list $rc $out
+}
+test hand-clean {measured data: every requirement met} -body {
+    lindex [hand $::root/sizing/devdata.tcl] 0
+} -result 0
+test hand-avt {pmos A_VT doubled breaks the asymmetry budget} -body {
+    plant avt_p 2.0 $tmp/d1.tcl
+    lassign [hand $tmp/d1.tcl] rc out
+    list $rc [regexp {sizing: \d+ passed, [1-9]\d* failed} $out]
+} -result {1 1}
+test hand-leak {cmim perimeter zero still sizes (sanity): clean} -body {
+    plant cmim_perim(typ) 0.5 $tmp/d2.tcl
+    lindex [hand $tmp/d2.tcl] 0
+} -result 0
+test hand-vth {ss Vth 0.5 V higher breaks the OTA tail headroom} -body {
+    plant vthn_vsb(ss,-40,0.5) 1.7 $tmp/d3.tcl
+    lassign [hand $tmp/d3.tcl] rc out
+    set rc
+} -result 1
+test cmp-same {drift check passes on identical data} -body {
+    catch {exec tclsh $root/scripts/cmp_tcldata.tcl $root/sizing/devdata.tcl $root/sizing/devdata.tcl 0.02}
+} -result 0
+test cmp-drift {drift check fails when a committed value is off by 5 %} -body {
+    plant vthn(tt,27) 1.05 $tmp/d4.tcl
+    catch {exec tclsh $root/scripts/cmp_tcldata.tcl $root/sizing/devdata.tcl $tmp/d4.tcl 0.02} out
+    list [catch {exec tclsh $root/scripts/cmp_tcldata.tcl $root/sizing/devdata.tcl $tmp/d4.tcl 0.02}] [string match "*vthn(tt,27) differs*" $out]
+} -result {1 1}
+test sizes-limits {hand analysis reads limits from the spec table} -body {
+    # a spec table with the droop limit at 1 mV must fail the droop check
+    file mkdir $tmp/spec
+    set s [read [set f [open $root/spec/spec.tcl]]]; close $f
+    set s [string map {"{droop_mV <= 5.0}" "{droop_mV <= 1.0}"} $s]
+    set f [open $tmp/spec.tcl w]; puts $f $s; close $f
+    lassign [hand_spec $tmp/spec.tcl] rc out
+    list $rc [string match "*droop*| NO |*" $out]
+} -setup {
+    proc hand_spec {spec} {
+        set rc [catch {exec tclsh $::root/sizing/hand.tcl -dev $::root/sizing/devdata.tcl -spec $spec -sizes $::tmp/s.tcl -doc $::tmp/s.md} out]
+        list $rc $out
+    }
+} -result {1 1}
+file delete -force $tmp
+cleanupTests

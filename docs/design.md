@@ -1,0 +1,54 @@
+# Kenmatch architecture (milestone 1)
+
+What the hand analysis (sizing/hand.tcl) sizes, and why each choice. Figures are in
+docs/sizing.md, generated from measured device data; none is typed here.
+
+## Element: storage + differencing slice
+- **Storage.** The value sits on the gate of the element's sampling follower Fb (a large PMOS,
+  sized for matching) plus a small cap_cmim Cs, behind one sg13_hv_nmos switch from the column
+  write line. During hold the write line is parked at 0.9 V, so the switch sees Vgs <= -0.3 V
+  and the far side never falls to 0 V (leakage ~10 fA at 85 C, ff). The droop row is then the
+  charge-injection pedestal; the switch L is chosen so that the worst pedestal sits at ~0.5 x
+  the limit and a fourfold-wide switch exceeds 1.2 x the limit at every corner (brief's fault).
+- **Refresh path.** The same switch: the word-address decoder selects the word and the column
+  driver rewrites the value from the controller's digital copy every refresh period (1 ms;
+  phase 2 moves the sequencer into XSPICE). Read-back for test is through Fb onto C1/C2.
+- **Differencing (seed Fig. 5 structure, comparator-decided swap).** PMOS followers Fa (gate =
+  search line) and Fb (gate = storage node), each in its own n-well with body = source, so the
+  follower has no body effect (the body-to-VDD alternative is costed in docs/sizing.md). C1's
+  bottom plate goes Fa -> Fb, C2's Fb -> Fa: the operand swap. A clocked comparator on the two
+  follower outputs, decided at the end of the sample phase, steers the capacitor whose charge is
+  +C|Va - Vb| to the word's virtual ground and dumps the other to Vref. The transfer is then a
+  linear switched-capacitor one; the seed's follower knee (feasibility study) is gone, because
+  no follower has to move "the right way" by itself. Before each phase the bottom plates are
+  precharged high and the followers pull down, so both phases end with the same residual.
+- **Validity.** The brief's Vref - Vth > max(Va, Vb) becomes, for the PMOS follower,
+  VDD - Vdsat(source) - Vov > |Vtp| + max(Va, Vb): checked at every cornerMOShv corner and
+  -40/27/85 C with body = source.
+- **Asymmetry.** After an operand swap the follower offset d appears with the other sign (2d),
+  and C1 is used instead of C2 (C1/C2 mismatch x |dV|). The follower area and the C1/C2 area
+  are split to minimise total area for a 3.5 sigma asymmetry below the limit. C1 enlarged 30 %
+  gives ~0.3 x 1.2 V = 360 mV of asymmetry (brief's fault).
+- **Comparator offset** only matters for |dV| below it (the error is then < 2|dV|), so it is
+  sized against the 10 mV resolved difference, not the asymmetry row; asymmetry is measured at
+  dV = 0 and |dV| >= 10 mV (spec condition).
+
+## Word: charge-summed L1, one amplifier
+The four elements' C1/C2 share the word's virtual ground and one feedback C3 = C1 (gain 1):
+out = Vref + sum|dVi| (charge-summed L1). The single-element cell (one slice + amplifier + C3)
+has full scale 1.2 V below the amplifier's ceiling; with C3 halved it clips (brief's fault).
+Word L1 is linear up to ~1.7 V; larger distances clip and lose. Incomplete settling is a
+linear gain error common to all words; the settling ratio is kept >= 3 tau so that word-to-word
+gm spread stays below a few mV of L1.
+
+## WTA: one PMOS and three NMOS per word (Lazzaro, seed Fig. 7)
+MP1 (gate = word output) turns the distance into the word current; MN1 (gate = common node) is
+Lazzaro's T1; MN2 (drain VDD, source on the shared node) is the common-drain max selector;
+MN3 is the word's share of the common sink. The smallest L1 draws the largest current and
+wins. Areas come from A_VT so that 8 words with all seven losers at the 20 mV margin pick the
+right winner with >= 99 % (Gaussian integral, not a sweep). The output is restored by an
+inverter per word (issue 4) and encoded to 3 bits.
+
+## Search timing
+reset + sample (comparator decides) | integrate (swap) | WTA decide; phase lengths in
+docs/sizing.md, sum <= 200 ns.
