@@ -236,25 +236,31 @@ foreach g $GAINCOND { lappend decks gain_[lindex $g 0] [gaindeck {*}$g] }
 foreach c {typ bcs wcs} { lappend decks cmim_$c [cmimdeck $c] }
 
 # ---------------------------------------------------------------- run, 2 at a time
-# A pipe per deck (stderr to a file, so ngspice's warnings never raise) lets two run side by side.
+# A pipe per deck lets two run side by side. ngspice's stdout+stderr stay on the pipe (2>@1, so its
+# warnings never raise) and are copied to $n.log here: with "ngspice -o log" the pipe reaches EOF at
+# start-up and the blocking close then stalled the event loop until that deck ended (decks ran serially).
+# The long Monte Carlo deck goes first.
 cd $work
 set queue [dict keys $decks]
+set queue [linsert [lsearch -all -inline -not -exact $queue mc] 0 mc]
 set running 0
 proc launch {} {
     global queue running decks
     while {$running < 2 && [llength $queue]} {
         set queue [lassign $queue n]
         set f [open $n.cir w]; puts -nonewline $f [dict get $decks $n]; close $f
-        set p [open "|ngspice -b -o $n.log $n.cir 2> $n.err" r]
+        set p [open "|ngspice -b $n.cir 2>@1" r]
         fconfigure $p -blocking 0
+        set ::log($n) [open $n.log w]
         fileevent $p readable [list finish $n $p]
         incr running
     }
     if {!$running} { set ::alldone 1 }
 }
 proc finish {n p} {
-    read $p
+    puts -nonewline $::log($n) [read $p]
     if {![eof $p]} return
+    close $::log($n)
     fconfigure $p -blocking 1
     if {[catch {close $p} e]} { puts stderr "devchar: ngspice $n: $e (see $n.log)" }
     incr ::running -1

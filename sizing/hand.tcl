@@ -37,7 +37,7 @@ proc check {what value op need unit why} {
 }
 proc note {sec text} { lappend ::NOTES [list $sec $text] }
 proc ceilto {x step} { expr {ceil($x/$step - 1e-9)*$step} }
-proc fmt {x} { if {$x == 0} {return 0}; format %.4g $x }
+proc fmt {x} { if {![string is double -strict $x]} {return $x}; if {$x == 0} {return 0}; format %.4g $x }
 # linear interpolation in a table {x y ...} sorted by x
 proc interp {tab x} {
     set px ""; set py ""
@@ -105,13 +105,16 @@ set cside [ceilto [expr {sqrt($Acap)}] 0.5]
 set Cu [expr {[D cmim_area(typ)]*($cside*1e-6)**2 + [D cmim_perim(typ)]*4*$cside*1e-6}]
 size c12_side_um $cside um "C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*Avt_p^2, b=2*(Acmim*FS)^2, s2=(asym/$zmc)^2"
 size c12_F $Cu F "C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter)"
-# follower: square-ish long device, two fingers for layout
-set Lf [ceilto [expr {sqrt($WLf/2.0)}] 0.5]
-set Wf [ceilto [expr {$WLf/$Lf/2.0}] 0.5]
-size fol_w_um $Wf um "follower W per finger, ng=2: WLf/(2 Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = [fmt $WLf] um2"
-size fol_l_um $Lf um "follower L = sqrt(WLf/2)"
-size fol_ng 2 - "fingers"
-set WLf_real [expr {2*$Wf*$Lf}]; set Acap_real [expr {$cside**2}]
+# follower: L = 3 um and the width the area asks for, so that the bias sits in
+# weak inversion (highest gm per current: long square devices at 0.75 uA
+# measure only gm/Id ~ 10, devdata gmid_pl)
+set Lf 3.0
+set ngf [expr {int(ceil($WLf/$Lf/10.0))}]
+set Wf [ceilto [expr {$WLf/$Lf/$ngf}] 0.5]
+size fol_w_um $Wf um "follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = [fmt $WLf] um2"
+size fol_l_um $Lf um "follower L (weak inversion at the bias current)"
+size fol_ng $ngf - "fingers, <= 10 um each"
+set WLf_real [expr {$ngf*$Wf*$Lf}]; set Acap_real [expr {$cside**2}]
 set sig_asym [expr {sqrt($a/$WLf_real + $b/$Acap_real)}]
 check "asymmetry sigma at |dV|=FS (mV)" $sig_asym <= $sgt mV "z=$zmc below $LIM(asym_mV) mV"
 
@@ -168,7 +171,7 @@ note "word" "word L1 is linear up to [fmt $L1_unclipped] V; larger distances cli
 # Vth is |Vtp| with body = source (Vsb = 0) at every corner and temperature.
 set If 0.75e-6
 size fol_i_A $If A "follower bias; 8 per word inside the current budget"
-set Jf [expr {$If*1e6/($Wf*2)}]
+set Jf [expr {$If*1e6/($Wf*$ngf)}]
 set Vov_f [expr {[vgs p $Jf] - [D vthp(tt,27)]}]
 set Vhr [expr {$VDD - $Vdsat_p - $Vov_f}]
 set worst 1e9
@@ -224,17 +227,28 @@ set ntau [expr {$Tint/$tau}]
 check "word OTA settling, integrate phase / tau at ss 85 C" $ntau >= 3.0 - "gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm"
 set sr [expr {$Iota/$CL}]
 note "ota" "slew rate [fmt [expr {$sr*1e-6}]] V/us; a 1 V word step slews for [fmt [expr {1.0/$sr*1e9}]] ns (losers only); beta word [fmt $beta_w], single element [fmt $beta_1]"
-# NL budget: gain error 1/(beta A0) must vary by < 0.5 % FS over the swing
-set A0_need [expr {1.0/($beta_1*0.005)}]
-note "ota" "NL budget: 1/(beta*A0) below 0.5 % needs A0 >= [fmt $A0_need] (cascoded load); settling is linear and cancels in the best-fit line"
+# NL budget: the gain error 1/(beta A0) changes as the output swings across
+# the output devices' Vds; take A0 at |Vds| 0.6 and 1.5 V from devdata.
+#   plain 5T:   1/A0 = 1/av_n + 1/av_p
+#   telescopic: 1/A0 = 1/av_n^2 + 1/av_p^2 (cascodes on both sides)
+proc inv5t {L Lp v} { expr {1.0/[D av_n($L,$v)] + 1.0/[D av_p($Lp,$v)]} }
+proc invtel {L Lp v} { expr {1.0/[D av_n($L,$v)]**2 + 1.0/[D av_p($Lp,$v)]**2} }
+set nl_5t  [expr {100.0/$beta_1*([inv5t 4 4 0.6] - [inv5t 4 4 1.5])}]
+set nl_tel [expr {100.0/$beta_1*([invtel 1 1 0.6] - [invtel 1 1 1.5])}]
+note "ota" "NL from A0 variation over the swing: plain 5T (L = 4 um) [fmt $nl_5t] % FS - rejected; telescopic cascode (L = 1 um) [fmt $nl_tel] % FS - chosen"
+size ota_topology telescopic - "NMOS pair + NMOS cascodes, cascoded PMOS mirror (A0 ~ av^2)"
+check "NL share of the OTA (telescopic, % FS)" $nl_tel <= [expr {0.25*$LIM(nl_pct)}] % "A0 variation over the output swing"
+check "telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V)" [expr {$Vref - ($Vref - [D vthn(ff,85)] + 0.4)}] >= 0.0 V "output never goes below Vref"
 
 # =============================================================================
 # 4. Follower settling in the sample and swap phases
 # =============================================================================
 # precharge the bottom plates high, the follower then pulls down; the residual
 # after T depends on C/gm only (same in both phases) and cancels in the charge.
-set gm_f [expr {[gmid p [expr {min($Jf,0.05)}]]*$If}]
-set Cfol [expr {$Cu + 2*$Wf*$Lf*1e-12*0.15e-3*1e-0 + 20e-15}]
+set gm_f [expr {[gmid p [expr {max($Jf,0.05)}]]*$If}]
+# load: C1 plus an allowance for the follower's source junction and n-well
+# (0.15 fF/um2 of device area, to be replaced by the extracted figure)
+set Cfol [expr {$Cu + $WLf_real*1e-12*0.15e-3 + 20e-15}]
 set tau_f [expr {$Cfol/$gm_f}]
 set Tsamp 60e-9
 size t_sample_s $Tsamp s "reset + sample phase (comparator decides at its end)"
