@@ -207,21 +207,46 @@ check "NL share of the follower (body = source) (% FS)" 0.0 <= [expr {0.25*$LIM(
 # =============================================================================
 # feedback factor during the integrate phase: C3 against C3 + 4 C (one cap per
 # element connected) + OTA input and wiring (~10 % of C)
-set Cin_par [expr {0.1*$Cu}]
+# Word offset: the tops sample at Vref and integrate at the virtual ground, so
+# the amplifier's offset enters every selected capacitor: 4 g Vos per word.
+# With the WTA's own offset and the followers' (2 sd), choose the OTA input
+# area Ain and the WTA device area Aw together for >= 99 % correct winners
+# (8 words, all seven losers at the margin), at the least area 2 Ain + 2 Aw.
+set margin $LIM(wta_margin_mV)
+set goal 0.99
+set Vov1 0.5
+set VovP [expr {$VDD - $Vref - [D vthp(tt,27)]}]
+set sdel [expr {$avtp*sqrt(2.0/$WLf_real)}]
+set best ""
+foreach Ain {16 32 48 64 96 128 160 200 256} {
+    foreach Aw {4 8 12 16 24 32 48 64 96 128} {
+        set sVos [expr {1.05*sqrt(2.0)*$avtn/sqrt($Ain)}]
+        set sw [expr {sqrt(($avtp**2 + ($VovP/$Vov1*$avtn)**2)/$Aw)}]
+        set st [expr {sqrt($sw**2 + (4*$g*$sVos)**2 + (2*$sdel)**2)}]
+        set y [wta_yield $st $margin 8]
+        set ar [expr {2*$Ain + 2*$Aw}]
+        if {$y >= $goal && ($best eq "" || $ar < [lindex $best 0])} { set best [list $ar $Ain $Aw $st $sVos $sw $y] }
+    }
+}
+lassign $best - Ain WLw sin sVos swta ywta
+note "offset" "word sigma [fmt $sin] mV = WTA [fmt $swta] (+) 4 x OTA Vos [fmt $sVos] (+) 2 x follower [fmt $sdel]; yield [fmt [expr {100*$ywta}]] %"
+set Lin 2.0
+set Win [ceilto [expr {$Ain/$Lin}] 0.5]
+set Iota 7e-6
+size ota_itail_A $Iota A "word OTA tail current"
+set Jin [expr {$Iota/2*1e6/$Win}]
+size ota_in_w_um $Win um "OTA input W: area [fmt $Ain] um2 from the joint offset budget / L"
+size ota_in_l_um $Lin um "OTA input L"
+# weak-inversion gate capacitance ~ half the strong-inversion Cgg
+set Cin_par [expr {0.5*[D cgg_n]*$Win*$Lin*1e-12 + 20e-15}]
 set beta_w [expr {$Cu/($Cu + 4*$Cu + $Cin_par)}]
 set beta_1 [expr {$Cu/($Cu + $Cu + $Cin_par)}]
 set Cwta 30e-15
 set CL [expr {$Cu*(1-$beta_w) + $Cwta + 20e-15}]
-set Iota 7e-6
-size ota_itail_A $Iota A "word OTA tail current"
-set Jin 0.5
-set Win [ceilto [expr {$Iota/2*1e6/$Jin}] 0.5]
-size ota_in_w_um $Win um "OTA input W at 0.5 uA/um (gm/Id [fmt [gmid n $Jin]])"
-size ota_in_l_um 1.0 um "OTA input L (gain and matching)"
-set gm_in [expr {[gmid n $Jin]*$Iota/2}]
-set gm_ss [expr {[D gmid_n(ss,85,0.5)]*$Iota/2}]
+set gm_in [expr {[gmid n [expr {max($Jin,0.05)}]]*$Iota/2}]
+set gm_ss [expr {$gm_in*[D gmid_n(ss,85,0.5)]/[D gmid_n(0.5)]}]
 set tau [expr {$CL/($beta_w*$gm_ss)}]
-set Tint 90e-9
+set Tint 80e-9
 size t_int_s $Tint s "integrate (swap) phase"
 set ntau [expr {$Tint/$tau}]
 check "word OTA settling, integrate phase / tau at ss 85 C" $ntau >= 3.0 - "gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm"
@@ -330,18 +355,6 @@ note "store" "leakage at 85 C ff with park 0.9 V: [fmt $ileak] A -> [fmt $dleak]
 #   s_in^2 = sVtP^2 + (VovP/Vov1 * sVt1)^2
 set Ip 2e-6
 size wta_ip_A $Ip A "MP1 current of a winner at L1 = 0"
-set VovP [expr {$VDD - $Vref - [D vthp(tt,27)]}]
-set Vov1 0.5
-set margin $LIM(wta_margin_mV)
-set goal 0.99
-# smallest common device area for >= 99 % with all seven losers at the margin
-foreach A {1 2 4 8 12 16 24 32 48 64 96 128} {
-    set sP [expr {$avtp/sqrt($A)}]; set s1 [expr {$avtn/sqrt($A)}]
-    set sin [expr {sqrt($sP**2 + ($VovP/$Vov1*$s1)**2)}]
-    set y [wta_yield $sin $margin 8]
-    if {$y >= $goal} break
-}
-set WLw $A
 # MP1: W/L from the square law at Ip and VovP (kp from the 10 uA/um point)
 set kpP [expr {2*10e-6*0.4/([vgs p 10]-[D vthp(tt,27)])**2}]
 set kpN [expr {2*10e-6*0.45/([vgs n 10]-[D vthn(tt,27)])**2}]
@@ -349,7 +362,7 @@ set rP [expr {2*$Ip/($kpP*$VovP**2)}]
 set LP [ceilto [expr {sqrt($WLw/$rP)}] 0.5]; set WP [ceilto [expr {$WLw/$LP}] 0.1]
 set r1 [expr {2*$Ip/($kpN*$Vov1**2)}]
 set L1d [ceilto [expr {sqrt($WLw/$r1)}] 0.5]; set W1 [ceilto [expr {max($WLw/$L1d,0.3)}] 0.1]
-size wta_p1_w_um $WP um "MP1 W: W/L = 2 Ip/(kp VovP^2), W L = [fmt $WLw] um2 (yield loop, s_in = [fmt $sin] mV)"
+size wta_p1_w_um $WP um "MP1 W: W/L = 2 Ip/(kp VovP^2), W L = [fmt $WLw] um2 (joint offset budget, word sigma [fmt $sin] mV)"
 size wta_p1_l_um $LP um "MP1 L"
 size wta_n1_w_um $W1 um "MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area"
 size wta_n1_l_um $L1d um "MN1 L"
@@ -358,7 +371,7 @@ size wta_n2_l_um 0.45 um "MN2 L"
 set Ic 1e-6
 size wta_n3_w_um 1.0 um "MN3 common-sink share W (1 uA per word)"
 size wta_n3_l_um 4.0 um "MN3 L"
-set y95 [wta_yield $sin $margin 8]
+set y95 $ywta
 check "WTA yield at 20 mV, 8 words all at the margin (%)" [expr {100*$y95}] >= 95.0 % "aim 99 %"
 # decision: Vk regenerates with tau = Ck/gm1 from an initial split of
 # dI = 2 Ip margin/VovP; Vc is preset in reset and moves ~0.1 V, slewed by
@@ -370,7 +383,7 @@ set tk [expr {$Ck/$gm1*log(1.0*$gm1/$dI)}]
 set Cvc [expr {8*[D cgg_n]*$W1*$L1d*1e-12}]
 set tc [expr {$Cvc*0.1/(8*$Ic)}]
 set Twta [expr {$tk + $tc}]
-size t_wta_s [ceilto [expr {2*$Twta}] 10e-9] s "WTA phase, 2x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic ([fmt [expr {$Twta*1e9}]] ns)"
+size t_wta_s [ceilto [expr {1.5*$Twta}] 10e-9] s "WTA phase, 1.5x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic ([fmt [expr {$Twta*1e9}]] ns)"
 set tsearch [expr {$Tsamp + $Tint + $S(t_wta_s)}]
 check "search time sample + integrate + WTA (ns)" [expr {$tsearch*1e9}] <= $LIM(t_decision_ns) ns "decision row"
 note "wta" "MP1 VovP at L1 = 0: [fmt $VovP] V; the word current stays above leakage up to L1 ~ [fmt [expr {$VovP-0.1}]] V, covering the unclipped L1 range"

@@ -11,9 +11,9 @@ set size(c3_side_um) 15.5 ;# um, C3 = C1: gain C1/C3 = 1
 set size(vref_V) 1.2 ;# V, virtual ground and dump level; NMOS-pair OTA input common mode
 set size(fol_i_A) 7.5e-07 ;# A, follower bias; 8 per word inside the current budget
 set size(ota_itail_A) 7e-06 ;# A, word OTA tail current
-set size(ota_in_w_um) 7 ;# um, OTA input W at 0.5 uA/um (gm/Id 21.81)
-set size(ota_in_l_um) 1 ;# um, OTA input L (gain and matching)
-set size(t_int_s) 9e-08 ;# s, integrate (swap) phase
+set size(ota_in_w_um) 64 ;# um, OTA input W: area 128 um2 from the joint offset budget / L
+set size(ota_in_l_um) 2 ;# um, OTA input L
+set size(t_int_s) 8e-08 ;# s, integrate (swap) phase
 set size(ota_topology) telescopic ;# -, NMOS pair + NMOS cascodes, cascoded PMOS mirror (A0 ~ av^2)
 set size(t_sample_s) 6e-08 ;# s, reset + sample phase (comparator decides at its end)
 set size(store_side_um) 4 ;# um, Cs side (small: the Fb gate, 6.696e-13 F, holds most of the charge)
@@ -23,12 +23,12 @@ set size(sw_l_um) 1.3 ;# um, storage switch L: centres the pedestal between 0.7 
 set size(park_V) 0.9 ;# V, write line level during hold
 set size(refresh_period_s) 0.001 ;# s, refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms
 set size(wta_ip_A) 2e-06 ;# A, MP1 current of a winner at L1 = 0
-set size(wta_p1_w_um) 1.1 ;# um, MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 24 um2 (yield loop, s_in = 4.503 mV)
-set size(wta_p1_l_um) 23.5 ;# um, MP1 L
-set size(wta_n1_w_um) 1.5 ;# um, MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area
-set size(wta_n1_l_um) 16 ;# um, MN1 L
+set size(wta_p1_w_um) 1.7 ;# um, MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 64 um2 (joint offset budget, word sigma 4.82 mV)
+set size(wta_p1_l_um) 38 ;# um, MP1 L
+set size(wta_n1_w_um) 2.6 ;# um, MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area
+set size(wta_n1_l_um) 25.5 ;# um, MN1 L
 set size(wta_n2_w_um) 2 ;# um, MN2 common-drain follower W (its offset is divided by the Vk swing)
 set size(wta_n2_l_um) 0.45 ;# um, MN2 L
 set size(wta_n3_w_um) 1 ;# um, MN3 common-sink share W (1 uA per word)
 set size(wta_n3_l_um) 4 ;# um, MN3 L
-set size(t_wta_s) 3e-08 ;# s, WTA phase, 2x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic (14.76 ns)
+set size(t_wta_s) 5e-08 ;# s, WTA phase, 1.5x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic (31.03 ns)

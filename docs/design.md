@@ -33,6 +33,18 @@ docs/sizing.md, generated from measured device data; none is typed here.
   sized against the 10 mV resolved difference, not the asymmetry row; asymmetry is measured at
   dV = 0 and |dV| >= 10 mV (spec condition).
 
+## Phases and the amplifier's offset
+- phi1 (reset + sample): C3 shorted (OTA in unity gain), C1/C2 tops at Vref (a low-impedance
+  reference, bench-supplied for now), bottoms precharged high then settled on Fa / Fb.
+  The comparator fires after the reset switch opens (its kickback then only disturbs nodes
+  that settle again in phi2).
+- phi2 (integrate): bottoms swapped; the selected capacitor's top goes to the virtual ground,
+  the other's to Vref.
+- Auto-zeroing the tops at the virtual ground would need the OTA to settle ~3 pF in unity gain
+  (tau ~ 40 ns at 7 uA): too slow for 200 ns. So the OTA offset enters each selected capacitor
+  once: 4 g Vos per word, a constant of the word. The OTA input pair is sized with the WTA devices
+  in one budget for >= 99 % correct winners (docs/sizing.md, "offset").
+
 ## Word: charge-summed L1, one amplifier
 The four elements' C1/C2 share the word's virtual ground and one feedback C3 = C1 (gain 1):
 out = Vref + sum|dVi| (charge-summed L1). The single-element cell (one slice + amplifier + C3)

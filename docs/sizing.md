@@ -16,9 +16,9 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | vref_V | 1.2 | V | virtual ground and dump level; NMOS-pair OTA input common mode |
 | fol_i_A | 7.5e-07 | A | follower bias; 8 per word inside the current budget |
 | ota_itail_A | 7e-06 | A | word OTA tail current |
-| ota_in_w_um | 7 | um | OTA input W at 0.5 uA/um (gm/Id 21.81) |
-| ota_in_l_um | 1 | um | OTA input L (gain and matching) |
-| t_int_s | 9e-08 | s | integrate (swap) phase |
+| ota_in_w_um | 64 | um | OTA input W: area 128 um2 from the joint offset budget / L |
+| ota_in_l_um | 2 | um | OTA input L |
+| t_int_s | 8e-08 | s | integrate (swap) phase |
 | ota_topology | telescopic | - | NMOS pair + NMOS cascodes, cascoded PMOS mirror (A0 ~ av^2) |
 | t_sample_s | 6e-08 | s | reset + sample phase (comparator decides at its end) |
 | store_side_um | 4 | um | Cs side (small: the Fb gate, 6.696e-13 F, holds most of the charge) |
@@ -28,15 +28,15 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | park_V | 0.9 | V | write line level during hold |
 | refresh_period_s | 0.001 | s | refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms |
 | wta_ip_A | 2e-06 | A | MP1 current of a winner at L1 = 0 |
-| wta_p1_w_um | 1.1 | um | MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 24 um2 (yield loop, s_in = 4.503 mV) |
-| wta_p1_l_um | 23.5 | um | MP1 L |
-| wta_n1_w_um | 1.5 | um | MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area |
-| wta_n1_l_um | 16 | um | MN1 L |
+| wta_p1_w_um | 1.7 | um | MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 64 um2 (joint offset budget, word sigma 4.82 mV) |
+| wta_p1_l_um | 38 | um | MP1 L |
+| wta_n1_w_um | 2.6 | um | MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area |
+| wta_n1_l_um | 25.5 | um | MN1 L |
 | wta_n2_w_um | 2 | um | MN2 common-drain follower W (its offset is divided by the Vk swing) |
 | wta_n2_l_um | 0.45 | um | MN2 L |
 | wta_n3_w_um | 1 | um | MN3 common-sink share W (1 uA per word) |
 | wta_n3_l_um | 4 | um | MN3 L |
-| t_wta_s | 3e-08 | s | WTA phase, 2x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic (14.76 ns) |
+| t_wta_s | 5e-08 | s | WTA phase, 1.5x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic (31.03 ns) |
 
 | requirement | value | need | margin | ok | why |
 |---|---|---|---|---|---|
@@ -47,23 +47,24 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | C3 halved: NL from clipping (% FS) | 14.58 | >= 3 | 11.58 | yes | planted fault caught with 3x margin |
 | validity Vhr-|Vtp|-max(Va,Vb) at 1.5 V, worst corner ss,-40 (V) | 0.9249 | >= 0.2 | 0.7249 | yes | body = source |
 | NL share of the follower (body = source) (% FS) | 0 | <= 0.25 | 0.25 | yes | body effect removed; rest of the budget to the OTA |
-| word OTA settling, integrate phase / tau at ss 85 C | 3.264 | >= 3 | 0.2644 | yes | gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm |
-| NL share of the OTA (telescopic, % FS) | 0.0114 | <= 0.25 | 0.2386 | yes | A0 variation over the output swing |
+| word OTA settling, integrate phase / tau at ss 85 C | 3.182 | >= 3 | 0.1816 | yes | gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm |
+| NL share of the OTA (telescopic, % FS) | 0.01476 | <= 0.25 | 0.2352 | yes | A0 variation over the output swing |
 | telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V) | 0.08349 | >= 0 | 0.08349 | yes | output never goes below Vref |
 | follower settle: sample phase / tau_f | 2.504 | >= 2.5 | 0.004386 | yes | residual common to both phases |
 | droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.496 | <= 5 | 2.504 | yes | all corners, 0.3/0.9/1.5 V |
 | 4x switch: smallest worst-value pedestal over corners (mV) | 9.225 | >= 6 | 3.225 | yes | planted fault caught at every corner |
-| WTA yield at 20 mV, 8 words all at the margin (%) | 99.48 | >= 95 | 4.481 | yes | aim 99 % |
-| search time sample + integrate + WTA (ns) | 180 | <= 200 | 20 | yes | decision row |
-| supply current per word (uA) | 18.93 | <= 20 | 1.067 | yes | OTA + 8 followers + WTA + comparators |
-| array area estimate (mm2) | 0.04144 | <= 0.05 | 0.008556 | yes | caps over devices, 40 % wiring |
+| WTA yield at 20 mV, 8 words all at the margin (%) | 99 | >= 95 | 4.005 | yes | aim 99 % |
+| search time sample + integrate + WTA (ns) | 190 | <= 200 | 10 | yes | decision row |
+| supply current per word (uA) | 18.78 | <= 20 | 1.221 | yes | OTA + 8 followers + WTA + comparators |
+| array area estimate (mm2) | 0.04798 | <= 0.05 | 0.002016 | yes | caps over devices, 40 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1167 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.2335 mV rms
 - swing: OTA output ceiling with cascoded PMOS load: VDD - 2 Vdsat = 2.9 V
 - word: word L1 is linear up to 1.7 V; larger distances clip (they lose in the WTA)
 - follower: body to VDD: follower gain 0.7629, NL 0.1694 % FS, top output 2.382 V (headroom 0.7182 V); body = source: no body effect, chosen
-- ota: slew rate 20.49 V/us; a 1 V word step slews for 48.82 ns (losers only); beta word 0.1961, single element 0.4762
-- ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 0.7038 % FS - rejected; telescopic cascode (L = 1 um) 0.0114 % FS - chosen
+- offset: word sigma 4.82 mV = WTA 2.757 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.4596; yield 99 %
+- ota: slew rate 20.03 V/us; a 1 V word step slews for 49.92 ns (losers only); beta word 0.1748, single element 0.3677
+- ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 0.9113 % FS - rejected; telescopic cascode (L = 1 um) 0.01476 % FS - chosen
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.01125 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: MP1 VovP at L1 = 0: 1.475 V; the word current stays above leakage up to L1 ~ 1.375 V, covering the unclipped L1 range
