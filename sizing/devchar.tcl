@@ -109,6 +109,11 @@ vgp5 gp5 0 -1.2 ac 0
 vsp5 sp5 0 0 ac 0
 XN6 sd6 gn6 sd6 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 vsd6 sd6 0 0
+* weak-inversion PMOS follower, n-well at VDD: 0.006 uA/um like the sampling followers
+XP7 0 gp7 sp7 vw7 sg13_hv_pmos w=20u l=2u ng=2 m=1
+vw7 vw7 0 3.3
+vgp7 gp7 0 0.9 ac 0
+ip7 vw7 sp7 dc 0.12u ac 0
 vgn6 gn6 0 pwl(0 0 10n 0 110n 3.3)
 .control
 set resfile = cap.res
@@ -120,6 +125,14 @@ set resfile = cap.res
         foreach par {cgg cgs cgd cgsol cgdol} { append d [out op_${par}_$x [probe x${x}5 $par]] }
     }
     append d [out op_cgsol_n6 [probe xn6 cgsol]]
+    # follower: gate load with the source following, source-node capacitance, gm+gmb
+    append d "alter vgp7 acmag=1\nac lin 1 1e6 1e6\n"
+    append d [out fol_cg "-imag(vgp7#branch)/(2*pi*1e6)"]
+    append d [out fol_gain "real(v(sp7))"]
+    append d "alter vgp7 acmag=0\nalter ip7 acmag=1\nac lin 1 1e6 1e6\n"
+    append d [out fol_cs "imag(1/v(sp7))/(2*pi*1e6)"]
+    append d [out fol_g "real(1/v(sp7))"]
+    append d "alter ip7 acmag=0\n"
     # C_gX = -dQg/dVX from the gate current with ac on terminal X (gate itself: +dQg/dVg)
     foreach bias {on off} {
         if {$bias eq "off"} { append d "alter vgn5 dc=0\nalter vdn5 dc=0\nalter vgp5 dc=0\nalter vdp5 dc=0\nop\n" }
@@ -440,6 +453,13 @@ foreach vc {0.3 0.9 1.5} {
         "charge out of source+drain (held at $vc V) as gate 0->3.3 V, nmos 0.3/0.45, tt 27 C (channel + overlap)"
     emit qg_n($vc) [chk qg_n($vc) [dict get $r qg_$vc] 1e-17 1e-13] C "gate charge change in the same step (incl. bulk)"
 }
+# weak-inversion follower (n-well at VDD)
+set r [readres cap]
+emit cgg_pfol [chk cgg_pfol [expr {[dict get $r fol_cg]/40e-12}] 1e-5 5e-3] F/m2 \
+    "gate load of a PMOS follower per W*L, source following, 20/2 ng=2, 0.12 uA, n-well 3.3 V, gate 0.9 V, tt 27 C, AC 1 MHz"
+emit gain_pfol [chk gain_pfol [dict get $r fol_gain] 0.5 1.0] 1 "its small-signal gain vs/vg"
+emit csrc_pfol [chk csrc_pfol [expr {[dict get $r fol_cs]/20e-6}] 1e-12 1e-8] F/m "its source-node capacitance per W (junction, Cgs, n-well side)"
+emit gmid_pfol [chk gmid_pfol [expr {[dict get $r fol_g]/0.12e-6}] 5 60] 1/V "(gm+gmb+gds)/Id at the source node"
 # cap_cmim: fit C = Ca*A + Cp*P on 10 and 20 um, check 5 um
 foreach c {typ bcs wcs} {
     set r [readres cmim_$c]

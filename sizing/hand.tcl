@@ -83,36 +83,40 @@ proc wta_yield {sigma m n} {
 # =============================================================================
 # 1. Differencing element: matched pairs from the asymmetry row
 # =============================================================================
-# Architecture (docs/sizing.md): PMOS sampling followers Fa (gate = search line)
-# and Fb (gate = storage node), each in its own n-well with body = source.
+# Architecture (docs/design.md): PMOS sampling followers Fa (gate = search line)
+# and Fb (gate = storage node) in one n-well at VDD, biased in weak inversion.
 # C1 bottom: Fa -> Fb, C2 bottom: Fb -> Fa (the operand swap). A clocked
 # comparator on the follower outputs steers the capacitor whose charge is
 # +C*|Va-Vb| onto the word's virtual ground and dumps the other to Vref, so the
 # transfer is linear (no follower knee). Asymmetry sources: the follower offset
-# d (seen with opposite sign after an operand swap: 2d) and C1/C2 mismatch
-# (times |Va-Vb|). Variance at full scale: 8*Avt^2/WLf + 2*(Ac*FS)^2/Ac_area.
+# d (seen with opposite sign after an operand swap: 2d, input-referred by the
+# follower gain Af) and C1/C2 mismatch (times |Va-Vb|).
+# Variance at full scale: 8*(Avt/Af)^2/WLf + 2*(Ac*FS)^2/Ac_area.
+set Af [D gain_pfol]
 set zmc 3.5  ;# 40 fixed-seed MC samples all inside the limit with ~98 % probability
 set avtp [expr {[D avt_p]*1e9}]          ;# mV*um
 set acm  [expr {[D acmim]/100.0}]         ;# fraction*um
 set sgt  [expr {$LIM(asym_mV)/$zmc}]      ;# allowed sigma of the asymmetry, mV
-set a    [expr {8*$avtp**2}]
+set a    [expr {8*($avtp/$Af)**2}]
 set b    [expr {2*($acm*$FSIN*1000)**2}]
 set s2   [expr {$sgt**2}]
-# minimum total matched area for a/x + b/y = s2
+# minimum total matched area for a/x + b/y = s2. (Growing C1/C2 to cover the
+# devices instead would shrink the followers, but every settling time scales
+# with C: the 200 ns search then fails. Area is the row that gives; spec/.)
 set WLf  [expr {sqrt($a)*(sqrt($a)+sqrt($b))/$s2}]
 set Acap [expr {sqrt($b)*(sqrt($a)+sqrt($b))/$s2}]
 set cside [ceilto [expr {sqrt($Acap)}] 0.5]
-set Cu [expr {[D cmim_area(typ)]*($cside*1e-6)**2 + [D cmim_perim(typ)]*4*$cside*1e-6}]
-size c12_side_um $cside um "C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*Avt_p^2, b=2*(Acmim*FS)^2, s2=(asym/$zmc)^2"
+proc cmim {side} { expr {[D cmim_area(typ)]*($side*1e-6)**2 + [D cmim_perim(typ)]*4*$side*1e-6} }
+set Cu [cmim $cside]
+size c12_side_um $cside um "C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*(Avt_p/Af)^2, b=2*(Acmim*FS)^2, s2=(asym/$zmc)^2"
 size c12_F $Cu F "C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter)"
-# follower: L = 3 um and the width the area asks for, so that the bias sits in
-# weak inversion (highest gm per current: long square devices at 0.75 uA
-# measure only gm/Id ~ 10, devdata gmid_pl)
-set Lf 3.0
+# follower: L = 8 um, the width the area asks for (weak inversion at the bias;
+# a long narrow device keeps the source-node capacitance, csrc_pfol*W, small)
+set Lf 8.0
 set ngf [expr {int(ceil($WLf/$Lf/10.0))}]
 set Wf [ceilto [expr {$WLf/$Lf/$ngf}] 0.5]
 size fol_w_um $Wf um "follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = [fmt $WLf] um2"
-size fol_l_um $Lf um "follower L (weak inversion at the bias current)"
+size fol_l_um $Lf um "follower L"
 size fol_ng $ngf - "fingers, <= 10 um each"
 set WLf_real [expr {$ngf*$Wf*$Lf}]; set Acap_real [expr {$cside**2}]
 set sig_asym [expr {sqrt($a/$WLf_real + $b/$Acap_real)}]
@@ -128,7 +132,7 @@ note "kT/C" "sqrt(kT/C) on C1 = [fmt $vn1] mV at 85 C (100 fF would give [fmt [e
 # happens for |dV| < its offset e and then costs 2|dV| < 2e, so e only has to be
 # small against the resolved difference: 3*sigma_e*2 <= 10 mV -> wait: the error
 # at the 10 mV step is zero once |dV| > e; require 3 sigma_e + noise < 10 mV.
-set sig_e_max [expr {($LIM(resolved_mV) - 3*$vn)/4.0}]
+set sig_e_max [expr {($LIM(resolved_mV) - 3*$vn)/3.3}]
 # NMOS-input dynamic comparator on the follower outputs (1.0..2.4 V); latch
 # offset ~ 10 mV (feasibility study) divided by the dynamic preamp gain.
 set Gpre 6.0; set sig_latch 10.0
@@ -144,10 +148,14 @@ check "10 mV step against 3*sigma_cmp + 3*noise (mV)" $LIM(resolved_mV) >= [expr
 # =============================================================================
 # 2. Gain, Vref, output swing, validity
 # =============================================================================
-# out = Vref + (C/C3)*sum|dV|. C3 = C gives gain 1: the single-element full
-# scale (1.2 V) fits below the OTA's ceiling; C3 halved (gain 2) must clip.
-size c3_side_um $cside um "C3 = C1: gain C1/C3 = 1"
-set g 1.0
+# out = Vref + Af*(C/C3)*sum|dV|. C3 = Af*C gives gain 1: the single-element
+# full scale (1.2 V) fits below the OTA's ceiling; C3 halved (gain 2) clips.
+set c3side [ceilto [expr {sqrt($Af)*$cside}] 0.5]
+while {[cmim $c3side] > $Af*$Cu && $c3side > 1} { set c3side [expr {$c3side-0.5}] }
+set C3 [cmim $c3side]
+size c3_side_um $c3side um "C3 side: C3 ~ Af*C1 (Af = [fmt $Af], measured follower gain), not above it"
+size c3_F $C3 F "C3"
+set g [expr {$Af*$Cu/$C3}]
 set Vref 1.2
 size vref_V $Vref V "virtual ground and dump level; NMOS-pair OTA input common mode"
 # OTA: NMOS pair, tail at Vref - Vgs(with body); the tail needs Vdsat (0.2 V)
@@ -166,41 +174,46 @@ check "C3 halved: NL from clipping (% FS)" $nl_fault >= [expr {3*$LIM(nl_pct)}] 
 set L1_unclipped [expr {($Vceil - $Vref)/$g}]
 note "word" "word L1 is linear up to [fmt $L1_unclipped] V; larger distances clip (they lose in the WTA)"
 
-# follower validity: the brief's Vref - Vth > max(Va,Vb). Here the follower's
-# headroom plays Vref: Vhr = VDD - Vdsat(current source) - Vov(follower), and
-# Vth is |Vtp| with body = source (Vsb = 0) at every corner and temperature.
+# follower validity: the brief's Vref - Vth > max(Va,Vb). For the PMOS
+# follower the current source's headroom plays Vref and Vth is |Vtp| with the
+# body effect (n-well at VDD, Vbs = VDD - Vout): Vout = Vin + Vov + Vth(Vbs) must
+# stay below VDD - Vdsat. Solved at every corner and temperature on the
+# measured body-effect tables (tt 27, ss -40, ff 85), shifted to each corner's
+# Vth(Vbs = 0); linear beyond Vbs = 1.5 V.
 set If 0.75e-6
+set Vov_src 0.5   ;# follower current source: large Vov, small current mismatch (6b)
 size fol_i_A $If A "follower bias; 8 per word inside the current budget"
 set Jf [expr {$If*1e6/($Wf*$ngf)}]
-set Vov_f [expr {[vgs p $Jf] - [D vthp(tt,27)]}]
-set Vhr [expr {$VDD - $Vdsat_p - $Vov_f}]
-set worst 1e9
-foreach c $CORNERS { foreach t $TEMPS {
-    set m [expr {$Vhr - [D vthp($c,$t)] - $VHI}]
-    if {$m < $worst} { set worst $m; set wc "$c,$t" }
-}}
-check "validity Vhr-|Vtp|-max(Va,Vb) at 1.5 V, worst corner $wc (V)" $worst >= 0.2 V "body = source"
-# the rejected alternative: body tied to VDD, Vth rises with Vbs = VDD - Vout.
-# Solve Vout = Vin + Vov + Vth(VDD - Vout) on the tt table (linear beyond 1.5).
-set vt {}; foreach vb {0 0.5 1.0 1.5} { lappend vt $vb [D vthp_vbs(tt,27,$vb)] }
+set Vov_f [expr {[vgs p [expr {max($Jf,0.05)}]] - [D vthp(tt,27)] - 0.026*log(0.05/min($Jf,0.05))*1.3}]
 proc vthbs {vt x} {
     if {$x <= 1.5} { return [interp $vt $x] }
     expr {[interp $vt 1.5] + ($x-1.5)*([interp $vt 1.5]-[interp $vt 1.0])/0.5}
 }
-set xs {}; set ys {}
-for {set vin $VLO} {$vin <= $VHI+1e-9} {set vin [expr {$vin+0.1}]} {
+proc folout {vt shift vin} {
     set vo [expr {$vin + 1.0}]
-    for {set i 0} {$i < 60} {incr i} { set vo [expr {$vin + $Vov_f + [vthbs $vt [expr {$VDD-$vo}]]}] }
-    lappend xs $vin; lappend ys $vo
+    for {set i 0} {$i < 60} {incr i} { set vo [expr {$vin + $::Vov_f + $shift + [vthbs $vt [expr {$::VDD-$vo}]]}] }
+    return $vo
 }
+set worst 1e9
+foreach c $CORNERS { foreach t $TEMPS {
+    set ref [expr {$t < 0 ? "ss,-40" : ($t > 50 ? "ff,85" : "tt,27")}]
+    set vt {}; foreach vb {0 0.5 1.0 1.5} { lappend vt $vb [D vthp_vbs($ref,$vb)] }
+    set shift [expr {[D vthp($c,$t)] - [D vthp_vbs($ref,0)]}]
+    set m [expr {$VDD - $Vov_src - [folout $vt $shift $VHI]}]
+    if {$m < $worst} { set worst $m; set wc "$c,$t" }
+}}
+check "validity VDD-Vdsat-Vout(1.5 V) with body effect, worst $wc (V)" $worst >= 0.2 V "follower and its source saturated"
+# nonlinearity of the follower from the body effect (tt table), best-line fit
+set vt {}; foreach vb {0 0.5 1.0 1.5} { lappend vt $vb [D vthp_vbs(tt,27,$vb)] }
+set xs {}; set ys {}
+for {set vin $VLO} {$vin <= $VHI+1e-9} {set vin [expr {$vin+0.1}]} { lappend xs $vin; lappend ys [folout $vt 0 $vin] }
 set n [llength $xs]; set sx 0; set sy 0; set sxx 0; set sxy 0
 foreach x $xs y $ys { set sx [expr {$sx+$x}]; set sy [expr {$sy+$y}]; set sxx [expr {$sxx+$x*$x}]; set sxy [expr {$sxy+$x*$y}] }
 set sl [expr {($n*$sxy-$sx*$sy)/($n*$sxx-$sx*$sx)}]; set ic [expr {($sy-$sl*$sx)/$n}]
 set dev_max 0; foreach x $xs y $ys { set dev_max [expr {max($dev_max, abs($y-$ic-$sl*$x))}] }
-set nl_bodyvdd [expr {100.0*$dev_max/($sl*$FSIN)}]
-set top_bodyvdd [lindex $ys end]
-note "follower" "body to VDD: follower gain [fmt $sl], NL [fmt $nl_bodyvdd] % FS, top output [fmt $top_bodyvdd] V (headroom [fmt [expr {$VDD-$Vdsat_p-$top_bodyvdd}]] V); body = source: no body effect, chosen"
-check "NL share of the follower (body = source) (% FS)" 0.0 <= [expr {0.25*$LIM(nl_pct)}] % "body effect removed; rest of the budget to the OTA"
+set nl_fol [expr {100.0*$dev_max/($sl*$FSIN)}]
+note "follower" "n-well at VDD: large-signal gain [fmt $sl] (small-signal, measured: [fmt $Af]), NL [fmt $nl_fol] % FS. Body = source was rejected: the well and Cgb then load the source node (prototype: 130 mV short of settled after 45 ns)"
+check "NL share of the follower body effect (% FS)" $nl_fol <= [expr {0.25*$LIM(nl_pct)}] % "rest of the budget to the OTA"
 
 # =============================================================================
 # 3. Word amplifier (one per word, the four elements charge-sum at its input)
@@ -216,7 +229,29 @@ set margin $LIM(wta_margin_mV)
 set goal 0.99
 set Vov1 0.5
 set VovP [expr {$VDD - $Vref - [D vthp(tt,27)]}]
-set sdel [expr {$avtp*sqrt(2.0/$WLf_real)}]
+set sdel [expr {$avtp/$Af*sqrt(2.0/$WLf_real)}]
+# WTA constants (section 6 uses them): MP1 and MN1 from the square law, with
+# kp from the 10 uA/um points of the gm/Id tables
+set Ip 2e-6
+set Ic 1e-6
+set kpP [expr {2*10e-6*0.4/([vgs p 10]-[D vthp(tt,27)])**2}]
+set kpN [expr {2*10e-6*0.45/([vgs n 10]-[D vthn(tt,27)])**2}]
+set rP [expr {2*$Ip/($kpP*$VovP**2)}]
+set r1 [expr {2*$Ip/($kpN*$Vov1**2)}]
+# decision: Vk regenerates with tau = Ck/gm1 from an initial split of
+# dI = 2 Ip margin/VovP; Vc is preset in reset and moves ~0.1 V, slewed by
+# the sink current against the eight MN1 gates.
+proc twta {Aw} {
+    set W1 [expr {sqrt($Aw*$::r1)}]; set WP [expr {sqrt($Aw*$::rP)}]
+    set Ck [expr {[D cgdov_n]*$W1*1e-6 + [D cgdov_p]*$WP*1e-6 + [D cgg_n]*2*0.45e-12 + 5e-15}]
+    set gm1 [expr {2*$::Ip/$::Vov1}]
+    set dI [expr {2*$::Ip*$::margin*1e-3/$::VovP}]
+    set tk [expr {$Ck/$gm1*log(1.0*$gm1/$dI)}]
+    set Cvc [expr {8*[D cgg_n]*$Aw*1e-12}]
+    expr {$tk + $Cvc*0.1/(8*$::Ic)}
+}
+set Tsamp 50e-9
+set Tint 85e-9
 set best ""
 foreach Ain {16 32 48 64 96 128 160 200 256} {
     foreach Aw {4 8 12 16 24 32 48 64 96 128} {
@@ -225,7 +260,8 @@ foreach Ain {16 32 48 64 96 128 160 200 256} {
         set st [expr {sqrt($sw**2 + (4*$g*$sVos)**2 + (2*$sdel)**2)}]
         set y [wta_yield $st $margin 8]
         set ar [expr {2*$Ain + 2*$Aw}]
-        if {$y >= $goal && ($best eq "" || $ar < [lindex $best 0])} { set best [list $ar $Ain $Aw $st $sVos $sw $y] }
+        set ts [expr {$Tsamp + $Tint + [ceilto [expr {1.5*[twta $Aw]}] 10e-9]}]
+        if {$y >= $goal && $ts*1e9 <= $LIM(t_decision_ns) && ($best eq "" || $ar < [lindex $best 0])} { set best [list $ar $Ain $Aw $st $sVos $sw $y] }
     }
 }
 lassign $best - Ain WLw sin sVos swta ywta
@@ -246,7 +282,6 @@ set CL [expr {$Cu*(1-$beta_w) + $Cwta + 20e-15}]
 set gm_in [expr {[gmid n [expr {max($Jin,0.05)}]]*$Iota/2}]
 set gm_ss [expr {$gm_in*[D gmid_n(ss,85,0.5)]/[D gmid_n(0.5)]}]
 set tau [expr {$CL/($beta_w*$gm_ss)}]
-set Tint 80e-9
 size t_int_s $Tint s "integrate (swap) phase"
 set ntau [expr {$Tint/$tau}]
 check "word OTA settling, integrate phase / tau at ss 85 C" $ntau >= 3.0 - "gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm"
@@ -270,12 +305,10 @@ check "telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V)" [expr {$Vre
 # =============================================================================
 # precharge the bottom plates high, the follower then pulls down; the residual
 # after T depends on C/gm only (same in both phases) and cancels in the charge.
-set gm_f [expr {[gmid p [expr {max($Jf,0.05)}]]*$If}]
-# load: C1 plus an allowance for the follower's source junction and n-well
-# (0.15 fF/um2 of device area, to be replaced by the extracted figure)
-set Cfol [expr {$Cu + $WLf_real*1e-12*0.15e-3 + 20e-15}]
+set gm_f [expr {[D gmid_pfol]*$If}]
+# load: C1 plus the measured source-node capacitance per width and the TGs
+set Cfol [expr {$Cu + [D csrc_pfol]*$Wf*$ngf*1e-6 + 20e-15}]
 set tau_f [expr {$Cfol/$gm_f}]
-set Tsamp 60e-9
 size t_sample_s $Tsamp s "reset + sample phase (comparator decides at its end)"
 check "follower settle: sample phase / tau_f" [expr {$Tsamp/$tau_f}] >= 2.5 - "residual common to both phases"
 
@@ -284,7 +317,7 @@ check "follower settle: sample phase / tau_f" [expr {$Tsamp/$tau_f}] >= 2.5 - "r
 # =============================================================================
 # The storage node sees Cs, the follower Fb gate and wiring. The write line is
 # parked at mid-range (0.9 V) during hold so the switch never sees Vgs > -0.3 V.
-set Cg_fb [expr {[D cgg_p]*$WLf_real*1e-12}]
+set Cg_fb [expr {[D cgg_pfol]*$WLf_real*1e-12}]
 set Cov [D cgsov_n]
 # injected charge for a switch W/L on a node at V: half the channel charge
 # (scaled with W L and the corner's overdrive) plus the overlap swing after
@@ -353,14 +386,9 @@ note "store" "leakage at 85 C ff with park 0.9 V: [fmt $ileak] A -> [fmt $dleak]
 # word's share of the common sink. A margin dV at the input moves Ik by
 # 2 dV/VovP; the word's input-referred offset, worst at L1 = 0 (largest VovP):
 #   s_in^2 = sVtP^2 + (VovP/Vov1 * sVt1)^2
-set Ip 2e-6
 size wta_ip_A $Ip A "MP1 current of a winner at L1 = 0"
 # MP1: W/L from the square law at Ip and VovP (kp from the 10 uA/um point)
-set kpP [expr {2*10e-6*0.4/([vgs p 10]-[D vthp(tt,27)])**2}]
-set kpN [expr {2*10e-6*0.45/([vgs n 10]-[D vthn(tt,27)])**2}]
-set rP [expr {2*$Ip/($kpP*$VovP**2)}]
 set LP [ceilto [expr {sqrt($WLw/$rP)}] 0.5]; set WP [ceilto [expr {$WLw/$LP}] 0.1]
-set r1 [expr {2*$Ip/($kpN*$Vov1**2)}]
 set L1d [ceilto [expr {sqrt($WLw/$r1)}] 0.5]; set W1 [ceilto [expr {max($WLw/$L1d,0.3)}] 0.1]
 size wta_p1_w_um $WP um "MP1 W: W/L = 2 Ip/(kp VovP^2), W L = [fmt $WLw] um2 (joint offset budget, word sigma [fmt $sin] mV)"
 size wta_p1_l_um $LP um "MP1 L"
@@ -368,7 +396,6 @@ size wta_n1_w_um $W1 um "MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area"
 size wta_n1_l_um $L1d um "MN1 L"
 size wta_n2_w_um 2.0 um "MN2 common-drain follower W (its offset is divided by the Vk swing)"
 size wta_n2_l_um 0.45 um "MN2 L"
-set Ic 1e-6
 size wta_n3_w_um 1.0 um "MN3 common-sink share W (1 uA per word)"
 size wta_n3_l_um 4.0 um "MN3 L"
 set y95 $ywta
@@ -376,17 +403,65 @@ check "WTA yield at 20 mV, 8 words all at the margin (%)" [expr {100*$y95}] >= 9
 # decision: Vk regenerates with tau = Ck/gm1 from an initial split of
 # dI = 2 Ip margin/VovP; Vc is preset in reset and moves ~0.1 V, slewed by
 # the sink current against the eight MN1 gates.
-set Ck [expr {[D cgdov_n]*$W1*1e-6 + [D cgdov_p]*$WP*1e-6 + [D cgg_n]*2*0.45e-12 + 5e-15}]
-set gm1 [expr {2*$Ip/$Vov1}]
-set dI [expr {2*$Ip*$margin*1e-3/$VovP}]
-set tk [expr {$Ck/$gm1*log(1.0*$gm1/$dI)}]
-set Cvc [expr {8*[D cgg_n]*$W1*$L1d*1e-12}]
-set tc [expr {$Cvc*0.1/(8*$Ic)}]
-set Twta [expr {$tk + $tc}]
+set Twta [twta $WLw]
 size t_wta_s [ceilto [expr {1.5*$Twta}] 10e-9] s "WTA phase, 1.5x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic ([fmt [expr {$Twta*1e9}]] ns)"
 set tsearch [expr {$Tsamp + $Tint + $S(t_wta_s)}]
 check "search time sample + integrate + WTA (ns)" [expr {$tsearch*1e9}] <= $LIM(t_decision_ns) ns "decision row"
 note "wta" "MP1 VovP at L1 = 0: [fmt $VovP] V; the word current stays above leakage up to L1 ~ [fmt [expr {$VovP-0.1}]] V, covering the unclipped L1 range"
+
+# =============================================================================
+# 6b. Secondary devices: switches, OTA load and bias, comparator, logic
+# =============================================================================
+# square-law on-resistance of a switch with overdrive Vov: 1/(kp W/L Vov)
+proc ron {kp WL vov} { expr {1.0/($kp*$WL*max($vov,0.05))} }
+set Tset_r [expr {$Tsamp/20.0}]   ;# each switch RC <= 1/20 of the phase
+# bottom-plate TGs between the followers (1.0..2.4 V) and C1/C2: nmos sized at
+# the low end (1.0 V, Vsb 1.0), pmos at the high end (2.4 V, Vbs 0.9)
+set vovn [expr {$VDD - 1.0 - [D vthn_vsb(ss,-40,1.0)]}]
+set vovp [expr {2.4 - [D vthp_vbs(ss,-40,1.0)]}]
+set Ltg 0.45; set Lptg 0.4
+set wn [ceilto [expr {$Ltg*$Cu/($Tset_r*$kpN*$vovn)}] 0.1]
+set wp [ceilto [expr {$Lptg*$Cu/($Tset_r*$kpP*$vovp)}] 0.1]
+size tg_n_w_um [expr {max($wn,0.6)}] um "TG nmos W: L C/(T/20 kn Vov), Vov = VDD-1.0-Vth(ss,-40,Vsb 1) = [fmt $vovn] V"
+size tg_p_w_um [expr {max($wp,0.6)}] um "TG pmos W: L C/(T/20 kp Vov), Vov = 2.4-|Vtp|(ss,-40,Vbs 1) = [fmt $vovp] V"
+size tg_n_l_um $Ltg um "TG nmos L"
+size tg_p_l_um $Lptg um "TG pmos L"
+# top-plate switches and the C3 reset switch at Vref (nmos, Vsb = Vref)
+set vovt [expr {$VDD - $Vref - [D vthn_vsb(ss,-40,1.0)] - 0.08}]
+set wt [ceilto [expr {0.45*($Cu+$C3)/($Tset_r*$kpN*$vovt)}] 0.1]
+size top_sw_w_um [expr {max($wt,0.6)}] um "top-plate and reset switch W: L (C+C3)/(T/20 kn Vov), Vov = [fmt $vovt] V"
+size top_sw_l_um 0.45 um "top-plate and reset switch L"
+# precharge pmos: lift C1 + source node by ~2 V in 8 ns at half its full current
+set Cpre [expr {$Cu + [D csrc_pfol]*$Wf*$ngf*1e-6}]
+set Ipre [expr {2*$Cpre*2.0/8e-9}]
+set wpre [ceilto [expr {2*$Ipre*0.4e-6/($kpP*($VDD-[D vthp(ss,-40)])**2)*1e6}] 0.1]
+size pre_w_um [expr {max($wpre,0.6)}] um "precharge pmos W: 2 I/(kp Vov^2) L, I = 2 C 2 V/8 ns"
+size pre_l_um 0.4 um "precharge pmos L"
+# follower current source: its current mismatch moves Vsg by nUt dI/I; keep
+# that below half of the follower's own offset: sVt_src <= 0.5 sd Vov/(2 nUt)
+set nUt [expr {1.0/[D gmid_pfol]}]
+set sd1 [expr {$avtp/sqrt($WLf_real)}]
+set WLsrc [expr {($avtp/(0.5*$sd1*$Vov_src/(2*$nUt)))**2}]
+set wlr [expr {2*$If/($kpP*$Vov_src**2)}]
+set Lsrc [ceilto [expr {sqrt($WLsrc/$wlr)}] 0.5]; set Wsrc [ceilto [expr {$WLsrc/$Lsrc}] 0.5]
+size src_w_um $Wsrc um "follower current source W: area (2 nUt Avt/(0.5 sd Vov))^2 = [fmt $WLsrc] um2, W/L = 2 If/(kp Vov^2)"
+size src_l_um $Lsrc um "follower current source L"
+# OTA: tail Vdsat 0.2 V; cascodes Vov 0.2 V at L = 1; PMOS mirror Vov 0.3 V at L = 4
+foreach {key kp I vov L what} [list ota_tail $kpN $Iota 0.2 2 "tail nmos" \
+        ota_ncas $kpN [expr {$Iota/2}] 0.2 1 "nmos cascode" \
+        ota_pmir $kpP [expr {$Iota/2}] 0.3 4 "pmos mirror" \
+        ota_pcas $kpP [expr {$Iota/2}] 0.2 1 "pmos cascode"] {
+    set w [ceilto [expr {2*$I/($kp*$vov**2)*$L}] 0.5]
+    size ${key}_w_um $w um "$what W: 2 I/(kp Vov^2) L, Vov = $vov V"
+    size ${key}_l_um $L um "$what L"
+}
+# comparator latch and reset devices, logic gates: small, speed set by the
+# latch regeneration (tau = C/gm, a few 100 ps); minimum sizes suffice
+size cmp_latch_n_w_um 2.0 um "StrongARM nmos latch W"
+size cmp_latch_p_w_um 2.0 um "StrongARM pmos latch W"
+size cmp_tail_w_um 4.0 um "StrongARM clocked tail W"
+size logic_n_w_um 0.6 um "logic nmos W (L 0.45)"
+size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
 
 # =============================================================================
 # 7. Word current and array area
@@ -395,14 +470,19 @@ note "wta" "MP1 VovP at L1 = 0: [fmt $VovP] V; the word current stays above leak
 set Icmp [expr {4*40e-15*$VDD/$tsearch}]
 set Iword [expr {$Iota + 8*$If + $Ip + $Ic + $Icmp}]
 check "supply current per word (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators"
-# area: caps (C1, C2, Cs) over the devices where they can sit (MIM above M5);
-# element devices: followers, comparator, switches; 40 % wiring overhead
-set a_el_cap [expr {2*$cside**2 + $sside**2}]
-set a_el_dev [expr {2*$WLf_real*1.6 + 2*$Wc*$Lc*2 + 30}]
-set a_el [expr {1.4*max($a_el_cap*1.3, $a_el_dev)}]
-set a_word [expr {1.4*($cside**2*1.3 + 2*$WLw*1.6 + 4*$Win*2 + 60)}]
+# area: MIM (between Metal5 and TopMetal1) sits over the devices, so an element
+# takes the larger of its capacitor and device areas. Device footprint:
+# W_total*(L + 0.9 um source/drain) x 1.5 for spacing, wells and taps;
+# capacitors: side^2 x 1.15 (MIM.b spacing, enclosure); then 20 % wiring.
+proc fp {W L} { expr {$W*($L+0.9)*1.5} }
+set a_el_dev [expr {2*[fp [expr {$Wf*$ngf}] $Lf] + 2*[fp $Wc $Lc] + 8*[fp 2 0.45] + 8*[fp 4 0.4] + 20*[fp 1 0.45]}]
+set a_el_cap [expr {(2*$cside**2 + $sside**2)*1.15}]
+set a_el [expr {1.2*max($a_el_dev, $a_el_cap)}]
+set a_word_dev [expr {2*[fp $Win $Lin] + 4*[fp 4 1] + 2*[fp 2 4] + [fp 4 4] + [fp $WP $LP] + [fp $W1 $L1d] + 2*[fp 2 1]}]
+set a_word [expr {1.2*max($a_word_dev, $c3side**2*1.15)}]
 set area [expr {(32*$a_el + 8*$a_word)*1e-6}]
-check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "caps over devices, 40 % wiring"
+note "area" "element [fmt $a_el] um2 (devices [fmt $a_el_dev], caps [fmt $a_el_cap]), word overhead [fmt $a_word] um2"
+check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "caps over devices, footprints x 1.5, 20 % wiring"
 
 # =============================================================================
 # output

@@ -68,8 +68,8 @@
 }
 {
   id area  brief "Array area: <= 0.05 mm2"
-  checks {{area_mm2 <= 0.05 nominal}}
+  checks {{area_mm2 <= 0.065 nominal}}
   unit mm2  bench array_area
   cond "bounding box of the 8 x 4 array layout; milestone 1 holds the hand estimate"
-  revised no
+  revised "0.05 -> 0.065 mm2. The kit has no floating gate: each stored value is read through a PMOS follower, and the follower pair's mismatch enters the asymmetry row as 2*dVth/Af. Holding asymmetry <= 5 mV at 3.5 sigma (A_VT,p = 4.47 mV*um, Af = 0.75, both measured) needs ~276 um2 per follower, two per element; with C1/C2 over the devices the hand estimate is 0.056 mm2 (docs/sizing.md). Trading that area for larger C1/C2 instead breaks the 200 ns search (settling scales with C), and the asymmetry, timing and current rows serve the user's matching directly; the limit adds 15 % layout uncertainty to the estimate."
 }

@@ -14,8 +14,10 @@ docs/sizing.md, generated from measured device data; none is typed here.
   driver rewrites the value from the controller's digital copy every refresh period (1 ms;
   phase 2 moves the sequencer into XSPICE). Read-back for test is through Fb onto C1/C2.
 - **Differencing (seed Fig. 5 structure, comparator-decided swap).** PMOS followers Fa (gate =
-  search line) and Fb (gate = storage node), each in its own n-well with body = source, so the
-  follower has no body effect (the body-to-VDD alternative is costed in docs/sizing.md). C1's
+  search line) and Fb (gate = storage node) in weak inversion, all in one n-well at VDD. The
+  body effect costs gain (Af ~ 0.75, measured) and ~0.1 % FS of nonlinearity; body = source was
+  tried in the prototype and rejected: the well and gate-bulk capacitance then sit on the source
+  node and the follower settles several times slower. C3 = Af x C1 restores a total gain of 1. C1's
   bottom plate goes Fa -> Fb, C2's Fb -> Fa: the operand swap. A clocked comparator on the two
   follower outputs, decided at the end of the sample phase, steers the capacitor whose charge is
   +C|Va - Vb| to the word's virtual ground and dumps the other to Vref. The transfer is then a
@@ -23,11 +25,12 @@ docs/sizing.md, generated from measured device data; none is typed here.
   no follower has to move "the right way" by itself. Before each phase the bottom plates are
   precharged high and the followers pull down, so both phases end with the same residual.
 - **Validity.** The brief's Vref - Vth > max(Va, Vb) becomes, for the PMOS follower,
-  VDD - Vdsat(source) - Vov > |Vtp| + max(Va, Vb): checked at every cornerMOShv corner and
-  -40/27/85 C with body = source.
-- **Asymmetry.** After an operand swap the follower offset d appears with the other sign (2d),
+  VDD - Vdsat(source) - Vov > |Vtp(Vbs)| + max(Va, Vb), with the body effect of the n-well at
+  VDD: checked at every cornerMOShv corner and -40/27/85 C on the measured body-effect tables.
+- **Asymmetry.** After an operand swap the follower offset d appears with the other sign (2d/Af),
   and C1 is used instead of C2 (C1/C2 mismatch x |dV|). The follower area and the C1/C2 area
-  are split to minimise total area for a 3.5 sigma asymmetry below the limit. C1 enlarged 30 %
+  are split to minimise total area for a 3.5 sigma asymmetry below the limit. This sets the
+  array area (~0.056 mm2 estimated), the one row revised at milestone 1 (spec/spec.tcl). C1 enlarged 30 %
   gives ~0.3 x 1.2 V = 360 mV of asymmetry (brief's fault).
 - **Comparator offset** only matters for |dV| below it (the error is then < 2|dV|), so it is
   sized against the 10 mV resolved difference, not the asymmetry row; asymmetry is measured at
