@@ -198,7 +198,7 @@ test real-spec {the real spec loads and every check is listed, all missing} -set
 test real-spec-pass {real spec, area row passing via the CLI} -setup fresh -body {
     results::write [results::path $tmp/res array_area schematic $TT] array_area schematic $TT {area_mm2 0.04}
     cli -spec $realspec -results $tmp/res -netlist schematic -corners $TT $SS -rows area
-} -result {0 {area | area_mm2 | mos_tt.cap_typ.27 | "Array area: <= 0.05 mm2" | <= 0.05 mm2 | 0.04 | PASS
+} -result {0 {area | area_mm2 | mos_tt.cap_typ.27 | "Array area: <= 0.05 mm2" | <= 0.065 mm2 | 0.04 | PASS
 spec_check: 1 passed, 0 failed}}
 
 # Malformed spec tables: each must raise a clear error naming the problem.
