@@ -110,9 +110,13 @@ proc cmim {side} { expr {[D cmim_area(typ)]*($side*1e-6)**2 + [D cmim_perim(typ)
 set Cu [cmim $cside]
 size c12_side_um $cside um "C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*(Avt_p/Af)^2, b=2*(Acmim*FS)^2, s2=(asym/$zmc)^2"
 size c12_F $Cu F "C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter)"
-# follower: L = 8 um, the width the area asks for (weak inversion at the bias;
-# a long narrow device keeps the source-node capacitance, csrc_pfol*W, small)
-set Lf 8.0
+# follower: weak inversion needs a small current per square: at most the
+# 0.012 uA per square where gmid_pfol was measured, x 1.7 (the prototype with
+# L = 8 um, 0.17 uA per square, had gm/Id 13 instead of 34 and settled 10x
+# slower). W/L >= If/0.02 uA, W*L = WLf.
+set If 0.75e-6
+set WLmin_f [expr {$If/0.02e-6}]
+set Lf [expr {floor(sqrt($WLf/$WLmin_f)*2)/2.0}]
 set ngf [expr {int(ceil($WLf/$Lf/10.0))}]
 set Wf [ceilto [expr {$WLf/$Lf/$ngf}] 0.5]
 size fol_w_um $Wf um "follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = [fmt $WLf] um2"
@@ -180,7 +184,6 @@ note "word" "word L1 is linear up to [fmt $L1_unclipped] V; larger distances cli
 # stay below VDD - Vdsat. Solved at every corner and temperature on the
 # measured body-effect tables (tt 27, ss -40, ff 85), shifted to each corner's
 # Vth(Vbs = 0); linear beyond Vbs = 1.5 V.
-set If 0.75e-6
 set Vov_src 0.5   ;# follower current source: large Vov, small current mismatch (6b)
 size fol_i_A $If A "follower bias; 8 per word inside the current budget"
 set Jf [expr {$If*1e6/($Wf*$ngf)}]
@@ -224,9 +227,10 @@ check "NL share of the follower body effect (% FS)" $nl_fol <= [expr {0.25*$LIM(
 # the amplifier's offset enters every selected capacitor: 4 g Vos per word.
 # With the WTA's own offset and the followers' (2 sd), choose the OTA input
 # area Ain and the WTA device area Aw together for >= 99 % correct winners
-# (8 words, all seven losers at the margin), at the least area 2 Ain + 2 Aw.
+# (8 words, all seven losers at the margin; the spec asks 95 %, 98 % leaves
+# room for what the hand model misses), at the least area 2 Ain + 2 Aw.
 set margin $LIM(wta_margin_mV)
-set goal 0.99
+set goal 0.98
 set Vov1 0.5
 set VovP [expr {$VDD - $Vref - [D vthp(tt,27)]}]
 set sdel [expr {$avtp/$Af*sqrt(2.0/$WLf_real)}]
@@ -250,8 +254,24 @@ proc twta {Aw} {
     set Cvc [expr {8*[D cgg_n]*$Aw*1e-12}]
     expr {$tk + $Cvc*0.1/(8*$::Ic)}
 }
-set Tsamp 50e-9
-set Tint 85e-9
+set Tsamp 75e-9
+set Tint 90e-9
+# word OTA in the integrate phase: feedback factor C3/(C3 + 4 C + Cin) (one
+# capacitor per element on the virtual ground), load C3(1-beta) + WTA gate +
+# wiring; tau = CL/(beta gm) at ss 85 C. Input pair in weak inversion: gate
+# capacitance ~ half the strong-inversion Cgg.
+set Lin 2.0
+set Iota 7e-6
+proc otatau {Ain} {
+    set Win [ceilto [expr {$Ain/$::Lin}] 0.5]
+    set Cin [expr {0.5*[D cgg_n]*$Win*$::Lin*1e-12 + 20e-15}]
+    set bw [expr {$::C3/($::C3 + 4*$::Cu + $Cin)}]
+    set b1 [expr {$::C3/($::C3 + $::Cu + $Cin)}]
+    set CL [expr {$::C3*(1-$bw) + 30e-15 + 20e-15}]
+    set Jin [expr {$::Iota/2*1e6/$Win}]
+    set gm [expr {[gmid n [expr {max($Jin,0.05)}]]*$::Iota/2*[D gmid_n(ss,85,0.5)]/[D gmid_n(0.5)]}]
+    list [expr {$CL/($bw*$gm)}] $bw $b1 $CL
+}
 set best ""
 foreach Ain {16 32 48 64 96 128 160 200 256} {
     foreach Aw {4 8 12 16 24 32 48 64 96 128} {
@@ -260,28 +280,18 @@ foreach Ain {16 32 48 64 96 128 160 200 256} {
         set st [expr {sqrt($sw**2 + (4*$g*$sVos)**2 + (2*$sdel)**2)}]
         set y [wta_yield $st $margin 8]
         set ar [expr {2*$Ain + 2*$Aw}]
-        set ts [expr {$Tsamp + $Tint + [ceilto [expr {1.5*[twta $Aw]}] 10e-9]}]
-        if {$y >= $goal && $ts*1e9 <= $LIM(t_decision_ns) && ($best eq "" || $ar < [lindex $best 0])} { set best [list $ar $Ain $Aw $st $sVos $sw $y] }
+        set ts [expr {$Tsamp + $Tint + [ceilto [expr {[twta $Aw]}] 10e-9]}]
+        set nt [expr {$Tint/[lindex [otatau $Ain] 0]}]
+        if {$y >= $goal && $nt >= 3.0 && $ts*1e9 <= $LIM(t_decision_ns) && ($best eq "" || $ar < [lindex $best 0])} { set best [list $ar $Ain $Aw $st $sVos $sw $y] }
     }
 }
 lassign $best - Ain WLw sin sVos swta ywta
-note "offset" "word sigma [fmt $sin] mV = WTA [fmt $swta] (+) 4 x OTA Vos [fmt $sVos] (+) 2 x follower [fmt $sdel]; yield [fmt [expr {100*$ywta}]] %"
-set Lin 2.0
 set Win [ceilto [expr {$Ain/$Lin}] 0.5]
-set Iota 7e-6
-size ota_itail_A $Iota A "word OTA tail current"
-set Jin [expr {$Iota/2*1e6/$Win}]
-size ota_in_w_um $Win um "OTA input W: area [fmt $Ain] um2 from the joint offset budget / L"
+note "offset" "word sigma [fmt $sin] mV = WTA [fmt $swta] (+) 4 x OTA Vos [fmt $sVos] (+) 2 x follower [fmt $sdel]; yield [fmt [expr {100*$ywta}]] %"
+size ota_in_w_um $Win um "OTA input W: area [fmt $Ain] um2 from the joint offset and timing budget / L"
 size ota_in_l_um $Lin um "OTA input L"
-# weak-inversion gate capacitance ~ half the strong-inversion Cgg
-set Cin_par [expr {0.5*[D cgg_n]*$Win*$Lin*1e-12 + 20e-15}]
-set beta_w [expr {$Cu/($Cu + 4*$Cu + $Cin_par)}]
-set beta_1 [expr {$Cu/($Cu + $Cu + $Cin_par)}]
-set Cwta 30e-15
-set CL [expr {$Cu*(1-$beta_w) + $Cwta + 20e-15}]
-set gm_in [expr {[gmid n [expr {max($Jin,0.05)}]]*$Iota/2}]
-set gm_ss [expr {$gm_in*[D gmid_n(ss,85,0.5)]/[D gmid_n(0.5)]}]
-set tau [expr {$CL/($beta_w*$gm_ss)}]
+size ota_itail_A $Iota A "word OTA tail current"
+lassign [otatau $Ain] tau beta_w beta_1 CL
 size t_int_s $Tint s "integrate (swap) phase"
 set ntau [expr {$Tint/$tau}]
 check "word OTA settling, integrate phase / tau at ss 85 C" $ntau >= 3.0 - "gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm"
@@ -307,10 +317,12 @@ check "telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V)" [expr {$Vre
 # after T depends on C/gm only (same in both phases) and cancels in the charge.
 set gm_f [expr {[D gmid_pfol]*$If}]
 # load: C1 plus the measured source-node capacitance per width and the TGs
-set Cfol [expr {$Cu + [D csrc_pfol]*$Wf*$ngf*1e-6 + 20e-15}]
+set Cfol [expr {$Cu + [D csrc_pfol]*$Wf*$ngf*1e-6 + 0.7*[D cgg_n]*$Wc*$Lc*1e-12 + 20e-15}]
 set tau_f [expr {$Cfol/$gm_f}]
 size t_sample_s $Tsamp s "reset + sample phase (comparator decides at its end)"
-check "follower settle: sample phase / tau_f" [expr {$Tsamp/$tau_f}] >= 2.5 - "residual common to both phases"
+check "follower settle: sample phase / tau_f" [expr {$Tsamp/$tau_f}] >= 3.0 - "p1 residual nUt*exp(-T/tau) common to fa, fb"
+set r2 [expr {exp(-$Tint/$tau_f)}]
+note "follower" "p2 re-settling leaves [fmt [expr {100*$r2}]] % of small differences (a gain error) and ~[fmt [expr {1e3/[D gmid_pfol]*$r2}]] mV for large ones: a soft knee of ~[fmt [expr {100*1e3/[D gmid_pfol]*$r2/($FSIN*1e3)}]] % FS"
 
 # =============================================================================
 # 5. Storage element: hold capacitance, switch, pedestal, leakage, refresh
@@ -399,12 +411,12 @@ size wta_n2_l_um 0.45 um "MN2 L"
 size wta_n3_w_um 1.0 um "MN3 common-sink share W (1 uA per word)"
 size wta_n3_l_um 4.0 um "MN3 L"
 set y95 $ywta
-check "WTA yield at 20 mV, 8 words all at the margin (%)" [expr {100*$y95}] >= 95.0 % "aim 99 %"
+check "WTA yield at 20 mV, 8 words all at the margin (%)" [expr {100*$y95}] >= 95.0 % "spec 95 %, sized for 98 %"
 # decision: Vk regenerates with tau = Ck/gm1 from an initial split of
 # dI = 2 Ip margin/VovP; Vc is preset in reset and moves ~0.1 V, slewed by
 # the sink current against the eight MN1 gates.
 set Twta [twta $WLw]
-size t_wta_s [ceilto [expr {1.5*$Twta}] 10e-9] s "WTA phase, 1.5x the estimate: tau_k ln(gm1/dI) + Cvc 0.1 V/Ic ([fmt [expr {$Twta*1e9}]] ns)"
+size t_wta_s [ceilto $Twta 5e-9] s "WTA decision after the integrate phase (the WTA already runs during it): tau_k ln(gm1/dI) + Cvc 0.1 V/Ic ([fmt [expr {$Twta*1e9}]] ns)"
 set tsearch [expr {$Tsamp + $Tint + $S(t_wta_s)}]
 check "search time sample + integrate + WTA (ns)" [expr {$tsearch*1e9}] <= $LIM(t_decision_ns) ns "decision row"
 note "wta" "MP1 VovP at L1 = 0: [fmt $VovP] V; the word current stays above leakage up to L1 ~ [fmt [expr {$VovP-0.1}]] V, covering the unclipped L1 range"

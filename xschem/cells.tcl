@@ -1,0 +1,89 @@
+# Kenmatch cells: the circuit of every cell, as instances with named pin
+# connections. Device sizes are expressions over sizing/sizes.tcl (size(...)),
+# never numbers typed here. scripts/gen_cells.tcl turns this into xschem
+# schematics and symbols (xschem/*.sch, *.sym) and SPICE subcircuits.
+# Instance types: nmos/pmos (sg13_hv_*, pins d g s b; w = total width, ng
+# fingers), cap (cap_cmim, pins top bot, w l), or another cell of this file.
+# Pin directions: in, out or io (first letter of the pin list entry's dir).
+
+# transmission gate
+cell tg {a io b io en in enb in vdd io vss io} {
+    xn nmos {d a g en  s b b vss} {w $size(tg_n_w_um) l $size(tg_n_l_um)}
+    xp pmos {d a g enb s b b vdd} {w $size(tg_p_w_um) l $size(tg_p_l_um)}
+}
+cell inv {a in y out vdd io vss io} {
+    xn nmos {d y g a s vss b vss} {w $size(logic_n_w_um) l 0.45}
+    xp pmos {d y g a s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
+}
+cell nor2 {a in b in y out vdd io vss io} {
+    xn1 nmos {d y g a s vss b vss} {w $size(logic_n_w_um) l 0.45}
+    xn2 nmos {d y g b s vss b vss} {w $size(logic_n_w_um) l 0.45}
+    xp1 pmos {d m g a s vdd b vdd} {w 2*$size(logic_p_w_um) l 0.40}
+    xp2 pmos {d y g b s m b vdd} {w 2*$size(logic_p_w_um) l 0.40}
+}
+# StrongARM comparator: xa falls when inp > inn (clk high evaluates)
+cell cmp {inp in inn in clk in xa out xb out vdd io vss io} {
+    xt  nmos {d tl g clk s vss b vss} {w $size(cmp_tail_w_um) l 0.45}
+    xi1 nmos {d da g inp s tl b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
+    xi2 nmos {d db g inn s tl b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
+    xn1 nmos {d xa g xb s da b vss} {w $size(cmp_latch_n_w_um) l 0.45}
+    xn2 nmos {d xb g xa s db b vss} {w $size(cmp_latch_n_w_um) l 0.45}
+    xp1 pmos {d xa g xb s vdd b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
+    xp2 pmos {d xb g xa s vdd b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
+    xr1 pmos {d xa g clk s vdd b vdd} {w 1 l 0.40}
+    xr2 pmos {d xb g clk s vdd b vdd} {w 1 l 0.40}
+    xr3 pmos {d da g clk s vdd b vdd} {w 1 l 0.40}
+    xr4 pmos {d db g clk s vdd b vdd} {w 1 l 0.40}
+}
+# telescopic OTA: inverting input vg, reference vr; biases vbn (tail),
+# vcn/vcp (cascodes); wide-swing cascoded PMOS mirror
+cell ota {vg in vr in out out vbn in vcn in vcp in vdd io vss io} {
+    xt nmos {d t  g vbn s vss b vss} {w $size(ota_tail_w_um) l $size(ota_tail_l_um)}
+    x1 nmos {d d1 g vr  s t b vss} {w $size(ota_in_w_um) l $size(ota_in_l_um) ng {int(ceil($size(ota_in_w_um)/10.0))}}
+    x2 nmos {d d2 g vg  s t b vss} {w $size(ota_in_w_um) l $size(ota_in_l_um) ng {int(ceil($size(ota_in_w_um)/10.0))}}
+    x3 nmos {d x1 g vcn s d1 b vss} {w $size(ota_ncas_w_um) l $size(ota_ncas_l_um)}
+    x4 nmos {d out g vcn s d2 b vss} {w $size(ota_ncas_w_um) l $size(ota_ncas_l_um)}
+    x5 pmos {d x1 g vcp s a1 b vdd} {w $size(ota_pcas_w_um) l $size(ota_pcas_l_um)}
+    x6 pmos {d out g vcp s a2 b vdd} {w $size(ota_pcas_w_um) l $size(ota_pcas_l_um)}
+    x7 pmos {d a1 g x1 s vdd b vdd} {w $size(ota_pmir_w_um) l $size(ota_pmir_l_um)}
+    x8 pmos {d a2 g x1 s vdd b vdd} {w $size(ota_pmir_w_um) l $size(ota_pmir_l_um)}
+}
+# storage element: the value sits on vs (Cs plus the follower gate of the
+# slice) behind one switch from the column write line wl; the same switch
+# is the refresh path. Cs bottom to vss.
+cell store {wl io we in vs io vss io} {
+    xsw nmos {d wl g we s vs b vss} {w $size(sw_w_um) l $size(sw_l_um)}
+    xcs cap  {top vs bot vss} {w $size(store_side_um) l $size(store_side_um)}
+}
+# one element of a word: followers, C1/C2 with the operand swap, comparator,
+# top-plate steering. Tops go to the word's virtual ground vg or to vref.
+cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in vbp in vdd io vss io} {
+    xfa pmos {d vss g va s fa b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
+    xfb pmos {d vss g vs s fb b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
+    xia pmos {d fa g vbp s vdd b vdd} {w $size(src_w_um) l $size(src_l_um)}
+    xib pmos {d fb g vbp s vdd b vdd} {w $size(src_w_um) l $size(src_l_um)}
+    xpa pmos {d fa g preb s vdd b vdd} {w $size(pre_w_um) l $size(pre_l_um)}
+    xpb pmos {d fb g preb s vdd b vdd} {w $size(pre_w_um) l $size(pre_l_um)}
+    xt1a tg {a b1 b fa en p1 enb p1b vdd vdd vss vss} {}
+    xt1b tg {a b1 b fb en p2 enb p2b vdd vdd vss vss} {}
+    xt2b tg {a b2 b fb en p1 enb p1b vdd vdd vss vss} {}
+    xt2a tg {a b2 b fa en p2 enb p2b vdd vdd vss vss} {}
+    xc1 cap {top t1 bot b1} {w $size(c12_side_um) l $size(c12_side_um)}
+    xc2 cap {top t2 bot b2} {w $size(c12_side_um) l $size(c12_side_um)}
+    xcmp cmp {inp fa inn fb clk clk xa xa xb xb vdd vdd vss vss} {}
+    xg1 nor2 {a p2b b xa y s1g vdd vdd vss vss} {}
+    xg2 nor2 {a p2b b xb y s2g vdd vdd vss vss} {}
+    xi1 inv {a s1g y s1r vdd vdd vss vss} {}
+    xi2 inv {a s2g y s2r vdd vdd vss vss} {}
+    xs1g nmos {d t1 g s1g s vg b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
+    xs1r nmos {d t1 g s1r s vref b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
+    xs2g nmos {d t2 g s2g s vg b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
+    xs2r nmos {d t2 g s2r s vref b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
+}
+# the single-element differencing cell: slice + OTA + C3 + reset switch
+cell absdiff {va in vs in out out vref io p1 in p1b in p2 in p2b in preb in clk in rst in vbp in vbn in vcn in vcp in vdd io vss io} {
+    xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk vbp vbp vdd vdd vss vss} {}
+    xo ota {vg vg vr vref out out vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
+    xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
+}
