@@ -285,6 +285,16 @@ foreach Ain {16 32 48 64 96 128 160 200 256} {
         if {$y >= $goal && $nt >= 3.0 && $ts*1e9 <= $LIM(t_decision_ns) && ($best eq "" || $ar < [lindex $best 0])} { set best [list $ar $Ain $Aw $st $sVos $sw $y] }
     }
 }
+if {$best eq ""} {
+    # nothing meets yield, settling and timing together: report, go on with the
+    # largest sizes so that every other check is still printed
+    check "OTA/WTA areas meeting yield, OTA settling and search time" 0 >= 1 - "no solution"
+    set Ain 256; set Aw 128
+    set sVos [expr {1.05*sqrt(2.0)*$avtn/sqrt($Ain)}]
+    set sw [expr {sqrt(($avtp**2 + ($VovP/$Vov1*$avtn)**2)/$Aw)}]
+    set st [expr {sqrt($sw**2 + (4*$g*$sVos)**2 + (2*$sdel)**2)}]
+    set best [list 0 $Ain $Aw $st $sVos $sw [wta_yield $st $margin 8]]
+}
 lassign $best - Ain WLw sin sVos swta ywta
 set Win [ceilto [expr {$Ain/$Lin}] 0.5]
 note "offset" "word sigma [fmt $sin] mV = WTA [fmt $swta] (+) 4 x OTA Vos [fmt $sVos] (+) 2 x follower [fmt $sdel]; yield [fmt [expr {100*$ywta}]] %"
