@@ -21,6 +21,12 @@ cell nor2 {a in b in y out vdd io vss io} {
     xp1 pmos {d m g a s vdd b vdd} {w 2*$size(logic_p_w_um) l 0.40}
     xp2 pmos {d y g b s m b vdd} {w 2*$size(logic_p_w_um) l 0.40}
 }
+cell nand2 {a in b in y out vdd io vss io} {
+    xn1 nmos {d y g a s m b vss} {w 2*$size(logic_n_w_um) l 0.45}
+    xn2 nmos {d m g b s vss b vss} {w 2*$size(logic_n_w_um) l 0.45}
+    xp1 pmos {d y g a s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
+    xp2 pmos {d y g b s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
+}
 # StrongARM comparator: xa falls when inp > inn (clk high evaluates)
 cell cmp {inp in inn in clk in xa out xb out vdd io vss io} {
     xt  nmos {d tl g clk s vss b vss} {w $size(cmp_tail_w_um) l 0.45}
@@ -57,6 +63,9 @@ cell store {wl io we in vs io vss io} {
 }
 # one element of a word: followers, C1/C2 with the operand swap, comparator,
 # top-plate steering. Tops go to the word's virtual ground vg or to vref.
+# The comparator fires in a short clk pulse between p1 and p2, after the
+# bottom plates are sampled, so its kickback on fa/fb is undone when it
+# resets; an SR latch (q = fa > fb) holds the decision through p2.
 cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in vbp in vdd io vss io} {
     xfa pmos {d vss g va s fa b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xfb pmos {d vss g vs s fb b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
@@ -71,8 +80,10 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in v
     xc1 cap {top t1 bot b1} {w $size(c12_side_um) l $size(c12_side_um)}
     xc2 cap {top t2 bot b2} {w $size(c12_side_um) l $size(c12_side_um)}
     xcmp cmp {inp fa inn fb clk clk xa xa xb xb vdd vdd vss vss} {}
-    xg1 nor2 {a p2b b xa y s1g vdd vdd vss vss} {}
-    xg2 nor2 {a p2b b xb y s2g vdd vdd vss vss} {}
+    xl1 nand2 {a xa b qb y q vdd vdd vss vss} {}
+    xl2 nand2 {a xb b q y qb vdd vdd vss vss} {}
+    xg1 nor2 {a p2b b qb y s1g vdd vdd vss vss} {}
+    xg2 nor2 {a p2b b q y s2g vdd vdd vss vss} {}
     xi1 inv {a s1g y s1r vdd vdd vss vss} {}
     xi2 inv {a s2g y s2r vdd vdd vss vss} {}
     xs1g nmos {d t1 g s1g s vg b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
