@@ -477,6 +477,13 @@ foreach {key kp I vov L what} [list ota_tail $kpN $Iota 0.2 2 "tail nmos" \
     size ${key}_w_um $w um "$what W: 2 I/(kp Vov^2) L, Vov = $vov V"
     size ${key}_l_um $L um "$what L"
 }
+# OTA cascode bias voltages (bench-supplied for now; a bias cell later):
+# input drains 0.25 V above the tail, NMOS cascode gate one Vgs (Vsb ~ 1 V,
+# Vov 0.2) above; PMOS mirror keeps Vsd = Vov + 0.15, cascode gate one Vsg below
+set vtail [expr {$Vref - [vgs n [expr {max($Iota/2*1e6/$Win,0.05)}]] - ([D vthn_vsb(tt,27,0.5)] - [D vthn(tt,27)])}]
+size bias_vcn_V [format %.2f [expr {$vtail + 0.25 + [D vthn_vsb(tt,27,1.0)] + 0.2}]] V "vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = [fmt $vtail] V"
+size bias_vcp_V [format %.2f [expr {$VDD - 0.45 - [D vthp(tt,27)] - 0.2}]] V "vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2"
+size vdd_V $VDD V "supply"
 # comparator latch and reset devices, logic gates: small, speed set by the
 # latch regeneration (tau = C/gm, a few 100 ps); minimum sizes suffice
 size cmp_latch_n_w_um 2.0 um "StrongARM nmos latch W"

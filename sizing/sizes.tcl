@@ -51,6 +51,9 @@ set size(ota_pmir_w_um) 8 ;# um, pmos mirror W: 2 I/(kp Vov^2) L, Vov = 0.3 V
 set size(ota_pmir_l_um) 4 ;# um, pmos mirror L
 set size(ota_pcas_w_um) 4.5 ;# um, pmos cascode W: 2 I/(kp Vov^2) L, Vov = 0.2 V
 set size(ota_pcas_l_um) 1 ;# um, pmos cascode L
+set size(bias_vcn_V) 1.82 ;# V, vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = 0.5681 V
+set size(bias_vcp_V) 2.03 ;# V, vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2
+set size(vdd_V) 3.3 ;# V, supply
 set size(cmp_latch_n_w_um) 2 ;# um, StrongARM nmos latch W
 set size(cmp_latch_p_w_um) 2 ;# um, StrongARM pmos latch W
 set size(cmp_tail_w_um) 4 ;# um, StrongARM clocked tail W

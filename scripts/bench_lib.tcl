@@ -1,0 +1,156 @@
+# Shared pieces of the ngspice benches (the fallback runner): corners, DUT
+# netlists with planted faults, bias and phase sources, parallel ngspice runs.
+# Bench definitions live in xschem/tb/<bench>.tcl and use these procs.
+set ::root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::root scripts cells_db.tcl]
+source [file join $::root scripts results.tcl]
+namespace eval bench {
+    variable jobs 2
+    # planted faults: cell instance parameter scalings; the sources stay untouched
+    variable faults {
+        c1_plus30  {{slice xc1 w sqrt(1.3)} {slice xc1 l sqrt(1.3)}}
+        c3_half    {{absdiff xc3 w sqrt(0.5)} {absdiff xc3 l sqrt(0.5)}}
+        sw_x4      {{store xsw w 4.0}}
+    }
+}
+proc bench::sizes {} {
+    namespace eval ::bench::sz [list source [file join $::root sizing sizes.tcl]]
+    return [array get ::bench::sz::size]
+}
+# "mos_tt.cap_typ.27" or "mc40.mos_tt.cap_typ.27" -> dict mos cap temp mc
+proc bench::corner {label} {
+    set parts [split $label .]
+    set mc 0
+    if {[regexp {^mc(\d+)$} [lindex $parts 0] -> mc]} { set parts [lrange $parts 1 end] }
+    if {[llength $parts] != 3 || ![regexp {^mos_(tt|ss|ff|sf|fs)$} [lindex $parts 0]] ||
+        ![regexp {^cap_(typ|bcs|wcs)$} [lindex $parts 1]] || ![string is integer -strict [lindex $parts 2]]} {
+        error "bad corner label '$label' (want mos_XX.cap_YYY.T or mcN.mos_XX.cap_YYY.T)"
+    }
+    dict create mos [lindex $parts 0] cap [lindex $parts 1] temp [lindex $parts 2] mc $mc
+}
+# DUT subcircuits for a netlist kind; faults scale instance parameters
+proc bench::dut {netlist fault dir} {
+    cells_db::load [file join $::root xschem cells.tcl] [file join $::root sizing sizes.tcl]
+    if {$fault ne ""} {
+        if {![dict exists $bench::faults $fault]} { error "unknown fault '$fault'" }
+        foreach f [dict get $bench::faults $fault] {
+            lassign $f cell inst par factor
+            set insts [dict get $::cells $cell insts]; set new {}
+            foreach i $insts {
+                if {[lindex $i 0] eq $inst} {
+                    set p [lindex $i 3]
+                    dict set p $par [expr "[dict get $p $par] * $factor"]
+                    lset i 3 $p
+                }
+                lappend new $i
+            }
+            dict set ::cells $cell insts $new
+        }
+    }
+    switch $netlist {
+        schematic { set text [cells_db::spice] }
+        default { error "netlist '$netlist' not available yet" }
+    }
+    set f [file normalize [file join $dir dut_${netlist}[expr {$fault ne "" ? "_$fault" : ""}].spice]]
+    set ch [open $f w]; puts $ch $text; close $ch
+    return $f
+}
+# deck header: models for the corner (mismatch libraries for Monte Carlo)
+proc bench::header {c title} {
+    set m [dict get $c mos]; set k [dict get $c cap]
+    set sfx [expr {[dict get $c mc] > 0 ? "_mismatch" : ""}]
+    # gmin 1e-15: the default 1e-12 S across every junction is a ~1 pA leak
+    # that the devices do not have (it alone droops a 380 fF node 2 mV/ms)
+    return "* $title\n.lib cornerMOShv.lib $m$sfx\n.lib cornerCAP.lib $k$sfx\n.temp [dict get $c temp]\n.option method=gear gmin=1e-15\n"
+}
+# supply, reference, biases (bench-only ideal sources into the cells' own
+# diode devices) and the search phases of one cycle starting at t0
+proc bench::supplies {Sl} {
+    array set S $Sl
+    set s "vdd vdd 0 $S(vdd_V)\nvref vref 0 $S(vref_V)\n"
+    append s "ibp vbp 0 $S(fol_i_A)\nxdbp vbp vbp vdd vdd sg13_hv_pmos w=$S(src_w_um)u l=$S(src_l_um)u ng=1 m=1\n"
+    append s "ibn vdd vbn $S(ota_itail_A)\nxdbn vbn vbn 0 0 sg13_hv_nmos w=$S(ota_tail_w_um)u l=$S(ota_tail_l_um)u ng=1 m=1\n"
+    append s "vcn vcn 0 $S(bias_vcn_V)\nvcp vcp 0 $S(bias_vcp_V)\n"
+    return $s
+}
+# phase times (ns) from the sizes: precharge 1-9, rst falls 3 ns before the
+# end of the sample phase, p1 1.5 ns before, the comparator pulse straddles
+# it, p2 starts 2.5 ns after and lasts t_int
+proc bench::phases {Sl} {
+    array set S $Sl
+    set ts [expr {$S(t_sample_s)*1e9}]; set ti [expr {$S(t_int_s)*1e9}]
+    dict create pre0 1 pre1 9 rst [expr {$ts-3}] p1 [expr {$ts-1.5}] clk0 [expr {$ts-0.5}] \
+        clk1 [expr {$ts+1.5}] p2a [expr {$ts+2.5}] p2b [expr {$ts+2.5+$ti}] end [expr {$ts+2.5+$ti}]
+}
+proc bench::pulse {name node v0 v1 t0 t1 {tr 0.5}} {
+    # v0 before t0, v1 from t0 to t1, v0 after
+    return "$name $node 0 pwl(0 $v0 ${t0}n $v0 [expr {$t0+$tr}]n $v1 ${t1}n $v1 [expr {$t1+$tr}]n $v0)\n"
+}
+proc bench::clocks {Sl} {
+    array set S $Sl
+    set p [bench::phases $Sl]; set V $S(vdd_V)
+    set s ""
+    append s [bench::pulse vrst rst $V 0 [dict get $p rst] 1e6]
+    append s [bench::pulse vpre preb $V 0 [dict get $p pre0] [dict get $p pre1]]
+    append s [bench::pulse vp1 p1 $V 0 [dict get $p p1] 1e6]
+    append s [bench::pulse vp1b p1b 0 $V [dict get $p p1] 1e6]
+    append s [bench::pulse vclk clk 0 $V [dict get $p clk0] [dict get $p clk1]]
+    append s [bench::pulse vp2 p2 0 $V [dict get $p p2a] [dict get $p p2b]]
+    append s [bench::pulse vp2b p2b $V 0 [dict get $p p2a] [dict get $p p2b]]
+    return $s
+}
+# run decks (dict name -> text) in dir, at most $jobs at a time; returns
+# dict name -> log text. ngspice exits 0 on failure: callers check values.
+proc bench::run {dir decks} {
+    file mkdir $dir
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set f [open $init]; set t [read $f]; close $f
+    set f [open [file join $dir .spiceinit] w]; puts $f $t; puts $f "set num_threads=1"; close $f
+    set queue [dict keys $decks]; set running {}; set logs {}
+    set ::bench::done {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $bench::jobs && [llength $queue]} {
+            set n [lindex $queue 0]; set queue [lrange $queue 1 end]
+            set f [open [file join $dir $n.cir] w]; puts $f [dict get $decks $n]; close $f
+            set ch [open "|sh -c {cd [list $dir] && exec ngspice -b $n.cir 2>&1}" r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list bench::_read $ch $n]
+            dict set running $n $ch
+            set ::bench::buf($n) ""
+        }
+        vwait ::bench::done
+        foreach n [dict keys $running] {
+            if {$n in $::bench::done} {
+                dict unset running $n; dict set logs $n $::bench::buf($n)
+                set f [open [file join $dir $n.log] w]; puts -nonewline $f $::bench::buf($n); close $f
+            }
+        }
+    }
+    return $logs
+}
+proc bench::_read {ch n} {
+    append ::bench::buf($n) [read $ch]
+    if {[eof $ch]} { catch {close $ch}; lappend ::bench::done $n }
+}
+# "key value" lines echoed by a deck into a file -> list of rows
+proc bench::rows {file} {
+    if {![file exists $file]} {
+        set log [file rootname $file].log; set tail ""
+        if {[file exists $log]} { set f [open $log]; set tail [lrange [split [read $f] \n] end-6 end]; close $f }
+        error "no results from ngspice: $file; log ends: [join $tail { | }]"
+    }
+    set f [open $file]; set rows {}
+    foreach l [split [read $f] \n] { if {[llength $l]} { lappend rows $l } }
+    close $f
+    return $rows
+}
+# least-squares line through (x, y) pairs; returns {slope intercept maxdev}
+proc bench::fit {xs ys} {
+    set n [llength $xs]; set sx 0; set sy 0; set sxx 0; set sxy 0
+    foreach x $xs y $ys { set sx [expr {$sx+$x}]; set sy [expr {$sy+$y}]; set sxx [expr {$sxx+$x*$x}]; set sxy [expr {$sxy+$x*$y}] }
+    set sl [expr {($n*$sxy-$sx*$sy)/($n*$sxx-$sx*$sx)}]; set ic [expr {($sy-$sl*$sx)/$n}]
+    set d 0; foreach x $xs y $ys { set d [expr {max($d, abs($y-$ic-$sl*$x))}] }
+    list $sl $ic $d
+}
+# results label of a netlist kind with an optional planted fault
+proc bench::tag {netlist fault} { expr {$fault eq "" ? $netlist : "${netlist}_$fault"} }

@@ -1,0 +1,185 @@
+# Benches of the differencing cell (absdiff), ngspice fallback runner.
+# One deck template; the benches differ in the operand pairs they apply and
+# the figures they compute. Output per point: out at the end of the
+# integrate phase minus out just before the reset switch opens.
+
+# operand pairs: list of {va vb}
+proc tb::absdiff_points {kind n} {
+    set pts {}
+    switch $kind {
+        transfer {
+            for {set i 0} {$i < $n} {incr i} { for {set j 0} {$j < $n} {incr j} {
+                lappend pts [list [expr {0.3+1.2*$i/($n-1)}] [expr {0.3+1.2*$j/($n-1)}]]
+            }}
+            # pairs one resolved difference apart, both orders, at three levels
+            foreach v {0.3 0.9 1.49} { lappend pts [list $v [expr {$v+0.01}]] [list [expr {$v+0.01}] $v] }
+        }
+        transfer_mc {
+            foreach p {{0.3 1.5} {0.3 0.9} {0.9 1.5} {0.9 0.91} {0.9 0.9}} {
+                lassign $p a b; lappend pts [list $a $b] [list $b $a]
+            }
+        }
+        resolution {
+            foreach base {{0.3 0.3} {0.9 0.9} {1.5 1.5} {0.9 0.4}} {
+                lassign $base a b
+                lappend pts [list $a $b]
+                foreach d {0.002 0.005 0.01 0.02} {
+                    set s [expr {$b >= 1.5 - 1e-9 || $b < $a ? -1 : 1}]
+                    lappend pts [list $a [expr {$b + $s*$d}]]
+                }
+            }
+        }
+        diagonal {
+            foreach v {0.3 0.5 0.7 0.9 1.1 1.3 1.5} { lappend pts [list 0.3 $v] [list $v 0.3] }
+        }
+    }
+    return $pts
+}
+# one deck: nsamp Monte Carlo samples (0: no mismatch) of all points
+proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile} {
+    array set S $Sl
+    set p [bench::phases $Sl]
+    set tend [dict get $p end]
+    set d [bench::header $c "absdiff bench"]
+    append d ".include $dut\n" [bench::supplies $Sl] [bench::clocks $Sl]
+    append d "va va 0 0.9\nvs vs 0 0.9\n"
+    append d "xd va vs out vref p1 p1b p2 p2b preb clk rst vbp vbn vcn vcp vdd 0 absdiff\n"
+    set na {}; set nb {}
+    foreach pt $pts { lappend na [lindex $pt 0]; lappend nb [lindex $pt 1] }
+    append d ".control\nset noaskquit\n"
+    append d "compose pa values $na\ncompose pb values $nb\n"
+    append d "let npt = [llength $pts]\nlet nsamp = [expr {max($nsamp,1)}]\nlet s = 0\n"
+    if {$nsamp > 0} { append d "setseed $seed\n" }
+    append d "while s < nsamp\n"
+    if {$nsamp > 0} { append d "  reset\n" }
+    append d "  let k = 0\n  while k < npt\n"
+    append d "    alter va dc = pa\[k\]\n    alter vs dc = pb\[k\]\n"
+    append d "    tran 0.25n [format %.2f $tend]n\n"
+    append d "    meas tran o0 find v(out) at=[format %.2f [expr {[dict get $p rst]-0.5}]]n\n"
+    append d "    meas tran o1 find v(out) at=[format %.2f [expr {$tend-0.3}]]n\n"
+    append d "    let xa = pa\[k\]\n    let xb = pb\[k\]\n"
+    append d "    echo \"\$&s \$&xa \$&xb \$&o0 \$&o1\" >> $resfile\n"
+    append d "    destroy all\n    let k = k + 1\n  end\n  let s = s + 1\nend\nquit\n.endc\n.end\n"
+    return $d
+}
+# run points at a corner (split over decks for MC); returns rows
+# {sample va vb dout}
+proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
+    array set S $Sl
+    set c [bench::corner $clabel]
+    set decks {}
+    set chunks [expr {$nsamp > 0 ? min($bench::jobs, $nsamp) : 1}]
+    for {set i 0} {$i < $chunks} {incr i} {
+        set ns [expr {$nsamp > 0 ? ($nsamp/$chunks + ($i < $nsamp%$chunks)) : 0}]
+        set name [string map {. _ - m} $clabel]_$i
+        file delete [file join $dir $name.res]
+        dict set decks $name [tb::absdiff_deck $Sl $c $dut $pts $ns [expr {$seed + $i}] $name.res]
+    }
+    bench::run $dir $decks
+    set rows {}
+    set i 0
+    foreach name [dict keys $decks] {
+        foreach r [bench::rows [file join $dir $name.res]] {
+            lassign $r s a b o0 o1
+            if {![string is double -strict $o1] || ![string is double -strict $o0]} { error "$name: bad output row '$r'" }
+            lappend rows [list "$i.$s" $a $b [expr {$o1-$o0}]]
+        }
+        incr i
+    }
+    if {[llength $rows] != [llength $pts]*max(1,$nsamp)} {
+        error "absdiff at $clabel: [llength $rows] of [expr {[llength $pts]*max(1,$nsamp)}] points came back"
+    }
+    return $rows
+}
+# transfer figures of one sample's rows: gain, offset, NL % FS, asymmetry mV
+proc tb::transfer_figs {rows} {
+    set xs {}; set ys {}
+    foreach r $rows { lassign $r - a b o; lappend xs [expr {abs($a-$b)}]; lappend ys $o; set out([format %.4f,%.4f $a $b]) $o }
+    lassign [bench::fit $xs $ys] g ic dev
+    set fs [expr {$g*1.2}]
+    set asym 0
+    foreach r $rows {
+        lassign $r - a b o
+        set k [format %.4f,%.4f $b $a]
+        if {[info exists out($k)]} { set asym [expr {max($asym, abs($o - $out($k)))}] }
+    }
+    dict create gain $g offset_mV [expr {$ic*1e3}] nl_pct [expr {100.0*$dev/$fs}] asym_mV [expr {1e3*$asym/$g}]
+}
+proc tb::by_sample {rows} {
+    set d {}
+    foreach r $rows { dict lappend d [lindex $r 0] $r }
+    return $d
+}
+# bench absdiff_transfer (+ absdiff_range): NL, asymmetry, gain, range
+proc tb::absdiff_transfer {Sl clabel netlist fault dir resdir opts} {
+    array set S $Sl
+    set c [bench::corner $clabel]
+    set dut [bench::dut $netlist $fault $dir]
+    set tag [bench::tag $netlist $fault]
+    if {[dict get $c mc] > 0} {
+        set rows [tb::absdiff_run $Sl $clabel $dut [tb::absdiff_points transfer_mc 0] $dir [dict get $c mc] [dict get $opts seed]]
+        set asym {}; set nl {}
+        dict for {s r} [tb::by_sample $rows] { lappend asym [dict get [tb::transfer_figs $r] asym_mV] }
+        set figs [dict create asym_mV [tcl::mathfunc::max {*}$asym] asym_mean_mV [math::statistics::mean $asym] \
+            asym_sigma_mV [math::statistics::stdev $asym] samples [llength $asym]]
+        results::write [results::path $resdir absdiff_transfer $tag $clabel] absdiff_transfer $tag $clabel $figs
+        return $figs
+    }
+    set kind [dict get $opts points]
+    set rows [tb::absdiff_run $Sl $clabel $dut [tb::absdiff_points $kind [dict get $opts grid]] $dir 0 0]
+    set figs [tb::transfer_figs $rows]
+    results::write [results::path $resdir absdiff_transfer $tag $clabel] absdiff_transfer $tag $clabel $figs
+    # range: widest [lo, hi] inside the tested 0.3..1.5 V whose points meet the NL limit
+    set lim [dict get $opts nl_limit]
+    set lo 0.3; set hi 1.5
+    while {$hi - $lo > 0.2} {
+        set sub {}
+        foreach r $rows { lassign $r - a b; if {min($a,$b) >= $lo-1e-9 && max($a,$b) <= $hi+1e-9} { lappend sub $r } }
+        if {[dict get [tb::transfer_figs $sub] nl_pct] <= $lim} break
+        if {$lo < 1.5 - $hi} { set hi [expr {$hi-0.1}] } else { set lo [expr {$lo+0.1}] }
+    }
+    results::write [results::path $resdir absdiff_range $tag $clabel] absdiff_range $tag $clabel \
+        [dict create range_lo $lo range_hi $hi]
+    return $figs
+}
+# bench absdiff_resolution: smallest step (2, 5, 10, 20 mV) whose output step
+# exceeds 3 x (offset spread + kT/C noise), at |dV| = 0 and 0.5 V; offset
+# spread: the spread of the dV = 0 output over levels (corners) or its
+# sigma over samples (Monte Carlo)
+proc tb::absdiff_resolution {Sl clabel netlist fault dir resdir opts} {
+    array set S $Sl
+    set c [bench::corner $clabel]
+    set dut [bench::dut $netlist $fault $dir]
+    set tag [bench::tag $netlist $fault]
+    set pts [tb::absdiff_points resolution 0]
+    set rows [tb::absdiff_run $Sl $clabel $dut $pts $dir [dict get $c mc] [dict get $opts seed]]
+    set T [expr {[dict get $c temp] + 273.15}]
+    # kT/C of the four sampling events on C1 (docs/sizing.md), output-referred at gain 1
+    set vn [expr {sqrt(4*1.380649e-23*$T/$S(c12_F))}]
+    set zeros {}
+    foreach r $rows { lassign $r s a b o; if {abs($a-$b) < 1e-9} { lappend zeros $o } }
+    set spread [expr {[dict get $c mc] > 0 ? 3*[math::statistics::stdev $zeros] : [tcl::mathfunc::max {*}$zeros] - [tcl::mathfunc::min {*}$zeros]}]
+    set err [expr {$spread + 3*$vn}]
+    set res 1e3
+    foreach dmv {2 5 10 20} {
+        set d [expr {$dmv*1e-3}]; set ok 1
+        dict for {s rs} [tb::by_sample $rows] {
+            foreach base {{0.3 0.3} {0.9 0.9} {1.5 1.5} {0.9 0.4}} {
+                lassign $base a b
+                set o0 ""; set od ""
+                foreach r $rs {
+                    lassign $r - ra rb o
+                    if {abs($ra-$a) < 1e-9 && abs($rb-$b) < 1e-9} { set o0 $o }
+                    if {abs($ra-$a) < 1e-9 && abs(abs($rb-$b)-$d) < 1e-9} { set od $o }
+                }
+                # every step widens |va - vb|: the output must rise by more than the error
+                set step [expr {$od - $o0}]
+                if {$step <= $err} { set ok 0 }
+            }
+        }
+        if {$ok} { set res $dmv; break }
+    }
+    set figs [dict create resolved_mV $res err_mV [expr {$err*1e3}] spread_mV [expr {$spread*1e3}] noise_mV [expr {$vn*1e3}]]
+    results::write [results::path $resdir absdiff_resolution $tag $clabel] absdiff_resolution $tag $clabel $figs
+    return $figs
+}

@@ -56,6 +56,9 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | ota_pmir_l_um | 4 | um | pmos mirror L |
 | ota_pcas_w_um | 4.5 | um | pmos cascode W: 2 I/(kp Vov^2) L, Vov = 0.2 V |
 | ota_pcas_l_um | 1 | um | pmos cascode L |
+| bias_vcn_V | 1.82 | V | vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = 0.5681 V |
+| bias_vcp_V | 2.03 | V | vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2 |
+| vdd_V | 3.3 | V | supply |
 | cmp_latch_n_w_um | 2 | um | StrongARM nmos latch W |
 | cmp_latch_p_w_um | 2 | um | StrongARM pmos latch W |
 | cmp_tail_w_um | 4 | um | StrongARM clocked tail W |
