@@ -484,11 +484,11 @@ set vtail [expr {$Vref - [vgs n [expr {max($Iota/2*1e6/$Win,0.05)}]] - ([D vthn_
 size bias_vcn_V [format %.2f [expr {$vtail + 0.25 + [D vthn_vsb(tt,27,1.0)] + 0.2}]] V "vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = [fmt $vtail] V"
 size bias_vcp_V [format %.2f [expr {$VDD - 0.45 - [D vthp(tt,27)] - 0.2}]] V "vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2"
 size vdd_V $VDD V "supply"
-# comparator latch and reset devices, logic gates: small, speed set by the
-# latch regeneration (tau = C/gm, a few 100 ps); minimum sizes suffice
-size cmp_latch_n_w_um 2.0 um "StrongARM nmos latch W"
-size cmp_latch_p_w_um 2.0 um "StrongARM pmos latch W"
-size cmp_tail_w_um 4.0 um "StrongARM clocked tail W"
+# comparator latch and tails, logic gates: small, speed set by the latch
+# regeneration (tau = C/gm, a few 100 ps); near-minimum sizes suffice
+size cmp_latch_n_w_um 1.0 um "double-tail latch nmos W"
+size cmp_latch_p_w_um 2.0 um "double-tail latch pmos W"
+size cmp_tail_w_um 2.0 um "double-tail clocked tails W"
 size logic_n_w_um 0.6 um "logic nmos W (L 0.45)"
 size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
 

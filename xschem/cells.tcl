@@ -21,25 +21,23 @@ cell nor2 {a in b in y out vdd io vss io} {
     xp1 pmos {d m g a s vdd b vdd} {w 2*$size(logic_p_w_um) l 0.40}
     xp2 pmos {d y g b s m b vdd} {w 2*$size(logic_p_w_um) l 0.40}
 }
-cell nand2 {a in b in y out vdd io vss io} {
-    xn1 nmos {d y g a s m b vss} {w 2*$size(logic_n_w_um) l 0.45}
-    xn2 nmos {d m g b s vss b vss} {w 2*$size(logic_n_w_um) l 0.45}
-    xp1 pmos {d y g a s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
-    xp2 pmos {d y g b s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
-}
-# StrongARM comparator: xa falls when inp > inn (clk high evaluates)
-cell cmp {inp in inn in clk in xa out xb out vdd io vss io} {
-    xt  nmos {d tl g clk s vss b vss} {w $size(cmp_tail_w_um) l 0.45}
-    xi1 nmos {d da g inp s tl b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
-    xi2 nmos {d db g inn s tl b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
-    xn1 nmos {d xa g xb s da b vss} {w $size(cmp_latch_n_w_um) l 0.45}
-    xn2 nmos {d xb g xa s db b vss} {w $size(cmp_latch_n_w_um) l 0.45}
-    xp1 pmos {d xa g xb s vdd b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
-    xp2 pmos {d xb g xa s vdd b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
-    xr1 pmos {d xa g clk s vdd b vdd} {w 1 l 0.40}
-    xr2 pmos {d xb g clk s vdd b vdd} {w 1 l 0.40}
-    xr3 pmos {d da g clk s vdd b vdd} {w 1 l 0.40}
-    xr4 pmos {d db g clk s vdd b vdd} {w 1 l 0.40}
+# double-tail comparator (Schinkel 2007): the input pair integrates onto fn/fp,
+# a separate latch decides, so the kickback on inp/inn is common-mode.
+# clk high evaluates; outp rises when inp > inn; both outputs low in reset.
+cell cmp {inp in inn in clk in outp out outn out vdd io vss io} {
+    xck inv {a clk y clkb vdd vdd vss vss} {}
+    xt1 nmos {d t1 g clk s vss b vss} {w $size(cmp_tail_w_um) l 0.45}
+    xi1 nmos {d fn g inp s t1 b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
+    xi2 nmos {d fp g inn s t1 b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
+    xr1 pmos {d fn g clk s vdd b vdd} {w 1 l 0.40}
+    xr2 pmos {d fp g clk s vdd b vdd} {w 1 l 0.40}
+    xt2 pmos {d t2 g clkb s vdd b vdd} {w $size(cmp_tail_w_um) l 0.40}
+    xp1 pmos {d outp g outn s t2 b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
+    xp2 pmos {d outn g outp s t2 b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
+    xn1 nmos {d outp g outn s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
+    xn2 nmos {d outn g outp s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
+    xm1 nmos {d outp g fn s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
+    xm2 nmos {d outn g fp s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
 }
 # telescopic OTA: inverting input vg, reference vr; biases vbn (tail),
 # vcn/vcp (cascodes); wide-swing cascoded PMOS mirror
@@ -65,7 +63,7 @@ cell store {wl io we in vs io vss io} {
 # top-plate steering. Tops go to the word's virtual ground vg or to vref.
 # The comparator fires in a short clk pulse between p1 and p2, after the
 # bottom plates are sampled, so its kickback on fa/fb is undone when it
-# resets; an SR latch (q = fa > fb) holds the decision through p2.
+# resets; a NOR SR latch (q = fa > fb) holds the decision through p2.
 cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in vbp in vdd io vss io} {
     xfa pmos {d vss g va s fa b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xfb pmos {d vss g vs s fb b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
@@ -79,9 +77,9 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in v
     xt2a tg {a b2 b fa en p2 enb p2b vdd vdd vss vss} {}
     xc1 cap {top t1 bot b1} {w $size(c12_side_um) l $size(c12_side_um)}
     xc2 cap {top t2 bot b2} {w $size(c12_side_um) l $size(c12_side_um)}
-    xcmp cmp {inp fa inn fb clk clk xa xa xb xb vdd vdd vss vss} {}
-    xl1 nand2 {a xa b qb y q vdd vdd vss vss} {}
-    xl2 nand2 {a xb b q y qb vdd vdd vss vss} {}
+    xcmp cmp {inp fa inn fb clk clk outp cp outn cn vdd vdd vss vss} {}
+    xl1 nor2 {a cn b qb y q vdd vdd vss vss} {}
+    xl2 nor2 {a cp b q y qb vdd vdd vss vss} {}
     xg1 nor2 {a p2b b qb y s1g vdd vdd vss vss} {}
     xg2 nor2 {a p2b b q y s2g vdd vdd vss vss} {}
     xi1 inv {a s1g y s1r vdd vdd vss vss} {}

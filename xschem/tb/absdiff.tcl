@@ -54,7 +54,8 @@ proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile} {
     if {$nsamp > 0} { append d "  reset\n" }
     append d "  let k = 0\n  while k < npt\n"
     append d "    alter va dc = pa\[k\]\n    alter vs dc = pb\[k\]\n"
-    append d "    tran 0.25n [format %.2f $tend]n\n"
+    # 0.1 ns steps: at 0.25 ns the comparator decision at 7 mV came out wrong numerically
+    append d "    tran 0.1n [format %.2f $tend]n\n"
     append d "    meas tran o0 find v(out) at=[format %.2f [expr {[dict get $p rst]-0.5}]]n\n"
     append d "    meas tran o1 find v(out) at=[format %.2f [expr {$tend-0.3}]]n\n"
     append d "    let xa = pa\[k\]\n    let xb = pb\[k\]\n"
@@ -68,21 +69,35 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     array set S $Sl
     set c [bench::corner $clabel]
     set decks {}
-    set chunks [expr {$nsamp > 0 ? min($bench::jobs, $nsamp) : 1}]
-    for {set i 0} {$i < $chunks} {incr i} {
-        set ns [expr {$nsamp > 0 ? ($nsamp/$chunks + ($i < $nsamp%$chunks)) : 0}]
-        set name [string map {. _ - m} $clabel]_$i
-        file delete [file join $dir $name.res]
-        dict set decks $name [tb::absdiff_deck $Sl $c $dut $pts $ns [expr {$seed + $i}] $name.res]
+    set base [string map {. _ - m} $clabel]
+    if {$nsamp > 0} {
+        # Monte Carlo: samples split over decks, each deck its own seed
+        set chunks [expr {min($bench::jobs, $nsamp)}]
+        for {set i 0} {$i < $chunks} {incr i} {
+            set ns [expr {$nsamp/$chunks + ($i < $nsamp%$chunks)}]
+            file delete [file join $dir ${base}_$i.res]
+            dict set decks ${base}_$i [list $pts [tb::absdiff_deck $Sl $c $dut $pts $ns [expr {$seed + $i}] ${base}_$i.res]]
+        }
+    } else {
+        # corners: points split over decks
+        set chunks [expr {min($bench::jobs, [llength $pts])}]
+        for {set i 0} {$i < $chunks} {incr i} {
+            set sub {}
+            for {set k $i} {$k < [llength $pts]} {incr k $chunks} { lappend sub [lindex $pts $k] }
+            file delete [file join $dir ${base}_$i.res]
+            dict set decks ${base}_$i [list $sub [tb::absdiff_deck $Sl $c $dut $sub 0 0 ${base}_$i.res]]
+        }
     }
-    bench::run $dir $decks
+    set texts {}
+    dict for {n v} $decks { dict set texts $n [lindex $v 1] }
+    bench::run $dir $texts
     set rows {}
     set i 0
     foreach name [dict keys $decks] {
         foreach r [bench::rows [file join $dir $name.res]] {
             lassign $r s a b o0 o1
             if {![string is double -strict $o1] || ![string is double -strict $o0]} { error "$name: bad output row '$r'" }
-            lappend rows [list "$i.$s" $a $b [expr {$o1-$o0}]]
+            lappend rows [list [expr {$nsamp > 0 ? "$i.$s" : 0}] $a $b [expr {$o1-$o0}]]
         }
         incr i
     }
