@@ -56,12 +56,13 @@ proc bench::dut {netlist fault dir} {
     return $f
 }
 # deck header: models for the corner (mismatch libraries for Monte Carlo)
-proc bench::header {c title} {
+proc bench::header {c title {gmin 1e-12}} {
     set m [dict get $c mos]; set k [dict get $c cap]
     set sfx [expr {[dict get $c mc] > 0 ? "_mismatch" : ""}]
-    # gmin 1e-15: the default 1e-12 S across every junction is a ~1 pA leak
-    # that the devices do not have (it alone droops a 380 fF node 2 mV/ms)
-    return "* $title\n.lib cornerMOShv.lib $m$sfx\n.lib cornerCAP.lib $k$sfx\n.temp [dict get $c temp]\n.option method=gear gmin=1e-15\n"
+    # leakage benches pass gmin 1e-15: the default 1e-12 S across every
+    # junction is a ~1 pA leak the devices do not have (2 mV/ms on 380 fF);
+    # fast benches keep the default, which the kit's op needs at some corners
+    return "* $title\n.lib cornerMOShv.lib $m$sfx\n.lib cornerCAP.lib $k$sfx\n.temp [dict get $c temp]\n.option method=gear gmin=$gmin\n"
 }
 # supply, reference, biases (bench-only ideal sources into the cells' own
 # diode devices) and the search phases of one cycle starting at t0
@@ -70,7 +71,10 @@ proc bench::supplies {Sl} {
     set s "vdd vdd 0 $S(vdd_V)\nvref vref 0 $S(vref_V)\n"
     append s "ibp vbp 0 $S(fol_i_A)\nxdbp vbp vbp vdd vdd sg13_hv_pmos w=$S(src_w_um)u l=$S(src_l_um)u ng=1 m=1\n"
     append s "ibn vdd vbn $S(ota_itail_A)\nxdbn vbn vbn 0 0 sg13_hv_nmos w=$S(ota_tail_w_um)u l=$S(ota_tail_l_um)u ng=1 m=1\n"
-    append s "vcn vcn 0 $S(bias_vcn_V)\nvcp vcp 0 $S(bias_vcp_V)\n"
+    append s "vcn vcn 0 $S(bias_vcn_V)\nvcp vcp 0 $S(bias_vcp_V)\nvpre vpre 0 $S(bias_vpre_V)\n"
+    # bias lines carry the array's wiring capacitance; a kit MIM stands in for
+    # it (without it the lone diode node stalls ngspice at some corners)
+    append s "xcbp vbp vdd cap_cmim w=20u l=20u\nxcbn vbn 0 cap_cmim w=20u l=20u\n"
     return $s
 }
 # phase times (ns) from the sizes: precharge 1-9, rst falls 3 ns before the
@@ -91,7 +95,8 @@ proc bench::clocks {Sl} {
     set p [bench::phases $Sl]; set V $S(vdd_V)
     set s ""
     append s [bench::pulse vrst rst $V 0 [dict get $p rst] 1e6]
-    append s [bench::pulse vpre preb $V 0 [dict get $p pre0] [dict get $p pre1]]
+    # precharge edges 2 ns: a realistic driver, and ngspice stalls on 0.5 ns ones
+    append s [bench::pulse vpreb preb $V 0 [dict get $p pre0] [dict get $p pre1] 2.0]
     append s [bench::pulse vp1 p1 $V 0 [dict get $p p1] 1e6]
     append s [bench::pulse vp1b p1b 0 $V [dict get $p p1] 1e6]
     append s [bench::pulse vclk clk 0 $V [dict get $p clk0] [dict get $p clk1]]

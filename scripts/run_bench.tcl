@@ -2,7 +2,7 @@
 # for the spec checker.
 #   tclsh scripts/run_bench.tcl -bench absdiff_transfer -corners {mos_tt.cap_typ.27 ...}
 #       ?-netlist schematic? ?-fault c1_plus30? ?-results results? ?-work build/sim?
-#       ?-grid 7? ?-points transfer? ?-seed 11? ?-jobs N?
+#       ?-grid 7? ?-points transfer? ?-seed 11? ?-jobs N? ?-set {t_sample_s 80e-9}?
 # Monte Carlo: a corner label mcN.mos_tt.cap_typ.27 runs N samples.
 package require math::statistics
 source [file join [file dirname [info script]] bench_lib.tcl]
@@ -11,7 +11,7 @@ namespace eval tb {}
 foreach f [glob [file join $::root xschem tb *.tcl]] { source $f }
 
 array set o {-bench "" -corners mos_tt.cap_typ.27 -netlist schematic -fault "" -results results
-             -work build/sim -grid 7 -points transfer -seed 11 -jobs ""}
+             -work build/sim -grid 7 -points transfer -seed 11 -jobs "" -set ""}
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "run_bench: unknown option $k"; exit 2 }
     set o($k) $v
@@ -26,6 +26,8 @@ foreach row [spec_check::load_spec [file join $::root spec spec.tcl]] {
     foreach ch [dict get $row checks] { set LIM([lindex $ch 0]) [lindex $ch 2] }
 }
 array set S [bench::sizes]
+# -set {key value ...}: what-if runs on bench-level quantities (phase times)
+foreach {k v} $o(-set) { if {![info exists S($k)]} { puts stderr "run_bench: no size $k"; exit 2 }; set S($k) $v }
 set opts [dict create grid $o(-grid) points $o(-points) seed $o(-seed) nl_limit $LIM(nl_pct)]
 set tag [expr {$o(-fault) eq "" ? $o(-netlist) : "$o(-netlist)_$o(-fault)"}]
 set rc 0

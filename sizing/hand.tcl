@@ -114,7 +114,7 @@ size c12_F $Cu F "C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter
 # 0.012 uA per square where gmid_pfol was measured, x 1.7 (the prototype with
 # L = 8 um, 0.17 uA per square, had gm/Id 13 instead of 34 and settled 10x
 # slower). W/L >= If/0.02 uA, W*L = WLf.
-set If 0.75e-6
+set If 1.0e-6
 set WLmin_f [expr {$If/0.02e-6}]
 set Lf [expr {floor(sqrt($WLf/$WLmin_f)*2)/2.0}]
 set ngf [expr {int(ceil($WLf/$Lf/10.0))}]
@@ -202,9 +202,14 @@ foreach c $CORNERS { foreach t $TEMPS {
     set ref [expr {$t < 0 ? "ss,-40" : ($t > 50 ? "ff,85" : "tt,27")}]
     set vt {}; foreach vb {0 0.5 1.0 1.5} { lappend vt $vb [D vthp_vbs($ref,$vb)] }
     set shift [expr {[D vthp($c,$t)] - [D vthp_vbs($ref,0)]}]
-    set m [expr {$VDD - $Vov_src - [folout $vt $shift $VHI]}]
-    if {$m < $worst} { set worst $m; set wc "$c,$t" }
+    set top [folout $vt $shift $VHI]
+    set m [expr {$VDD - $Vov_src - $top}]
+    if {$m < $worst} { set worst $m; set wc "$c,$t"; set topmax $top }
 }}
+# precharge level: just above the highest follower output (0.2 V margin), not
+# VDD: every search recharges the bottom-plate nodes from their value to it
+set Vpre [expr {ceil(($topmax + 0.2)*20)/20.0}]
+size bias_vpre_V $Vpre V "precharge level: highest follower output (1.5 V in, $wc) + 0.2 V"
 check "validity VDD-Vdsat-Vout(1.5 V) with body effect, worst $wc (V)" $worst >= 0.2 V "follower and its source saturated"
 # nonlinearity of the follower from the body effect (tt table), best-line fit
 set vt {}; foreach vb {0 0.5 1.0 1.5} { lappend vt $vb [D vthp_vbs(tt,27,$vb)] }
@@ -497,8 +502,13 @@ size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
 # =============================================================================
 # comparator: dynamic, ~40 fF switched per decision per element at 1/Tsearch
 set Icmp [expr {4*40e-15*$VDD/$tsearch}]
-set Iword [expr {$Iota + 8*$If + $Ip + $Ic + $Icmp}]
-check "supply current per word (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators"
+# precharge: each search lifts both bottom-plate nodes of every element from
+# the follower level (mid-range input) to Vpre; charge C_node (Vpre - F(0.9 V))
+set Fmid [folout [list 0 [D vthp_vbs(tt,27,0)] 0.5 [D vthp_vbs(tt,27,0.5)] 1.0 [D vthp_vbs(tt,27,1.0)] 1.5 [D vthp_vbs(tt,27,1.5)]] 0 0.9]
+set Ipre [expr {4*2*$Cfol*($Vpre - $Fmid)/$tsearch}]
+note "current" "per word: OTA [fmt [expr {$Iota*1e6}]], followers [fmt [expr {8*$If*1e6}]], WTA [fmt [expr {($Ip+$Ic)*1e6}]], comparators [fmt [expr {$Icmp*1e6}]], precharge [fmt [expr {$Ipre*1e6}]] uA (C_node [fmt $Cfol] F, Vpre - F(0.9 V) = [fmt [expr {$Vpre-$Fmid}]] V)"
+set Iword [expr {$Iota + 8*$If + $Ip + $Ic + $Icmp + $Ipre}]
+check "supply current per word (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators + precharge"
 # area: MIM (between Metal5 and TopMetal1) sits over the devices, so an element
 # takes the larger of its capacitor and device areas. Device footprint:
 # W_total*(L + 0.9 um source/drain) x 1.5 for spacing, wells and taps;

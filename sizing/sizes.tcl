@@ -2,29 +2,30 @@
 # The one source of device sizes: schematics, layout generators and the behavioural fit read it.
 set size(c12_side_um) 16.5 ;# um, C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*(Avt_p/Af)^2, b=2*(Acmim*FS)^2, s2=(asym/3.5)^2
 set size(c12_F) 4.11e-13 ;# F, C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter)
-set size(fol_w_um) 9.5 ;# um, follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = 276.2 um2
-set size(fol_l_um) 2.5 ;# um, follower L
-set size(fol_ng) 12 ;# -, fingers, <= 10 um each
+set size(fol_w_um) 10 ;# um, follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = 276.2 um2
+set size(fol_l_um) 2 ;# um, follower L
+set size(fol_ng) 14 ;# -, fingers, <= 10 um each
 set size(cmp_in_w_um) 20.5 ;# um, comparator input pair W: 2*Avt_n^2/sigma_pair^2 / L, sigma_pair = sqrt(sigma_e^2 - (latch/Gpre)^2)
 set size(cmp_in_l_um) 1 ;# um, comparator input L
 set size(c3_side_um) 14 ;# um, C3 side: C3 ~ Af*C1 (Af = 0.7477, measured follower gain), not above it
 set size(c3_F) 2.962e-13 ;# F, C3
 set size(vref_V) 1.2 ;# V, virtual ground and dump level; NMOS-pair OTA input common mode
-set size(fol_i_A) 7.5e-07 ;# A, follower bias; 8 per word inside the current budget
+set size(fol_i_A) 1e-06 ;# A, follower bias; 8 per word inside the current budget
+set size(bias_vpre_V) 2.65 ;# V, precharge level: highest follower output (1.5 V in, ss,-40) + 0.2 V
 set size(ota_in_w_um) 64 ;# um, OTA input W: area 128 um2 from the joint offset and timing budget / L
 set size(ota_in_l_um) 2 ;# um, OTA input L
 set size(ota_itail_A) 7e-06 ;# A, word OTA tail current
 set size(t_int_s) 9e-08 ;# s, integrate (swap) phase
 set size(ota_topology) telescopic ;# -, NMOS pair + NMOS cascodes, cascoded PMOS mirror (A0 ~ av^2)
 set size(t_sample_s) 7.5e-08 ;# s, reset + sample phase (comparator decides at its end)
-set size(store_side_um) 4 ;# um, Cs side (small: the Fb gate, 3.557e-13 F, holds most of the charge)
+set size(store_side_um) 4 ;# um, Cs side (small: the Fb gate, 3.495e-13 F, holds most of the charge)
 set size(store_c_F) 2.464e-14 ;# F, Cs
 set size(sw_w_um) 0.3 ;# um, storage switch W (minimum)
 set size(sw_l_um) 0.6 ;# um, storage switch L: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)
 set size(park_V) 0.9 ;# V, write line level during hold
 set size(refresh_period_s) 0.001 ;# s, refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms
 set size(wta_ip_A) 2e-06 ;# A, MP1 current of a winner at L1 = 0
-set size(wta_p1_w_um) 1.5 ;# um, MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 48 um2 (joint offset budget, word sigma 5.2 mV)
+set size(wta_p1_w_um) 1.5 ;# um, MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 48 um2 (joint offset budget, word sigma 5.202 mV)
 set size(wta_p1_l_um) 33 ;# um, MP1 L
 set size(wta_n1_w_um) 2.2 ;# um, MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area
 set size(wta_n1_l_um) 22 ;# um, MN1 L
@@ -39,10 +40,10 @@ set size(tg_n_l_um) 0.45 ;# um, TG nmos L
 set size(tg_p_l_um) 0.4 ;# um, TG pmos L
 set size(top_sw_w_um) 0.6 ;# um, top-plate and reset switch W: L (C+C3)/(T/20 kn Vov), Vov = 1.116 V
 set size(top_sw_l_um) 0.45 ;# um, top-plate and reset switch L
-set size(pre_w_um) 0.9 ;# um, precharge pmos W: 2 I/(kp Vov^2) L, I = 2 C 2 V/8 ns
+set size(pre_w_um) 1 ;# um, precharge pmos W: 2 I/(kp Vov^2) L, I = 2 C 2 V/8 ns
 set size(pre_l_um) 0.4 ;# um, precharge pmos L
-set size(src_w_um) 2 ;# um, follower current source W: area (2 nUt Avt/(0.5 sd Vov))^2 = 15.82 um2, W/L = 2 If/(kp Vov^2)
-set size(src_l_um) 10.5 ;# um, follower current source L
+set size(src_w_um) 2 ;# um, follower current source W: area (2 nUt Avt/(0.5 sd Vov))^2 = 15.55 um2, W/L = 2 If/(kp Vov^2)
+set size(src_l_um) 9 ;# um, follower current source L
 set size(ota_tail_w_um) 4.5 ;# um, tail nmos W: 2 I/(kp Vov^2) L, Vov = 0.2 V
 set size(ota_tail_l_um) 2 ;# um, tail nmos L
 set size(ota_ncas_w_um) 1.5 ;# um, nmos cascode W: 2 I/(kp Vov^2) L, Vov = 0.2 V

@@ -61,16 +61,18 @@ cell store {wl io we in vs io vss io} {
 }
 # one element of a word: followers, C1/C2 with the operand swap, comparator,
 # top-plate steering. Tops go to the word's virtual ground vg or to vref.
+# Precharge lifts the bottom plates to vpre (just above the highest follower
+# output), not VDD: that charge is most of the word's current.
 # The comparator fires in a short clk pulse between p1 and p2, after the
 # bottom plates are sampled, so its kickback on fa/fb is undone when it
 # resets; a NOR SR latch (q = fa > fb) holds the decision through p2.
-cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in vbp in vdd io vss io} {
+cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in vbp in vpre in vdd io vss io} {
     xfa pmos {d vss g va s fa b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xfb pmos {d vss g vs s fb b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xia pmos {d fa g vbp s vdd b vdd} {w $size(src_w_um) l $size(src_l_um)}
     xib pmos {d fb g vbp s vdd b vdd} {w $size(src_w_um) l $size(src_l_um)}
-    xpa pmos {d fa g preb s vdd b vdd} {w $size(pre_w_um) l $size(pre_l_um)}
-    xpb pmos {d fb g preb s vdd b vdd} {w $size(pre_w_um) l $size(pre_l_um)}
+    xpa pmos {d fa g preb s vpre b vdd} {w $size(pre_w_um) l $size(pre_l_um)}
+    xpb pmos {d fb g preb s vpre b vdd} {w $size(pre_w_um) l $size(pre_l_um)}
     xt1a tg {a b1 b fa en p1 enb p1b vdd vdd vss vss} {}
     xt1b tg {a b1 b fb en p2 enb p2b vdd vdd vss vss} {}
     xt2b tg {a b2 b fb en p1 enb p1b vdd vdd vss vss} {}
@@ -90,8 +92,8 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in v
     xs2r nmos {d t2 g s2r s vref b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
 }
 # the single-element differencing cell: slice + OTA + C3 + reset switch
-cell absdiff {va in vs in out out vref io p1 in p1b in p2 in p2b in preb in clk in rst in vbp in vbn in vcn in vcp in vdd io vss io} {
-    xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk vbp vbp vdd vdd vss vss} {}
+cell absdiff {va in vs in out out vref io p1 in p1b in p2 in p2b in preb in clk in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
+    xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk vbp vbp vpre vpre vdd vdd vss vss} {}
     xo ota {vg vg vr vref out out vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
     xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
     xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}

@@ -36,14 +36,16 @@ proc tb::absdiff_points {kind n} {
     return $pts
 }
 # one deck: nsamp Monte Carlo samples (0: no mismatch) of all points
-proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile} {
+proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0}} {
     array set S $Sl
     set p [bench::phases $Sl]
     set tend [dict get $p end]
     set d [bench::header $c "absdiff bench"]
+    # a retry of points where ngspice gave up: tighter reltol, same method
+    if {$retry} { append d ".option reltol=2e-4\n" }
     append d ".include $dut\n" [bench::supplies $Sl] [bench::clocks $Sl]
     append d "va va 0 0.9\nvs vs 0 0.9\n"
-    append d "xd va vs out vref p1 p1b p2 p2b preb clk rst vbp vbn vcn vcp vdd 0 absdiff\n"
+    append d "xd va vs out vref p1 p1b p2 p2b preb clk rst vbp vpre vbn vcn vcp vdd 0 absdiff\n"
     set na {}; set nb {}
     foreach pt $pts { lappend na [lindex $pt 0]; lappend nb [lindex $pt 1] }
     append d ".control\nset noaskquit\n"
@@ -58,8 +60,8 @@ proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile} {
     append d "    tran 0.1n [format %.2f $tend]n\n"
     append d "    meas tran o0 find v(out) at=[format %.2f [expr {[dict get $p rst]-0.5}]]n\n"
     append d "    meas tran o1 find v(out) at=[format %.2f [expr {$tend-0.3}]]n\n"
-    append d "    let xa = pa\[k\]\n    let xb = pb\[k\]\n"
-    append d "    echo \"\$&s \$&xa \$&xb \$&o0 \$&o1\" >> $resfile\n"
+    # the point is named by its index: a failed analysis leaves o0/o1 empty
+    append d "    echo \"\$&s \$&k \$&o0 \$&o1\" >> $resfile\n"
     append d "    destroy all\n    let k = k + 1\n  end\n  let s = s + 1\nend\nquit\n.endc\n.end\n"
     return $d
 }
@@ -91,15 +93,33 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     set texts {}
     dict for {n v} $decks { dict set texts $n [lindex $v 1] }
     bench::run $dir $texts
-    set rows {}
+    set rows {}; set failed {}
     set i 0
     foreach name [dict keys $decks] {
+        set sub [lindex [dict get $decks $name] 0]
         foreach r [bench::rows [file join $dir $name.res]] {
-            lassign $r s a b o0 o1
-            if {![string is double -strict $o1] || ![string is double -strict $o0]} { error "$name: bad output row '$r'" }
+            lassign $r s k o0 o1
+            lassign [lindex $sub [expr {int($k)}]] a b
+            if {[llength $r] != 4 || ![string is double -strict $o1] || ![string is double -strict $o0]} {
+                # ngspice stalled ("timestep too small"): retry this point alone
+                if {$nsamp > 0} { error "$name: sample $s point $a $b failed to converge" }
+                lappend failed [list $a $b]
+                continue
+            }
             lappend rows [list [expr {$nsamp > 0 ? "$i.$s" : 0}] $a $b [expr {$o1-$o0}]]
         }
         incr i
+    }
+    if {[llength $failed]} {
+        file delete [file join $dir ${base}_retry.res]
+        bench::run $dir [dict create ${base}_retry [tb::absdiff_deck $Sl $c $dut $failed 0 0 ${base}_retry.res 1]]
+        foreach r [bench::rows [file join $dir ${base}_retry.res]] {
+            lassign $r s k o0 o1
+            lassign [lindex $failed [expr {int($k)}]] a b
+            if {[llength $r] != 4 || ![string is double -strict $o1] || ![string is double -strict $o0]} { error "${base}_retry: point $a $b failed twice" }
+            lappend rows [list 0 $a $b [expr {$o1-$o0}]]
+        }
+        puts "absdiff at $clabel: [llength $failed] point(s) retried with reltol=2e-4"
     }
     if {[llength $rows] != [llength $pts]*max(1,$nsamp)} {
         error "absdiff at $clabel: [llength $rows] of [expr {[llength $pts]*max(1,$nsamp)}] points came back"

@@ -7,29 +7,30 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 |---|---|---|---|
 | c12_side_um | 16.5 | um | C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*(Avt_p/Af)^2, b=2*(Acmim*FS)^2, s2=(asym/3.5)^2 |
 | c12_F | 4.11e-13 | F | C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter) |
-| fol_w_um | 9.5 | um | follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = 276.2 um2 |
-| fol_l_um | 2.5 | um | follower L |
-| fol_ng | 12 | - | fingers, <= 10 um each |
+| fol_w_um | 10 | um | follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = 276.2 um2 |
+| fol_l_um | 2 | um | follower L |
+| fol_ng | 14 | - | fingers, <= 10 um each |
 | cmp_in_w_um | 20.5 | um | comparator input pair W: 2*Avt_n^2/sigma_pair^2 / L, sigma_pair = sqrt(sigma_e^2 - (latch/Gpre)^2) |
 | cmp_in_l_um | 1 | um | comparator input L |
 | c3_side_um | 14 | um | C3 side: C3 ~ Af*C1 (Af = 0.7477, measured follower gain), not above it |
 | c3_F | 2.962e-13 | F | C3 |
 | vref_V | 1.2 | V | virtual ground and dump level; NMOS-pair OTA input common mode |
-| fol_i_A | 7.5e-07 | A | follower bias; 8 per word inside the current budget |
+| fol_i_A | 1e-06 | A | follower bias; 8 per word inside the current budget |
+| bias_vpre_V | 2.65 | V | precharge level: highest follower output (1.5 V in, ss,-40) + 0.2 V |
 | ota_in_w_um | 64 | um | OTA input W: area 128 um2 from the joint offset and timing budget / L |
 | ota_in_l_um | 2 | um | OTA input L |
 | ota_itail_A | 7e-06 | A | word OTA tail current |
 | t_int_s | 9e-08 | s | integrate (swap) phase |
 | ota_topology | telescopic | - | NMOS pair + NMOS cascodes, cascoded PMOS mirror (A0 ~ av^2) |
 | t_sample_s | 7.5e-08 | s | reset + sample phase (comparator decides at its end) |
-| store_side_um | 4 | um | Cs side (small: the Fb gate, 3.557e-13 F, holds most of the charge) |
+| store_side_um | 4 | um | Cs side (small: the Fb gate, 3.495e-13 F, holds most of the charge) |
 | store_c_F | 2.464e-14 | F | Cs |
 | sw_w_um | 0.3 | um | storage switch W (minimum) |
 | sw_l_um | 0.6 | um | storage switch L: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner) |
 | park_V | 0.9 | V | write line level during hold |
 | refresh_period_s | 0.001 | s | refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms |
 | wta_ip_A | 2e-06 | A | MP1 current of a winner at L1 = 0 |
-| wta_p1_w_um | 1.5 | um | MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 48 um2 (joint offset budget, word sigma 5.2 mV) |
+| wta_p1_w_um | 1.5 | um | MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 48 um2 (joint offset budget, word sigma 5.202 mV) |
 | wta_p1_l_um | 33 | um | MP1 L |
 | wta_n1_w_um | 2.2 | um | MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area |
 | wta_n1_l_um | 22 | um | MN1 L |
@@ -44,10 +45,10 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | tg_p_l_um | 0.4 | um | TG pmos L |
 | top_sw_w_um | 0.6 | um | top-plate and reset switch W: L (C+C3)/(T/20 kn Vov), Vov = 1.116 V |
 | top_sw_l_um | 0.45 | um | top-plate and reset switch L |
-| pre_w_um | 0.9 | um | precharge pmos W: 2 I/(kp Vov^2) L, I = 2 C 2 V/8 ns |
+| pre_w_um | 1 | um | precharge pmos W: 2 I/(kp Vov^2) L, I = 2 C 2 V/8 ns |
 | pre_l_um | 0.4 | um | precharge pmos L |
-| src_w_um | 2 | um | follower current source W: area (2 nUt Avt/(0.5 sd Vov))^2 = 15.82 um2, W/L = 2 If/(kp Vov^2) |
-| src_l_um | 10.5 | um | follower current source L |
+| src_w_um | 2 | um | follower current source W: area (2 nUt Avt/(0.5 sd Vov))^2 = 15.55 um2, W/L = 2 If/(kp Vov^2) |
+| src_l_um | 9 | um | follower current source L |
 | ota_tail_w_um | 4.5 | um | tail nmos W: 2 I/(kp Vov^2) L, Vov = 0.2 V |
 | ota_tail_l_um | 2 | um | tail nmos L |
 | ota_ncas_w_um | 1.5 | um | nmos cascode W: 2 I/(kp Vov^2) L, Vov = 0.2 V |
@@ -67,33 +68,34 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 
 | requirement | value | need | margin | ok | why |
 |---|---|---|---|---|---|
-| asymmetry sigma at |dV|=FS (mV) | 1.413 | <= 1.429 | 0.01566 | yes | z=3.5 below 5.0 mV |
+| asymmetry sigma at |dV|=FS (mV) | 1.419 | <= 1.429 | 0.00934 | yes | z=3.5 below 5.0 mV |
 | 10 mV step against 3*sigma_cmp + 3*noise (mV) | 10 | >= 9.148 | 0.8517 | yes | resolution row |
 | OTA tail headroom Vref - Vgs_in(ss,-40,Vsb 0.5) (V) | 0.3382 | >= 0.2 | 0.1382 | yes | tail source saturated |
 | output headroom at single-element full scale (V) | 0.4552 | >= 0.3 | 0.1552 | yes | gain 1 unclipped |
 | C3 halved: NL from clipping (% FS) | 15.86 | >= 3 | 12.86 | yes | planted fault caught with 3x margin |
-| validity VDD-Vdsat-Vout(1.5 V) with body effect, worst ss,-40 (V) | 0.3686 | >= 0.2 | 0.1686 | yes | follower and its source saturated |
-| NL share of the follower body effect (% FS) | 0.06581 | <= 0.25 | 0.1842 | yes | rest of the budget to the OTA |
+| validity VDD-Vdsat-Vout(1.5 V) with body effect, worst ss,-40 (V) | 0.3665 | >= 0.2 | 0.1665 | yes | follower and its source saturated |
+| NL share of the follower body effect (% FS) | 0.07022 | <= 0.25 | 0.1798 | yes | rest of the budget to the OTA |
 | word OTA settling, integrate phase / tau at ss 85 C | 3.142 | >= 3 | 0.1419 | yes | gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm |
 | NL share of the OTA (telescopic, % FS) | 0.01774 | <= 0.25 | 0.2323 | yes | A0 variation over the output swing |
 | telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V) | 0.08349 | >= 0 | 0.08349 | yes | output never goes below Vref |
-| follower settle: sample phase / tau_f | 3.012 | >= 3 | 0.01246 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
-| droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.421 | <= 5 | 2.579 | yes | all corners, 0.3/0.9/1.5 V |
-| 4x switch: smallest worst-value pedestal over corners (mV) | 9.083 | >= 6 | 3.083 | yes | planted fault caught at every corner |
-| WTA yield at 20 mV, 8 words all at the margin (%) | 98.13 | >= 95 | 3.134 | yes | spec 95 %, sized for 98 % |
+| follower settle: sample phase / tau_f | 3.812 | >= 3 | 0.8124 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
+| droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.46 | <= 5 | 2.54 | yes | all corners, 0.3/0.9/1.5 V |
+| 4x switch: smallest worst-value pedestal over corners (mV) | 9.231 | >= 6 | 3.231 | yes | planted fault caught at every corner |
+| WTA yield at 20 mV, 8 words all at the margin (%) | 98.13 | >= 95 | 3.129 | yes | spec 95 %, sized for 98 % |
 | search time sample + integrate + WTA (ns) | 190 | <= 200 | 10 | yes | decision row |
-| supply current per word (uA) | 18.78 | <= 20 | 1.221 | yes | OTA + 8 followers + WTA + comparators |
-| array area estimate (mm2) | 0.06225 | <= 0.065 | 0.002751 | yes | caps over devices, footprints x 1.5, 20 % wiring |
+| supply current per word (uA) | 42.56 | <= 50 | 7.442 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| array area estimate (mm2) | 0.06437 | <= 0.065 | 0.0006316 | yes | caps over devices, footprints x 1.5, 20 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1097 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.2194 mV rms
 - swing: OTA output ceiling with cascoded PMOS load: VDD - 2 Vdsat = 2.9 V
 - word: word L1 is linear up to 1.639 V; larger distances clip (they lose in the WTA)
-- follower: n-well at VDD: large-signal gain 0.7634 (small-signal, measured: 0.7477), NL 0.06581 % FS. Body = source was rejected: the well and Cgb then load the source node (prototype: 130 mV short of settled after 45 ns)
-- offset: word sigma 5.2 mV = WTA 3.184 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.5006; yield 98.13 %
+- follower: n-well at VDD: large-signal gain 0.7634 (small-signal, measured: 0.7477), NL 0.07022 % FS. Body = source was rejected: the well and Cgb then load the source node (prototype: 130 mV short of settled after 45 ns)
+- offset: word sigma 5.202 mV = WTA 3.184 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.505; yield 98.13 %
 - ota: slew rate 22.85 V/us; a 1 V word step slews for 43.77 ns (losers only); beta word 0.1346, single element 0.3059
 - ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 1.095 % FS - rejected; telescopic cascode (L = 1 um) 0.01774 % FS - chosen
-- follower: p2 re-settling leaves 2.692 % of small differences (a gain error) and ~0.7928 mV for large ones: a soft knee of ~0.06607 % FS
-- store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.0203 mV/ms; subthreshold slope 99.79 mV/dec
+- follower: p2 re-settling leaves 1.031 % of small differences (a gain error) and ~0.3036 mV for large ones: a soft knee of ~0.0253 % FS
+- store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.02063 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: MP1 VovP at L1 = 0: 1.475 V; the word current stays above leakage up to L1 ~ 1.375 V, covering the unclipped L1 range
-- area: element 1698 um2 (devices 1415, caps 644.6), word overhead 989.3 um2
+- current: per word: OTA 7, followers 8, WTA 3, comparators 2.779, precharge 21.78 uA (C_node 6.679e-13 F, Vpre - F(0.9 V) = 0.7744 V)
+- area: element 1764 um2 (devices 1470, caps 644.6), word overhead 989.3 um2
