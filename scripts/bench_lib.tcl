@@ -62,7 +62,9 @@ proc bench::header {c title {gmin 1e-12}} {
     # leakage benches pass gmin 1e-15: the default 1e-12 S across every
     # junction is a ~1 pA leak the devices do not have (2 mV/ms on 380 fF);
     # fast benches keep the default, which the kit's op needs at some corners
-    return "* $title\n.lib cornerMOShv.lib $m$sfx\n.lib cornerCAP.lib $k$sfx\n.temp [dict get $c temp]\n.option method=gear gmin=$gmin\n"
+    # reltol 2e-4: at 1e-3 the bias diode node stalled ngspice ("timestep too
+    # small") at some corners and Monte Carlo samples
+    return "* $title\n.lib cornerMOShv.lib $m$sfx\n.lib cornerCAP.lib $k$sfx\n.temp [dict get $c temp]\n.option method=gear gmin=$gmin reltol=2e-4\n"
 }
 # supply, reference, biases (bench-only ideal sources into the cells' own
 # diode devices) and the search phases of one cycle starting at t0
@@ -72,19 +74,17 @@ proc bench::supplies {Sl} {
     append s "ibp vbp 0 $S(fol_i_A)\nxdbp vbp vbp vdd vdd sg13_hv_pmos w=$S(src_w_um)u l=$S(src_l_um)u ng=1 m=1\n"
     append s "ibn vdd vbn $S(ota_itail_A)\nxdbn vbn vbn 0 0 sg13_hv_nmos w=$S(ota_tail_w_um)u l=$S(ota_tail_l_um)u ng=1 m=1\n"
     append s "vcn vcn 0 $S(bias_vcn_V)\nvcp vcp 0 $S(bias_vcp_V)\nvpre vpre 0 $S(bias_vpre_V)\n"
-    # bias lines carry the array's wiring capacitance; a kit MIM stands in for
-    # it (without it the lone diode node stalls ngspice at some corners)
-    append s "xcbp vbp vdd cap_cmim w=20u l=20u\nxcbn vbn 0 cap_cmim w=20u l=20u\n"
+
     return $s
 }
 # phase times (ns) from the sizes: precharge 1-9, rst falls 3 ns before the
-# end of the sample phase, p1 1.5 ns before, the comparator pulse straddles
-# it, p2 starts 2.5 ns after and lasts t_int
+# end of the sample phase, p1 1.5 ns before, the comparator pulse (3 ns)
+# straddles it, p2 starts 3.5 ns after and lasts t_int
 proc bench::phases {Sl} {
     array set S $Sl
     set ts [expr {$S(t_sample_s)*1e9}]; set ti [expr {$S(t_int_s)*1e9}]
     dict create pre0 1 pre1 9 rst [expr {$ts-3}] p1 [expr {$ts-1.5}] clk0 [expr {$ts-0.5}] \
-        clk1 [expr {$ts+1.5}] p2a [expr {$ts+2.5}] p2b [expr {$ts+2.5+$ti}] end [expr {$ts+2.5+$ti}]
+        clk1 [expr {$ts+2.5}] p2a [expr {$ts+3.5}] p2b [expr {$ts+3.5+$ti}] end [expr {$ts+3.5+$ti}]
 }
 proc bench::pulse {name node v0 v1 t0 t1 {tr 0.5}} {
     # v0 before t0, v1 from t0 to t1, v0 after
@@ -100,6 +100,8 @@ proc bench::clocks {Sl} {
     append s [bench::pulse vp1 p1 $V 0 [dict get $p p1] 1e6]
     append s [bench::pulse vp1b p1b 0 $V [dict get $p p1] 1e6]
     append s [bench::pulse vclk clk 0 $V [dict get $p clk0] [dict get $p clk1]]
+    # latch strobe: late in the comparator pulse, once it has resolved
+    append s [bench::pulse vstb stb 0 $V [expr {[dict get $p clk0]+1.5}] [dict get $p clk1]]
     append s [bench::pulse vp2 p2 0 $V [dict get $p p2a] [dict get $p p2b]]
     append s [bench::pulse vp2b p2b $V 0 [dict get $p p2a] [dict get $p p2b]]
     return $s
@@ -153,7 +155,9 @@ proc bench::rows {file} {
 proc bench::fit {xs ys} {
     set n [llength $xs]; set sx 0; set sy 0; set sxx 0; set sxy 0
     foreach x $xs y $ys { set sx [expr {$sx+$x}]; set sy [expr {$sy+$y}]; set sxx [expr {$sxx+$x*$x}]; set sxy [expr {$sxy+$x*$y}] }
-    set sl [expr {($n*$sxy-$sx*$sy)/($n*$sxx-$sx*$sx)}]; set ic [expr {($sy-$sl*$sx)/$n}]
+    # one x value only: no slope to fit, take 1 (figures then stay unscaled)
+    if {abs($n*$sxx-$sx*$sx) < 1e-18} { set sl 1.0 } else { set sl [expr {($n*$sxy-$sx*$sy)/($n*$sxx-$sx*$sx)}] }
+    set ic [expr {($sy-$sl*$sx)/$n}]
     set d 0; foreach x $xs y $ys { set d [expr {max($d, abs($y-$ic-$sl*$x))}] }
     list $sl $ic $d
 }

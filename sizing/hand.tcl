@@ -489,11 +489,18 @@ set vtail [expr {$Vref - [vgs n [expr {max($Iota/2*1e6/$Win,0.05)}]] - ([D vthn_
 size bias_vcn_V [format %.2f [expr {$vtail + 0.25 + [D vthn_vsb(tt,27,1.0)] + 0.2}]] V "vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = [fmt $vtail] V"
 size bias_vcp_V [format %.2f [expr {$VDD - 0.45 - [D vthp(tt,27)] - 0.2}]] V "vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2"
 size vdd_V $VDD V "supply"
-# comparator latch and tails, logic gates: small, speed set by the latch
-# regeneration (tau = C/gm, a few 100 ps); near-minimum sizes suffice
-size cmp_latch_n_w_um 1.0 um "double-tail latch nmos W"
-size cmp_latch_p_w_um 2.0 um "double-tail latch pmos W"
-size cmp_tail_w_um 2.0 um "double-tail clocked tails W"
+# comparator: the first stage integrates the input difference while fn/fp
+# fall ~2.7 V and must finish inside the 3 ns pulse: the tail first pulls the
+# input pair's source node (its Cgs, ~120 fF) down by ~1.2 V. A starved tail
+# (60 uA) and 1 um2 latch devices were tried and left the latch unresolved
+# at the strobe; near-minimum devices resolve in ~1 ns. Their offset over the
+# small first-stage gain (~6 mV sigma in a 16-sample Monte Carlo) is the open
+# item of the comparator: a preamp or offset storage is the next step.
+size cmp_tail_w_um 2.0 um "comparator first-stage tail W"
+size cmp_tail_l_um 0.45 um "tail L"
+size cmp_latch_n_w_um 1.0 um "latch and stage-2 input nmos W"
+size cmp_latch_p_w_um 2.0 um "latch pmos W"
+size cmp_latch_l_um 0.45 um "latch L"
 size logic_n_w_um 0.6 um "logic nmos W (L 0.45)"
 size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
 

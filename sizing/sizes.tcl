@@ -55,8 +55,10 @@ set size(ota_pcas_l_um) 1 ;# um, pmos cascode L
 set size(bias_vcn_V) 1.82 ;# V, vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = 0.5681 V
 set size(bias_vcp_V) 2.03 ;# V, vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2
 set size(vdd_V) 3.3 ;# V, supply
-set size(cmp_latch_n_w_um) 1 ;# um, double-tail latch nmos W
-set size(cmp_latch_p_w_um) 2 ;# um, double-tail latch pmos W
-set size(cmp_tail_w_um) 2 ;# um, double-tail clocked tails W
+set size(cmp_tail_w_um) 2 ;# um, comparator first-stage tail W
+set size(cmp_tail_l_um) 0.45 ;# um, tail L
+set size(cmp_latch_n_w_um) 1 ;# um, latch and stage-2 input nmos W
+set size(cmp_latch_p_w_um) 2 ;# um, latch pmos W
+set size(cmp_latch_l_um) 0.45 ;# um, latch L
 set size(logic_n_w_um) 0.6 ;# um, logic nmos W (L 0.45)
 set size(logic_p_w_um) 1.2 ;# um, logic pmos W (L 0.40)

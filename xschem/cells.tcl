@@ -15,6 +15,12 @@ cell inv {a in y out vdd io vss io} {
     xn nmos {d y g a s vss b vss} {w $size(logic_n_w_um) l 0.45}
     xp pmos {d y g a s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
 }
+cell nand2 {a in b in y out vdd io vss io} {
+    xn1 nmos {d y g a s m b vss} {w 2*$size(logic_n_w_um) l 0.45}
+    xn2 nmos {d m g b s vss b vss} {w 2*$size(logic_n_w_um) l 0.45}
+    xp1 pmos {d y g a s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
+    xp2 pmos {d y g b s vdd b vdd} {w $size(logic_p_w_um) l 0.40}
+}
 cell nor2 {a in b in y out vdd io vss io} {
     xn1 nmos {d y g a s vss b vss} {w $size(logic_n_w_um) l 0.45}
     xn2 nmos {d y g b s vss b vss} {w $size(logic_n_w_um) l 0.45}
@@ -26,18 +32,18 @@ cell nor2 {a in b in y out vdd io vss io} {
 # clk high evaluates; outp rises when inp > inn; both outputs low in reset.
 cell cmp {inp in inn in clk in outp out outn out vdd io vss io} {
     xck inv {a clk y clkb vdd vdd vss vss} {}
-    xt1 nmos {d t1 g clk s vss b vss} {w $size(cmp_tail_w_um) l 0.45}
+    xt1 nmos {d t1 g clk s vss b vss} {w $size(cmp_tail_w_um) l $size(cmp_tail_l_um)}
     xi1 nmos {d fn g inp s t1 b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
     xi2 nmos {d fp g inn s t1 b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
     xr1 pmos {d fn g clk s vdd b vdd} {w 1 l 0.40}
     xr2 pmos {d fp g clk s vdd b vdd} {w 1 l 0.40}
-    xt2 pmos {d t2 g clkb s vdd b vdd} {w $size(cmp_tail_w_um) l 0.40}
-    xp1 pmos {d outp g outn s t2 b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
-    xp2 pmos {d outn g outp s t2 b vdd} {w $size(cmp_latch_p_w_um) l 0.40}
-    xn1 nmos {d outp g outn s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
-    xn2 nmos {d outn g outp s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
-    xm1 nmos {d outp g fn s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
-    xm2 nmos {d outn g fp s vss b vss} {w $size(cmp_latch_n_w_um) l 0.45}
+    xt2 pmos {d t2 g clkb s vdd b vdd} {w 2 l 0.40}
+    xp1 pmos {d outp g outn s t2 b vdd} {w $size(cmp_latch_p_w_um) l $size(cmp_latch_l_um)}
+    xp2 pmos {d outn g outp s t2 b vdd} {w $size(cmp_latch_p_w_um) l $size(cmp_latch_l_um)}
+    xn1 nmos {d outp g outn s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
+    xn2 nmos {d outn g outp s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
+    xm1 nmos {d outp g fn s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
+    xm2 nmos {d outn g fp s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
 }
 # telescopic OTA: inverting input vg, reference vr; biases vbn (tail),
 # vcn/vcp (cascodes); wide-swing cascoded PMOS mirror
@@ -65,8 +71,10 @@ cell store {wl io we in vs io vss io} {
 # output), not VDD: that charge is most of the word's current.
 # The comparator fires in a short clk pulse between p1 and p2, after the
 # bottom plates are sampled, so its kickback on fa/fb is undone when it
-# resets; a NOR SR latch (q = fa > fb) holds the decision through p2.
-cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in vbp in vpre in vdd io vss io} {
+# resets; a NAND SR latch (q = fa > fb), strobed by stb once the
+# comparator has resolved (both its outputs rise together at first), holds
+# the decision through p2.
+cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in stb in vbp in vpre in vdd io vss io} {
     xfa pmos {d vss g va s fa b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xfb pmos {d vss g vs s fb b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xia pmos {d fa g vbp s vdd b vdd} {w $size(src_w_um) l $size(src_l_um)}
@@ -80,8 +88,10 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in v
     xc1 cap {top t1 bot b1} {w $size(c12_side_um) l $size(c12_side_um)}
     xc2 cap {top t2 bot b2} {w $size(c12_side_um) l $size(c12_side_um)}
     xcmp cmp {inp fa inn fb clk clk outp cp outn cn vdd vdd vss vss} {}
-    xl1 nor2 {a cn b qb y q vdd vdd vss vss} {}
-    xl2 nor2 {a cp b q y qb vdd vdd vss vss} {}
+    xs1 nand2 {a cp b stb y sb vdd vdd vss vss} {}
+    xs2 nand2 {a cn b stb y rb vdd vdd vss vss} {}
+    xl1 nand2 {a sb b qb y q vdd vdd vss vss} {}
+    xl2 nand2 {a rb b q y qb vdd vdd vss vss} {}
     xg1 nor2 {a p2b b qb y s1g vdd vdd vss vss} {}
     xg2 nor2 {a p2b b q y s2g vdd vdd vss vss} {}
     xi1 inv {a s1g y s1r vdd vdd vss vss} {}
@@ -92,8 +102,8 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in v
     xs2r nmos {d t2 g s2r s vref b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
 }
 # the single-element differencing cell: slice + OTA + C3 + reset switch
-cell absdiff {va in vs in out out vref io p1 in p1b in p2 in p2b in preb in clk in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
-    xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk vbp vbp vpre vpre vdd vdd vss vss} {}
+cell absdiff {va in vs in out out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
+    xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vpre vpre vdd vdd vss vss} {}
     xo ota {vg vg vr vref out out vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
     xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
     xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}

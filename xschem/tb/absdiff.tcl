@@ -29,6 +29,9 @@ proc tb::absdiff_points {kind n} {
                 }
             }
         }
+        near {
+            foreach v {0.3 0.9 1.49} { lappend pts [list $v [expr {$v+0.01}]] [list [expr {$v+0.01}] $v] }
+        }
         diagonal {
             foreach v {0.3 0.5 0.7 0.9 1.1 1.3 1.5} { lappend pts [list 0.3 $v] [list $v 0.3] }
         }
@@ -36,22 +39,24 @@ proc tb::absdiff_points {kind n} {
     return $pts
 }
 # one deck: nsamp Monte Carlo samples (0: no mismatch) of all points
-proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0}} {
+proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0} {skip 0}} {
     array set S $Sl
     set p [bench::phases $Sl]
     set tend [dict get $p end]
     set d [bench::header $c "absdiff bench"]
     # a retry of points where ngspice gave up: tighter reltol, same method
-    if {$retry} { append d ".option reltol=2e-4\n" }
+    if {$retry} { append d ".option reltol=5e-5\n" }
     append d ".include $dut\n" [bench::supplies $Sl] [bench::clocks $Sl]
     append d "va va 0 0.9\nvs vs 0 0.9\n"
-    append d "xd va vs out vref p1 p1b p2 p2b preb clk rst vbp vpre vbn vcn vcp vdd 0 absdiff\n"
+    append d "xd va vs out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd 0 absdiff\n"
     set na {}; set nb {}
     foreach pt $pts { lappend na [lindex $pt 0]; lappend nb [lindex $pt 1] }
     append d ".control\nset noaskquit\n"
     append d "compose pa values $na\ncompose pb values $nb\n"
     append d "let npt = [llength $pts]\nlet nsamp = [expr {max($nsamp,1)}]\nlet s = 0\n"
     if {$nsamp > 0} { append d "setseed $seed\n" }
+    # replay of Monte Carlo sample 'skip' of this seed: draw and discard the ones before
+    for {set i 0} {$i < $skip} {incr i} { append d "reset\n" }
     append d "while s < nsamp\n"
     if {$nsamp > 0} { append d "  reset\n" }
     append d "  let k = 0\n  while k < npt\n"
@@ -101,26 +106,33 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
             lassign $r s k o0 o1
             lassign [lindex $sub [expr {int($k)}]] a b
             if {[llength $r] != 4 || ![string is double -strict $o1] || ![string is double -strict $o0]} {
-                # ngspice stalled ("timestep too small"): retry this point alone
-                if {$nsamp > 0} { error "$name: sample $s point $a $b failed to converge" }
-                lappend failed [list $a $b]
+                # ngspice stalled ("timestep too small"): retry this point alone,
+                # for Monte Carlo with the same sample replayed
+                lappend failed [list $i $name [expr {int($s)}] $a $b]
                 continue
             }
-            lappend rows [list [expr {$nsamp > 0 ? "$i.$s" : 0}] $a $b [expr {$o1-$o0}]]
+            lappend rows [list [expr {$nsamp > 0 ? "$i.[expr {int($s)}]" : 0}] $a $b [expr {$o1-$o0}]]
         }
         incr i
     }
-    if {[llength $failed]} {
-        file delete [file join $dir ${base}_retry.res]
-        bench::run $dir [dict create ${base}_retry [tb::absdiff_deck $Sl $c $dut $failed 0 0 ${base}_retry.res 1]]
-        foreach r [bench::rows [file join $dir ${base}_retry.res]] {
-            lassign $r s k o0 o1
-            lassign [lindex $failed [expr {int($k)}]] a b
-            if {[llength $r] != 4 || ![string is double -strict $o1] || ![string is double -strict $o0]} { error "${base}_retry: point $a $b failed twice" }
-            lappend rows [list 0 $a $b [expr {$o1-$o0}]]
-        }
-        puts "absdiff at $clabel: [llength $failed] point(s) retried with reltol=2e-4"
+    set retry {}
+    foreach f $failed {
+        lassign $f i name s a b
+        set rn ${name}_retry_${s}_[string map {. p} $a]_[string map {. p} $b]
+        file delete [file join $dir $rn.res]
+        set ns [expr {$nsamp > 0 ? 1 : 0}]
+        dict set retry $rn [tb::absdiff_deck $Sl $c $dut [list [list $a $b]] $ns [expr {$seed + $i}] $rn.res 1 $s]
+        dict set rinfo $rn $f
     }
+    if {[dict size $retry]} { bench::run $dir $retry }
+    dict for {rn f} [expr {[dict size $retry] ? $rinfo : {}}] {
+        lassign $f i name s a b
+        set r [lindex [bench::rows [file join $dir $rn.res]] 0]
+        lassign $r - - o0 o1
+        if {[llength $r] != 4 || ![string is double -strict $o1] || ![string is double -strict $o0]} { error "$rn: point $a $b failed twice" }
+        lappend rows [list [expr {$nsamp > 0 ? "$i.$s" : 0}] $a $b [expr {$o1-$o0}]]
+    }
+    if {[llength $failed]} { puts "absdiff at $clabel: [llength $failed] point(s) retried with reltol=5e-5" }
     if {[llength $rows] != [llength $pts]*max(1,$nsamp)} {
         error "absdiff at $clabel: [llength $rows] of [expr {[llength $pts]*max(1,$nsamp)}] points came back"
     }
@@ -152,7 +164,8 @@ proc tb::absdiff_transfer {Sl clabel netlist fault dir resdir opts} {
     set dut [bench::dut $netlist $fault $dir]
     set tag [bench::tag $netlist $fault]
     if {[dict get $c mc] > 0} {
-        set rows [tb::absdiff_run $Sl $clabel $dut [tb::absdiff_points transfer_mc 0] $dir [dict get $c mc] [dict get $opts seed]]
+        set kind [expr {[dict get $opts points] eq "transfer" ? "transfer_mc" : [dict get $opts points]}]
+        set rows [tb::absdiff_run $Sl $clabel $dut [tb::absdiff_points $kind 0] $dir [dict get $c mc] [dict get $opts seed]]
         set asym {}; set nl {}
         dict for {s r} [tb::by_sample $rows] { lappend asym [dict get [tb::transfer_figs $r] asym_mV] }
         set figs [dict create asym_mV [tcl::mathfunc::max {*}$asym] asym_mean_mV [math::statistics::mean $asym] \

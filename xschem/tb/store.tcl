@@ -9,14 +9,14 @@ proc tb::store_deck {Sl c dut resfile} {
     set d [bench::header $c "store droop bench" 1e-15]
     append d ".include $dut\n" [bench::supplies $Sl]
     # search phases idle: followers biased, switches open
-    append d "vp1 p1 0 0\nvp1b p1b 0 $V\nvp2 p2 0 0\nvp2b p2b 0 $V\nvpreb preb 0 $V\nvclk clk 0 0\nvva va 0 0.9\n"
+    append d "vp1 p1 0 0\nvp1b p1b 0 $V\nvp2 p2 0 0\nvp2b p2b 0 $V\nvpreb preb 0 $V\nvclk clk 0 0\nvstb stb 0 0\nvva va 0 0.9\n"
     append d [bench::pulse vwe we 0 $V 10 1000]
     set i 0
     foreach v {0.3 0.9 1.5} {
         # the write line carries the value, then returns to the park level
         append d "vwl$i wl$i 0 pwl(0 $v 1020n $v 1030n $S(park_V))\n"
         append d "xst$i wl$i we vs$i 0 store\n"
-        append d "xsl$i va vs$i vref vref p1 p1b p2 p2b preb clk vbp vpre vdd 0 slice\n"
+        append d "xsl$i va vs$i vref vref p1 p1b p2 p2b preb clk stb vbp vpre vdd 0 slice\n"
         incr i
     }
     append d ".control\nset noaskquit\ntran 1n 1.0012m 0 2u\n"

@@ -60,9 +60,11 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | bias_vcn_V | 1.82 | V | vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = 0.5681 V |
 | bias_vcp_V | 2.03 | V | vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2 |
 | vdd_V | 3.3 | V | supply |
-| cmp_latch_n_w_um | 1 | um | double-tail latch nmos W |
-| cmp_latch_p_w_um | 2 | um | double-tail latch pmos W |
-| cmp_tail_w_um | 2 | um | double-tail clocked tails W |
+| cmp_tail_w_um | 2 | um | comparator first-stage tail W |
+| cmp_tail_l_um | 0.45 | um | tail L |
+| cmp_latch_n_w_um | 1 | um | latch and stage-2 input nmos W |
+| cmp_latch_p_w_um | 2 | um | latch pmos W |
+| cmp_latch_l_um | 0.45 | um | latch L |
 | logic_n_w_um | 0.6 | um | logic nmos W (L 0.45) |
 | logic_p_w_um | 1.2 | um | logic pmos W (L 0.40) |
 
