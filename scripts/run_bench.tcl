@@ -37,6 +37,7 @@ foreach c $o(-corners) {
     file mkdir $dir $o(-results)
     if {[catch {tb::$o(-bench) [array get S] $c $o(-netlist) $o(-fault) $dir $o(-results) $opts} figs]} {
         puts "run_bench: $o(-bench) $c: ERROR $figs"
+        if {[info exists ::env(KENMATCH_DEBUG)]} { puts $::errorInfo }
         set rc 1
         continue
     }

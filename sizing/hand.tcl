@@ -114,7 +114,7 @@ size c12_F $Cu F "C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter
 # 0.012 uA per square where gmid_pfol was measured, x 1.7 (the prototype with
 # L = 8 um, 0.17 uA per square, had gm/Id 13 instead of 34 and settled 10x
 # slower). W/L >= If/0.02 uA, W*L = WLf.
-set If 1.0e-6
+set If 1.25e-6
 set WLmin_f [expr {$If/0.02e-6}]
 set Lf [expr {floor(sqrt($WLf/$WLmin_f)*2)/2.0}]
 set ngf [expr {int(ceil($WLf/$Lf/10.0))}]

@@ -10,7 +10,7 @@ set size(cmp_in_l_um) 1 ;# um, comparator input L
 set size(c3_side_um) 14 ;# um, C3 side: C3 ~ Af*C1 (Af = 0.7477, measured follower gain), not above it
 set size(c3_F) 2.962e-13 ;# F, C3
 set size(vref_V) 1.2 ;# V, virtual ground and dump level; NMOS-pair OTA input common mode
-set size(fol_i_A) 1e-06 ;# A, follower bias; 8 per word inside the current budget
+set size(fol_i_A) 1.25e-06 ;# A, follower bias; 8 per word inside the current budget
 set size(bias_vpre_V) 2.65 ;# V, precharge level: highest follower output (1.5 V in, ss,-40) + 0.2 V
 set size(ota_in_w_um) 64 ;# um, OTA input W: area 128 um2 from the joint offset and timing budget / L
 set size(ota_in_l_um) 2 ;# um, OTA input L
@@ -43,7 +43,7 @@ set size(top_sw_l_um) 0.45 ;# um, top-plate and reset switch L
 set size(pre_w_um) 1 ;# um, precharge pmos W: 2 I/(kp Vov^2) L, I = 2 C 2 V/8 ns
 set size(pre_l_um) 0.4 ;# um, precharge pmos L
 set size(src_w_um) 2 ;# um, follower current source W: area (2 nUt Avt/(0.5 sd Vov))^2 = 15.55 um2, W/L = 2 If/(kp Vov^2)
-set size(src_l_um) 9 ;# um, follower current source L
+set size(src_l_um) 8 ;# um, follower current source L
 set size(ota_tail_w_um) 4.5 ;# um, tail nmos W: 2 I/(kp Vov^2) L, Vov = 0.2 V
 set size(ota_tail_l_um) 2 ;# um, tail nmos L
 set size(ota_ncas_w_um) 1.5 ;# um, nmos cascode W: 2 I/(kp Vov^2) L, Vov = 0.2 V

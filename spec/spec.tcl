@@ -64,7 +64,7 @@
   checks {{i_word_uA <= 50.0}}
   unit uA  bench word_current
   cond "VDD current of one word averaged over back-to-back search cycles, precharge charge included (bias generation shared, counted per word)"
-  revised "20 -> 50 uA. A floating-gate value needs no buffer; a value on cap_cmim must be buffered every search, and the buffer must move the sampling capacitors' bottom plates. Each search recharges 8 bottom-plate nodes per word (C1/C2 plus the follower source, ~0.67 pF each, C1 sized by the asymmetry row) by ~0.77 V to the precharge level: ~22 uA at 190 ns per search, on top of the OTA (7), followers (8), WTA (3) and comparators (~3): 42.6 uA in the hand analysis (docs/sizing.md), +17 % margin. Holding 20 uA would need ~2x slower searches or ~5x worse asymmetry."
+  revised "20 -> 50 uA. A floating-gate value needs no buffer; a value on cap_cmim must be buffered every search, and the buffer must move the sampling capacitors' bottom plates. Each search recharges 8 bottom-plate nodes per word (C1/C2 plus the follower source, ~0.67 pF each, C1 sized by the asymmetry row) by ~0.77 V to the precharge level: ~22 uA at 190 ns per search, on top of the OTA (7), followers (10), WTA (3) and comparators (~3): 44.4 uA in the hand analysis (docs/sizing.md), +13 % margin. Holding 20 uA would need ~2x slower searches or ~5x worse asymmetry."
 }
 {
   id area  brief "Array area: <= 0.05 mm2"

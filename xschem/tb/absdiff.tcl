@@ -150,6 +150,8 @@ proc tb::transfer_figs {rows} {
         set k [format %.4f,%.4f $b $a]
         if {[info exists out($k)]} { set asym [expr {max($asym, abs($o - $out($k)))}] }
     }
+    # a dead cell (no slope) has no full scale: report it as 100 % FS off
+    if {$fs <= 1e-6} { return [dict create gain $g offset_mV [expr {$ic*1e3}] nl_pct 100.0 asym_mV [expr {1e3*$asym}]] }
     dict create gain $g offset_mV [expr {$ic*1e3}] nl_pct [expr {100.0*$dev/$fs}] asym_mV [expr {1e3*$asym/$g}]
 }
 proc tb::by_sample {rows} {
@@ -177,12 +179,19 @@ proc tb::absdiff_transfer {Sl clabel netlist fault dir resdir opts} {
     set rows [tb::absdiff_run $Sl $clabel $dut [tb::absdiff_points $kind [dict get $opts grid]] $dir 0 0]
     set figs [tb::transfer_figs $rows]
     results::write [results::path $resdir absdiff_transfer $tag $clabel] absdiff_transfer $tag $clabel $figs
-    # range: widest [lo, hi] inside the tested 0.3..1.5 V whose points meet the NL limit
+    # range (the operand grid only): widest [lo, hi] inside the tested 0.3..1.5 V
+    # whose points meet the NL limit
+    if {$kind ne "transfer"} { return $figs }
     set lim [dict get $opts nl_limit]
     set lo 0.3; set hi 1.5
     while {$hi - $lo > 0.2} {
-        set sub {}
-        foreach r $rows { lassign $r - a b; if {min($a,$b) >= $lo-1e-9 && max($a,$b) <= $hi+1e-9} { lappend sub $r } }
+        set sub {}; set dv {}
+        foreach r $rows {
+            lassign $r - a b
+            if {min($a,$b) >= $lo-1e-9 && max($a,$b) <= $hi+1e-9} { lappend sub $r; lappend dv [format %.3f [expr {abs($a-$b)}]] }
+        }
+        # a range needs at least three distinct differences to fit a line
+        if {[llength [lsort -unique $dv]] < 3} { set lo 1.5; set hi 0.3; break }
         if {[dict get [tb::transfer_figs $sub] nl_pct] <= $lim} break
         if {$lo < 1.5 - $hi} { set hi [expr {$hi-0.1}] } else { set lo [expr {$lo+0.1}] }
     }

@@ -1,0 +1,52 @@
+# CI short form of the cell benches: every bench of the storage element and
+# the differencing cell at typical and two extremes, the spec check on the
+# rows they measure, and the planted faults, which must FAIL their row.
+#   tclsh scripts/ci_sim.tcl ?-results results/ci? ?-jobs N?
+# Ends with "sim: N passed, M failed".
+set root [file normalize [file join [file dirname [info script]] ..]]
+array set o [list -results results/ci -jobs "" -grid 7]
+foreach {k v} $argv { set o($k) $v }
+set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
+set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
+set pass 0; set fail 0
+proc step {what cmd} {
+    global pass fail
+    set t0 [clock seconds]
+    set rc [catch {exec -ignorestderr {*}$cmd 2>@1} out]
+    puts $out
+    puts "-- $what: [expr {$rc ? "exit [lindex $::errorCode 2]" : "ok"}] ([expr {[clock seconds]-$t0}] s)"
+    return [list $rc $out]
+}
+proc bench {name args} {
+    global root o jobs corners
+    step "$name" [list tclsh $root/scripts/run_bench.tcl -bench $name -results $o(-results) {*}$jobs {*}$args]
+}
+file delete -force $o(-results)
+# clean design: every bench at three corners
+foreach b {store_droop absdiff_transfer absdiff_resolution} {
+    lassign [bench $b -corners $corners -grid $o(-grid)] rc
+    if {$rc} { incr fail } else { incr pass }
+}
+# spec check of the rows these benches measure
+lassign [step "spec check, schematic" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
+    -results $o(-results) -netlist schematic -corners $corners -rows {range nonlinearity asymmetry resolution droop}]] rc out
+if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n > 0} { incr pass } else { incr fail }
+# planted faults: each must fail its row (and the run must produce figures)
+foreach {fault b pts row} {
+    c1_plus30 absdiff_transfer transfer_mc asymmetry
+    c3_half   absdiff_transfer diagonal    nonlinearity
+    sw_x4     store_droop      transfer    droop
+} {
+    lassign [bench $b -corners mos_tt.cap_typ.27 -fault $fault -points $pts] rc
+    lassign [step "spec check, fault $fault (must fail $row)" [list tclsh $root/scripts/spec_check.tcl \
+        -spec $root/spec/spec.tcl -results $o(-results) -netlist schematic_$fault \
+        -corners mos_tt.cap_typ.27 -rows $row]] rc2 out
+    # caught: the check ran on real figures and the row failed
+    if {$rc == 0 && $rc2 == 1 && [regexp {\| FAIL} $out] && ![regexp {missing} $out]} {
+        puts "fault $fault: caught by $row"; incr pass
+    } else {
+        puts "fault $fault: NOT caught by $row"; incr fail
+    }
+}
+puts "sim: $pass passed, $fail failed"
+exit [expr {$fail > 0}]

@@ -6,12 +6,15 @@ the four slices of a word charge-sum into one amplifier, giving the word's L1 di
 winner-take-all cell per word (one PMOS, three NMOS, shared common-drain node) picks the
 smallest distance. Devices: sg13_hv_nmos, sg13_hv_pmos, cap_cmim only.
 
-Status: milestone 1 — hand analysis from measured device data, the fixed specification table,
-the specification checker and CI. Schematics, benches, layout and the behavioural view follow
-(issues 3–7).
+Status: milestone 1 done (hand analysis from measured device data, the fixed specification
+table, the specification checker, CI). The storage element and the differencing cell exist as
+xschem schematics with ngspice benches (droop, transfer/nonlinearity/asymmetry/range,
+resolution) run by a Tcl fallback runner at typical and two extreme corners, with the planted
+faults. Open: the comparator's offset in Monte Carlo (see docs/design.md), CACE datasheets, the
+word/WTA/array, layout and the behavioural view (issues 3–7).
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
-    make setup datasheet      # main job: sizing summary and specification table (later: full CACE datasheet)
+    make setup datasheet      # main job: sizing, spec table, cell benches over the 45-corner grid (results/sim)
     make setup test           # the tests (what CI runs through .ci/run)
 
 `make setup` checks the tools and creates a CACE venv in `.venv` (PyPI `cace`). tcllib is
@@ -26,8 +29,22 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `spec` | prints `spec/spec.tcl`, the specification table (single source of every limit) |
 | `unit` | tcltest unit tests (spec checker, results parser, sizing faults) |
 | `sizing-check` | re-measures the devices and redoes the sizing; committed data must agree within 2 % |
-| `test` | CI short form: unit + sizing-check; ends with `test: N passed, M failed` |
+| `schematics` | xschem schematics and symbols generated from `xschem/cells.tcl` + `sizes.tcl` |
+| `cells-check` | committed `.sch`/`.sym` are current; xschem netlists equal the cell descriptions |
+| `sim` | ngspice fallback runner: every cell bench over the full corner grid, then the spec check |
+| `sim-test` | CI short form: 3 corners, spec check, planted faults (C1 +30 %, C3 halved, switch x4) |
+| `mc` | Monte Carlo (`N=40` default, fixed seed) of the differencing cell |
+| `test` | CI: unit, sizing-check, cells-check, sim-test; ends with `test: N passed, M failed` |
 | `datasheet` | main job |
+
+## Circuits and benches
+Cells are described once in `xschem/cells.tcl` (instances, pins, sizes as expressions of
+`sizing/sizes.tcl`); `make schematics` writes the xschem `.sch`/`.sym`, and `make cells-check`
+proves the xschem netlists equal the descriptions. Benches are Tcl deck generators in
+`xschem/tb/` run by `scripts/run_bench.tcl` (corners `mos_XX.cap_YYY.T`, Monte Carlo
+`mcN.mos_tt.cap_typ.27`, planted faults `-fault c1_plus30|c3_half|sw_x4`); each writes results
+files that `scripts/spec_check.tcl` holds against `spec/spec.tcl`. CACE datasheets are not
+yet written: the fallback runner is what runs today.
 
 ## Layout of the tree
     spec/     specification table         sizing/   device data, hand analysis, sizes.tcl

@@ -38,9 +38,13 @@ docs/sizing.md, generated from measured device data; none is typed here.
 
 ## Phases and the amplifier's offset
 - phi1 (reset + sample): C3 shorted (OTA in unity gain), C1/C2 tops at Vref (a low-impedance
-  reference, bench-supplied for now), bottoms precharged high then settled on Fa / Fb.
-  The comparator fires after the reset switch opens (its kickback then only disturbs nodes
-  that settle again in phi2).
+  reference, bench-supplied for now), bottoms precharged to Vpre (just above the highest
+  follower output; precharging to VDD would cost twice the charge) then settled on Fa / Fb.
+- Between phi1 and phi2 (3 ns): the bottom-plate switches are open, the double-tail comparator
+  decides on fa vs fb, and a NAND SR latch strobed late in that window keeps the decision.
+  A StrongARM on the same nodes was tried first: its kickback on the weakly driven follower
+  outputs (~0.5 V) turned 7 mV decisions around; the double-tail's kickback is common-mode and
+  is undone when it resets, before the followers are used again.
 - phi2 (integrate): bottoms swapped; the selected capacitor's top goes to the virtual ground,
   the other's to Vref.
 - Auto-zeroing the tops at the virtual ground would need the OTA to settle ~3 pF in unity gain
@@ -63,6 +67,13 @@ MN3 is the word's share of the common sink. The smallest L1 draws the largest cu
 wins. Areas come from A_VT so that 8 words with all seven losers at the 20 mV margin pick the
 right winner with >= 99 % (Gaussian integral, not a sweep). The output is restored by an
 inverter per word (issue 4) and encoded to 3 bits.
+
+## Open item: comparator offset
+In a 16-sample Monte Carlo the comparator's offset is ~6 mV sigma (latch offset over a small
+first-stage gain), so 10 mV differences are decided wrongly in some samples: the asymmetry and
+resolution rows fail in Monte Carlo while they pass at every corner. A starved first stage
+(more gain) did not resolve inside the window. Next: a short-enabled preamp, or offset storage
+on the comparator inputs.
 
 ## Search timing
 reset + sample (comparator decides) | integrate (swap) | WTA decide; phase lengths in

@@ -15,7 +15,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | c3_side_um | 14 | um | C3 side: C3 ~ Af*C1 (Af = 0.7477, measured follower gain), not above it |
 | c3_F | 2.962e-13 | F | C3 |
 | vref_V | 1.2 | V | virtual ground and dump level; NMOS-pair OTA input common mode |
-| fol_i_A | 1e-06 | A | follower bias; 8 per word inside the current budget |
+| fol_i_A | 1.25e-06 | A | follower bias; 8 per word inside the current budget |
 | bias_vpre_V | 2.65 | V | precharge level: highest follower output (1.5 V in, ss,-40) + 0.2 V |
 | ota_in_w_um | 64 | um | OTA input W: area 128 um2 from the joint offset and timing budget / L |
 | ota_in_l_um | 2 | um | OTA input L |
@@ -48,7 +48,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | pre_w_um | 1 | um | precharge pmos W: 2 I/(kp Vov^2) L, I = 2 C 2 V/8 ns |
 | pre_l_um | 0.4 | um | precharge pmos L |
 | src_w_um | 2 | um | follower current source W: area (2 nUt Avt/(0.5 sd Vov))^2 = 15.55 um2, W/L = 2 If/(kp Vov^2) |
-| src_l_um | 9 | um | follower current source L |
+| src_l_um | 8 | um | follower current source L |
 | ota_tail_w_um | 4.5 | um | tail nmos W: 2 I/(kp Vov^2) L, Vov = 0.2 V |
 | ota_tail_l_um | 2 | um | tail nmos L |
 | ota_ncas_w_um | 1.5 | um | nmos cascode W: 2 I/(kp Vov^2) L, Vov = 0.2 V |
@@ -75,29 +75,29 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | OTA tail headroom Vref - Vgs_in(ss,-40,Vsb 0.5) (V) | 0.3382 | >= 0.2 | 0.1382 | yes | tail source saturated |
 | output headroom at single-element full scale (V) | 0.4552 | >= 0.3 | 0.1552 | yes | gain 1 unclipped |
 | C3 halved: NL from clipping (% FS) | 15.86 | >= 3 | 12.86 | yes | planted fault caught with 3x margin |
-| validity VDD-Vdsat-Vout(1.5 V) with body effect, worst ss,-40 (V) | 0.3665 | >= 0.2 | 0.1665 | yes | follower and its source saturated |
-| NL share of the follower body effect (% FS) | 0.07022 | <= 0.25 | 0.1798 | yes | rest of the budget to the OTA |
+| validity VDD-Vdsat-Vout(1.5 V) with body effect, worst ss,-40 (V) | 0.3609 | >= 0.2 | 0.1609 | yes | follower and its source saturated |
+| NL share of the follower body effect (% FS) | 0.08219 | <= 0.25 | 0.1678 | yes | rest of the budget to the OTA |
 | word OTA settling, integrate phase / tau at ss 85 C | 3.142 | >= 3 | 0.1419 | yes | gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm |
 | NL share of the OTA (telescopic, % FS) | 0.01774 | <= 0.25 | 0.2323 | yes | A0 variation over the output swing |
 | telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V) | 0.08349 | >= 0 | 0.08349 | yes | output never goes below Vref |
-| follower settle: sample phase / tau_f | 3.812 | >= 3 | 0.8124 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
+| follower settle: sample phase / tau_f | 4.765 | >= 3 | 1.765 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
 | droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.46 | <= 5 | 2.54 | yes | all corners, 0.3/0.9/1.5 V |
 | 4x switch: smallest worst-value pedestal over corners (mV) | 9.231 | >= 6 | 3.231 | yes | planted fault caught at every corner |
 | WTA yield at 20 mV, 8 words all at the margin (%) | 98.13 | >= 95 | 3.129 | yes | spec 95 %, sized for 98 % |
 | search time sample + integrate + WTA (ns) | 190 | <= 200 | 10 | yes | decision row |
-| supply current per word (uA) | 42.56 | <= 50 | 7.442 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| supply current per word (uA) | 44.4 | <= 50 | 5.604 | yes | OTA + 8 followers + WTA + comparators + precharge |
 | array area estimate (mm2) | 0.06437 | <= 0.065 | 0.0006316 | yes | caps over devices, footprints x 1.5, 20 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1097 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.2194 mV rms
 - swing: OTA output ceiling with cascoded PMOS load: VDD - 2 Vdsat = 2.9 V
 - word: word L1 is linear up to 1.639 V; larger distances clip (they lose in the WTA)
-- follower: n-well at VDD: large-signal gain 0.7634 (small-signal, measured: 0.7477), NL 0.07022 % FS. Body = source was rejected: the well and Cgb then load the source node (prototype: 130 mV short of settled after 45 ns)
+- follower: n-well at VDD: large-signal gain 0.7633 (small-signal, measured: 0.7477), NL 0.08219 % FS. Body = source was rejected: the well and Cgb then load the source node (prototype: 130 mV short of settled after 45 ns)
 - offset: word sigma 5.202 mV = WTA 3.184 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.505; yield 98.13 %
 - ota: slew rate 22.85 V/us; a 1 V word step slews for 43.77 ns (losers only); beta word 0.1346, single element 0.3059
 - ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 1.095 % FS - rejected; telescopic cascode (L = 1 um) 0.01774 % FS - chosen
-- follower: p2 re-settling leaves 1.031 % of small differences (a gain error) and ~0.3036 mV for large ones: a soft knee of ~0.0253 % FS
+- follower: p2 re-settling leaves 0.3284 % of small differences (a gain error) and ~0.09674 mV for large ones: a soft knee of ~0.008061 % FS
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.02063 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: MP1 VovP at L1 = 0: 1.475 V; the word current stays above leakage up to L1 ~ 1.375 V, covering the unclipped L1 range
-- current: per word: OTA 7, followers 8, WTA 3, comparators 2.779, precharge 21.78 uA (C_node 6.679e-13 F, Vpre - F(0.9 V) = 0.7744 V)
+- current: per word: OTA 7, followers 10, WTA 3, comparators 2.779, precharge 21.62 uA (C_node 6.679e-13 F, Vpre - F(0.9 V) = 0.7686 V)
 - area: element 1764 um2 (devices 1470, caps 644.6), word overhead 989.3 um2
