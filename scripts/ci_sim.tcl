@@ -13,7 +13,8 @@ proc step {what cmd} {
     global pass fail
     set t0 [clock seconds]
     set rc [catch {exec -ignorestderr {*}$cmd 2>@1} out]
-    puts $out
+    # indented: the sub-checks' own "N passed, M failed" lines are not this run's total
+    puts [regsub -all -line {^} $out "    "]
     puts "-- $what: [expr {$rc ? "exit [lindex $::errorCode 2]" : "ok"}] ([expr {[clock seconds]-$t0}] s)"
     return [list $rc $out]
 }
