@@ -163,3 +163,7 @@ proc bench::fit {xs ys} {
 }
 # results label of a netlist kind with an optional planted fault
 proc bench::tag {netlist fault} { expr {$fault eq "" ? $netlist : "${netlist}_$fault"} }
+# common start of a bench: corner dict, DUT netlist file and results label
+proc bench::prep {clabel netlist fault dir} {
+    list [bench::corner $clabel] [bench::dut $netlist $fault $dir] [bench::tag $netlist $fault]
+}

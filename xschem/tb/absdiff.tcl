@@ -162,9 +162,7 @@ proc tb::by_sample {rows} {
 # bench absdiff_transfer (+ absdiff_range): NL, asymmetry, gain, range
 proc tb::absdiff_transfer {Sl clabel netlist fault dir resdir opts} {
     array set S $Sl
-    set c [bench::corner $clabel]
-    set dut [bench::dut $netlist $fault $dir]
-    set tag [bench::tag $netlist $fault]
+    lassign [bench::prep $clabel $netlist $fault $dir] c dut tag
     if {[dict get $c mc] > 0} {
         set kind [expr {[dict get $opts points] eq "transfer" ? "transfer_mc" : [dict get $opts points]}]
         set rows [tb::absdiff_run $Sl $clabel $dut [tb::absdiff_points $kind 0] $dir [dict get $c mc] [dict get $opts seed]]
@@ -205,9 +203,7 @@ proc tb::absdiff_transfer {Sl clabel netlist fault dir resdir opts} {
 # sigma over samples (Monte Carlo)
 proc tb::absdiff_resolution {Sl clabel netlist fault dir resdir opts} {
     array set S $Sl
-    set c [bench::corner $clabel]
-    set dut [bench::dut $netlist $fault $dir]
-    set tag [bench::tag $netlist $fault]
+    lassign [bench::prep $clabel $netlist $fault $dir] c dut tag
     set pts [tb::absdiff_points resolution 0]
     set rows [tb::absdiff_run $Sl $clabel $dut $pts $dir [dict get $c mc] [dict get $opts seed]]
     set T [expr {[dict get $c temp] + 273.15}]

@@ -31,9 +31,7 @@ proc tb::store_deck {Sl c dut resfile} {
 }
 proc tb::store_droop {Sl clabel netlist fault dir resdir opts} {
     array set S $Sl
-    set c [bench::corner $clabel]
-    set dut [bench::dut $netlist $fault $dir]
-    set tag [bench::tag $netlist $fault]
+    lassign [bench::prep $clabel $netlist $fault $dir] c dut tag
     set name droop_[string map {. _ - m} $clabel]
     file delete [file join $dir $name.res]
     bench::run $dir [dict create $name [tb::store_deck $Sl $c $dut $name.res]]
