@@ -52,7 +52,9 @@ proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0} {skip 0}} {
     set na {}; set nb {}
     foreach pt $pts { lappend na [lindex $pt 0]; lappend nb [lindex $pt 1] }
     append d ".control\nset noaskquit\n"
-    append d "compose pa values $na\ncompose pb values $nb\n"
+    # a trailing spare value: compose with a single value makes a scalar that
+    # cannot be indexed (a one-point retry then silently ran at va = vs = 0.9)
+    append d "compose pa values $na 0\ncompose pb values $nb 0\n"
     append d "let npt = [llength $pts]\nlet nsamp = [expr {max($nsamp,1)}]\nlet s = 0\n"
     if {$nsamp > 0} { append d "setseed $seed\n" }
     # replay of Monte Carlo sample 'skip' of this seed: draw and discard the ones before
