@@ -29,17 +29,20 @@ proc size {key value unit eq} {
     lappend ::SIZES [list $key $value $unit $eq]
 }
 # a requirement: value must be >= need (or <= with op "<=")
-proc check {what value op need unit why} {
+proc check {what value op need unit why {risk 0}} {
     set ok [expr "$value $op $need"]
     set m [expr {$op eq ">=" ? $value - $need : $need - $value}]
-    lappend ::CHECKS [list $what $value $op $need $unit $m $ok $why]
+    lappend ::CHECKS [list $what $value $op $need $unit $m $ok $why $risk]
     return $ok
 }
+# a row whose binding measurement is a later view (the area row: the layout's
+# bounding box, issue 5): the estimate is reported, a miss shown AT RISK
+proc risk {what value op need unit why} { check $what $value $op $need $unit $why 1 }
 proc note {sec text} { lappend ::NOTES [list $sec $text] }
 proc ceilto {x step} { expr {ceil($x/$step - 1e-9)*$step} }
 proc fmt {x} { if {![string is double -strict $x]} {return $x}; if {$x == 0} {return 0}; format %.4g $x }
 # linear interpolation in a table {x y ...} sorted by x
-proc interp {tab x} {
+proc lint {tab x} {
     set px ""; set py ""
     foreach {tx ty} $tab {
         if {$px ne "" && $x <= $tx} { return [expr {$py + ($ty-$py)*($x-$px)/($tx-$px)}] }
@@ -50,11 +53,11 @@ proc interp {tab x} {
 }
 proc gmid {type J} {
     set t {}; foreach j {0.05 0.1 0.2 0.5 1 2 5 10} { lappend t [expr {log($j)}] [D gmid_${type}($j)] }
-    interp $t [expr {log($J)}]
+    lint $t [expr {log($J)}]
 }
 proc vgs {type J} {
     set t {}; foreach j {0.05 0.1 0.2 0.5 1 2 5 10} { lappend t [expr {log($j)}] [D vgs_${type}($j)] }
-    interp $t [expr {log($J)}]
+    lint $t [expr {log($J)}]
 }
 # worst (max/min) of a per-corner, per-temperature quantity
 proc vth_extreme {type fn} {
@@ -133,21 +136,52 @@ set vn  [expr {sqrt(4.0)*$vn1}]
 note "kT/C" "sqrt(kT/C) on C1 = [fmt $vn1] mV at 85 C (100 fF would give [fmt [expr {sqrt($kB*$THOT/100e-15)*1e3}]] mV); 4 events: [fmt $vn] mV rms"
 
 # comparator: decides which capacitor carries +C|dV|. A wrong decision only
-# happens for |dV| < its offset e and then costs 2|dV| < 2e, so e only has to be
-# small against the resolved difference: 3*sigma_e*2 <= 10 mV -> wait: the error
-# at the 10 mV step is zero once |dV| > e; require 3 sigma_e + noise < 10 mV.
-set sig_e_max [expr {($LIM(resolved_mV) - 3*$vn)/3.3}]
-# NMOS-input dynamic comparator on the follower outputs (1.0..2.4 V); latch
-# offset ~ 10 mV (feasibility study) divided by the dynamic preamp gain.
-set Gpre 6.0; set sig_latch 10.0
-set sig_pair_max [expr {sqrt(max($sig_e_max**2 - ($sig_latch/$Gpre)**2, 1e-6))}]
+# happens for |dV| below its offset and then costs 2|dV|; the resolved step
+# (Af x 10 mV at fa/fb) must come out right: z sigma of the offset at fa/fb
+# below it. z = 4: P(|e| > Af 10 mV) = 6e-5 per comparator, so 99.8 % of
+# 8x4 arrays have all 32 elements resolving 10 mV, and a 40-sample Monte
+# Carlo (6 pairs each) sees a wrong decision with ~1.5 % probability. z = 5
+# cost a pair of twice the area (its gate load on fa/fb and the array area).
+set Zcmp 4.0
+set sig_e_max [expr {$Af*$LIM(resolved_mV)/$Zcmp}]
+# Static preamp + clocked latch. The preamp (NMOS pair, PMOS diode loads with
+# a cross-coupled share r) never switches, so its gate charge never kicks
+# the weakly driven fa/fb (a preamp switched on 8 ns before the decision
+# moved the sampled fa/fb by tens of mV: 1.7 % NL); the latch samples its
+# outputs through switches. Offset at fa/fb: pair Vt, load Vt x gm_d/gm_in,
+# latch Vt / Gpre, and the followers' own Vt difference.
 set avtn [expr {[D avt_n]*1e9}]
-set WLc [expr {2*$avtn**2/$sig_pair_max**2}]
-set Lc 1.0; set Wc [ceilto [expr {$WLc/$Lc}] 0.5]
-size cmp_in_w_um $Wc um "comparator input pair W: 2*Avt_n^2/sigma_pair^2 / L, sigma_pair = sqrt(sigma_e^2 - (latch/Gpre)^2)"
-size cmp_in_l_um $Lc um "comparator input L"
-set sig_e [expr {sqrt(2*$avtn**2/($Wc*$Lc) + ($sig_latch/$Gpre)**2)}]
-check "10 mV step against 3*sigma_cmp + 3*noise (mV)" $LIM(resolved_mV) >= [expr {3*$sig_e + 3*$vn}] mV "resolution row"
+set Icp 0.25e-6  ;# tail: 0.125 uA per side, pair deep in weak inversion
+set Wc 20.0       ;# pair W, two 10 um fingers: small drain and Cgd
+set Wd 0.5; set Ld 8.0; set rcc 0.5   ;# diode W/L 0.5/8: low gm_d; cc = r x diode
+set Wln 4.0; set Lln 1.0              ;# latch nmos: the cross-coupled pair that decides
+# gains from the measured gm/Id tables at the same current per square
+# (pair: short-L table, diode: 8/8 table); A = gm_in/(gm_d (1-r)). The pair
+# L and its gm/Id depend on each other: iterate.
+if {abs($Icp/2*1e6*$Ld/$Wd - 2.0) > 0.01} { error "diode density moved off the gmid_pl(2) point" }
+set gmid_d  [D gmid_pl(2)]
+set sig_fol   [expr {sqrt(2)*$avtp/sqrt($WLf_real)}]
+set sig_latch [expr {sqrt(2)*$avtn/sqrt($Wln*$Lln)}]
+set Lc 4.0
+for {set it 0} {$it < 6} {incr it} {
+    set gmid_in [gmid n [expr {max($Icp/2*1e6*$Lc/$Wc/0.45, 0.05)}]]
+    set Gpre [expr {$gmid_in/($gmid_d*(1-$rcc))}]
+    set sig_load  [expr {sqrt(1+$rcc**2)*sqrt(2)*$avtp/sqrt($Wd*$Ld)*$gmid_d/$gmid_in}]
+    set sig_pair_max [expr {sqrt(max($sig_e_max**2 - $sig_fol**2 - ($sig_latch/$Gpre)**2 - $sig_load**2, 1e-6))}]
+    set WLc [expr {2*$avtn**2/$sig_pair_max**2}]
+    set Lc [ceilto [expr {$WLc/$Wc}] 0.25]
+}
+size cmp_in_w_um $Wc um "preamp pair W (2 fingers): small drain and Cgd on the preamp outputs"
+size cmp_in_l_um $Lc um "preamp pair L: 2 Avt_n^2/sigma_pair^2 / W, sigma_pair^2 = sigma_e^2 - sig_fol^2 - (latch/Gpre)^2 - load^2"
+size cmp_pre_i_A $Icp A "preamp tail (static): 0.125 uA per side, gm/Id [fmt $gmid_in] (weak inversion)"
+size cmp_ld_w_um $Wd um "preamp diode load W: gm_d/Id [fmt $gmid_d] at 2 uA per square"
+size cmp_ld_l_um $Ld um "preamp load L"
+size cmp_lc_w_um [expr {$rcc*$Wd}] um "preamp cross-coupled load W = r x diode W (r = $rcc): Gpre = gm_in/(gm_d(1-r)) = [fmt $Gpre], monostable"
+size cmp_latch_n_w_um $Wln um "latch nmos W: its Vt offset / Gpre = [fmt [expr {$sig_latch/$Gpre}]] mV"
+size cmp_latch_n_l_um $Lln um "latch nmos L"
+set sig_e [expr {sqrt(2*$avtn**2/($Wc*$Lc) + $sig_fol**2 + ($sig_latch/$Gpre)**2 + $sig_load**2)}]
+check "comparator offset sigma at fa/fb (mV)" $sig_e <= $sig_e_max mV "Af x $LIM(resolved_mV) mV / $Zcmp"
+check "10 mV step against 3*sigma_cmp/Af + 3*noise (mV)" $LIM(resolved_mV) >= [expr {3*$sig_e/$Af + 3*$vn}] mV "resolution row"
 
 # =============================================================================
 # 2. Gain, Vref, output swing, validity
@@ -189,8 +223,8 @@ size fol_i_A $If A "follower bias; 8 per word inside the current budget"
 set Jf [expr {$If*1e6/($Wf*$ngf)}]
 set Vov_f [expr {[vgs p [expr {max($Jf,0.05)}]] - [D vthp(tt,27)] - 0.026*log(0.05/min($Jf,0.05))*1.3}]
 proc vthbs {vt x} {
-    if {$x <= 1.5} { return [interp $vt $x] }
-    expr {[interp $vt 1.5] + ($x-1.5)*([interp $vt 1.5]-[interp $vt 1.0])/0.5}
+    if {$x <= 1.5} { return [lint $vt $x] }
+    expr {[lint $vt 1.5] + ($x-1.5)*([lint $vt 1.5]-[lint $vt 1.0])/0.5}
 }
 proc folout {vt shift vin} {
     set vo [expr {$vin + 1.0}]
@@ -332,7 +366,8 @@ check "telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V)" [expr {$Vre
 # after T depends on C/gm only (same in both phases) and cancels in the charge.
 set gm_f [expr {[D gmid_pfol]*$If}]
 # load: C1 plus the measured source-node capacitance per width and the TGs
-set Cfol [expr {$Cu + [D csrc_pfol]*$Wf*$ngf*1e-6 + 0.7*[D cgg_n]*$Wc*$Lc*1e-12 + 20e-15}]
+# the preamp pair in weak inversion: its depletion Cgb and overlaps, ~0.3 Cgg
+set Cfol [expr {$Cu + [D csrc_pfol]*$Wf*$ngf*1e-6 + 0.3*[D cgg_n]*$Wc*$Lc*1e-12 + 20e-15}]
 set tau_f [expr {$Cfol/$gm_f}]
 size t_sample_s $Tsamp s "reset + sample phase (comparator decides at its end)"
 check "follower settle: sample phase / tau_f" [expr {$Tsamp/$tau_f}] >= 3.0 - "p1 residual nUt*exp(-T/tau) common to fa, fb"
@@ -489,26 +524,37 @@ set vtail [expr {$Vref - [vgs n [expr {max($Iota/2*1e6/$Win,0.05)}]] - ([D vthn_
 size bias_vcn_V [format %.2f [expr {$vtail + 0.25 + [D vthn_vsb(tt,27,1.0)] + 0.2}]] V "vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = [fmt $vtail] V"
 size bias_vcp_V [format %.2f [expr {$VDD - 0.45 - [D vthp(tt,27)] - 0.2}]] V "vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2"
 size vdd_V $VDD V "supply"
-# comparator: the first stage integrates the input difference while fn/fp
-# fall ~2.7 V and must finish inside the 3 ns pulse: the tail first pulls the
-# input pair's source node (its Cgs, ~120 fF) down by ~1.2 V. A starved tail
-# (60 uA) and 1 um2 latch devices were tried and left the latch unresolved
-# at the strobe; near-minimum devices resolve in ~1 ns. Their offset over the
-# small first-stage gain (~6 mV sigma in a 16-sample Monte Carlo) is the open
-# item of the comparator: a preamp or offset storage is the next step.
-size cmp_tail_w_um 2.0 um "comparator first-stage tail W"
-size cmp_tail_l_um 0.45 um "tail L"
-size cmp_latch_n_w_um 1.0 um "latch and stage-2 input nmos W"
-size cmp_latch_p_w_um 2.0 um "latch pmos W"
-size cmp_latch_l_um 0.45 um "latch L"
+# comparator, continued. Preamp tail: a mirror of the OTA's vbn diode
+# (ota_tail W/L at Iota), W/L scaled by Icp/Iota.
+set Wpt 0.65
+set Lpt [expr {round($Wpt*$S(ota_tail_l_um)/$S(ota_tail_w_um)*$Iota/$Icp*2)/2.0}]
+size cmp_pre_tail_w_um $Wpt um "preamp tail W: mirror of vbn, W/L = (W/L)_ota_tail x Icp/Iota"
+size cmp_pre_tail_l_um $Lpt um "preamp tail L ([fmt [expr {$Iota*1e6*$Wpt/$Lpt/($S(ota_tail_w_um)/$S(ota_tail_l_um))}]] uA)"
+# Latch on the preamp outputs: PMOS switches (on while clk is low) isolate
+# it when clk rises, so its swing never reaches fa/fb; cross-coupled nmos
+# (sized above) and pmos, tails switched by clk. The pmos tail node is held
+# at vss in reset: floating, it left the cross-coupled pairs without a DC
+# solution in ~12 % of Monte Carlo operating points. The output inverters
+# (logic sizes) draw from that tail node, so outp/outn stay low in reset
+# while their inputs sit at the preamp level. Near-minimum tails resolve in
+# ~0.5 ns at tt and ss -40 C (stb comes 1.5 ns after clk).
+size cmp_sw_w_um 1.0 um "latch input switch W (L 0.40): passes the preamp output (~2.4 V) with gate at 0"
+size cmp_tail_w_um 1.0 um "latch nmos tail W (L 0.45)"
+size cmp_tail_l_um 0.45 um "latch nmos tail L"
+size cmp_tail_p_w_um 1.0 um "latch pmos tail W (L 0.40)"
+size cmp_hold_w_um 0.3 um "pmos tail hold-down W (minimum; gate clkb)"
+size cmp_hold_l_um 0.45 um "hold-down L"
+size cmp_latch_p_w_um 2.0 um "latch pmos W: pulls the winner to VDD"
+size cmp_latch_p_l_um 0.5 um "latch pmos L"
 size logic_n_w_um 0.6 um "logic nmos W (L 0.45)"
 size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
 
 # =============================================================================
 # 7. Word current and array area
 # =============================================================================
-# comparator: dynamic, ~40 fF switched per decision per element at 1/Tsearch
-set Icmp [expr {4*40e-15*$VDD/$tsearch}]
+# comparator: static preamp tail plus ~85 fF switched per decision (latch
+# nodes, tails, clkb, outputs, preamp recovery; ~280 fC simulated) at 1/Tsearch
+set Icmp [expr {4*($S(cmp_pre_i_A) + 85e-15*$VDD/$tsearch)}]
 # precharge: each search lifts both bottom-plate nodes of every element from
 # the follower level (mid-range input) to Vpre; charge C_node (Vpre - F(0.9 V))
 set Fmid [folout [list 0 [D vthp_vbs(tt,27,0)] 0.5 [D vthp_vbs(tt,27,0.5)] 1.0 [D vthp_vbs(tt,27,1.0)] 1.5 [D vthp_vbs(tt,27,1.5)]] 0 0.9]
@@ -518,36 +564,65 @@ set Iword [expr {$Iota + 8*$If + $Ip + $Ic + $Icmp + $Ipre}]
 check "supply current per word (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators + precharge"
 # area: MIM (between Metal5 and TopMetal1) sits over the devices, so an element
 # takes the larger of its capacitor and device areas. Device footprint:
-# W_total*(L + 0.9 um source/drain) x 1.5 for spacing, wells and taps;
+# the kit generator's outline (devdata fp_*: nf L + x0 + (nf-1) px by W/nf + hy,
+# measured in Magic) plus a 1 um gap all round for device-to-device spacing,
+# well edges and a shared tap row; fingers of at most 10 um.
 # capacitors: side^2 x 1.15 (MIM.b spacing, enclosure); then 20 % wiring.
-proc fp {W L} { expr {$W*($L+0.9)*1.5} }
-set a_el_dev [expr {2*[fp [expr {$Wf*$ngf}] $Lf] + 2*[fp $Wc $Lc] + 8*[fp 2 0.45] + 8*[fp 4 0.4] + 20*[fp 1 0.45]}]
-set a_el_cap [expr {(2*$cside**2 + $sside**2)*1.15}]
+proc fp {x W L} {
+    set nf [expr {max(1, int(ceil($W/10.0 - 1e-9)))}]
+    set bw [expr {$nf*$L + [D fp_${x}_x0] + ($nf-1)*[D fp_${x}_px] + 1.0}]
+    expr {$bw*($W/$nf + [D fp_${x}_hy] + 1.0)}
+}
+# count every device of the cells as drawn: xschem/cells.tcl evaluated with
+# the sizes of this run (written first, below)
+source [file join [file dirname [file normalize [info script]]] .. scripts cells_db.tcl]
+proc write_sizes {file} {
+    set out [open $file w]
+    puts $out "# sizes.tcl - GENERATED by sizing/hand.tcl from [file tail $::opt(-dev)]; do not edit."
+    puts $out "# The one source of device sizes: schematics, layout generators and the behavioural fit read it."
+    foreach s $::SIZES { lassign $s k v u e; puts $out [format "set size(%s) %s ;# %s, %s" $k [fmt $v] $u $e] }
+    close $out
+}
+write_sizes $opt(-sizes)
+cells_db::load [file join [file dirname [file normalize [info script]]] .. xschem cells.tcl] $opt(-sizes)
+proc cellarea {c} {
+    set dev 0; set cap 0
+    foreach i [dict get $::cells $c insts] {
+        lassign $i - type - p
+        switch $type {
+            nmos { set dev [expr {$dev + [fp n [dict get $p w] [dict get $p l]]}] }
+            pmos { set dev [expr {$dev + [fp p [dict get $p w] [dict get $p l]]}] }
+            cap  { set cap [expr {$cap + [dict get $p w]*[dict get $p l]*1.15}] }
+            default { lassign [cellarea $type] d k; set dev [expr {$dev + $d}]; set cap [expr {$cap + $k}] }
+        }
+    }
+    list $dev $cap
+}
+lassign [cellarea slice] sd sc
+lassign [cellarea store] td tc
+set a_el_dev [expr {$sd + $td}]; set a_el_cap [expr {$sc + $tc}]
 set a_el [expr {1.2*max($a_el_dev, $a_el_cap)}]
-set a_word_dev [expr {2*[fp $Win $Lin] + 4*[fp 4 1] + 2*[fp 2 4] + [fp 4 4] + [fp $WP $LP] + [fp $W1 $L1d] + 2*[fp 2 1]}]
-set a_word [expr {1.2*max($a_word_dev, $c3side**2*1.15)}]
+# word: OTA, C3 and reset switch (absdiff minus its slice), WTA (1 PMOS, 3 NMOS) and its output inverter
+lassign [cellarea absdiff] ad ac
+set a_word_dev [expr {$ad - $sd + [fp p $WP $LP] + [fp n $W1 $L1d] + [fp n 2 0.45] + [fp n 1 4] + [fp n 0.6 0.45] + [fp p 1.2 0.4]}]
+set a_word [expr {1.2*max($a_word_dev, $ac - $sc)}]
 set area [expr {(32*$a_el + 8*$a_word)*1e-6}]
 note "area" "element [fmt $a_el] um2 (devices [fmt $a_el_dev], caps [fmt $a_el_cap]), word overhead [fmt $a_word] um2"
-check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "caps over devices, footprints x 1.5, 20 % wiring"
+risk "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring"
 
 # =============================================================================
 # output
 # =============================================================================
-set out [open $opt(-sizes) w]
-puts $out "# sizes.tcl - GENERATED by sizing/hand.tcl from [file tail $opt(-dev)]; do not edit."
-puts $out "# The one source of device sizes: schematics, layout generators and the behavioural fit read it."
-foreach s $SIZES { lassign $s k v u e; puts $out [format "set size(%s) %s ;# %s, %s" $k [fmt $v] $u $e] }
-close $out
 
-set bad 0
+set bad 0; set atrisk 0
 set lines {}
 lappend lines "| size | value | unit | equation |" "|---|---|---|---|"
 foreach s $SIZES { lassign $s k v u e; lappend lines "| $k | [fmt $v] | $u | $e |" }
 lappend lines "" "| requirement | value | need | margin | ok | why |" "|---|---|---|---|---|---|"
 foreach c $CHECKS {
-    lassign $c w v op need u m ok why
-    if {!$ok} { incr bad }
-    lappend lines "| $w | [fmt $v] | $op [fmt $need] | [fmt $m] | [expr {$ok ? "yes" : "NO"}] | $why |"
+    lassign $c w v op need u m ok why r
+    if {!$ok} { if {$r} { incr atrisk } else { incr bad } }
+    lappend lines "| $w | [fmt $v] | $op [fmt $need] | [fmt $m] | [expr {$ok ? "yes" : ($r ? "AT RISK" : "NO")}] | $why |"
 }
 lappend lines "" "Notes:"
 foreach n $NOTES { lappend lines "- [lindex $n 0]: [lindex $n 1]" }
@@ -558,5 +633,5 @@ puts $doc "Device data: [file tail $opt(-dev)], measured by sizing/devchar.tcl w
 puts $doc "Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and docs/design.md.\n"
 puts $doc [join $lines \n]
 close $doc
-puts "sizing: [expr {[llength $CHECKS]-$bad}] passed, $bad failed"
+puts "sizing: [expr {[llength $CHECKS]-$bad-$atrisk}] passed, $bad failed[expr {$atrisk ? ", $atrisk at risk (measured on a later view)" : ""}]"
 exit [expr {$bad > 0}]

@@ -5,8 +5,14 @@ set size(c12_F) 4.11e-13 ;# F, C = Ca*side^2 + Cp*4*side (measured cmim density 
 set size(fol_w_um) 10 ;# um, follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = 276.2 um2
 set size(fol_l_um) 2 ;# um, follower L
 set size(fol_ng) 14 ;# -, fingers, <= 10 um each
-set size(cmp_in_w_um) 20.5 ;# um, comparator input pair W: 2*Avt_n^2/sigma_pair^2 / L, sigma_pair = sqrt(sigma_e^2 - (latch/Gpre)^2)
-set size(cmp_in_l_um) 1 ;# um, comparator input L
+set size(cmp_in_w_um) 20 ;# um, preamp pair W (2 fingers): small drain and Cgd on the preamp outputs
+set size(cmp_in_l_um) 2 ;# um, preamp pair L: 2 Avt_n^2/sigma_pair^2 / W, sigma_pair^2 = sigma_e^2 - sig_fol^2 - (latch/Gpre)^2 - load^2
+set size(cmp_pre_i_A) 2.5e-07 ;# A, preamp tail (static): 0.125 uA per side, gm/Id 27.53 (weak inversion)
+set size(cmp_ld_w_um) 0.5 ;# um, preamp diode load W: gm_d/Id 4.997 at 2 uA per square
+set size(cmp_ld_l_um) 8 ;# um, preamp load L
+set size(cmp_lc_w_um) 0.25 ;# um, preamp cross-coupled load W = r x diode W (r = 0.5): Gpre = gm_in/(gm_d(1-r)) = 11.02, monostable
+set size(cmp_latch_n_w_um) 4 ;# um, latch nmos W: its Vt offset / Gpre = 0.4698 mV
+set size(cmp_latch_n_l_um) 1 ;# um, latch nmos L
 set size(c3_side_um) 14 ;# um, C3 side: C3 ~ Af*C1 (Af = 0.7477, measured follower gain), not above it
 set size(c3_F) 2.962e-13 ;# F, C3
 set size(vref_V) 1.2 ;# V, virtual ground and dump level; NMOS-pair OTA input common mode
@@ -55,10 +61,15 @@ set size(ota_pcas_l_um) 1 ;# um, pmos cascode L
 set size(bias_vcn_V) 1.82 ;# V, vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = 0.5681 V
 set size(bias_vcp_V) 2.03 ;# V, vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2
 set size(vdd_V) 3.3 ;# V, supply
-set size(cmp_tail_w_um) 2 ;# um, comparator first-stage tail W
-set size(cmp_tail_l_um) 0.45 ;# um, tail L
-set size(cmp_latch_n_w_um) 1 ;# um, latch and stage-2 input nmos W
-set size(cmp_latch_p_w_um) 2 ;# um, latch pmos W
-set size(cmp_latch_l_um) 0.45 ;# um, latch L
+set size(cmp_pre_tail_w_um) 0.65 ;# um, preamp tail W: mirror of vbn, W/L = (W/L)_ota_tail x Icp/Iota
+set size(cmp_pre_tail_l_um) 8 ;# um, preamp tail L (0.2528 uA)
+set size(cmp_sw_w_um) 1 ;# um, latch input switch W (L 0.40): passes the preamp output (~2.4 V) with gate at 0
+set size(cmp_tail_w_um) 1 ;# um, latch nmos tail W (L 0.45)
+set size(cmp_tail_l_um) 0.45 ;# um, latch nmos tail L
+set size(cmp_tail_p_w_um) 1 ;# um, latch pmos tail W (L 0.40)
+set size(cmp_hold_w_um) 0.3 ;# um, pmos tail hold-down W (minimum; gate clkb)
+set size(cmp_hold_l_um) 0.45 ;# um, hold-down L
+set size(cmp_latch_p_w_um) 2 ;# um, latch pmos W: pulls the winner to VDD
+set size(cmp_latch_p_l_um) 0.5 ;# um, latch pmos L
 set size(logic_n_w_um) 0.6 ;# um, logic nmos W (L 0.45)
 set size(logic_p_w_um) 1.2 ;# um, logic pmos W (L 0.40)

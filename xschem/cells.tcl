@@ -27,23 +27,35 @@ cell nor2 {a in b in y out vdd io vss io} {
     xp1 pmos {d m g a s vdd b vdd} {w 2*$size(logic_p_w_um) l 0.40}
     xp2 pmos {d y g b s m b vdd} {w 2*$size(logic_p_w_um) l 0.40}
 }
-# double-tail comparator (Schinkel 2007): the input pair integrates onto fn/fp,
-# a separate latch decides, so the kickback on inp/inn is common-mode.
-# clk high evaluates; outp rises when inp > inn; both outputs low in reset.
-cell cmp {inp in inn in clk in outp out outn out vdd io vss io} {
+# comparator: static preamp + clocked latch. The preamp (weak-inversion pair,
+# diode loads with a cross-coupled share for gain) never switches, so its
+# gate charge never kicks inp/inn (weakly driven follower outputs); PMOS
+# switches isolate the latch from it while clk is high. Offset: the pair's
+# area (sizing/hand.tcl). clk high evaluates; outp rises when inp > inn; both
+# outputs low in reset (their inverters draw from the latch pmos tail t2,
+# held at vss in reset). vbn: the OTA's tail bias, mirrored for the preamp.
+cell cmp {inp in inn in clk in vbn in outp out outn out vdd io vss io} {
+    xpt nmos {d ps g vbn s vss b vss} {w $size(cmp_pre_tail_w_um) l $size(cmp_pre_tail_l_um)}
+    xp1 nmos {d xn g inp s ps b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
+    xp2 nmos {d xp g inn s ps b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
+    xd1 pmos {d xn g xn s vdd b vdd} {w $size(cmp_ld_w_um) l $size(cmp_ld_l_um)}
+    xd2 pmos {d xp g xp s vdd b vdd} {w $size(cmp_ld_w_um) l $size(cmp_ld_l_um)}
+    xc1 pmos {d xn g xp s vdd b vdd} {w $size(cmp_lc_w_um) l $size(cmp_ld_l_um)}
+    xc2 pmos {d xp g xn s vdd b vdd} {w $size(cmp_lc_w_um) l $size(cmp_ld_l_um)}
+    xs1 pmos {d ln g clk s xn b vdd} {w $size(cmp_sw_w_um) l 0.40}
+    xs2 pmos {d lp g clk s xp b vdd} {w $size(cmp_sw_w_um) l 0.40}
     xck inv {a clk y clkb vdd vdd vss vss} {}
     xt1 nmos {d t1 g clk s vss b vss} {w $size(cmp_tail_w_um) l $size(cmp_tail_l_um)}
-    xi1 nmos {d fn g inp s t1 b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
-    xi2 nmos {d fp g inn s t1 b vss} {w $size(cmp_in_w_um) l $size(cmp_in_l_um) ng {int(ceil($size(cmp_in_w_um)/10.0))}}
-    xr1 pmos {d fn g clk s vdd b vdd} {w 1 l 0.40}
-    xr2 pmos {d fp g clk s vdd b vdd} {w 1 l 0.40}
-    xt2 pmos {d t2 g clkb s vdd b vdd} {w 2 l 0.40}
-    xp1 pmos {d outp g outn s t2 b vdd} {w $size(cmp_latch_p_w_um) l $size(cmp_latch_l_um)}
-    xp2 pmos {d outn g outp s t2 b vdd} {w $size(cmp_latch_p_w_um) l $size(cmp_latch_l_um)}
-    xn1 nmos {d outp g outn s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
-    xn2 nmos {d outn g outp s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
-    xm1 nmos {d outp g fn s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
-    xm2 nmos {d outn g fp s vss b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_l_um)}
+    xn1 nmos {d ln g lp s t1 b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_n_l_um)}
+    xn2 nmos {d lp g ln s t1 b vss} {w $size(cmp_latch_n_w_um) l $size(cmp_latch_n_l_um)}
+    xh nmos {d t2 g clkb s vss b vss} {w $size(cmp_hold_w_um) l $size(cmp_hold_l_um)}
+    xt2 pmos {d t2 g clkb s vdd b vdd} {w $size(cmp_tail_p_w_um) l 0.40}
+    xl1 pmos {d ln g lp s t2 b vdd} {w $size(cmp_latch_p_w_um) l $size(cmp_latch_p_l_um)}
+    xl2 pmos {d lp g ln s t2 b vdd} {w $size(cmp_latch_p_w_um) l $size(cmp_latch_p_l_um)}
+    xo1p pmos {d outp g ln s t2 b vdd} {w $size(logic_p_w_um) l 0.40}
+    xo1n nmos {d outp g ln s vss b vss} {w $size(logic_n_w_um) l 0.45}
+    xo2p pmos {d outn g lp s t2 b vdd} {w $size(logic_p_w_um) l 0.40}
+    xo2n nmos {d outn g lp s vss b vss} {w $size(logic_n_w_um) l 0.45}
 }
 # telescopic OTA: inverting input vg, reference vr; biases vbn (tail),
 # vcn/vcp (cascodes); wide-swing cascoded PMOS mirror
@@ -69,12 +81,11 @@ cell store {wl io we in vs io vss io} {
 # top-plate steering. Tops go to the word's virtual ground vg or to vref.
 # Precharge lifts the bottom plates to vpre (just above the highest follower
 # output), not VDD: that charge is most of the word's current.
-# The comparator fires in a short clk pulse between p1 and p2, after the
-# bottom plates are sampled, so its kickback on fa/fb is undone when it
-# resets; a NAND SR latch (q = fa > fb), strobed by stb once the
-# comparator has resolved (both its outputs rise together at first), holds
-# the decision through p2.
-cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in stb in vbp in vpre in vdd io vss io} {
+# The comparator's latch fires in a short clk pulse between p1 and p2, after
+# the bottom plates are sampled; its static preamp (biased from vbn) keeps
+# the latch's swing off fa/fb. A NAND SR latch (q = fa > fb), strobed by stb
+# once the comparator has resolved, holds the decision through p2.
+cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in stb in vbp in vbn in vpre in vdd io vss io} {
     xfa pmos {d vss g va s fa b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xfb pmos {d vss g vs s fb b vdd} {w $size(fol_w_um)*$size(fol_ng) l $size(fol_l_um) ng $size(fol_ng)}
     xia pmos {d fa g vbp s vdd b vdd} {w $size(src_w_um) l $size(src_l_um)}
@@ -87,7 +98,7 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in s
     xt2a tg {a b2 b fa en p2 enb p2b vdd vdd vss vss} {}
     xc1 cap {top t1 bot b1} {w $size(c12_side_um) l $size(c12_side_um)}
     xc2 cap {top t2 bot b2} {w $size(c12_side_um) l $size(c12_side_um)}
-    xcmp cmp {inp fa inn fb clk clk outp cp outn cn vdd vdd vss vss} {}
+    xcmp cmp {inp fa inn fb clk clk vbn vbn outp cp outn cn vdd vdd vss vss} {}
     xs1 nand2 {a cp b stb y sb vdd vdd vss vss} {}
     xs2 nand2 {a cn b stb y rb vdd vdd vss vss} {}
     xl1 nand2 {a sb b qb y q vdd vdd vss vss} {}
@@ -103,7 +114,7 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in s
 }
 # the single-element differencing cell: slice + OTA + C3 + reset switch
 cell absdiff {va in vs in out out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
-    xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vpre vpre vdd vdd vss vss} {}
+    xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vbn vbn vpre vpre vdd vdd vss vss} {}
     xo ota {vg vg vr vref out out vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
     xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
     xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}

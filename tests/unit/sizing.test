@@ -37,6 +37,19 @@ test hand-vth {ss Vth 0.5 V higher breaks the OTA tail headroom} -body {
     lassign [hand $tmp/d3.tcl] rc out
     set rc
 } -result 1
+proc area_of {md} {
+    set f [open $md]; set t [read $f]; close $f
+    regexp {array area estimate \(mm2\) \| (\S+) \|} $t -> a
+    return $a
+}
+test hand-area {area estimate follows the measured device outlines; a miss is AT RISK, not a pass} -body {
+    hand $::root/sizing/devdata.tcl
+    set a0 [area_of $::tmp/s.md]
+    plant fp_n_hy 5.0 $tmp/d5.tcl
+    lassign [hand $tmp/d5.tcl] rc out
+    set a1 [area_of $::tmp/s.md]
+    list [expr {$a1 > 1.1*$a0}] [regexp {at risk} $out] [regexp {AT RISK} [read [set f [open $::tmp/s.md]]][close $f]]
+} -result {1 1 1}
 test cmp-same {drift check passes on identical data} -body {
     catch {exec tclsh $root/scripts/cmp_tcldata.tcl $root/sizing/devdata.tcl $root/sizing/devdata.tcl 0.02}
 } -result 0

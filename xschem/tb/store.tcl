@@ -16,10 +16,13 @@ proc tb::store_deck {Sl c dut resfile} {
         # the write line carries the value, then returns to the park level
         append d "vwl$i wl$i 0 pwl(0 $v 1020n $v 1030n $S(park_V))\n"
         append d "xst$i wl$i we vs$i 0 store\n"
-        append d "xsl$i va vs$i vref vref p1 p1b p2 p2b preb clk stb vbp vpre vdd 0 slice\n"
+        append d "xsl$i va vs$i vref vref p1 p1b p2 p2b preb clk stb vbp vbn vpre vdd 0 slice\n"
         incr i
     }
-    append d ".control\nset noaskquit\ntran 1n 1.0012m 0 2u\n"
+    # uic: at gmin 1e-15 (leakage-accurate) the slice's operating point does
+    # not converge at some corners; the 1 us write settles every node from
+    # zero instead (tt: within 0.04 mV of the op-started run)
+    append d ".control\nset noaskquit\ntran 1n 1.0012m 0 2u uic\n"
     set i 0
     foreach v {0.3 0.9 1.5} {
         append d "meas tran h$i find v(vs$i) at=1010n\nmeas tran e$i find v(vs$i) at=1.0011m\n"

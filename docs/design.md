@@ -40,11 +40,13 @@ docs/sizing.md, generated from measured device data; none is typed here.
 - phi1 (reset + sample): C3 shorted (OTA in unity gain), C1/C2 tops at Vref (a low-impedance
   reference, bench-supplied for now), bottoms precharged to Vpre (just above the highest
   follower output; precharging to VDD would cost twice the charge) then settled on Fa / Fb.
-- Between phi1 and phi2 (3 ns): the bottom-plate switches are open, the double-tail comparator
-  decides on fa vs fb, and a NAND SR latch strobed late in that window keeps the decision.
-  A StrongARM on the same nodes was tried first: its kickback on the weakly driven follower
-  outputs (~0.5 V) turned 7 mV decisions around; the double-tail's kickback is common-mode and
-  is undone when it resets, before the followers are used again.
+- Between phi1 and phi2 (3 ns): the bottom-plate switches are open, the comparator's latch
+  decides on its preamp's outputs, and a NAND SR latch strobed late in that window keeps the
+  decision. A StrongARM on the same nodes was tried first: its kickback on the weakly driven
+  follower outputs (~0.5 V) turned 7 mV decisions around. The preamp is static (always biased,
+  0.25 uA): a preamp switched on ~8 ns before the decision pulled the sampled fa/fb by tens of
+  mV through its channel charge (1.7 % NL), and one switched on after phi1 lost half of the
+  input difference before the latch fired.
 - phi2 (integrate): bottoms swapped; the selected capacitor's top goes to the virtual ground,
   the other's to Vref.
 - Auto-zeroing the tops at the virtual ground would need the OTA to settle ~3 pF in unity gain
@@ -68,12 +70,23 @@ wins. Areas come from A_VT so that 8 words with all seven losers at the 20 mV ma
 right winner with >= 99 % (Gaussian integral, not a sweep). The output is restored by an
 inverter per word (issue 4) and encoded to 3 bits.
 
-## Open item: comparator offset
-In a 16-sample Monte Carlo the comparator's offset is ~6 mV sigma (latch offset over a small
-first-stage gain), so 10 mV differences are decided wrongly in some samples: the asymmetry and
-resolution rows fail in Monte Carlo while they pass at every corner. A starved first stage
-(more gain) did not resolve inside the window. Next: a short-enabled preamp, or offset storage
-on the comparator inputs.
+## Comparator offset
+Static preamp (weak-inversion NMOS pair, PMOS diode loads with a cross-coupled share, gain
+~11 by hand, ~17 simulated) ahead of a clocked latch that samples it through switches. The
+pair's area is set by A_VT for 4 sigma of offset at fa/fb below Af x 10 mV (docs/sizing.md);
+the latch and load offsets are divided by the gain. Cost: ~40 fF of gate load on fa/fb and
+~150 um2 of devices per element.
+
+## Area (at risk)
+The estimate now counts every device of xschem/cells.tcl with the kit generator's outline
+(measured in Magic by sizing/devchar.tcl) plus a 1 um gap, caps over devices, 20 % wiring:
+~0.076 mm2 against the 0.065 limit. The earlier rule of thumb (W(L+0.9) x 1.5 over a partial
+device list) gave 0.056 and missed ~60 small logic and bias devices. The row is measured on
+the layout (issue 5); the sizing step reports it AT RISK rather than as a pass. Half of the
+element is the two matched followers (asymmetry row). The lever that removes it: one
+follower per element, time-shared between the operands so its offset cancels (needs a
+buffered storage read so the shared gate does not share charge with Cs), next to a
+row-merged layout of the element's logic.
 
 ## Search timing
 reset + sample (comparator decides) | integrate (swap) | WTA decide; phase lengths in

@@ -10,8 +10,14 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | fol_w_um | 10 | um | follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = 276.2 um2 |
 | fol_l_um | 2 | um | follower L |
 | fol_ng | 14 | - | fingers, <= 10 um each |
-| cmp_in_w_um | 20.5 | um | comparator input pair W: 2*Avt_n^2/sigma_pair^2 / L, sigma_pair = sqrt(sigma_e^2 - (latch/Gpre)^2) |
-| cmp_in_l_um | 1 | um | comparator input L |
+| cmp_in_w_um | 20 | um | preamp pair W (2 fingers): small drain and Cgd on the preamp outputs |
+| cmp_in_l_um | 2 | um | preamp pair L: 2 Avt_n^2/sigma_pair^2 / W, sigma_pair^2 = sigma_e^2 - sig_fol^2 - (latch/Gpre)^2 - load^2 |
+| cmp_pre_i_A | 2.5e-07 | A | preamp tail (static): 0.125 uA per side, gm/Id 27.53 (weak inversion) |
+| cmp_ld_w_um | 0.5 | um | preamp diode load W: gm_d/Id 4.997 at 2 uA per square |
+| cmp_ld_l_um | 8 | um | preamp load L |
+| cmp_lc_w_um | 0.25 | um | preamp cross-coupled load W = r x diode W (r = 0.5): Gpre = gm_in/(gm_d(1-r)) = 11.02, monostable |
+| cmp_latch_n_w_um | 4 | um | latch nmos W: its Vt offset / Gpre = 0.4698 mV |
+| cmp_latch_n_l_um | 1 | um | latch nmos L |
 | c3_side_um | 14 | um | C3 side: C3 ~ Af*C1 (Af = 0.7477, measured follower gain), not above it |
 | c3_F | 2.962e-13 | F | C3 |
 | vref_V | 1.2 | V | virtual ground and dump level; NMOS-pair OTA input common mode |
@@ -60,18 +66,24 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | bias_vcn_V | 1.82 | V | vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = 0.5681 V |
 | bias_vcp_V | 2.03 | V | vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2 |
 | vdd_V | 3.3 | V | supply |
-| cmp_tail_w_um | 2 | um | comparator first-stage tail W |
-| cmp_tail_l_um | 0.45 | um | tail L |
-| cmp_latch_n_w_um | 1 | um | latch and stage-2 input nmos W |
-| cmp_latch_p_w_um | 2 | um | latch pmos W |
-| cmp_latch_l_um | 0.45 | um | latch L |
+| cmp_pre_tail_w_um | 0.65 | um | preamp tail W: mirror of vbn, W/L = (W/L)_ota_tail x Icp/Iota |
+| cmp_pre_tail_l_um | 8 | um | preamp tail L (0.2528 uA) |
+| cmp_sw_w_um | 1 | um | latch input switch W (L 0.40): passes the preamp output (~2.4 V) with gate at 0 |
+| cmp_tail_w_um | 1 | um | latch nmos tail W (L 0.45) |
+| cmp_tail_l_um | 0.45 | um | latch nmos tail L |
+| cmp_tail_p_w_um | 1 | um | latch pmos tail W (L 0.40) |
+| cmp_hold_w_um | 0.3 | um | pmos tail hold-down W (minimum; gate clkb) |
+| cmp_hold_l_um | 0.45 | um | hold-down L |
+| cmp_latch_p_w_um | 2 | um | latch pmos W: pulls the winner to VDD |
+| cmp_latch_p_l_um | 0.5 | um | latch pmos L |
 | logic_n_w_um | 0.6 | um | logic nmos W (L 0.45) |
 | logic_p_w_um | 1.2 | um | logic pmos W (L 0.40) |
 
 | requirement | value | need | margin | ok | why |
 |---|---|---|---|---|---|
 | asymmetry sigma at |dV|=FS (mV) | 1.419 | <= 1.429 | 0.00934 | yes | z=3.5 below 5.0 mV |
-| 10 mV step against 3*sigma_cmp + 3*noise (mV) | 10 | >= 9.148 | 0.8517 | yes | resolution row |
+| comparator offset sigma at fa/fb (mV) | 1.859 | <= 1.869 | 0.01037 | yes | Af x 10.0 mV / 4.0 |
+| 10 mV step against 3*sigma_cmp/Af + 3*noise (mV) | 10 | >= 8.117 | 1.883 | yes | resolution row |
 | OTA tail headroom Vref - Vgs_in(ss,-40,Vsb 0.5) (V) | 0.3382 | >= 0.2 | 0.1382 | yes | tail source saturated |
 | output headroom at single-element full scale (V) | 0.4552 | >= 0.3 | 0.1552 | yes | gain 1 unclipped |
 | C3 halved: NL from clipping (% FS) | 15.86 | >= 3 | 12.86 | yes | planted fault caught with 3x margin |
@@ -80,13 +92,13 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | word OTA settling, integrate phase / tau at ss 85 C | 3.142 | >= 3 | 0.1419 | yes | gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm |
 | NL share of the OTA (telescopic, % FS) | 0.01774 | <= 0.25 | 0.2323 | yes | A0 variation over the output swing |
 | telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V) | 0.08349 | >= 0 | 0.08349 | yes | output never goes below Vref |
-| follower settle: sample phase / tau_f | 4.765 | >= 3 | 1.765 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
+| follower settle: sample phase / tau_f | 4.829 | >= 3 | 1.829 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
 | droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.46 | <= 5 | 2.54 | yes | all corners, 0.3/0.9/1.5 V |
 | 4x switch: smallest worst-value pedestal over corners (mV) | 9.231 | >= 6 | 3.231 | yes | planted fault caught at every corner |
 | WTA yield at 20 mV, 8 words all at the margin (%) | 98.13 | >= 95 | 3.129 | yes | spec 95 %, sized for 98 % |
 | search time sample + integrate + WTA (ns) | 190 | <= 200 | 10 | yes | decision row |
-| supply current per word (uA) | 44.4 | <= 50 | 5.604 | yes | OTA + 8 followers + WTA + comparators + precharge |
-| array area estimate (mm2) | 0.06437 | <= 0.065 | 0.0006316 | yes | caps over devices, footprints x 1.5, 20 % wiring |
+| supply current per word (uA) | 48.24 | <= 50 | 1.764 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| array area estimate (mm2) | 0.07636 | <= 0.065 | -0.01136 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1097 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.2194 mV rms
@@ -96,8 +108,8 @@ Notes:
 - offset: word sigma 5.202 mV = WTA 3.184 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.505; yield 98.13 %
 - ota: slew rate 22.85 V/us; a 1 V word step slews for 43.77 ns (losers only); beta word 0.1346, single element 0.3059
 - ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 1.095 % FS - rejected; telescopic cascode (L = 1 um) 0.01774 % FS - chosen
-- follower: p2 re-settling leaves 0.3284 % of small differences (a gain error) and ~0.09674 mV for large ones: a soft knee of ~0.008061 % FS
+- follower: p2 re-settling leaves 0.3042 % of small differences (a gain error) and ~0.08959 mV for large ones: a soft knee of ~0.007465 % FS
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.02063 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: MP1 VovP at L1 = 0: 1.475 V; the word current stays above leakage up to L1 ~ 1.375 V, covering the unclipped L1 range
-- current: per word: OTA 7, followers 10, WTA 3, comparators 2.779, precharge 21.62 uA (C_node 6.679e-13 F, Vpre - F(0.9 V) = 0.7686 V)
-- area: element 1764 um2 (devices 1470, caps 644.6), word overhead 989.3 um2
+- current: per word: OTA 7, followers 10, WTA 3, comparators 6.905, precharge 21.33 uA (C_node 6.591e-13 F, Vpre - F(0.9 V) = 0.7686 V)
+- area: element 2118 um2 (devices 1765, caps 644.6), word overhead 1072 um2
