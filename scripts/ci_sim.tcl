@@ -32,16 +32,31 @@ foreach b {store_droop absdiff_transfer absdiff_resolution} {
 lassign [step "spec check, schematic" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
     -results $o(-results) -netlist schematic -corners $corners -rows {range nonlinearity asymmetry resolution droop}]] rc out
 if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n > 0} { incr pass } else { incr fail }
+# Monte Carlo, 40 samples, fixed seed: asymmetry and resolution (CI point sets)
+set mc mc40.mos_tt.cap_typ.27
+set nfail0 $fail
+lassign [bench absdiff_transfer -corners $mc -points transfer_mc_ci] rc; if {$rc} { incr fail }
+lassign [bench absdiff_resolution -corners $mc -points resolution_ci] rc; if {$rc} { incr fail }
+if {$fail == $nfail0} {
+    lassign [step "spec check, Monte Carlo $mc" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
+        -results $o(-results) -netlist schematic -corners mos_tt.cap_typ.27 -mc $mc -rows {asymmetry resolution}]] rc out
+    if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n >= 4} { incr pass } else { incr fail }
+}
 # planted faults: each must fail its row (and the run must produce figures)
 foreach {fault b pts row} {
     c1_plus30 absdiff_transfer transfer_mc asymmetry
     c3_half   absdiff_transfer diagonal    nonlinearity
     sw_x4     store_droop      transfer    droop
+    c1_plus30 absdiff_transfer mc8         asymmetry
 } {
-    lassign [bench $b -corners mos_tt.cap_typ.27 -fault $fault -points $pts] rc
-    lassign [step "spec check, fault $fault (must fail $row)" [list tclsh $root/scripts/spec_check.tcl \
+    # mc8: the Monte Carlo check itself must catch the fault (8 samples)
+    set cn [expr {$pts eq "mc8" ? "mc8.mos_tt.cap_typ.27" : "mos_tt.cap_typ.27"}]
+    set mcopt [expr {$pts eq "mc8" ? [list -mc $cn] : {}}]
+    if {$pts eq "mc8"} { set pts transfer_mc_ci }
+    lassign [bench $b -corners $cn -fault $fault -points $pts] rc
+    lassign [step "spec check, fault $fault at $cn (must fail $row)" [list tclsh $root/scripts/spec_check.tcl \
         -spec $root/spec/spec.tcl -results $o(-results) -netlist schematic_$fault \
-        -corners mos_tt.cap_typ.27 -rows $row]] rc2 out
+        -corners $cn {*}$mcopt -rows $row]] rc2 out
     # caught: the check ran on real figures and the row failed
     if {$rc == 0 && $rc2 == 1 && [regexp {\| FAIL} $out] && ![regexp {missing} $out]} {
         puts "fault $fault: caught by $row"; incr pass

@@ -26,16 +26,16 @@
 }
 {
   id asymmetry  brief "Asymmetry, |Va-Vb| against |Vb-Va|: <= 5 mV"
-  checks {{asym_mV <= 5.0}}
+  checks {{asym_mV <= 5.0 all}}
   unit mV  bench absdiff_transfer
   cond "worst |out(Va,Vb) - out(Vb,Va)| over the 0.3..1.5 V grid plus pairs 10 mV apart, input-referred by the fitted gain; below the resolved difference the sign is not resolved by definition; MC 40 samples at tt"
   revised no
 }
 {
   id resolution  brief "Smallest resolved difference: 10 mV"
-  checks {{resolved_mV <= 10.0}}
+  checks {{resolved_mV <= 10.0 all}}
   unit mV  bench absdiff_resolution
-  cond "smallest input step whose output step exceeds 3 x (offset spread + rms noise), output-referred; steps at |Va-Vb| = 0 and mid-range"
+  cond "smallest input step whose output step exceeds 3 x (offset spread + rms noise), output-referred; steps at |Va-Vb| = 0 and mid-range; MC 40 samples at tt (offset spread = sigma over samples)"
   revised no
 }
 {

@@ -191,9 +191,10 @@ test real-spec {the real spec loads and every check is listed, all missing} -set
     set rows [spec_check::load_spec $realspec]
     set r [spec_check::run [list -spec $realspec -results $tmp/res -netlist schematic \
         -corners [list $TT $SS] -mc mc40.$TT]]
-    # nominal area counts once; mc yield once; the other 9 corner checks twice.
+    # nominal area counts once; mc yield once; asymmetry and resolution (all) three
+    # times; the other 7 corner checks twice.
     list [llength $rows] [counts $r] [llength [lsearch -all [dict get $r lines] *missing*]]
-} -result {9 {0 20 0} 20}
+} -result {9 {0 22 0} 22}
 
 test real-spec-pass {real spec, area row passing via the CLI} -setup fresh -body {
     results::write [results::path $tmp/res array_area schematic $TT] array_area schematic $TT {area_mm2 0.04}

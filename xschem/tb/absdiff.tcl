@@ -3,6 +3,11 @@
 # the figures they compute. Output per point: out at the end of the
 # integrate phase minus out just before the reset switch opens.
 
+# resolution bench: base points and steps (mV); the CI form keeps two bases
+proc tb::resolution_plan {kind} {
+    if {$kind eq "resolution_ci"} { return {{{0.9 0.9} {0.9 0.4}} {5 10}} }
+    return {{{0.3 0.3} {0.9 0.9} {1.5 1.5} {0.9 0.4}} {2 5 10 20}}
+}
 # operand pairs: list of {va vb}
 proc tb::absdiff_points {kind n} {
     set pts {}
@@ -19,11 +24,19 @@ proc tb::absdiff_points {kind n} {
                 lassign $p a b; lappend pts [list $a $b] [list $b $a]
             }
         }
-        resolution {
-            foreach base {{0.3 0.3} {0.9 0.9} {1.5 1.5} {0.9 0.4}} {
+        transfer_mc_ci {
+            # CI short form: full-scale pair (C1/C2) and resolved-step pairs (comparator)
+            foreach p {{0.3 1.5} {0.9 0.91} {0.3 0.31}} {
+                lassign $p a b; lappend pts [list $a $b] [list $b $a]
+            }
+        }
+        resolution - resolution_ci {
+            lassign [tb::resolution_plan $kind] bases steps
+            foreach base $bases {
                 lassign $base a b
                 lappend pts [list $a $b]
-                foreach d {0.002 0.005 0.01 0.02} {
+                foreach dmv $steps {
+                    set d [expr {$dmv*1e-3}]
                     set s [expr {$b >= 1.5 - 1e-9 || $b < $a ? -1 : 1}]
                     lappend pts [list $a [expr {$b + $s*$d}]]
                 }
@@ -45,7 +58,12 @@ proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0} {skip 0}} {
     set tend [dict get $p end]
     set d [bench::header $c "absdiff bench"]
     # a retry of points where ngspice gave up: tighter reltol, same method
-    if {$retry} { append d ".option reltol=5e-5\n" }
+    if {$retry == 1} { append d ".option reltol=5e-5\n" }
+    # second retry: trapezoidal integration and 1 pS from every node to ground
+    # (one Monte Carlo sample's operating point stalled on the bias node vbp
+    # under gear, reltol and gmin/source stepping alike; 1 pS moves nothing a
+    # 200 ns bench measures, and trap agreed with gear within 0.03 mV)
+    if {$retry == 2} { append d ".option reltol=5e-5 method=trap rshunt=1e12\n" }
     append d ".include $dut\n" [bench::supplies $Sl] [bench::clocks $Sl]
     append d "va va 0 0.9\nvs vs 0 0.9\n"
     append d "xd va vs out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd 0 absdiff\n"
@@ -67,13 +85,16 @@ proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0} {skip 0}} {
     append d "    tran 0.1n [format %.2f $tend]n\n"
     append d "    meas tran o0 find v(out) at=[format %.2f [expr {[dict get $p rst]-0.5}]]n\n"
     append d "    meas tran o1 find v(out) at=[format %.2f [expr {$tend-0.3}]]n\n"
+    # supply current of the cell over the search cycle: VDD plus the
+    # precharge level's source (a regulator from VDD delivers the same charge)
+    append d "    let itot = -vdd#branch - vpre#branch\n    meas tran iavg avg itot from=0 to=[format %.2f $tend]n\n"
     # the point is named by its index: a failed analysis leaves o0/o1 empty
-    append d "    echo \"\$&s \$&k \$&o0 \$&o1\" >> $resfile\n"
+    append d "    echo \"\$&s \$&k \$&o0 \$&o1 \$&iavg\" >> $resfile\n"
     append d "    destroy all\n    let k = k + 1\n  end\n  let s = s + 1\nend\nquit\n.endc\n.end\n"
     return $d
 }
 # run points at a corner (split over decks for MC); returns rows
-# {sample va vb dout}
+# {sample va vb dout iavg}
 proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     array set S $Sl
     set c [bench::corner $clabel]
@@ -105,15 +126,15 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     foreach name [dict keys $decks] {
         set sub [lindex [dict get $decks $name] 0]
         foreach r [bench::rows [file join $dir $name.res]] {
-            lassign $r s k o0 o1
+            lassign $r s k o0 o1 ia
             lassign [lindex $sub [expr {int($k)}]] a b
-            if {[llength $r] != 4 || ![string is double -strict $o1] || ![string is double -strict $o0]} {
+            if {[llength $r] != 5 || ![string is double -strict $o1] || ![string is double -strict $o0]} {
                 # ngspice stalled ("timestep too small"): retry this point alone,
                 # for Monte Carlo with the same sample replayed
                 lappend failed [list $i $name [expr {int($s)}] $a $b]
                 continue
             }
-            lappend rows [list [expr {$nsamp > 0 ? "$i.[expr {int($s)}]" : 0}] $a $b [expr {$o1-$o0}]]
+            lappend rows [list [expr {$nsamp > 0 ? "$i.[expr {int($s)}]" : 0}] $a $b [expr {$o1-$o0}] $ia]
         }
         incr i
     }
@@ -130,9 +151,16 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     dict for {rn f} [expr {[dict size $retry] ? $rinfo : {}}] {
         lassign $f i name s a b
         set r [lindex [bench::rows [file join $dir $rn.res]] 0]
-        lassign $r - - o0 o1
-        if {[llength $r] != 4 || ![string is double -strict $o1] || ![string is double -strict $o0]} { error "$rn: point $a $b failed twice" }
-        lappend rows [list [expr {$nsamp > 0 ? "$i.$s" : 0}] $a $b [expr {$o1-$o0}]]
+        lassign $r - - o0 o1 ia
+        if {[llength $r] != 5 || ![string is double -strict $o1] || ![string is double -strict $o0]} {
+            set ns [expr {$nsamp > 0 ? 1 : 0}]
+            file delete [file join $dir ${rn}_trap.res]
+            bench::run $dir [dict create ${rn}_trap [tb::absdiff_deck $Sl $c $dut [list [list $a $b]] $ns [expr {$seed + $i}] ${rn}_trap.res 2 $s]]
+            set r [lindex [bench::rows [file join $dir ${rn}_trap.res]] 0]
+            lassign $r - - o0 o1 ia
+        }
+        if {[llength $r] != 5 || ![string is double -strict $o1] || ![string is double -strict $o0]} { error "$rn: point $a $b failed three times" }
+        lappend rows [list [expr {$nsamp > 0 ? "$i.$s" : 0}] $a $b [expr {$o1-$o0}] $ia]
     }
     if {[llength $failed]} { puts "absdiff at $clabel: [llength $failed] point(s) retried with reltol=5e-5" }
     if {[llength $rows] != [llength $pts]*max(1,$nsamp)} {
@@ -178,6 +206,11 @@ proc tb::absdiff_transfer {Sl clabel netlist fault dir resdir opts} {
     set kind [dict get $opts points]
     set rows [tb::absdiff_run $Sl $clabel $dut [tb::absdiff_points $kind [dict get $opts grid]] $dir 0 0]
     set figs [tb::transfer_figs $rows]
+    # informational: the cell's supply current over one search cycle, worst
+    # operand pair (the per-word row is measured on the word, issue 4)
+    set imax 0
+    foreach r $rows { set ia [lindex $r 4]; if {[string is double -strict $ia]} { set imax [expr {max($imax, $ia)}] } }
+    dict set figs i_cell_uA [expr {$imax*1e6}]
     results::write [results::path $resdir absdiff_transfer $tag $clabel] absdiff_transfer $tag $clabel $figs
     # range (the operand grid only): widest [lo, hi] inside the tested 0.3..1.5 V
     # whose points meet the NL limit
@@ -206,7 +239,9 @@ proc tb::absdiff_transfer {Sl clabel netlist fault dir resdir opts} {
 proc tb::absdiff_resolution {Sl clabel netlist fault dir resdir opts} {
     array set S $Sl
     lassign [bench::prep $clabel $netlist $fault $dir] c dut tag
-    set pts [tb::absdiff_points resolution 0]
+    set kind [expr {[dict get $opts points] eq "resolution_ci" ? "resolution_ci" : "resolution"}]
+    lassign [tb::resolution_plan $kind] bases steps
+    set pts [tb::absdiff_points $kind 0]
     set rows [tb::absdiff_run $Sl $clabel $dut $pts $dir [dict get $c mc] [dict get $opts seed]]
     set T [expr {[dict get $c temp] + 273.15}]
     # kT/C of the four sampling events on C1 (docs/sizing.md), output-referred at gain 1
@@ -216,10 +251,10 @@ proc tb::absdiff_resolution {Sl clabel netlist fault dir resdir opts} {
     set spread [expr {[dict get $c mc] > 0 ? 3*[math::statistics::stdev $zeros] : [tcl::mathfunc::max {*}$zeros] - [tcl::mathfunc::min {*}$zeros]}]
     set err [expr {$spread + 3*$vn}]
     set res 1e3
-    foreach dmv {2 5 10 20} {
+    foreach dmv $steps {
         set d [expr {$dmv*1e-3}]; set ok 1
         dict for {s rs} [tb::by_sample $rows] {
-            foreach base {{0.3 0.3} {0.9 0.9} {1.5 1.5} {0.9 0.4}} {
+            foreach base $bases {
                 lassign $base a b
                 set o0 ""; set od ""
                 foreach r $rs {

@@ -6,15 +6,18 @@ the four slices of a word charge-sum into one amplifier, giving the word's L1 di
 winner-take-all cell per word (one PMOS, three NMOS, shared common-drain node) picks the
 smallest distance. Devices: sg13_hv_nmos, sg13_hv_pmos, cap_cmim only.
 
-Status: milestone 1 done (hand analysis from measured device data, the fixed specification
-table, the specification checker, CI). The storage element and the differencing cell exist as
-xschem schematics with ngspice benches (droop, transfer/nonlinearity/asymmetry/range,
-resolution) run by a Tcl fallback runner at typical and two extreme corners, with the planted
-faults. Open: the comparator's offset in Monte Carlo (see docs/design.md), CACE datasheets, the
-word/WTA/array, layout and the behavioural view (issues 3–7).
+Status: milestone 1 done (hand analysis, fixed specification table, checker, CI). Issue 3
+(storage element and differencing cell): xschem schematics, benches for droop, transfer
+(nonlinearity, asymmetry, range, cell current) and resolution, CACE datasheets (cace/*.yaml,
+generated from the spec table and sizes) with the ngspice fallback runner, 40-sample Monte
+Carlo and the three planted faults in CI. Issue 4: search patterns (tests/cases) done; the WTA
+cell exists but does not decide yet (docs/design.md, "WTA: open problem"); word and array not
+started. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen) with `store` and `ota`
+clean and planted DRC/LVS faults caught; the other cells not laid out. Issues 6-7 not started.
+The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
-    make setup datasheet      # main job: sizing, spec table, cell benches over the 45-corner grid (results/sim)
+    make setup datasheet      # main job: sizing, spec table, CACE datasheets over the 45-corner grid, MC
     make setup test           # the tests (what CI runs through .ci/run)
 
 `make setup` checks the tools and creates a CACE venv in `.venv` (PyPI `cace`). tcllib is
@@ -32,10 +35,17 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `schematics` | xschem schematics and symbols generated from `xschem/cells.tcl` + `sizes.tcl` |
 | `cells-check` | committed `.sch`/`.sym` are current; xschem netlists equal the cell descriptions |
 | `sim` | ngspice fallback runner: every cell bench over the full corner grid, then the spec check |
-| `sim-test` | CI short form: 3 corners, spec check, planted faults (C1 +30 %, C3 halved, switch x4) |
-| `mc` | Monte Carlo (`N=40` default, fixed seed) of the differencing cell |
-| `test` | CI: unit, sizing-check, cells-check, sim-test; ends with `test: N passed, M failed` |
-| `datasheet` | main job |
+| `sim-test` | CI short form: 3 corners, 40-sample MC (CI point sets), spec check, planted faults (C1 +30 % at a corner and in MC, C3 halved, switch x4) |
+| `mc` | Monte Carlo (`N=40` default, fixed seed) of the differencing cell, full point sets |
+| `cace` | CACE datasheets of store and absdiff (`CACE_CORNERS` = full, short or corner labels) -> results/cace, spec check |
+| `cace-check` | committed cace/*.yaml and CACE benches are what scripts/gen_cace.tcl writes |
+| `cace-smoke` | CI: the CACE path end to end (store droop at typical) |
+| `patterns` | search patterns for the 8x4 array -> tests/cases (format: docs/cases-format.md) |
+| `layout` | Magic Tcl generators layout/*.tcl -> build/layout (GDS never committed) |
+| `drc` / `lvs` | kit's full KLayout deck + Magic drc(full); netgen LVS against the xschem netlist |
+| `layout-faults` | planted MiM spacing (DRC) and shorted nets (LVS) must fail |
+| `test` | CI: all of the checks above in short form; ends with `test: N passed, M failed` |
+| `datasheet` | main job: sizing, spec table, CACE over the 45-corner grid, Monte Carlo (long: ~1 h on 8 cores) |
 
 ## Circuits and benches
 Cells are described once in `xschem/cells.tcl` (instances, pins, sizes as expressions of

@@ -91,3 +91,17 @@ row-merged layout of the element's logic.
 ## Search timing
 reset + sample (comparator decides) | integrate (swap) | WTA decide; phase lengths in
 docs/sizing.md, sum <= 200 ns.
+
+## WTA: open problem (issue 4)
+The hand-sized Lazzaro WTA (xschem `wta`, bench xschem/tb/wta.tcl) does not work yet: with
+MN1 at 48 um2 the shared node vc carries ~2 pF against ~10 fF on each vk and the loop
+relaxes (oscillates, ~45-400 ns period) instead of deciding; the 40-sample Monte Carlo gives
+92.5 % correct at 20 mV (hand: 98 %), because the hand offset model leaves out current-factor
+mismatch and MP1's small gm/I at L1 = 0 (1.3 /V measured, 2/VovP assumed). A study (tt
+transients) found no sizing meeting 20 mV at >= 95 %, stability and ~30 ns across winner L1
+0..1.2 V inside the current budget: MP1 carries ~2 uA at L1 = 0 but ~70 nA at L1 = 1.2 V, so
+the decision time at large L1 is hundreds of ns, and the MN1 area that matching needs makes
+vc too slow for stability. Changes that carry over: reset of every vk to a node shared by the
+eight words (balanced start), a current-copy restore (NMOS copy of MN2 against a vbp load).
+Options, to decide in the hand analysis: gain 2-4 ahead of the WTA (word C3 smaller; words
+whose L1 clips lose anyway), current from the precharge share, per-word offset storage.
