@@ -65,7 +65,7 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell at tt
 
 test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS and faults, cell benches + MC
 	@mkdir -p $(BUILD)
-	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs layout-faults sim-test
+	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs layout-faults guardring sim-test va-check-ci
 
 datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo
 	@$(MAKE) --no-print-directory sizing spec cace mc
@@ -125,12 +125,14 @@ patterns: ## search patterns for the 8x4 array -> tests/cases (fixed seed)
 # ---- Layout (issue 5): Magic Tcl generators layout/<cell>.tcl (sizes from sizing/sizes.tcl),
 # products under build/layout (git-ignored). drc: Magic drc(full) + the kit's full KLayout deck
 # (no density on single cells); lvs: Magic ext2spice lvs vs the xschem netlist, netgen.
-LAYOUT_CELLS ?= store ota
+LAYOUT_CELLS ?= store ota c12
+# LVS reference: the xschem cell, or CELL=FILE.spice (a generator-written netlist, no xschem cell yet)
+LVS_CELLS    ?= store ota c12=c12.ref.spice
 LAYOUT_DIR   := $(BUILD)/layout
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC_GEN     = magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$(1).tcl -out $(CURDIR)/$(LAYOUT_DIR) $(2) </dev/null > $(LAYOUT_DIR)/$(1)$(3).gen.log 2>&1
 
-.PHONY: layout drc lvs layout-faults
+.PHONY: layout drc lvs layout-faults guardring
 layout: ## Magic layout generators -> build/layout/<cell>.gds/.mag
 	@mkdir -p $(LAYOUT_DIR)
 	@for c in $(LAYOUT_CELLS); do $(call MAGIC_GEN,$$c,,); \
@@ -140,11 +142,47 @@ drc: ## Magic drc(full) and the kit's KLayout deck on every cell: zero violation
 	@$(TCLSH) drc/run.tcl -dir $(LAYOUT_DIR) $(LAYOUT_CELLS)
 
 lvs: ## netgen LVS of every cell (Magic extraction) against its xschem netlist
-	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) $(LAYOUT_CELLS)
+	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) $(LVS_CELLS)
 
-layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shorted nets (LVS)
+layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shorted nets (LVS), OTA guard ring deleted or cut
 	@mkdir -p $(LAYOUT_DIR)
 	@$(call MAGIC_GEN,store,-fault mim_space,_f_mim_space); $(call MAGIC_GEN,store,-fault short,_f_short); \
-	 $(call MAGIC_GEN,ota,-fault short,_f_short)
+	 $(call MAGIC_GEN,ota,-fault short,_f_short); $(call MAGIC_GEN,ota,-fault noring,_f_noring); \
+	 $(call MAGIC_GEN,ota,-fault ringgap,_f_ringgap)
 	@$(TCLSH) drc/run.tcl -dir $(LAYOUT_DIR) -expect fail:MIM.b store_f_mim_space
 	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) -expect fail store_f_short=store ota_f_short=ota
+	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) -expect fail ota_f_noring ota_f_ringgap
+
+guardring: ## Magic flood-fill check: the OTA's p+ guard ring is present and closed
+	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) ota
+
+# ---- Behavioural view (issue 6): Verilog-A store/absdiff (va/*.va) compiled by OpenVAF for a
+# generic CPU into build/va/*.osdi; parameters va/params*.inc and docs/fit.md written by
+# scripts/fit.tcl from the transistor bench rows (FIT_SIM=1 reruns those benches; they also
+# run when their rows are missing). va-check: behavioural vs transistor absdiff on the bench's
+# operand grid, plus a planted gain +10 % that must fail. Heavy steps: prefix `taskset -c ...`.
+VA_DIR      := $(BUILD)/va
+VA_MODELS   := store absdiff
+FIT_CORNERS := mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40
+FIT_TEMPS   := mos_tt.cap_typ.-40 mos_tt.cap_typ.85
+FIT_SIM     ?= 0
+
+.PHONY: va fit va-check va-check-ci
+va: ## Verilog-A behavioural models -> build/va/*.osdi (OpenVAF), ngspice smoke deck
+	@mkdir -p $(VA_DIR)
+	@for m in $(VA_MODELS); do openvaf --target_cpu generic va/$$m.va -o $(VA_DIR)/$$m.osdi > $(VA_DIR)/$$m.log 2>&1 \
+	  || { cat $(VA_DIR)/$$m.log; exit 1; }; echo "va: $(VA_DIR)/$$m.osdi"; done
+	$(TCLSH) scripts/va_smoke.tcl
+
+fit: ## fit the behavioural view from the transistor benches -> va/params*.inc, docs/fit.md
+	@if [ "$(FIT_SIM)" = 1 ] || [ ! -d $(BUILD)/simfit/absdiff_transfer ]; then \
+	  $(TCLSH) scripts/run_bench.tcl -bench absdiff_transfer -corners "$(FIT_CORNERS)" -results results/fit -work $(BUILD)/simfit -jobs $(JOBS) && \
+	  $(TCLSH) scripts/run_bench.tcl -bench store_droop -corners "$(FIT_CORNERS) $(FIT_TEMPS)" -results results/fit -work $(BUILD)/simfit -jobs $(JOBS) || exit 1; fi
+	$(TCLSH) scripts/fit.tcl -work $(BUILD)/simfit -results results/fit -charwork $(BUILD)/fit -rerun $(FIT_SIM) -jobs $(JOBS)
+
+VA_ROWS ?= $(BUILD)/simfit
+va-check: va ## behavioural vs transistor absdiff on the bench grid (mV input-referred), planted gain fault
+	$(TCLSH) scripts/va_check.tcl -rows $(VA_ROWS)
+
+va-check-ci: ## CI: va-check on the rows the sim-test step just simulated (tt)
+	@$(MAKE) --no-print-directory va-check VA_ROWS=$(BUILD)/sim

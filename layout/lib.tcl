@@ -13,6 +13,8 @@
 #   lay::subring X0 Y0 X1 Y1  p+ substrate tap ring (sg13g2::hvsubconn_guard_draw) on the centre line
 #   lay::nwring  X0 Y0 X1 Y1  n-well with n+ tap ring (sg13g2::hvnwell_draw) on the centre line
 #   lay::pin NAME LAYER X0 Y0 X1 Y1  paint, label and make a port (a pin a user can route to)
+#   lay::drop NET X Y, lay::touch NET X  channel routing: metal2 column to the metal3 bus ybus(NET)
+#   lay::captop INFO, lay::tv2 X Y   MiM top plate to TopMetal2 (TopVia2 on the MiM contact)
 #   lay::finish             write CELL.mag and CELL.gds into the output directory
 # Coordinates are microns. Everything is written under the -out directory (build/layout).
 
@@ -256,15 +258,31 @@ proc lay::pin {name layer x0 y0 x1 y1 {dir inout}} {
 proc lay::captop {info} {
     lassign [dict get $info top] x0 y0 x1 y1
     set x [expr {($x0+$x1)/2.0}]; set y [expr {($y0+$y1)/2.0}]
+    tv2 $x $y
+    return [list $x $y]
+}
+# TopVia2 (1.9 drawn) with a TopMetal2 pad (2.0) at x y, on a MiM contact at least 1.9 wide
+proc lay::tv2 {x y} {
     rect via6 [expr {$x-0.95}] [expr {$y-0.95}] [expr {$x+0.95}] [expr {$y+0.95}]
     rect metal7 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
-    return [list $x $y]
 }
 
 # flatten a placed instance into the cell (MiM caps: Magic's MIM.e check, metal6 spacing to
 # an unrelated MiM, only sees metal6 and the cap's contact as connected within one cell)
 proc lay::flatten_inst {inst} {
     flatten -doinplace $inst
+}
+
+# channel routing: global arrays ybus(net) (y of the net's metal3 bus) and busx(net) (x of
+# every drop onto it, for the bus extent)
+proc lay::touch {net x} { global busx; lappend busx($net) $x }
+# a metal2 column from (x,yfrom) to the bus of net, via2 to the metal3 bus
+proc lay::drop {net x yfrom} {
+    global ybus
+    set y $ybus($net)
+    rect metal2 [expr {$x-0.1}] [expr {min($yfrom,$y)}] [expr {$x+0.1}] [expr {max($yfrom,$y)}]
+    via 2 $x $y
+    touch $net $x
 }
 
 # write CELL.mag and CELL.gds (the device subcells go into the GDS as well)

@@ -9,7 +9,7 @@
 # The input pair: 2 x ng single-finger devices of W/ng each (sum = W; netgen merges parallel
 # devices), interleaved A B B A A B B A ... (common centroid along the row).
 # A closed p+ substrate guard ring (vss) surrounds the whole amplifier.
-# Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota.tcl [-out build/layout] [-fault short|noring]
+# Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota.tcl [-out build/layout] [-fault short|noring|ringgap]
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cell [lay::init ota]
 
@@ -93,16 +93,9 @@ set k 0
 foreach n {x1g vcp} { set ybus($n) [expr {$nw_y1 + 1.6 + $k*$bus_pitch}]; incr k }
 
 # ---------------- connections ----------------
-# bus x extents collected per net
-proc touch {net x} { global busx; lappend busx($net) $x }
-# a metal2 column from (x,yfrom) to the bus of net, via2 to the metal3 bus
-proc drop {net x yfrom} {
-    global ybus
-    set y $ybus($net)
-    lay::rect metal2 [expr {$x-0.1}] [expr {min($yfrom,$y)}] [expr {$x+0.1}] [expr {max($yfrom,$y)}]
-    lay::via 2 $x $y
-    touch $net $x
-}
+# channel routing helpers lay::drop / lay::touch (global arrays ybus, busx)
+interp alias {} touch {} lay::touch
+interp alias {} drop {} lay::drop
 foreach info [concat $devs $pdevs] {
     set inst [dict get $info inst]
     set base [lindex [split $inst _] 0]
@@ -168,11 +161,18 @@ lay::pin vdd metal1 [expr {$nw_x0-0.08}] [expr {$ymn-0.5}] [expr {$nw_x0+0.08}] 
 
 switch -- $lay::fault {
     "" - noring {}
+    ringgap {
+        # a 1.5 um section of the ring's bottom side removed (taps and metal1): open ring
+        set xg [expr {($gr_x0+$gr_x1)/2.0}]
+        foreach lt {hvpsd hvpsc metal1} {
+            lay::erase_rect $lt [expr {$xg-0.75}] [expr {$gr_y0-0.6}] [expr {$xg+0.75}] [expr {$gr_y0+0.6}]
+        }
+    }
     short {
         # out shorted to x1 (adjacent channel buses) on metal3
         lay::vwire metal3 [expr {$xv - 1.0}] $ybus(x1) $ybus(out) 0.4
     }
-    default { error "ota.tcl: unknown fault $lay::fault (short noring)" }
+    default { error "ota.tcl: unknown fault $lay::fault (short noring ringgap)" }
 }
 lay::finish
 quit -noprompt

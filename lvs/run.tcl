@@ -5,7 +5,8 @@
 # and has no "Property errors were found".
 #   tclsh lvs/run.tcl ?-dir build/layout? ?-expect clean|fail? CELL[=SCHEMATIC] ...
 # CELL=SCHEMATIC compares a planted-fault layout cell (store_f_short=store) with the clean
-# schematic; -expect fail counts a check as passed when LVS fails.
+# schematic; CELL=FILE.spice compares with a reference netlist in DIR (subckt CELL);
+# -expect fail counts a check as passed when LVS fails.
 # Prints one line per cell and "lvs: N passed, M failed".
 set root [file dirname [file dirname [file normalize [info script]]]]
 set dir [file join $root build layout]
@@ -36,22 +37,30 @@ foreach spec $cells {
     file delete [file join $dir $c.lvs.spice]
     catch {exec magic -dnull -noconsole -rcfile $rc [file join $root lvs magic_ext.tcl] $dir $c </dev/null >[file join $w magic.log] 2>@1}
     if {![file exists [file join $dir $c.lvs.spice]]} { lappend err "no extracted netlist (log $w/magic.log)" }
-    # --- schematic netlist
-    set xlog [file join $w xschem.log]
-    if {[catch {exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] -o $w -l $xlog [file join $root xschem $sch.sch] </dev/null 2>@1} msg]} {
-        lappend err "xschem: $msg"
+    # --- schematic netlist (SCHEMATIC.spice: a reference netlist in DIR with subckt CELL, for a
+    # cell that has no xschem schematic, e.g. c12.ref.spice written by its generator)
+    if {[string match *.spice $sch]} {
+        set ref [file join $dir $sch]
+        set sch $c
+        if {![file exists $ref]} { lappend err "no reference netlist $ref" }
+    } else {
+        set xlog [file join $w xschem.log]
+        if {[catch {exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] -o $w -l $xlog [file join $root xschem $sch.sch] </dev/null 2>@1} msg]} {
+            lappend err "xschem: $msg"
+        }
+        set xnl [file join $w $sch.spice]
+        set ref [file join $w $sch.sch.spice]
+        if {[file exists $xnl]} {
+            set f [open $xnl]; set t [read $f]; close $f
+            regsub -all -line {^\*\*\.subckt} $t .subckt t
+            regsub -all -line {^\*\*\.ends} $t .ends t
+            set f [open $ref w]; puts -nonewline $f $t; close $f
+        } else { lappend err "xschem wrote no $xnl" }
     }
-    set xnl [file join $w $sch.spice]
-    if {[file exists $xnl]} {
-        set f [open $xnl]; set t [read $f]; close $f
-        regsub -all -line {^\*\*\.subckt} $t .subckt t
-        regsub -all -line {^\*\*\.ends} $t .ends t
-        set f [open [file join $w $sch.sch.spice] w]; puts -nonewline $f $t; close $f
-    } else { lappend err "xschem wrote no $xnl" }
     set report [file join $w report.out]
     set result "not run"
     if {![llength $err]} {
-        catch {exec netgen -batch lvs "[file join $dir $c.lvs.spice] $c" "[file join $w $sch.sch.spice] $sch" $setup $report >[file join $w netgen.log] 2>@1}
+        catch {exec netgen -batch lvs "[file join $dir $c.lvs.spice] $c" "$ref $sch" $setup $report >[file join $w netgen.log] 2>@1}
         if {![file exists $report]} {
             lappend err "netgen wrote no report"
         } else {

@@ -43,7 +43,8 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `patterns` | search patterns for the 8x4 array -> tests/cases (format: docs/cases-format.md) |
 | `layout` | Magic Tcl generators layout/*.tcl -> build/layout (GDS never committed) |
 | `drc` / `lvs` | kit's full KLayout deck + Magic drc(full); netgen LVS against the xschem netlist |
-| `layout-faults` | planted MiM spacing (DRC) and shorted nets (LVS) must fail |
+| `layout-faults` | planted MiM spacing (DRC), shorted nets (LVS), OTA guard ring deleted or cut (guard-ring check) must fail |
+| `guardring` | Magic flood-fill check that the OTA's p+ guard ring is present and closed |
 | `test` | CI: all of the checks above in short form; ends with `test: N passed, M failed` |
 | `datasheet` | main job: sizing, spec table, CACE over the 45-corner grid, Monte Carlo (long: ~1 h on 8 cores) |
 
