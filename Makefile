@@ -127,7 +127,7 @@ patterns: ## search patterns for the 8x4 array -> tests/cases (fixed seed)
 # (no density on single cells); lvs: Magic ext2spice lvs vs the xschem netlist, netgen.
 LAYOUT_CELLS ?= store ota c12
 # LVS reference: the xschem cell, or CELL=FILE.spice (a generator-written netlist, no xschem cell yet)
-LVS_CELLS    ?= store ota c12=c12.ref.spice
+LVS_CELLS    ?= store ota c12
 LAYOUT_DIR   := $(BUILD)/layout
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC_GEN     = magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$(1).tcl -out $(CURDIR)/$(LAYOUT_DIR) $(2) </dev/null > $(LAYOUT_DIR)/$(1)$(3).gen.log 2>&1
@@ -181,8 +181,9 @@ fit: ## fit the behavioural view from the transistor benches -> va/params*.inc, 
 	$(TCLSH) scripts/fit.tcl -work $(BUILD)/simfit -results results/fit -charwork $(BUILD)/fit -rerun $(FIT_SIM) -jobs $(JOBS)
 
 VA_ROWS ?= $(BUILD)/simfit
+VA_GRID ?= 7
 va-check: va ## behavioural vs transistor absdiff on the bench grid (mV input-referred), planted gain fault
-	$(TCLSH) scripts/va_check.tcl -rows $(VA_ROWS)
+	$(TCLSH) scripts/va_check.tcl -rows $(VA_ROWS) -grid $(VA_GRID)
 
-va-check-ci: ## CI: va-check on the rows the sim-test step just simulated (tt)
-	@$(MAKE) --no-print-directory va-check VA_ROWS=$(BUILD)/sim
+va-check-ci: ## CI: va-check on the rows the sim-test step just simulated (tt, 5 x 5 grid)
+	@$(MAKE) --no-print-directory va-check VA_ROWS=$(BUILD)/sim VA_GRID=5

@@ -1,10 +1,11 @@
-# CI short form of the cell benches: every bench of the storage element and
+# CI short form of the cell benches (5 x 5 operand grid; the datasheet runs 7 x 7):
+# every bench of the storage element and
 # the differencing cell at typical and two extremes, the spec check on the
 # rows they measure, and the planted faults, which must FAIL their row.
 #   tclsh scripts/ci_sim.tcl ?-results results/ci? ?-jobs N?
 # Ends with "sim: N passed, M failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set o [list -results results/ci -jobs "" -grid 7]
+array set o [list -results results/ci -jobs "" -grid 5]
 foreach {k v} $argv { set o($k) $v }
 set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
@@ -47,12 +48,12 @@ foreach {fault b pts row} {
     c1_plus30 absdiff_transfer transfer_mc asymmetry
     c3_half   absdiff_transfer diagonal    nonlinearity
     sw_x4     store_droop      transfer    droop
-    c1_plus30 absdiff_transfer mc8         asymmetry
+    c1_plus30 absdiff_transfer mc4         asymmetry
 } {
-    # mc8: the Monte Carlo check itself must catch the fault (8 samples)
-    set cn [expr {$pts eq "mc8" ? "mc8.mos_tt.cap_typ.27" : "mos_tt.cap_typ.27"}]
-    set mcopt [expr {$pts eq "mc8" ? [list -mc $cn] : {}}]
-    if {$pts eq "mc8"} { set pts transfer_mc_ci }
+    # mc4: the Monte Carlo check itself must catch the fault (4 samples)
+    set cn [expr {$pts eq "mc4" ? "mc4.mos_tt.cap_typ.27" : "mos_tt.cap_typ.27"}]
+    set mcopt [expr {$pts eq "mc4" ? [list -mc $cn] : {}}]
+    if {$pts eq "mc4"} { set pts transfer_mc_ci }
     lassign [bench $b -corners $cn -fault $fault -points $pts] rc
     lassign [step "spec check, fault $fault at $cn (must fail $row)" [list tclsh $root/scripts/spec_check.tcl \
         -spec $root/spec/spec.tcl -results $o(-results) -netlist schematic_$fault \

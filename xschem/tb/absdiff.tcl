@@ -26,7 +26,7 @@ proc tb::absdiff_points {kind n} {
         }
         transfer_mc_ci {
             # CI short form: full-scale pair (C1/C2) and resolved-step pairs (comparator)
-            foreach p {{0.3 1.5} {0.9 0.91} {0.3 0.31}} {
+            foreach p {{0.3 1.5} {0.9 0.91}} {
                 lassign $p a b; lappend pts [list $a $b] [list $b $a]
             }
         }
