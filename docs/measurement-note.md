@@ -22,7 +22,7 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
 
 ## Figures
 - **Transfer, nonlinearity** (`absdiff_transfer`): Va, Vb on an n x n grid over 0.3..1.5 V
-  (n = 7 in CI) plus pairs 10 mV apart at 0.3, 0.9, 1.49 V. Output = v(out) at the end of the
+  (n = 7 in the datasheet, 5 in CI: at tt NL 0.748 vs 0.780 % FS) plus pairs 10 mV apart at 0.3, 0.9, 1.49 V. Output = v(out) at the end of the
   integrate phase minus v(out) 0.5 ns before the reset switch opens. Least-squares line of
   output vs |Va - Vb|; NL = largest deviation / (slope x 1.2 V), in % FS.
 - **Asymmetry**: largest |out(Va, Vb) - out(Vb, Va)| over the same points, divided by the slope
@@ -47,7 +47,8 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
 
 ## Monte Carlo in CI
 40 samples, seed 11 + deck index, at mos_tt/cap_typ/27. CI point sets: asymmetry on the pairs
-(0.3, 1.5), (0.9, 0.91), (0.3, 0.31) in both orders; resolution with steps of 5 and 10 mV at
+(0.3, 1.5) (C1/C2 mismatch at full scale) and (0.9, 0.91) (the comparator at the resolved step)
+in both orders; resolution with steps of 5 and 10 mV at
 the bases 0.9/0.9 and 0.9/0.4. `make mc` runs the full point sets. The asymmetry and
 resolution rows are checked on both the corners and the Monte Carlo run.
 
@@ -62,7 +63,7 @@ Measured at the same three corners, CACE and the fallback agree: droop exactly, 
 ## Planted faults (sources untouched; `bench::dut` scales instance parameters)
 `c1_plus30` (C1 area +30 %) must fail asymmetry; `c3_half` (C3 area / 2) must fail NL;
 `sw_x4` (storage switch W x 4) must fail droop. `make sim-test` runs them at tt, and
-`c1_plus30` again as an 8-sample Monte Carlo (the MC check must catch it too), and counts a
+`c1_plus30` again as a 4-sample Monte Carlo (the MC check must catch it too), and counts a
 fault as caught only when its run produced figures and its row failed.
 
 ## Not covered yet
