@@ -125,9 +125,9 @@ patterns: ## search patterns for the 8x4 array -> tests/cases (fixed seed)
 # ---- Layout (issue 5): Magic Tcl generators layout/<cell>.tcl (sizes from sizing/sizes.tcl),
 # products under build/layout (git-ignored). drc: Magic drc(full) + the kit's full KLayout deck
 # (no density on single cells); lvs: Magic ext2spice lvs vs the xschem netlist, netgen.
-LAYOUT_CELLS ?= store ota c12
+LAYOUT_CELLS ?= store ota c12 slice
 # LVS reference: the xschem cell, or CELL=FILE.spice (a generator-written netlist, no xschem cell yet)
-LVS_CELLS    ?= store ota c12
+LVS_CELLS    ?= store ota c12 slice
 LAYOUT_DIR   := $(BUILD)/layout
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC_GEN     = magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$(1).tcl -out $(CURDIR)/$(LAYOUT_DIR) $(2) </dev/null > $(LAYOUT_DIR)/$(1)$(3).gen.log 2>&1

@@ -1,7 +1,7 @@
 # layout/c12.tcl - C1/C2 of the `slice` cell as a common-centroid pair with dummies: pins t1 b1 t2 b2 vss.
-# C1 and C2 (side size(c12_side_um)) are split into two unit caps each, since cap_cmim ignores m=:
-#   unit side u = size(c12_side_um)/sqrt(2), rounded to 0.01 um (centred device: edges on the
-#   5 nm grid); 2 units = C1's area within 0.1 %.
+# C1 and C2 are two unit caps each, since cap_cmim ignores m=; every number of the arrangement
+# (unit side, gaps, dummy strip width) is a size of sizing/sizes.tcl (c12_unit_um, c12_gap_um,
+# c12_gapv_um, c12_dummy_w_um), and cell c12 of xschem/cells.tcl (the LVS reference) uses the same.
 # One row A B B A (A = C1 top t1 / bottom b1, B = C2 t2/b2): the centroids coincide, a linear
 # gradient along the row cancels. One layer (TopMetal2) carries both top-plate nets, so the
 # 2-D cross-quad (whose diagonals cross) is not used.
@@ -10,15 +10,14 @@
 # Bottom plates: via4 tabs into the gaps above (B) and below (A) the row, joined on metal4.
 # Tops: TopVia2 pads at the unit centres; t1 leaves upwards, t2 downwards, two stubs each.
 # Dummy tops: TopMetal2 along the left and right strips, one stack down to the metal5 ring.
-# Also writes the reference netlist c12.ref.spice (same sizes) for LVS: there is no xschem c12.
 # Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/c12.tcl [-out build/layout]
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cell [lay::init c12]
 
-set u  [expr {round($size(c12_side_um)/sqrt(2.0)*100)/100.0}]
-set g  1.8    ;# MiM to MiM, every neighbour: metal5 enclosures 2 x 0.6 + 0.6 (Mn.f, wide metal5)
-set gv 2.35   ;# row to top/bottom dummies: holds the bottom-plate via4 (1.05 um from the MiM)
-set dw 2.5    ;# dummy strip width: a 2.1 um MiM contact takes the 1.9 um TopVia2
+set u  $size(c12_unit_um)      ;# unit cap side
+set g  $size(c12_gap_um)       ;# MiM to MiM, every neighbour
+set gv $size(c12_gapv_um)      ;# row to the top/bottom dummies (bottom-plate via4 rows)
+set dw $size(c12_dummy_w_um)   ;# dummy strip width
 set yv [expr {$u/2.0 + 1.2}]   ;# bottom-plate via4 rows (+: B, -: A)
 set p  [expr {$u + $g}]
 set hx [expr {1.5*$p + $u/2.0}]   ;# half extent of the row's MiMs
@@ -44,7 +43,7 @@ foreach {inst who} $order {
 # --- dummies: left/right strips beside the row, top/bottom strips in two halves each (MiM <= 30 um)
 set xl [expr {-($hx + $g + $dw/2.0)}]; set xr [expr {-$xl}]
 set yt [expr {$hy + $gv + $dw/2.0}]
-set half [expr {$hx + $g + $dw - $g/2.0}]        ;# width of a half strip
+set half [expr {$hx + $g + $dw - $g/2.0}]        ;# width of a half strip = 2u + 2g + dw (cells.tcl c12)
 set xh [expr {($g/2.0 + $hx + $g + $dw)/2.0}]    ;# its centre
 set dums [list xdl $xl 0 $dw $u  xdr $xr 0 $dw $u \
               xdtl -$xh $yt $half $dw  xdtr $xh $yt $half $dw \
@@ -102,18 +101,6 @@ lay::pin vss metal7 [expr {$xs-1.0}] -1.0 [expr {$xs+1.0}] 1.0
 foreach un $units { lay::flatten_inst [lindex $un 0] }
 foreach {inst x y w l} $dums { lay::flatten_inst $inst }
 
-# reference netlist from the same sizes (dummies: both plates vss)
-set f [open [file join $lay::out c12.ref.spice] w]
-puts $f "* c12 reference netlist, written by layout/c12.tcl (unit side $u um from size(c12_side_um) $size(c12_side_um))"
-puts $f ".subckt c12 t1 b1 t2 b2 vss"
-foreach un $units {
-    lassign $un inst who x
-    set n [expr {$who eq "A" ? "t1 b1" : "t2 b2"}]
-    puts $f "X$inst $n cap_cmim w=${u}u l=${u}u"
-}
-foreach {inst x y w l} $dums { puts $f "X$inst vss vss cap_cmim w=[lay::fmt $w]u l=[lay::fmt $l]u" }
-puts $f ".ends"
-close $f
 puts [format "c12: unit side %.2f um, 2 units %.2f um2 vs C1 %.2f um2" $u [expr {2*$u*$u}] [expr {$size(c12_side_um)**2}]]
 lay::finish
 quit -noprompt

@@ -137,7 +137,8 @@ proc lay::dev {inst type x y params} {
             }
         }
         set gates {}
-        foreach r [dict get $rects polycont] {
+        # (a device drawn with topc 0 botc 0 has no gate contact: empty list)
+        foreach r [expr {[dict exists $rects polycont] ? [dict get $rects polycont] : {}}] {
             lappend gates [list [expr {$x+[lindex $r 0]}] [expr {$y+[lindex $r 1]}] [expr {$x+[lindex $r 2]}] [expr {$y+[lindex $r 3]}]]
         }
         dict set info cols $cols

@@ -38,7 +38,7 @@ foreach spec $cells {
     catch {exec magic -dnull -noconsole -rcfile $rc [file join $root lvs magic_ext.tcl] $dir $c </dev/null >[file join $w magic.log] 2>@1}
     if {![file exists [file join $dir $c.lvs.spice]]} { lappend err "no extracted netlist (log $w/magic.log)" }
     # --- schematic netlist (SCHEMATIC.spice: a reference netlist in DIR with subckt CELL, for a
-    # cell that has no xschem schematic, e.g. c12.ref.spice written by its generator)
+    # cell that has no xschem schematic, written by its generator)
     if {[string match *.spice $sch]} {
         set ref [file join $dir $sch]
         set sch $c

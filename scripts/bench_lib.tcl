@@ -8,7 +8,7 @@ namespace eval bench {
     variable jobs 2
     # planted faults: cell instance parameter scalings; the sources stay untouched
     variable faults {
-        c1_plus30  {{slice xc1 w sqrt(1.3)} {slice xc1 l sqrt(1.3)}}
+        c1_plus30  {{c12 xc1a w sqrt(1.3)} {c12 xc1a l sqrt(1.3)} {c12 xc1b w sqrt(1.3)} {c12 xc1b l sqrt(1.3)}}
         c3_half    {{absdiff xc3 w sqrt(0.5)} {absdiff xc3 l sqrt(0.5)}}
         sw_x4      {{store xsw w 4.0}}
     }

@@ -110,9 +110,20 @@ set WLf  [expr {sqrt($a)*(sqrt($a)+sqrt($b))/$s2}]
 set Acap [expr {sqrt($b)*(sqrt($a)+sqrt($b))/$s2}]
 set cside [ceilto [expr {sqrt($Acap)}] 0.5]
 proc cmim {side} { expr {[D cmim_area(typ)]*($side*1e-6)**2 + [D cmim_perim(typ)]*4*$side*1e-6} }
-set Cu [cmim $cside]
 size c12_side_um $cside um "C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*(Avt_p/Af)^2, b=2*(Acmim*FS)^2, s2=(asym/$zmc)^2"
-size c12_F $Cu F "C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter)"
+# As drawn (cell c12, layout/c12.tcl): C1 and C2 are two unit caps each (cap_cmim
+# ignores m=), in one common-centroid row A B B A with a ring of dummy caps
+# (both plates vss). Unit side: half of C1's area, rounded to 0.01 um (a
+# centred device keeps its edges on the 5 nm grid). Dummy strips: dw wide, at
+# gap g from every MiM beside them and gv above/below the row.
+set cunit [expr {round($cside/sqrt(2.0)*100)/100.0}]
+size c12_unit_um $cunit um "C1/C2 unit cap side: round(c12_side/sqrt(2), 0.01 um); 2 units = C1"
+size c12_gap_um 1.8 um "MiM to MiM, row and dummies beside it: metal5 enclosures 2 x 0.6 + 0.6 (Mn.f, wide metal5)"
+size c12_gapv_um 2.35 um "row to the top/bottom dummy strips: holds the bottom-plate via4 1.05 um from the MiM"
+size c12_dummy_w_um 2.5 um "dummy strip width: a 2.1 um MiM contact takes the 1.9 um TopVia2"
+# C per element: the two units, each area and perimeter
+set Cu [expr {2*[cmim $cunit]}]
+size c12_F $Cu F "C = 2 units x (Ca*u^2 + Cp*4*u), u = c12_unit (measured cmim density and perimeter)"
 # follower: weak inversion needs a small current per square: at most the
 # 0.012 uA per square where gmid_pfol was measured, x 1.7 (the prototype with
 # L = 8 um, 0.17 uA per square, had gm/Id 13 instead of 34 and settled 10x
@@ -125,7 +136,7 @@ set Wf [ceilto [expr {$WLf/$Lf/$ngf}] 0.5]
 size fol_w_um $Wf um "follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = [fmt $WLf] um2"
 size fol_l_um $Lf um "follower L"
 size fol_ng $ngf - "fingers, <= 10 um each"
-set WLf_real [expr {$ngf*$Wf*$Lf}]; set Acap_real [expr {$cside**2}]
+set WLf_real [expr {$ngf*$Wf*$Lf}]; set Acap_real [expr {2*$cunit**2}]
 set sig_asym [expr {sqrt($a/$WLf_real + $b/$Acap_real)}]
 check "asymmetry sigma at |dV|=FS (mV)" $sig_asym <= $sgt mV "z=$zmc below $LIM(asym_mV) mV"
 

@@ -77,6 +77,21 @@ cell store {wl io we in vs io vss io} {
     xsw nmos {d wl g we s vs b vss} {w $size(sw_w_um) l $size(sw_l_um)}
     xcs cap  {top vs bot vss} {w $size(store_side_um) l $size(store_side_um)}
 }
+# C1 (t1/b1) and C2 (t2/b2) as drawn (layout/c12.tcl): two unit caps each in
+# one common-centroid row A B B A, surrounded by dummy caps with both plates
+# on vss (strips left/right of the row, top and bottom strips in two halves).
+cell c12 {t1 io b1 io t2 io b2 io vss io} {
+    xc1a cap {top t1 bot b1} {w $size(c12_unit_um) l $size(c12_unit_um)}
+    xc2a cap {top t2 bot b2} {w $size(c12_unit_um) l $size(c12_unit_um)}
+    xc2b cap {top t2 bot b2} {w $size(c12_unit_um) l $size(c12_unit_um)}
+    xc1b cap {top t1 bot b1} {w $size(c12_unit_um) l $size(c12_unit_um)}
+    xdl cap {top vss bot vss} {w $size(c12_dummy_w_um) l $size(c12_unit_um)}
+    xdr cap {top vss bot vss} {w $size(c12_dummy_w_um) l $size(c12_unit_um)}
+    xdtl cap {top vss bot vss} {w 2*$size(c12_unit_um)+2*$size(c12_gap_um)+$size(c12_dummy_w_um) l $size(c12_dummy_w_um)}
+    xdtr cap {top vss bot vss} {w 2*$size(c12_unit_um)+2*$size(c12_gap_um)+$size(c12_dummy_w_um) l $size(c12_dummy_w_um)}
+    xdbl cap {top vss bot vss} {w 2*$size(c12_unit_um)+2*$size(c12_gap_um)+$size(c12_dummy_w_um) l $size(c12_dummy_w_um)}
+    xdbr cap {top vss bot vss} {w 2*$size(c12_unit_um)+2*$size(c12_gap_um)+$size(c12_dummy_w_um) l $size(c12_dummy_w_um)}
+}
 # one element of a word: followers, C1/C2 with the operand swap, comparator,
 # top-plate steering. Tops go to the word's virtual ground vg or to vref.
 # Precharge lifts the bottom plates to vpre (just above the highest follower
@@ -96,8 +111,7 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in s
     xt1b tg {a b1 b fb en p2 enb p2b vdd vdd vss vss} {}
     xt2b tg {a b2 b fb en p1 enb p1b vdd vdd vss vss} {}
     xt2a tg {a b2 b fa en p2 enb p2b vdd vdd vss vss} {}
-    xc1 cap {top t1 bot b1} {w $size(c12_side_um) l $size(c12_side_um)}
-    xc2 cap {top t2 bot b2} {w $size(c12_side_um) l $size(c12_side_um)}
+    xc12 c12 {t1 t1 b1 b1 t2 t2 b2 b2 vss vss} {}
     xcmp cmp {inp fa inn fb clk clk vbn vbn outp cp outn cn vdd vdd vss vss} {}
     xs1 nand2 {a cp b stb y sb vdd vdd vss vss} {}
     xs2 nand2 {a cn b stb y rb vdd vdd vss vss} {}
@@ -115,6 +129,18 @@ cell slice {va in vs in vg io vref io p1 in p1b in p2 in p2b in preb in clk in s
 # the single-element differencing cell: slice + OTA + C3 + reset switch
 cell absdiff {va in vs in out out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
     xs slice {va va vs vs vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vbn vbn vpre vpre vdd vdd vss vss} {}
+    xo ota {vg vg vr vref out out vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
+    xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
+}
+# a word's L1 distance: four slices charge-sum on one virtual ground vg into
+# one OTA; feedback C3 is absdiff's (C3 ~ Af x C1), so each element's charge
+# enters with gain 1 and out = vref + sum |va_i - vs_i| (no per-element OTA)
+cell word_l1 {va0 in va1 in va2 in va3 in vs0 in vs1 in vs2 in vs3 in out out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
+    xs0 slice {va va0 vs vs0 vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vbn vbn vpre vpre vdd vdd vss vss} {}
+    xs1 slice {va va1 vs vs1 vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vbn vbn vpre vpre vdd vdd vss vss} {}
+    xs2 slice {va va2 vs vs2 vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vbn vbn vpre vpre vdd vdd vss vss} {}
+    xs3 slice {va va3 vs vs3 vg vg vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb vbp vbp vbn vbn vpre vpre vdd vdd vss vss} {}
     xo ota {vg vg vr vref out out vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
     xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
     xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}

@@ -6,7 +6,11 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | size | value | unit | equation |
 |---|---|---|---|
 | c12_side_um | 16.5 | um | C1=C2 side: sqrt(sqrt(b)(sqrt(a)+sqrt(b))/s2), a=8*(Avt_p/Af)^2, b=2*(Acmim*FS)^2, s2=(asym/3.5)^2 |
-| c12_F | 4.11e-13 | F | C = Ca*side^2 + Cp*4*side (measured cmim density and perimeter) |
+| c12_unit_um | 11.67 | um | C1/C2 unit cap side: round(c12_side/sqrt(2), 0.01 um); 2 units = C1 |
+| c12_gap_um | 1.8 | um | MiM to MiM, row and dummies beside it: metal5 enclosures 2 x 0.6 + 0.6 (Mn.f, wide metal5) |
+| c12_gapv_um | 2.35 | um | row to the top/bottom dummy strips: holds the bottom-plate via4 1.05 um from the MiM |
+| c12_dummy_w_um | 2.5 | um | dummy strip width: a 2.1 um MiM contact takes the 1.9 um TopVia2 |
+| c12_F | 4.123e-13 | F | C = 2 units x (Ca*u^2 + Cp*4*u), u = c12_unit (measured cmim density and perimeter) |
 | fol_w_um | 10 | um | follower W per finger: WLf/(ng Lf), WLf = sqrt(a)(sqrt(a)+sqrt(b))/s2 = 276.2 um2 |
 | fol_l_um | 2 | um | follower L |
 | fol_ng | 14 | - | fingers, <= 10 um each |
@@ -36,7 +40,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | park_V | 0.9 | V | write line level during hold |
 | refresh_period_s | 0.001 | s | refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms |
 | wta_ip_A | 2e-06 | A | MP1 current of a winner at L1 = 0 |
-| wta_p1_w_um | 1.5 | um | MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 48 um2 (joint offset budget, word sigma 5.202 mV) |
+| wta_p1_w_um | 1.5 | um | MP1 W: W/L = 2 Ip/(kp VovP^2), W L = 48 um2 (joint offset budget, word sigma 5.212 mV) |
 | wta_p1_l_um | 33 | um | MP1 L |
 | wta_n1_w_um | 2.2 | um | MN1 (Lazzaro T1) W: W/L = 2 Ip/(kn Vov1^2), same area |
 | wta_n1_l_um | 22 | um | MN1 L |
@@ -81,35 +85,35 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 
 | requirement | value | need | margin | ok | why |
 |---|---|---|---|---|---|
-| asymmetry sigma at |dV|=FS (mV) | 1.419 | <= 1.429 | 0.00934 | yes | z=3.5 below 5.0 mV |
+| asymmetry sigma at |dV|=FS (mV) | 1.419 | <= 1.429 | 0.009504 | yes | z=3.5 below 5.0 mV |
 | comparator offset sigma at fa/fb (mV) | 1.859 | <= 1.869 | 0.01037 | yes | Af x 10.0 mV / 4.0 |
-| 10 mV step against 3*sigma_cmp/Af + 3*noise (mV) | 10 | >= 8.117 | 1.883 | yes | resolution row |
+| 10 mV step against 3*sigma_cmp/Af + 3*noise (mV) | 10 | >= 8.115 | 1.885 | yes | resolution row |
 | OTA tail headroom Vref - Vgs_in(ss,-40,Vsb 0.5) (V) | 0.3382 | >= 0.2 | 0.1382 | yes | tail source saturated |
-| output headroom at single-element full scale (V) | 0.4552 | >= 0.3 | 0.1552 | yes | gain 1 unclipped |
-| C3 halved: NL from clipping (% FS) | 15.86 | >= 3 | 12.86 | yes | planted fault caught with 3x margin |
+| output headroom at single-element full scale (V) | 0.4513 | >= 0.3 | 0.1513 | yes | gain 1 unclipped |
+| C3 halved: NL from clipping (% FS) | 15.97 | >= 3 | 12.97 | yes | planted fault caught with 3x margin |
 | validity VDD-Vdsat-Vout(1.5 V) with body effect, worst ss,-40 (V) | 0.3609 | >= 0.2 | 0.1609 | yes | follower and its source saturated |
 | NL share of the follower body effect (% FS) | 0.08219 | <= 0.25 | 0.1678 | yes | rest of the budget to the OTA |
-| word OTA settling, integrate phase / tau at ss 85 C | 3.142 | >= 3 | 0.1419 | yes | gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm |
-| NL share of the OTA (telescopic, % FS) | 0.01774 | <= 0.25 | 0.2323 | yes | A0 variation over the output swing |
+| word OTA settling, integrate phase / tau at ss 85 C | 3.134 | >= 3 | 0.1336 | yes | gain error e^-N equal for all words; word-to-word spread N e^-N x 2 % gm |
+| NL share of the OTA (telescopic, % FS) | 0.01776 | <= 0.25 | 0.2322 | yes | A0 variation over the output swing |
 | telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V) | 0.08349 | >= 0 | 0.08349 | yes | output never goes below Vref |
-| follower settle: sample phase / tau_f | 4.829 | >= 3 | 1.829 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
+| follower settle: sample phase / tau_f | 4.82 | >= 3 | 1.82 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
 | droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.46 | <= 5 | 2.54 | yes | all corners, 0.3/0.9/1.5 V |
 | 4x switch: smallest worst-value pedestal over corners (mV) | 9.231 | >= 6 | 3.231 | yes | planted fault caught at every corner |
-| WTA yield at 20 mV, 8 words all at the margin (%) | 98.13 | >= 95 | 3.129 | yes | spec 95 %, sized for 98 % |
+| WTA yield at 20 mV, 8 words all at the margin (%) | 98.1 | >= 95 | 3.103 | yes | spec 95 %, sized for 98 % |
 | search time sample + integrate + WTA (ns) | 190 | <= 200 | 10 | yes | decision row |
-| supply current per word (uA) | 48.24 | <= 50 | 1.764 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| supply current per word (uA) | 48.28 | <= 50 | 1.722 | yes | OTA + 8 followers + WTA + comparators + precharge |
 | array area estimate (mm2) | 0.07636 | <= 0.065 | -0.01136 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
-- kT/C: sqrt(kT/C) on C1 = 0.1097 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.2194 mV rms
+- kT/C: sqrt(kT/C) on C1 = 0.1095 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.219 mV rms
 - swing: OTA output ceiling with cascoded PMOS load: VDD - 2 Vdsat = 2.9 V
-- word: word L1 is linear up to 1.639 V; larger distances clip (they lose in the WTA)
+- word: word L1 is linear up to 1.634 V; larger distances clip (they lose in the WTA)
 - follower: n-well at VDD: large-signal gain 0.7633 (small-signal, measured: 0.7477), NL 0.08219 % FS. Body = source was rejected: the well and Cgb then load the source node (prototype: 130 mV short of settled after 45 ns)
-- offset: word sigma 5.202 mV = WTA 3.184 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.505; yield 98.13 %
-- ota: slew rate 22.85 V/us; a 1 V word step slews for 43.77 ns (losers only); beta word 0.1346, single element 0.3059
-- ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 1.095 % FS - rejected; telescopic cascode (L = 1 um) 0.01774 % FS - chosen
-- follower: p2 re-settling leaves 0.3042 % of small differences (a gain error) and ~0.08959 mV for large ones: a soft knee of ~0.007465 % FS
+- offset: word sigma 5.212 mV = WTA 3.184 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.505; yield 98.1 %
+- ota: slew rate 22.84 V/us; a 1 V word step slews for 43.78 ns (losers only); beta word 0.1343, single element 0.3055
+- ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 1.097 % FS - rejected; telescopic cascode (L = 1 um) 0.01776 % FS - chosen
+- follower: p2 re-settling leaves 0.3076 % of small differences (a gain error) and ~0.0906 mV for large ones: a soft knee of ~0.00755 % FS
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.02063 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: MP1 VovP at L1 = 0: 1.475 V; the word current stays above leakage up to L1 ~ 1.375 V, covering the unclipped L1 range
-- current: per word: OTA 7, followers 10, WTA 3, comparators 6.905, precharge 21.33 uA (C_node 6.591e-13 F, Vpre - F(0.9 V) = 0.7686 V)
-- area: element 2118 um2 (devices 1765, caps 644.6), word overhead 1072 um2
+- current: per word: OTA 7, followers 10, WTA 3, comparators 6.905, precharge 21.37 uA (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
+- area: element 2118 um2 (devices 1765, caps 1051), word overhead 1072 um2
