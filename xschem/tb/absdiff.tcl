@@ -5,7 +5,7 @@
 
 # resolution bench: base points and steps (mV); the CI form keeps two bases
 proc tb::resolution_plan {kind} {
-    if {$kind eq "resolution_ci"} { return {{{0.9 0.9} {0.9 0.4}} {5 10}} }
+    if {$kind eq "resolution_ci"} { return {{{0.9 0.9} {0.9 0.4}} {10}} }
     return {{{0.3 0.3} {0.9 0.9} {1.5 1.5} {0.9 0.4}} {2 5 10 20}}
 }
 # operand pairs: list of {va vb}

@@ -48,7 +48,7 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
 ## Monte Carlo in CI
 40 samples, seed 11 + deck index, at mos_tt/cap_typ/27. CI point sets: asymmetry on the pairs
 (0.3, 1.5) (C1/C2 mismatch at full scale) and (0.9, 0.91) (the comparator at the resolved step)
-in both orders; resolution with steps of 5 and 10 mV at
+in both orders; resolution with the 10 mV step (the limit) at
 the bases 0.9/0.9 and 0.9/0.4. `make mc` runs the full point sets. The asymmetry and
 resolution rows are checked on both the corners and the Monte Carlo run.
 
