@@ -10,11 +10,15 @@ Status: milestone 1 done (hand analysis, fixed specification table, checker, CI)
 (storage element and differencing cell): xschem schematics, benches for droop, transfer
 (nonlinearity, asymmetry, range, cell current) and resolution, CACE datasheets (cace/*.yaml,
 generated from the spec table and sizes) with the ngspice fallback runner, 40-sample Monte
-Carlo and the three planted faults in CI. Issue 4: search patterns (tests/cases) done; the WTA
-cell exists but does not decide yet (docs/design.md, "WTA: open problem"); word and array not
-started. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen) with `store` and `ota`
-clean and planted DRC/LVS faults caught; the other cells not laid out. Issues 6-7 not started.
-The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065.
+Carlo and the planted faults in CI. Issue 4: search patterns (tests/cases) and the word's L1
+cell `word_l1`; the WTA cell exists but does not decide yet (docs/design.md, "WTA: open
+problem"); array not started. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
+guard-ring flood fill) with `store`, `ota`, `c12` and `slice` DRC-clean and LVS-matched, planted
+DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,400 um2); no extraction
+yet. Issue 6: Verilog-A `store`/`absdiff` fitted from the benches, checked against the
+transistor rows in CI (`va-check`). Issue 7 not started.
+The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
+the first slice layout is far from that estimate.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
     make setup datasheet      # main job: sizing, spec table, CACE datasheets over the 45-corner grid, MC
@@ -45,6 +49,8 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `drc` / `lvs` | kit's full KLayout deck + Magic drc(full); netgen LVS against the xschem netlist |
 | `layout-faults` | planted MiM spacing (DRC), shorted nets (LVS), OTA guard ring deleted or cut (guard-ring check) must fail |
 | `guardring` | Magic flood-fill check that the OTA's p+ guard ring is present and closed |
+| `va` / `fit` | Verilog-A behavioural view (OpenVAF -> build/va/*.osdi); fit of its parameters from the transistor benches -> va/params*.inc, docs/fit.md |
+| `va-check` | behavioural vs transistor absdiff on the bench grid (mV, input-referred), store droop, planted gain fault; `va-check-ci` on the CI rows |
 | `test` | CI: all of the checks above in short form; ends with `test: N passed, M failed` |
 | `datasheet` | main job: sizing, spec table, CACE over the 45-corner grid, Monte Carlo (long: ~1 h on 8 cores) |
 
@@ -61,7 +67,9 @@ yet written: the fallback runner is what runs today.
     spec/     specification table         sizing/   device data, hand analysis, sizes.tcl
     scripts/  spec checker, results parser, runners    tests/unit, tests/cases, tests/fixtures
     docs/     design.md, sizing.md (generated), results-format.md
-    xschem/ cace/ layout/ va/   (issues 3–6)
+    xschem/   cells.tcl (every cell, once), generated .sch/.sym, tb/ benches
+    cace/     datasheets (generated)   layout/  Magic Tcl generators   drc/ lvs/  wrappers
+    va/       Verilog-A behavioural view and fitted parameters
 
 Results files and the checker: docs/results-format.md.
 
