@@ -105,3 +105,17 @@ vc too slow for stability. Changes that carry over: reset of every vk to a node 
 eight words (balanced start), a current-copy restore (NMOS copy of MN2 against a vbp load).
 Options, to decide in the hand analysis: gain 2-4 ahead of the WTA (word C3 smaller; words
 whose L1 clips lose anyway), current from the precharge share, per-word offset storage.
+Another option, untried: MP1's source on a shared line ramped up from below (still one PMOS
+per word): the word with the lowest gate starts conducting first, in weak inversion, where
+20 mV is a current ratio of ~1.8 whatever the winner's L1; the cost is a ramp generator and
+the ramp time inside the 200 ns search.
+
+## Layout status (issue 5)
+store, ota (guard ring, closed: flood-fill check), c12 (C1/C2 as two units each in an ABBA
+row with a dummy ring; schematic and layout read the same unit and dummy sizes) and slice are
+DRC-clean on the kit's full deck and match their xschem cells in netgen. The slice is drawn as
+one NMOS row, a routing channel with a bus per net and one PMOS row: ~289 x 67 um, ~9x the
+hand estimate per element. Compaction (followers in their own row over which c12 sits, bus
+sharing) comes before the word and array. Two comparator devices (W 0.25 and 0.3 um) are
+below the generator's clean gate-contact width and are drawn with a poly extension and own
+contact; sizing them at >= 0.5 um would remove that special case.
