@@ -119,3 +119,21 @@ hand estimate per element. Compaction (followers in their own row over which c12
 sharing) comes before the word and array. Two comparator devices (W 0.25 and 0.3 um) are
 below the generator's clean gate-contact width and are drawn with a poly extension and own
 contact; sizing them at >= 0.5 um would remove that special case.
+
+## Word (issue 4): first measurements, schematic (xschem/tb/word.tcl)
+`word_l1` (four slices on one virtual ground, one OTA, C3) over the CI pattern subset, and the
+supply current over back-to-back 190 ns searches (bias references counted 1/8 per word):
+| corner | L1 gain | L1 error (L1 <= 1.2 V) | current per word, worst pattern |
+|---|---|---|---|
+| tt 27 | 0.935 | 12.2 mV | 55.1 uA (all operands 0.3 V) - FAIL vs 50 |
+| ss wcs 85 | 0.852 | 28.1 mV | 47.8 uA |
+| ff bcs -40 | 1.003 | 10.9 mV | 65.7 uA - FAIL |
+Three findings against the hand analysis: (1) precharge is the largest current (28 uA at tt,
+38 at ff, all-0.3 V operands): vpre is fixed at 2.65 V, set for ss -40, so at tt/ff the
+followers' outputs sit far below it; a vpre that tracks a replica follower would cut it.
+(2) The word OTA slews through the integrate phase (feedback factor ~1/3 of the single
+cell's): out - Vref at L1 = 1.2 V is 1.08 V at 160 ns; gain and compression move with the
+corner, so "settling >= 3 tau" in sizing does not hold for the word. (3) The per-element errors
+do not cancel: a 20 mV margin arrives at the WTA as ~12 mV (tt) and ~7 mV (ss). Each of these
+must be fixed before the WTA can meet its row; the WTA redesign should take the word's real
+output (gain, error) as its input.
