@@ -93,6 +93,7 @@ proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0} {skip 0}} {
     append d "    destroy all\n    let k = k + 1\n  end\n  let s = s + 1\nend\nquit\n.endc\n.end\n"
     return $d
 }
+proc tb::skey {nsamp deck s} { if {$nsamp > 0} { return "$deck/$s" } else { return 0 } }
 # run points at a corner (split over decks for MC); returns rows
 # {sample va vb dout iavg}
 proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
@@ -101,8 +102,9 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     set decks {}
     set base [string map {. _ - m} $clabel]
     if {$nsamp > 0} {
-        # Monte Carlo: samples split over decks, each deck its own seed
-        set chunks [expr {min($bench::jobs, $nsamp)}]
+        # Monte Carlo: samples split over 8 decks, seeds 11..18, whatever the
+        # number of cores (the sample set must not depend on the machine)
+        set chunks [expr {min(8, $nsamp)}]
         for {set i 0} {$i < $chunks} {incr i} {
             set ns [expr {$nsamp/$chunks + ($i < $nsamp%$chunks)}]
             file delete [file join $dir ${base}_$i.res]
@@ -134,7 +136,9 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
                 lappend failed [list $i $name [expr {int($s)}] $a $b]
                 continue
             }
-            lappend rows [list [expr {$nsamp > 0 ? "$i.[expr {int($s)}]" : 0}] $a $b [expr {$o1-$o0}] $ia]
+            # sample key deck/sample: a string, never through expr ("0.10" became 0.1
+            # there, merging sample 10 into sample 1)
+            lappend rows [list [tb::skey $nsamp $i [expr {int($s)}]] $a $b [expr {$o1-$o0}] $ia]
         }
         incr i
     }
@@ -160,7 +164,7 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
             lassign $r - - o0 o1 ia
         }
         if {[llength $r] != 5 || ![string is double -strict $o1] || ![string is double -strict $o0]} { error "$rn: point $a $b failed three times" }
-        lappend rows [list [expr {$nsamp > 0 ? "$i.$s" : 0}] $a $b [expr {$o1-$o0}] $ia]
+        lappend rows [list [tb::skey $nsamp $i $s] $a $b [expr {$o1-$o0}] $ia]
     }
     if {[llength $failed]} { puts "absdiff at $clabel: [llength $failed] point(s) retried with reltol=5e-5" }
     if {[llength $rows] != [llength $pts]*max(1,$nsamp)} {

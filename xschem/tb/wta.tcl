@@ -130,7 +130,8 @@ proc tb::wta_run {Sl clabel c inc cell0 kind dir nsamp seed args} {
     set decks {}; set subs {}
     if {$kind eq "dc"} {
         lassign $args ps ms ls
-        set chunks [expr {$nsamp > 0 ? min($bench::jobs, $nsamp) : min($bench::jobs, [llength $ps])}]
+        # Monte Carlo: 8 decks whatever the cores (the sample set must not depend on the machine)
+        set chunks [expr {$nsamp > 0 ? min(8, $nsamp) : min($bench::jobs, [llength $ps])}]
         for {set i 0} {$i < $chunks} {incr i} {
             if {$nsamp > 0} {
                 set ns [expr {$nsamp/$chunks + ($i < $nsamp%$chunks)}]; set sub $ps
