@@ -50,7 +50,7 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
 mos_tt/cap_typ/27. Until this session the deck count followed the core count, so a 2-core CI
 drew other samples than an 8-core machine, and a sample key built through `expr` merged deck 0's
 sample 10 into sample 1 (20 samples per deck): that run reported 38 samples and an asymmetry
-of 5.01 mV from rows of two different samples. Both are fixed; the 8-deck set gives 3.09 mV. CI point sets: asymmetry on the pairs
+of 5.01 mV from rows of two different samples. Both are fixed; the 8-deck set gives 2.71 mV worst (mean 1.19, sigma 0.63 mV) on the CI pairs. CI point sets: asymmetry on the pairs
 (0.3, 1.5) (C1/C2 mismatch at full scale) and (0.9, 0.91) (the comparator at the resolved step)
 in both orders; resolution with the 10 mV step (the limit) at
 the bases 0.9/0.9 and 0.9/0.4. `make mc` runs the full point sets. The asymmetry and
