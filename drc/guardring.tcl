@@ -5,20 +5,7 @@
 #   tclsh drc/guardring.tcl ?-dir build/layout? ?-expect clean|fail? CELL ...
 # -expect fail: planted-fault mode, a cell passes when its ring is found open or missing.
 # Prints one line per cell and "guardring: N passed, M failed".
-set root [file dirname [file dirname [file normalize [info script]]]]
-set dir [file join $root build layout]
-set expect clean
-set cells {}
-for {set i 0} {$i < [llength $argv]} {incr i} {
-    switch -- [lindex $argv $i] {
-        -dir    { set dir [file normalize [lindex $argv [incr i]]] }
-        -expect { set expect [lindex $argv [incr i]] }
-        default { lappend cells [lindex $argv $i] }
-    }
-}
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+source [file join [file dirname [file normalize [info script]]] .. drc common.tcl]
 
 set pass 0; set fail 0
 foreach c $cells {

@@ -5,22 +5,8 @@
 # -expect fail:RULE  planted-fault mode: the check passes when KLayout reports RULE (e.g. MIM.b).
 # A crash of the KLayout runner (no *_full.lyrdb, or a "Signal number" line) is a tool failure:
 # rerun (up to 3 tries), never a pass. Prints one line per cell and "drc: N passed, M failed".
-set root [file dirname [file dirname [file normalize [info script]]]]
-set dir [file join $root build layout]
-set expect clean
-set cells {}
-for {set i 0} {$i < [llength $argv]} {incr i} {
-    switch -- [lindex $argv $i] {
-        -dir    { set dir [file normalize [lindex $argv [incr i]]] }
-        -expect { set expect [lindex $argv [incr i]] }
-        default { lappend cells [lindex $argv $i] }
-    }
-}
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech]
+source [file join [file dirname [file normalize [info script]]] .. drc common.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python"}]
-set rc [file join $kit magic ihp-sg13g2.magicrc]
 
 # KLayout report: dict rule -> count
 proc lyrdb_counts {file} {

@@ -8,21 +8,7 @@
 # schematic; CELL=FILE.spice compares with a reference netlist in DIR (subckt CELL);
 # -expect fail counts a check as passed when LVS fails.
 # Prints one line per cell and "lvs: N passed, M failed".
-set root [file dirname [file dirname [file normalize [info script]]]]
-set dir [file join $root build layout]
-set expect clean
-set cells {}
-for {set i 0} {$i < [llength $argv]} {incr i} {
-    switch -- [lindex $argv $i] {
-        -dir    { set dir [file normalize [lindex $argv [incr i]]] }
-        -expect { set expect [lindex $argv [incr i]] }
-        default { lappend cells [lindex $argv $i] }
-    }
-}
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech]
-set rc [file join $kit magic ihp-sg13g2.magicrc]
+source [file join [file dirname [file normalize [info script]]] .. drc common.tcl]
 set setup [file join $kit netgen ihp-sg13g2_setup.tcl]
 
 set pass 0; set fail 0
