@@ -145,33 +145,32 @@ cell word_l1 {va0 in va1 in va2 in va3 in vs0 in vs1 in vs2 in vs3 in out out vr
     xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
     xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
 }
-# winner-take-all, one per word (Lazzaro): MP1 turns the word's distance
-# voltage in (= Vref + L1) into a current into vk; MN1 (gate = the shared
-# common node vc) is T1; MN2 (drain vdd, source vc) is the common-drain max
-# selector; MN3 (gate vbn) is this word's share of the common sink. The
-# smallest L1 gives the largest current: its vk rises, every other vk falls.
-# Reset (rst high): xr ties vk to vc, so each MN1 is a diode carrying its
-# word's current and vc is preset near where it ends (MN1 carries the
-# winner's current), and an input step during reset is absorbed by the MN1
-# diodes. Without it vk and vc keep the last winner, and an input step kicks
-# every vk up through MP1's gate capacitance (tt: to ~3.5 V), vc follows
-# through MN2 and creeps back at sink current over eight MN1 gates (~0.5 us).
-# Open (xschem/tb/wta.tcl): with the hand sizes the decision after release
-# still rings (vc ~2 pF against ~10 fF on vk), see the bench's t_wta_ns.
-# Output: vk of the winner sits a Vgs of MN2 above vc, the losers' below vc;
-# over L1w 0..1.2 V (tt) winners span 1.43..2.0 V and losers 0.12..0.58 V,
-# around a logic inverter's threshold (~1.5 V) on the low side. The first
-# stage is therefore a ratioed one: an NMOS of MN3's size against a PMOS
-# mirror of the follower bias (vbp, ~1.25 uA, only in the winner), threshold
-# ~0.85 V; then a NOR with rst: win high for the winner, low for the losers
-# and in reset.
-cell wta {in in vc io vbn in vbp in rst in win out vdd io vss io} {
-    xp1 pmos {d vk g in s vdd b vdd} {w $size(wta_p1_w_um) l $size(wta_p1_l_um)}
+# winner-take-all, one per word (Lazzaro, input through a shared source line):
+# MP1 (gate = word output in = Vref + L1) has its source and n-well on vs,
+# shared by the eight words and fed by one tail (wta_tail): the eight MP1
+# form one N-input pair, so the tail current divides by exp(-L1/(n Ut)) and
+# the smallest L1 takes the most whatever its level (a 20 mV margin is a
+# current ratio ~1.8 in weak inversion). MN1 (gate = shared node vc) is
+# Lazzaro's T1, MN2 (drain vdd, source vc) the common-drain max selector,
+# MN3 (gate vbn) this word's share of the common sink. The largest current
+# wins: its vk rises a Vgs of MN2 above vc, every other vk falls to ~0.
+# Reset (rst high): xr ties vk to vc, each MN1 a diode carrying its word's
+# current: a balanced start, vc preset near where it ends.
+# Output: a ratioed stage (NMOS against a PMOS mirror of the follower bias,
+# threshold ~0.85 V, between losers ~0 and winners >= 1.4 V), then a NOR with
+# rst: win high for the winner, low for the losers and in reset.
+cell wta {in in vs io vc io vr io vbn in vbp in rst in win out vdd io vss io} {
+    xp1 pmos {d vk g in s vs b vs} {w $size(wta_p1_w_um) l $size(wta_p1_l_um)}
     xn1 nmos {d vk g vc s vss b vss} {w $size(wta_n1_w_um) l $size(wta_n1_l_um)}
     xn2 nmos {d vdd g vk s vc b vss} {w $size(wta_n2_w_um) l $size(wta_n2_l_um)}
     xn3 nmos {d vc g vbn s vss b vss} {w $size(wta_n3_w_um) l $size(wta_n3_l_um)}
-    xr nmos {d vk g rst s vc b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
-    xtn nmos {d wb g vk s vss b vss} {w $size(wta_n3_w_um) l $size(wta_n3_l_um)}
-    xtp pmos {d wb g vbp s vdd b vdd} {w $size(src_w_um) l $size(src_l_um)}
+    xr nmos {d vk g rst s vr b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
+    xtn nmos {d wb g vk s vc b vss} {w $size(wta_rn_w_um) l $size(wta_rn_l_um)}
+    xtp pmos {d wb g vbp s vdd b vdd} {w $size(wta_rp_w_um) l $size(src_l_um)}
     xo nor2 {a wb b rst y win vdd vdd vss vss} {}
+}
+# the WTA's shared tail: one PMOS from VDD into the MP1 source line vs,
+# a mirror of the follower bias vbp (one per array)
+cell wta_tail {vs io vbp in vdd io} {
+    xt pmos {d vs g vbp s vdd b vdd} {w $size(wta_tail_w_um) l $size(src_l_um)}
 }

@@ -71,8 +71,9 @@ proc tb::wta_deck {Sl c inc cell0 cases kind nsamp seed resfile {tstop 500}} {
     append d "vl1 l1 0 0\nvmg mg 0 0\n"
     for {set i 0} {$i < 8} {incr i} {
         append d "vsel$i sel$i 0 0\nbin$i in$i 0 v = v(vref) + v(stp)*(v(l1) + v(sel$i)*v(mg))\n"
-        append d "xw$i in$i vc vbn vbp rst win$i vdd 0 [expr {$i == 0 ? $cell0 : "wta"}]\n"
+        append d "xw$i in$i vs vc vr vbn vbp rst win$i vdd 0 [expr {$i == 0 ? $cell0 : "wta"}]\n"
     }
+    append d "xtail vs vbp vdd wta_tail\n"
     append d ".control\nset noaskquit\nset wr_singlescale\nset appendwrite\n"
     if {$kind eq "dc"} {
         # cases: {positions margins_mV l1ws}
