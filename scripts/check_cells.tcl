@@ -50,6 +50,9 @@ proc parse_spice {text} {
     foreach l [split $text \n] {
         if {[string match +* $l] && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } elseif {[string match {\*+*} $l] && [string match -nocase {\*\*.subckt*} [lindex $lines end]]} {
+            # xschem comments out a top cell's .subckt line, continuation too
+            lset lines end "[lindex $lines end] [string range $l 2 end]"
         } else { lappend lines $l }
     }
     set res [dict create]; set cur ""
@@ -57,7 +60,7 @@ proc parse_spice {text} {
         set l [string trim $l]
         if {[regexp -nocase {^\*{0,2}\.subckt\s+(\S+)\s*(.*)$} $l - name ports]} {
             set cur [string tolower $name]
-            dict set res $cur [dict create ports [string tolower $ports] insts {}]
+            dict set res $cur [dict create ports [join [string tolower $ports]] insts {}]
             continue
         }
         if {[regexp -nocase {^\*{0,2}\.ends} $l]} { set cur ""; continue }
