@@ -63,9 +63,9 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell at tt
 	$(TCLSH) scripts/run_bench.tcl -bench absdiff_resolution -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
 	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/mc -netlist schematic -corners mc$(N).mos_tt.cap_typ.27 -rows "asymmetry resolution"
 
-test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS and faults, cell benches + MC
+test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, extracted re-simulation, layout faults, cell benches + MC
 	@mkdir -p $(BUILD)
-	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs layout-faults guardring sim-test va-check-ci
+	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs pex-sim layout-faults guardring sim-test va-check-ci
 
 datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo
 	@$(MAKE) --no-print-directory sizing spec cace mc
@@ -155,6 +155,26 @@ layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shor
 
 guardring: ## Magic flood-fill check: the OTA's p+ guard ring is present and closed
 	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) ota
+
+# ---- Extraction and re-simulation (issue 5): Magic flat extraction of the laid-out cells with
+# parasitic C (pex/run.tcl, the wrappers' kit set-up; PEX_MODE=rc adds extresist's R, not used:
+# its node C does not reconcile, see pex/run.tcl) -> build/pex/<cell>.pex.spice, subckt name and
+# pin order of the schematic. The benches' `-netlist extracted` takes every laid-out cell from
+# there (scripts/bench_lib.tcl, bench::dut). pex-sim: store_droop and absdiff_transfer on the
+# extracted netlist at the CI corners (PEX_GRID x PEX_GRID operand grid), spec check; fails
+# when a row fails. PEX_SCH=1 also runs the schematic on the same grid and reports both columns.
+PEX_CELLS ?= $(LAYOUT_CELLS)
+PEX_MODE  ?= c
+PEX_GRID  ?= 3
+PEX_SCH   ?= 0
+
+.PHONY: pex pex-sim
+pex: ## Magic extraction (devices + parasitic C) of the laid-out cells -> build/pex/<cell>.pex.spice
+	@$(TCLSH) pex/run.tcl -dir $(LAYOUT_DIR) -out $(BUILD)/pex -mode $(PEX_MODE) $(PEX_CELLS)
+
+pex-sim: ## CI: layout, extraction, store_droop + absdiff_transfer on the extracted netlist at 3 corners, spec check
+	@$(MAKE) --no-print-directory layout pex
+	@$(TCLSH) scripts/pex_sim.tcl -results results/pex -jobs $(JOBS) -grid $(PEX_GRID) -schematic $(PEX_SCH)
 
 # ---- Behavioural view (issue 6): Verilog-A store/absdiff (va/*.va) compiled by OpenVAF for a
 # generic CPU into build/va/*.osdi; parameters va/params*.inc and docs/fit.md written by

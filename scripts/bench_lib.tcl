@@ -49,11 +49,87 @@ proc bench::dut {netlist fault dir} {
     }
     switch $netlist {
         schematic { set text [cells_db::spice] }
-        default { error "netlist '$netlist' not available yet" }
+        extracted { set text [bench::extracted $fault] }
+        default { error "netlist '$netlist' not available (schematic, extracted)" }
     }
     set f [file normalize [file join $dir dut_${netlist}[expr {$fault ne "" ? "_$fault" : ""}].spice]]
     set ch [open $f w]; puts $ch $text; close $ch
     return $f
+}
+# extracted view: the schematic netlist in which every cell that has a layout generator
+# (layout/<cell>.tcl) is the subckt Magic extracted from it (pex/run.tcl -> build/pex, same name
+# and pin order as the schematic; netgen LVS proves the connectivity). Cells without a layout
+# stay schematic. A missing or stale extraction is an error, never a silent schematic fallback.
+# (KENMATCH_PEXDIR points it elsewhere: a hand-edited copy for a what-if or a planted fault)
+variable bench::pexdir [expr {[info exists ::env(KENMATCH_PEXDIR)] ? [file normalize $::env(KENMATCH_PEXDIR)] : [file join $::root build pex]}]
+proc bench::laid_out {} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory [file join $::root layout] *.tcl]] {
+        set c [file rootname [file tail $f]]
+        if {$c ne "lib" && [dict exists $::cells $c]} { lappend out $c }
+    }
+    return $out
+}
+proc bench::extracted {fault} {
+    set lay [bench::laid_out]
+    # a planted fault scales schematic instance parameters: on a laid-out cell it would vanish
+    if {$fault ne ""} {
+        foreach f [dict get $bench::faults $fault] {
+            if {[lindex $f 0] in $lay} { error "fault '$fault' changes cell [lindex $f 0], which the extracted netlist takes from its layout" }
+        }
+    }
+    set text ""
+    foreach c [dict keys $::cells] {
+        set none {}; set sch [cells_db::spice_cell $c none]
+        # spice_cell also writes the children: keep only this cell's own block
+        set own [string range $sch [string first ".subckt $c " $sch] end]
+        regexp -line "^\\.subckt $c (.*)$" $own -> pins
+        if {$c ni $lay} { append text $own\n; continue }
+        set f [file join $bench::pexdir $c.pex.spice]
+        if {![file exists $f]} { error "no extracted netlist $f for laid-out cell $c: run make pex (make layout pex)" }
+        set ch [open $f]; set x [read $ch]; close $ch
+        # stale extraction (sizes changed since make layout pex): device totals must agree
+        set want [bench::devsum_sch $c]; set got [bench::devsum_text $x]
+        foreach k [lsort -unique [concat [dict keys $want] [dict keys $got]]] {
+            set a [expr {[dict exists $want $k] ? [dict get $want $k] : 0}]
+            set b [expr {[dict exists $got $k] ? [dict get $got $k] : 0}]
+            if {abs($a-$b) > 0.005*max(abs($a),abs($b))} {
+                error "extracted netlist $f is stale: $k totals [format %g $b] in the layout, [format %g $a] in the schematic: run make layout pex"
+            }
+        }
+        if {![regexp -line "^\\.subckt $c (.*)$" $x -> xp] || $xp ne $pins} {
+            error "$f: .subckt $c pins '[expr {[info exists xp] ? $xp : "?"}]' are not the schematic's '$pins'"
+        }
+        append text "* cell $c: extracted ($f)\n$x\n"
+    }
+    return $text
+}
+# device totals of a cell, for the staleness check: {model l} -> summed W (um), cap_cmim -> area (um2)
+proc bench::devsum_sch {c {sum {}}} {
+    foreach inst [dict get $::cells $c insts] {
+        lassign $inst - type - p
+        switch $type {
+            nmos - pmos { set k "sg13_hv_$type [format %g [dict get $p l]]"; set v [dict get $p w] }
+            cap { set k cap_cmim; set v [expr {[dict get $p w]*[dict get $p l]}] }
+            default { set sum [bench::devsum_sch $type $sum]; continue }
+        }
+        dict set sum $k [expr {([dict exists $sum $k] ? [dict get $sum $k] : 0) + $v}]
+    }
+    return $sum
+}
+proc bench::devsum_text {text} {
+    set sum {}
+    foreach line [split $text \n] {
+        if {![regexp {^X\S+ .*? (sg13_hv_[np]mos|cap_cmim) (.*)$} $line -> m ps]} continue
+        set w 0; set l 0; set mult 1
+        regexp {(?:^| )m=([0-9]+)} $ps -> mult
+        regexp {(?:^| )w=([0-9.e+-]+)u} $ps -> w
+        regexp {(?:^| )l=([0-9.e+-]+)u} $ps -> l
+        set k [expr {$m eq "cap_cmim" ? $m : "$m [format %g $l]"}]
+        if {![dict exists $sum $k]} { dict set sum $k 0 }
+        dict set sum $k [expr {[dict get $sum $k] + $mult*($m eq "cap_cmim" ? $w*$l : $w)}]
+    }
+    return $sum
 }
 # deck header: models for the corner (mismatch libraries for Monte Carlo)
 proc bench::header {c title {gmin 1e-12}} {

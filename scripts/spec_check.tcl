@@ -165,7 +165,15 @@ proc spec_check::parse_argv {argv} {
 
 proc spec_check::main {argv} {
     set usage "usage: tclsh spec_check.tcl -spec FILE -results DIR -netlist NAME -corners {typ ...} ?-mc {label ...}? ?-rows {id ...}?"
-    if {[catch {run [parse_argv $argv]} r]} {
+    if {[catch {parse_argv $argv} opts]} {
+        puts stderr $opts; puts stderr $usage; return 2
+    }
+    # -netlist "schematic extracted": one report with a column per netlist (post-layout beside
+    # schematic); every netlist's checks count
+    if {[dict exists $opts -netlist] && [llength [dict get $opts -netlist]] > 1} {
+        return [side_by_side $opts]
+    }
+    if {[catch {run $opts} r]} {
         puts stderr $r
         if {[string match "spec_check:*" $r]} {puts stderr $usage}
         return 2
@@ -176,6 +184,31 @@ proc spec_check::main {argv} {
     if {[llength [dict get $r errors]]} {append sum ", [llength [dict get $r errors]] malformed results files"}
     puts $sum
     expr {[llength [dict get $r errors]] ? 2 : [dict get $r failed] ? 1 : 0}
+}
+
+# several netlists: rows keyed by id, figure, corner; one "netlist: value VERDICT" column each
+proc spec_check::side_by_side {opts} {
+    set nls [dict get $opts -netlist]
+    set passed 0; set failed 0; set nerr 0; set keys {}
+    foreach nl $nls {
+        dict set opts -netlist $nl
+        if {[catch {run $opts} r]} { puts stderr $r; return 2 }
+        incr passed [dict get $r passed]; incr failed [dict get $r failed]
+        foreach e [dict get $r errors] { puts stderr "spec_check: malformed results: $e"; incr nerr }
+        foreach l [dict get $r lines] {
+            # (the brief may hold "|": the key is the first three fields, value and verdict the last two)
+            set f [split $l |]
+            set k [lmap x [lrange $f 0 2] {string trim $x}]
+            if {$k ni $keys} { lappend keys $k; set head($k) [string trim [join [lrange $f 0 end-2] |]] }
+            set col($k,$nl) "$nl: [string trim [lindex $f end-1]] [string trim [lindex $f end]]"
+        }
+    }
+    foreach k $keys {
+        set cols [lmap nl $nls { expr {[info exists col($k,$nl)] ? $col($k,$nl) : "$nl: -"} }]
+        puts [join [concat [list $head($k)] $cols] " | "]
+    }
+    puts "spec_check: $passed passed, $failed failed ([join $nls { + }])[expr {$nerr ? ", $nerr malformed results files" : ""}]"
+    expr {$nerr ? 2 : $failed ? 1 : 0}
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -14,8 +14,10 @@ Carlo and the planted faults in CI. Issue 4: search patterns (tests/cases) and t
 cell `word_l1`; the WTA cell exists but does not decide yet (docs/design.md, "WTA: open
 problem"); array not started. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12` and `slice` DRC-clean and LVS-matched, planted
-DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,400 um2); no extraction
-yet. Issue 6: Verilog-A `store`/`absdiff` fitted from the benches, checked against the
+DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,400 um2). Extraction
+(Magic, parasitic C) and re-simulation on the extracted netlist: the slice as laid out FAILS
+nonlinearity and asymmetry (coupling between its C1/C2 nets) and stops working at ss/85 C;
+droop passes (docs/measurement-note.md, "Post-layout"); CI's `pex-sim` step fails on it. Issue 6: Verilog-A `store`/`absdiff` fitted from the benches, checked against the
 transistor rows in CI (`va-check`). Issue 7 not started.
 The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the first slice layout is far from that estimate.
@@ -47,6 +49,7 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `patterns` | search patterns for the 8x4 array -> tests/cases (format: docs/cases-format.md) |
 | `layout` | Magic Tcl generators layout/*.tcl -> build/layout (GDS never committed) |
 | `drc` / `lvs` | kit's full KLayout deck + Magic drc(full); netgen LVS against the xschem netlist |
+| `pex` / `pex-sim` | Magic extraction (devices + parasitic C) of the laid-out cells -> build/pex; CI: store droop and absdiff transfer on the extracted netlist at 3 corners (3 x 3 grid), spec check, planted parasitic must fail droop (`PEX_GRID=5 PEX_SCH=1`: schematic beside extracted) |
 | `layout-faults` | planted MiM spacing (DRC), shorted nets (LVS), OTA guard ring deleted or cut (guard-ring check) must fail |
 | `guardring` | Magic flood-fill check that the OTA's p+ guard ring is present and closed |
 | `va` / `fit` | Verilog-A behavioural view (OpenVAF -> build/va/*.osdi); fit of its parameters from the transistor benches -> va/params*.inc, docs/fit.md |

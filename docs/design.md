@@ -120,6 +120,17 @@ sharing) comes before the word and array. Two comparator devices (W 0.25 and 0.3
 below the generator's clean gate-contact width and are drawn with a poly extension and own
 contact; sizing them at >= 0.5 um would remove that special case.
 
+Extraction (`make pex`: Magic, flat, devices + parasitic C; `-netlist extracted` in the
+benches; `make pex-sim` in CI after lvs). Post-layout the slice FAILS: NL 1.60 / 1.45 % FS and
+asymmetry 29 / 27 mV at tt / ff, and at ss/85 C the cell no longer computes |Va-Vb| (gain 0.26);
+droop passes (2.5 mV). Net-to-net coupling is the cause (with only C to the rails: 1.9 mV at
+tt, and ss works): C1's top plate sees 12.8 fF to C2's bottom plate against 0.6 fF for the
+mirror pair, and a bottom plate 16.5 fF to a follower source (docs/measurement-note.md,
+"Post-layout"). The compaction pass has to route the slice symmetrically: C1/C2 nets as mirrored
+pairs, plates shielded from each other's routes, clocks away from t1/t2/vg. absdiff (slice, ota,
+C3, reset switch) is not laid out yet; its extracted view is the schematic around the extracted
+slice and ota. Wire R is not in the extraction (extresist's node C does not reconcile).
+
 ## Word (issue 4): first measurements, schematic (xschem/tb/word.tcl)
 `word_l1` (four slices on one virtual ground, one OTA, C3) over the CI pattern subset, and the
 supply current over back-to-back 190 ns searches (bias references counted 1/8 per word):

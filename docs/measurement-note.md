@@ -70,6 +70,46 @@ Measured at the same three corners, CACE and the fallback agree: droop exactly, 
 `c1_plus30` again as a 4-sample Monte Carlo (the MC check must catch it too), and counts a
 fault as caught only when its run produced figures and its row failed.
 
+## Post-layout (extracted netlist, issue 5)
+`make pex` extracts store, ota, c12 and slice with Magic (flat, devices + parasitic C, no
+threshold; fingers of one device merged as m=N); `-netlist extracted` swaps those subckts into
+the schematic netlist. absdiff has no layout yet: its extracted view is the schematic absdiff
+(C3, reset switch) around the extracted slice and ota. No wire R: Magic's extresist runs, but
+its node C does not reconcile with the C-only extraction (OTA 288 fF against 144 fF), so it is
+not used. Measured with `make pex-sim PEX_GRID=5 PEX_SCH=1` (5 x 5 grid, the sim-test grid):
+
+| bench / figure | corner | schematic | extracted | limit |
+|---|---|---|---|---|
+| store_droop droop_mV | mos_tt.cap_typ.27 | 2.93 | 2.47 | <= 5 |
+| | mos_ss.cap_wcs.85 | 2.84 | 2.35 | |
+| | mos_ff.cap_bcs.-40 | 3.04 | 2.56 | |
+| absdiff_transfer nl_pct | mos_tt.cap_typ.27 | 0.78 | **1.60** | <= 1 |
+| | mos_ss.cap_wcs.85 | 0.93 | **270.6** (gain 0.26) | |
+| | mos_ff.cap_bcs.-40 | 0.61 | **1.45** | |
+| absdiff_transfer asym_mV | mos_tt.cap_typ.27 | 0.07 | **29.3** | <= 5 |
+| | mos_ss.cap_wcs.85 | 0.04 | **5761** | |
+| | mos_ff.cap_bcs.-40 | 0.31 | **26.8** | |
+| absdiff_transfer gain / offset_mV | mos_tt.cap_typ.27 | 1.023 / 4.6 | 0.958 / 31.0 | |
+| absdiff_transfer i_cell_uA | mos_tt.cap_typ.27 | 31.8 | 41.9 | |
+
+The slice as laid out fails NL and asymmetry at all three corners and stops working at
+ss/85 C. What-if runs at tt on the 4 CI asymmetry pairs (hand-edited copies of the extraction
+via `KENMATCH_PEXDIR`): with every net-to-net coupling C removed (only C to vss/vdd kept) the
+asymmetry is 1.9 mV and the ss/85 C run works again (asymmetry 0.9 mV, gain 0.99); removing only
+the couplings among the four C1/C2 plate nets gives 19 mV (from 29). The largest are a C1
+top-plate to C2 bottom-plate coupling of 12.8 fF (the mirror pair has 0.6 fF) and a
+bottom-plate to follower-source coupling of 16.5 fF: the one-bus-per-net channel and the c12
+connections are not symmetric. The droop is lower after extraction (the stored node's
+parasitic C, ~2.4 fF, dilutes the switch's charge injection).
+
+CI (`pex-sim`, after `lvs`): layout + extraction, store_droop and absdiff_transfer extracted at
+the three CI corners on a 3 x 3 grid plus the 10 mV pairs (grid 5 takes ~8 min on 2 cores),
+spec check on nonlinearity, asymmetry and droop; then a planted parasitic (2 fF from the write
+enable to the stored node in a copy of the extraction) must fail droop (measured: 18.2 mV at
+tt). 3 min 57 s with `taskset -c 0,1` (a first run took 4 min 22 s). It fails today, on the
+rows above.
+
 ## Not covered yet
 Resolution, MC and cell current in CACE (fallback only); the 45-corner grid in CI (`make sim`,
-`make cace`); the word's current; extracted netlists (issue 5).
+`make cace`); the word's current; wire resistance in the extracted netlists; the resolution bench and Monte
+Carlo on the extracted netlist.
