@@ -7,7 +7,9 @@
 # 2-D cross-quad (whose diagonals cross) is not used.
 # Every MiM sees the same neighbour gap (g) left/right; a ring of dummy caps (strips dw wide,
 # both plates vss) gives the outer units the same surroundings as the inner ones.
-# Bottom plates: via4 tabs into the gaps above (B) and below (A) the row, joined on metal4.
+# Bottom plates: via4 tabs into the gaps above (B) and below (A) the row, joined on metal4;
+# b1 (below) and b2 (above) run from the left edge to the rightmost unit, mirror images about
+# the row's centre line, and both pins sit on the left edge (the slice routes them alike).
 # Tops: TopVia2 pads at the unit centres; t1 leaves upwards, t2 downwards, two stubs each.
 # Dummy tops: TopMetal2 along the left and right strips, one stack down to the metal5 ring.
 # Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/c12.tcl [-out build/layout]
@@ -87,12 +89,10 @@ foreach {who s net} {A 1 t1 B -1 t2} {
 
 # --- edges, bottom-plate buses (metal4 under the ring) and pins
 set edge_l [expr {$xs - 1.15}]
-set edge_r [expr {-$edge_l}]
 lay::hwire metal4 -$yv $edge_l $ux(xc1b) 0.4
-lay::hwire metal4  $yv $ux(xc1a) $edge_r 0.4
-lay::rect metal4 $edge_l [expr {-$yv-0.2}] [expr {$edge_l+0.6}] [expr {-$yv+0.2}]
+lay::hwire metal4  $yv $edge_l $ux(xc1b) 0.4
 lay::pin b1 metal4 $edge_l [expr {-$yv-0.2}] [expr {$edge_l+0.6}] [expr {-$yv+0.2}]
-lay::pin b2 metal4 [expr {$edge_r-0.6}] [expr {$yv-0.2}] $edge_r [expr {$yv+0.2}]
+lay::pin b2 metal4 $edge_l [expr {$yv-0.2}] [expr {$edge_l+0.6}] [expr {$yv+0.2}]
 lay::pin t1 metal7 -1.0 [expr {$yj-1.0}] 1.0 [expr {$yj+1.0}]
 lay::pin t2 metal7 -1.0 [expr {-$yj-1.0}] 1.0 [expr {-$yj+1.0}]
 lay::pin vss metal7 [expr {$xs-1.0}] -1.0 [expr {$xs+1.0}] 1.0

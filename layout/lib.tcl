@@ -2,9 +2,9 @@
 # Sourced inside Magic (batch: magic -dnull -noconsole -rcfile <kit magicrc> layout/X.tcl).
 #   lay::init CELL          read sizing/sizes.tcl (the one source of sizes) into ::size,
 #                           parse the generator's arguments (-out DIR, -fault NAME), start CELL
-#   lay::dev INST TYPE X Y PARAMS
+#   lay::dev INST TYPE X Y PARAMS ?FLIP?
 #                           place a kit-generated device (magic::gencell sg13g2::TYPE) with its
-#                           centre at X Y (um); returns a dict of its terminals in absolute um:
+#                           centre at X Y (um), mirrored left to right with FLIP 1; returns a dict of its terminals in absolute um:
 #                           cols {{x y0 y1 name} ...} (metal2 columns over the S/D contacts,
 #                           finger order left to right; name D or S), gates {{x0 y0 x1 y1} ...}
 #                           (gate contact metal1 pads), bbox {x0 y0 x1 y1}; caps: top/bot boxes
@@ -76,26 +76,31 @@ proc lay::parse_mag {file} {
 }
 
 # place a kit-generated device with its centre (the generator's origin) at x y
-proc lay::dev {inst type x y params} {
+proc lay::dev {inst type x y params {flip 0}} {
     variable scratch; variable devs
     box 0 0 0 0
     magic::gencell sg13g2::$type $inst {*}$params
     set cname [instance list celldef $inst]
-    # the instance lands with its lower-left bbox corner on the box; move its origin to x y
-    select cell $inst
-    set bb [box values]
     # instance bbox relative to its origin: from the child's own bbox
     set mf [file join $scratch $cname.mag]
     if {![file exists $mf]} { writeall force $cname }
     lassign [parse_mag $mf] rects labels
     set cb [lay::cellbbox $rects]
-    # origin now sits at bb.ll - cb.ll
-    set ox [expr {[lindex $bb 0] - [lindex $cb 0]}]
+    # flip 1: the device mirrored left to right about its origin (x -> -x): a twin drawn as
+    # the mirror image of its partner. Every x below goes through sx.
+    set sx [expr {$flip ? -1 : 1}]
+    select cell $inst
+    if {$flip} { sideways; select cell $inst }
+    # the instance lands with its lower-left bbox corner near the box; move its origin to x y
+    set bb [box values]
+    # origin now sits at bb.ll - (mirrored) cb.ll
+    set ox [expr {[lindex $bb 0] - ($flip ? -[lindex $cb 2] : [lindex $cb 0])}]
     set oy [expr {[lindex $bb 1] - [lindex $cb 1]}]
     move [fmt [expr {$x - $ox}]]um [fmt [expr {$y - $oy}]]um
     select clear
-    set info [dict create inst $inst cell $cname type $type x $x y $y]
-    dict set info bbox [list [expr {$x+[lindex $cb 0]}] [expr {$y+[lindex $cb 1]}] [expr {$x+[lindex $cb 2]}] [expr {$y+[lindex $cb 3]}]]
+    set info [dict create inst $inst cell $cname type $type x $x y $y flip $flip]
+    set bx0 [expr {$flip ? -[lindex $cb 2] : [lindex $cb 0]}]; set bx1 [expr {$flip ? -[lindex $cb 0] : [lindex $cb 2]}]
+    dict set info bbox [list [expr {$x+$bx0}] [expr {$y+[lindex $cb 1]}] [expr {$x+$bx1}] [expr {$y+[lindex $cb 3]}]]
     if {$type eq "cap_cmim"} {
         foreach {k lt} {top mimcapcontact bot metal5} {
             set r [lindex [dict get $rects $lt] 0]
@@ -122,16 +127,17 @@ proc lay::dev {inst type x y params} {
                 }
             }
             # generator convention: contact columns alternate D S D S ... from the left
-            lappend cols [list [expr {$x+$cx}] [expr {$y+$y0}] [expr {$y+$y1}] [expr {$k % 2 ? "S" : "D"}]]
+            lappend cols [list [expr {$x+$sx*$cx}] [expr {$y+$y0}] [expr {$y+$y1}] [expr {$k % 2 ? "S" : "D"}]]
             incr k
         }
+        set cols [lsort -real -index 0 $cols]
         # check the convention against the generator's own labels
         foreach lb $labels {
             lassign $lb name lt lx ly
             if {$lt ne $dc} continue
             set t [string index $name 0]
             foreach c $cols {
-                if {abs([lindex $c 0] - ($x+$lx)) < 0.01 && [lindex $c 3] ne $t} {
+                if {abs([lindex $c 0] - ($x+$sx*$lx)) < 0.01 && [lindex $c 3] ne $t} {
                     error "lay::dev $inst: column at [lindex $c 0] labelled $name, expected [lindex $c 3]"
                 }
             }
@@ -139,7 +145,8 @@ proc lay::dev {inst type x y params} {
         set gates {}
         # (a device drawn with topc 0 botc 0 has no gate contact: empty list)
         foreach r [expr {[dict exists $rects polycont] ? [dict get $rects polycont] : {}}] {
-            lappend gates [list [expr {$x+[lindex $r 0]}] [expr {$y+[lindex $r 1]}] [expr {$x+[lindex $r 2]}] [expr {$y+[lindex $r 3]}]]
+            set gx0 [expr {$flip ? -[lindex $r 2] : [lindex $r 0]}]; set gx1 [expr {$flip ? -[lindex $r 0] : [lindex $r 2]}]
+            lappend gates [list [expr {$x+$gx0}] [expr {$y+[lindex $r 1]}] [expr {$x+$gx1}] [expr {$y+[lindex $r 3]}]]
         }
         dict set info cols $cols
         dict set info gates [lay::merge_rows $gates]

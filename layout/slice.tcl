@@ -98,6 +98,8 @@ proc place_row {row x0 yalign side} {
         set g [geo $d]
         set cols [dict get $g cols]
         set c0 [lindex $cols 0 0]; set c1 [lindex $cols end 0]
+        # a mirrored twin: its columns at -x of the unmirrored device's
+        if {[info exists ::flipd([lindex $d 0])]} { lassign [list [expr {-$c1}] [expr {-$c0}]] c0 c1 }
         lassign [dict get $g bbox] b0 b1 b2 b3
         # rows: nmos tops aligned at yalign, pmos bottoms aligned at yalign
         set y [expr {$side eq "top" ? $yalign - $b3 : $yalign - $b1}]
@@ -107,8 +109,88 @@ proc place_row {row x0 yalign side} {
     }
     return [list $out [expr {$x - $cc}]]
 }
+# ---------------- mirrored placement ----------------
+# The cell is symmetric under va <-> vs (fa <-> fb, b1 <-> b2, t1 <-> t2, cp <-> cn, q <-> qb,
+# s1g <-> s2g, ...). The analog devices of both rows are drawn mirror-symmetric about one axis
+# xa: the C1-side devices (lists below, outermost first) left of it, their twins at the
+# mirrored places right of it; the digital block between them.
+# Twins are named by the instance tables below (flattened names of xschem/cells.tcl: structure,
+# no sizes); the net map follows from the device pairs and is checked for consistency.
+set mtop {xt1a xt2b xt1b xt2a xfa xfb xia xib xpa xpb xs1g xs2g xs1r xs2r xs1 xs2 xl1 xl2 xg1 xg2 xi1 xi2}
+set mcmp {xp1 xp2 xn1 xn2 xd1 xd2 xc1 xc2 xs1 xs2 xl1 xl2 xo1n xo2n xo1p xo2p}
+proc swaptok {tok pairs} {
+    foreach {a b} $pairs { if {$tok eq $a} { return $b }; if {$tok eq $b} { return $a } }
+    return $tok
+}
+proc mirror_dev {name} {
+    set p [split $name /]
+    set first [lindex $p 0]
+    lset p 0 [swaptok $first $::mtop]
+    if {$first eq "xcmp" && [llength $p] > 1} { lset p 1 [swaptok [lindex $p 1] $::mcmp] }
+    join $p /
+}
+set nleft {xt1a/xn xt1b/xn xs1r xs1g xcmp/xp1}
+set pleft {xia xpa xfa xt1a/xp xt1b/xp}
+# row = left + digital block + mirrored left, reversed; the twins (right of the axis) are drawn
+# mirrored (flipd), gate jog on their right. The digital block (comparator, SR latch, steering
+# logic) in the middle keeps the cell's order: twins side by side, short nets (the latch has
+# to flip within the strobe at ss/85 C); its twin nets get buses of equal length instead.
+proc mirror_row {row left} {
+    set byname [dict create]
+    foreach d $row { dict set byname [lindex $d 0] $d }
+    set l {}; set r {}; set used {}
+    foreach nm $left {
+        set tw [mirror_dev $nm]
+        foreach x [list $nm $tw] {
+            if {![dict exists $byname $x]} { error "slice.tcl: device $x not in the cell (xschem/cells.tcl changed?)" }
+        }
+        if {$tw eq $nm} { error "slice.tcl: $nm has no twin" }
+        lappend l [dict get $byname $nm]; set r [linsert $r 0 [dict get $byname $tw]]
+        set ::flipd($tw) 1
+        lappend used $nm $tw
+    }
+    set mid {}
+    foreach d $row {
+        set nm [lindex $d 0]
+        if {$nm in $used} continue
+        if {![dict exists $byname [mirror_dev $nm]]} { error "slice.tcl: $nm: no twin [mirror_dev $nm]" }
+        lappend mid $d
+    }
+    concat $l $mid $r
+}
+set nrow [mirror_row $nrow $nleft]
+set prow [mirror_row $prow $pleft]
+# net map from the device pairs: twin terminals carry twin nets
+set netmir [dict create]
+foreach d [concat $nrow $prow] {
+    set tw [mirror_dev [lindex $d 0]]
+    set t [lsearch -inline -exact -index 0 [concat $nrow $prow] $tw]
+    foreach i {2 3 4} {
+        set n [lindex $d $i]; set m [lindex $t $i]
+        # drain/source of a twin may come in the other order: checked below on the gate only
+        if {$i == 3} {
+            if {[dict exists $netmir $n] && [dict get $netmir $n] ne $m} { error "slice.tcl: net $n maps to [dict get $netmir $n] and $m" }
+            dict set netmir $n $m
+        }
+    }
+}
+foreach d [concat $nrow $prow] {
+    set t [lsearch -inline -exact -index 0 [concat $nrow $prow] [mirror_dev [lindex $d 0]]]
+    foreach i {2 4} {
+        set n [lindex $d $i]; set m [lindex $t $i]
+        if {[dict exists $netmir $n] && [dict get $netmir $n] ne $m} {
+            # a twin with drain and source swapped
+            set m [lindex $t [expr {6 - $i}]]
+            if {[dict get $netmir $n] ne $m} { error "slice.tcl: net $n maps to [dict get $netmir $n] and $m" }
+        }
+        if {![dict exists $netmir $n]} { dict set netmir $n $m }
+    }
+}
+proc netmir {n} { expr {[dict exists $::netmir $n] ? [dict get $::netmir $n] : $n} }
+proc rowspan {row} { lindex [place_row $row 0.0 0.0 top] 1 }
 set xdev0 6.0
-lassign [place_row $nrow $xdev0 0.0 top] nplace nxend
+set xa [lay::g [expr {$xdev0 + max([rowspan $nrow], [rowspan $prow])/2.0}]]
+lassign [place_row $nrow [expr {$xa - [rowspan $nrow]/2.0}] 0.0 top] nplace nxend
 set nbot 1e9
 foreach p $nplace {
     lassign $p d ox y
@@ -120,28 +202,48 @@ set nets {}
 foreach d [concat $nrow $prow] { foreach n [lrange $d 2 4] { if {$n ni $nets} { lappend nets $n } } }
 foreach n [dict values $c12conn] { if {$n ni $nets} { lappend nets $n } }
 foreach p $ports { if {$p ni $nets} { lappend nets $p } }
-# c12 nets: t2 at the bottom of the channel, t1 at the top, vss in the middle (c12 is centred on it)
+# analog group in the middle of the channel, mirror-symmetric about the vss bus on which c12
+# is centred (c12's b1/t2 below its centre line, b2/t1 above), every analog bus between two
+# vss shield tracks (~sN, tied together by a metal2 strap right of the rows):
+#   vref t1 b2 fb | vss | fa b1 t2 vg   (top to bottom)
+# twin digital nets (q/qb, s1g/s2g, ...) next to each other with a shield between (same
+# neighbours, nearly the same drop lengths, no coupling between twins that switch in opposite
+# directions), the self-symmetric nets (clocks, biases, supplies) at the channel's ends
 set t1n [dict get $c12conn t1]; set t2n [dict get $c12conn t2]; set c12vss [dict get $c12conn vss]
-set rest [lmap n $nets { expr {$n in [list $t1n $t2n $c12vss] ? [continue] : $n} }]
-set half [expr {[llength $rest]/2}]
+set b1n [dict get $c12conn b1]; set b2n [dict get $c12conn b2]
+foreach n {fa fb vg vref} { if {$n ni $nets} { error "slice.tcl: no net $n in slice" } }
+foreach {x y} [list $t1n $t2n $b1n $b2n fa fb] { if {[netmir $x] ne $y} { error "slice.tcl: $x does not mirror to $y" } }
+set alo [list vg $t2n $b1n fa]
+set ahi [list fb $b2n $t1n vref]
+set analog [concat $alo $ahi [list $c12vss]]
+set pairs {}; set selfn {}
+foreach n $nets {
+    if {$n in $analog} continue
+    set m [netmir $n]
+    if {$m eq $n} { lappend selfn $n } elseif {$m ni $pairs} { lappend pairs $n $m }
+}
 set pitch 0.8
-set c12half 14.6   ;# c12's t1/t2 pads sit 13.2 um from its centre: t1/t2 buses beyond +-14.6
-set nmid [expr {max($half, int(ceil($c12half/$pitch)))}]
-set order [concat [list $t2n] [lrange $rest 0 [expr {$half-1}]]]
-while {[llength $order] < $nmid} { lappend order "" }
+set nsh 0
+set hs [expr {[llength $selfn]/2}]
+set hp [expr {([llength $pairs]/2+1)/2*2}]
+set order [lrange $selfn 0 [expr {$hs-1}]]
+lappend order ~s[incr nsh]
+foreach {n m} [lrange $pairs 0 [expr {$hp-1}]] { lappend order $n ~s[incr nsh] $m ~s[incr nsh] }
+foreach n $alo { lappend order $n ~s[incr nsh] }
 lappend order $c12vss
-set upper [lrange $rest $half end]
-foreach n $upper { lappend order $n }
-while {[llength $order] < 2*$nmid} { lappend order "" }
-lappend order $t1n
+foreach n $ahi { lappend order ~s[incr nsh] $n }
+lappend order ~s[incr nsh]
+foreach {n m} [lrange $pairs $hp end] { lappend order $n ~s[incr nsh] $m ~s[incr nsh] }
+foreach n [lrange $selfn $hs end] { lappend order $n }
 set ring_n_top 1.3       ;# p+ ring centre line above the NMOS row
 set ych0 [expr {$ring_n_top + 1.4}]
 set k 0
-foreach n $order { if {$n ne ""} { set ybus($n) [expr {$ych0 + $k*$pitch}] }; incr k }
+foreach n $order { set ybus($n) [expr {$ych0 + $k*$pitch}]; incr k }
 set ych1 [expr {$ych0 + ($k-1)*$pitch}]
+puts "slice: channel bottom to top: $order"
 set nw_y0 [expr {$ych1 + 1.6}]
 set prow_y0 [expr {$nw_y0 + 1.3}]
-lassign [place_row $prow $xdev0 $prow_y0 bottom] pplace pxend
+lassign [place_row $prow [expr {$xa - [rowspan $prow]/2.0}] $prow_y0 bottom] pplace pxend
 set ptop -1e9
 foreach p $pplace {
     lassign $p d ox y
@@ -163,7 +265,9 @@ proc drop4 {net x yfrom} {
 proc handgate {info type} {
     lassign [lay::parse_mag [file join $lay::scratch [dict get $info cell].mag]] rects
     set x [dict get $info x]; set y [dict get $info y]
-    lassign [lay::union_bbox [dict get $rects poly] $x $y] p0 q0 p1 q1
+    lassign [lay::union_bbox [dict get $rects poly] 0 $y] p0 q0 p1 q1
+    if {[dict get $info flip]} { lassign [list [expr {$x-$p1}] [expr {$x-$p0}]] p0 p1 } \
+    else { set p0 [expr {$x+$p0}]; set p1 [expr {$x+$p1}] }
     set xc [expr {($p0+$p1)/2.0}]
     if {$type eq "nmos"} {
         lay::rect poly $p0 [expr {$q0-0.50}] $p1 [expr {$q0+0.01}]
@@ -182,7 +286,8 @@ set gatebot 1e9; set gatetop -1e9
 foreach p [concat $nplace $pplace] {
     lassign $p d ox y
     lassign $d name type nd ng ns
-    set info [lay::dev d[incr k] sg13_hv_$type $ox $y [params $d]]
+    set flip [info exists flipd($name)]
+    set info [lay::dev d[incr k] sg13_hv_$type $ox $y [params $d] $flip]
     lappend placelog [list $name $type [params $d] [dict get $info bbox] [dict get $info cols] [dict get $info gates]]
     set cols [dict get $info cols]
     if {![llength [dict get $info gates]]} { dict set info gates [handgate $info $type] }
@@ -204,16 +309,17 @@ foreach p [concat $nplace $pplace] {
     # through the stubs to the jog left of the device (clear of the S/D columns' metal1)
     set gs [dict get $info gates]
     set gy0 [lindex $gs 0 1]; set gy1 [lindex $gs 0 3]
-    set xj [expr {[lindex $cols 0 0] - $jog}]
+    set xj [expr {$flip ? [lindex $cols end 0] + $jog : [lindex $cols 0 0] - $jog}]
     set s [expr {$type eq "nmos" ? -1 : 1}]
     set yj [expr {$type eq "nmos" ? $gy0 - 0.3 : $gy1 + 0.3}]
-    set gx1 -1e9
+    set gx1 -1e9; set gx0 1e9
     foreach gr $gs {
         lassign $gr a0 b0 a1 b1
-        set gx1 [expr {max($gx1, $a1)}]
+        set gx1 [expr {max($gx1, $a1)}]; set gx0 [expr {min($gx0, $a0)}]
         lay::rect metal1 [expr {$a0-0.1}] [expr {$type eq "nmos" ? $yj : $b0}] [expr {$a1+0.1}] [expr {$type eq "nmos" ? $b1 : $yj}]
     }
-    lay::rect metal1 $xj [expr {$yj-0.11}] $gx1 [expr {$yj+0.11}]
+    if {$flip} { lay::rect metal1 $gx0 [expr {$yj-0.11}] $xj [expr {$yj+0.11}] } \
+    else { lay::rect metal1 $xj [expr {$yj-0.11}] $gx1 [expr {$yj+0.11}] }
     if {$type eq "nmos"} {
         lay::via 1 $xj $yj
         drop2 $ng $xj $yj
@@ -254,7 +360,6 @@ set yjc [expr {$yt + $dw/2.0 + 2.5}]
 set yv [expr {$u/2.0 + 1.2}]
 set xsc [expr {$xl - $dw/2.0 - 3.05}]
 set c12_l [expr {$xsc - 1.15}]
-if {$yjc + 1.0 > $c12half} { error "slice.tcl: c12 taller than the channel allows (c12half)" }
 set xt1 [expr {$rx1 + 4.0}]; set xt2 [expr {$xt1 + 4.5}]; set xvc [expr {$xt2 + 4.5}]   ;# TopMetal2 space 2.0
 set ccx [lay::g [expr {$xvc + 3.0 - $c12_l}]]
 set ccy $ybus($c12vss)
@@ -274,22 +379,86 @@ foreach {pin xs s} [list t1 $xt1 1 t2 $xt2 -1] {
 # vss: c12's TopMetal2 vss pad (left side, on its centre line) to the stack on the vss bus
 lay::hwire metal7 $ccy $xvc [expr {$ccx + $xsc}] 2.0
 lay::stack 3 7 $xvc $ccy; lay::touch $c12vss $xvc
-# b1 / b2: metal4 pins on c12's left / right edge, metal4 to their buses (via3)
-foreach {pin xe ye} [list b1 [expr {$ccx + $c12_l + 0.3}] [expr {$ccy - $yv}] b2 [expr {$ccx - $c12_l - 0.3}] [expr {$ccy + $yv}]] {
+# b1 / b2: metal4 pins on c12's left edge (below / above its centre line), metal4 to their
+# buses (via3): mirror images about the vss bus
+foreach {pin ye} [list b1 [expr {$ccy - $yv}] b2 [expr {$ccy + $yv}]] {
     set net [dict get $c12conn $pin]
+    set xe [expr {$ccx + $c12_l + 0.3}]
     lay::vwire metal4 $xe $ye $ybus($net) 0.3
     lay::via 3 $xe $ybus($net)
     lay::touch $net $xe
 }
 
-# ---------------- buses and pins ----------------
+# ---------------- buses, shields and pins ----------------
 set edge_l [expr {$rx0 - 1.5}]
+array set ext {}
 foreach n [array names busx] {
     set xs [lsort -real $busx($n)]
     set a [lindex $xs 0]; set b [lindex $xs end]
     if {$n in $ports} { set a $edge_l }
     if {$a == $b} { set b [expr {$a + 0.5}] }
-    lay::hwire metal3 $ybus($n) $a $b 0.4
+    set ext($n) [list $a $b]
+}
+# Bus extents mirror-symmetric about the axis xa, so that a bus crosses the drops of a net and
+# of its twin alike (a clock bus reaching further on one side kicks one follower output more):
+# a self-symmetric net's bus covers its extent and the extent's mirror image, an analog twin
+# pair's buses are each other's mirror images (covering both nets' drops). Clamped to the left
+# edge; t1/t2 (which run on to c12) keep the union of the two.
+proc mir {x} { expr {2.0*$::xa - $x} }
+proc symext {a b} { list [expr {max($::edge_l, min($a, [mir $b]))}] [expr {max($b, [mir $a])}] }
+foreach {m1 m2} [list $t1n $t2n] {
+    lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
+    set ext($m1) [list [expr {min($a1,$a2)}] [expr {max($b1_,$b2_)}]]
+    set ext($m2) $ext($m1)
+}
+foreach {m1 m2} [list $b1n $b2n fa fb va vs] {
+    if {![info exists ext($m1)] || ![info exists ext($m2)]} continue
+    lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
+    set a [expr {min($a1, [mir $b2_])}]; set b [expr {max($b1_, [mir $a2])}]
+    set ext($m1) [list [expr {max($edge_l, $a)}] $b]
+    set ext($m2) [list [expr {max($edge_l, [mir $b])}] [mir $a]]
+}
+# digital twins (the latch block keeps the cell's order, not mirrored): equal length, the
+# shorter bus lengthened at its end towards the axis (short: the latch must flip at ss/85 C)
+foreach {m1 m2} $pairs {
+    if {$m1 in {va vs} || ![info exists ext($m1)] || ![info exists ext($m2)]} continue
+    lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
+    set l1 [expr {$b1_-$a1}]; set l2 [expr {$b2_-$a2}]
+    if {$l1 < $l2} { lassign [list $m1 $a1 $b1_ [expr {$l2-$l1}]] m a b dl } else { lassign [list $m2 $a2 $b2_ [expr {$l1-$l2}]] m a b dl }
+    if {abs($a - $xa) < abs($b - $xa)} { set a [expr {$a - $dl}] } else { set b [expr {$b + $dl}] }
+    set ext($m) [list $a $b]
+}
+foreach n $selfn { if {[info exists ext($n)]} { set ext($n) [symext {*}$ext($n)] } }
+foreach n {vg vref} { set ext($n) [symext {*}$ext($n)] }
+# shields: vss metal3 tracks over their neighbours' extent + 1 um, tied by a metal2 strap
+# right of the rows (the connector zone to c12 has no device drops)
+set xstrap [expr {$rx1 + 1.5}]
+set shields [lsearch -all -inline -glob $order ~s*]
+foreach sh $shields {
+    set i [lsearch -exact $order $sh]
+    set a 1e9; set b -1e9
+    foreach nb [list [lindex $order [expr {$i-1}]] [lindex $order [expr {$i+1}]]] {
+        if {$nb eq "" || ![info exists ext($nb)]} continue
+        lassign $ext($nb) p q
+        set a [expr {min($a,$p)}]; set b [expr {max($b,$q)}]
+    }
+    set ext($sh) [symext [expr {max($edge_l, $a - 1.0)}] [expr {max($b + 1.0, $xstrap + 0.5)}]]
+    lay::via 2 $xstrap $ybus($sh)
+}
+set ys [lmap sh $shields { set ybus($sh) }]
+lay::vwire metal2 $xstrap [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+lay::via 2 $xstrap $ybus($c12vss)
+if {[lindex $ext($c12vss) 1] < $xstrap} { lset ext($c12vss) 1 $xstrap }
+foreach n [array names ext] {
+    lassign $ext($n) a b
+    # 0.44: as wide as a via2 pad (two pads 0.4-0.6 um apart leave no notch)
+    lay::hwire metal3 $ybus($n) $a $b 0.44
+    # internal slice-level nets labelled (readable extraction; LVS matches by topology)
+    # (subcell nets as xcmp_xn: a / in a label would read as hierarchy)
+    if {$n ni $ports && ![string match ~s* $n]} {
+        box [lay::fmt $a]um [lay::fmt $ybus($n)]um [lay::fmt $a]um [lay::fmt $ybus($n)]um
+        label [string map {/ _} $n] c metal3
+    }
 }
 foreach n $ports {
     set dir [dict get [dict get $cells slice pins] $n]
