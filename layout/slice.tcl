@@ -156,10 +156,13 @@ proc mirror_row {row left} {
         if {![dict exists $byname [mirror_dev $nm]]} { error "slice.tcl: $nm: no twin [mirror_dev $nm]" }
         lappend mid $d
     }
-    concat $l $mid $r
+    list [concat $l $r] $mid
 }
-set nrow [mirror_row $nrow $nleft]
-set prow [mirror_row $prow $pleft]
+lassign [mirror_row $nrow $nleft] nan ndig
+lassign [mirror_row $prow $pleft] pan pdig
+set nrow [concat $ndig $nan]; set prow [concat $pdig $pan]
+foreach d [concat $ndig $pdig] { set region([lindex $d 0]) D }
+foreach d [concat $nan $pan] { set region([lindex $d 0]) A }
 # net map from the device pairs: twin terminals carry twin nets
 set netmir [dict create]
 foreach d [concat $nrow $prow] {
@@ -188,9 +191,24 @@ foreach d [concat $nrow $prow] {
 }
 proc netmir {n} { expr {[dict exists $::netmir $n] ? [dict get $::netmir $n] : $n} }
 proc rowspan {row} { lindex [place_row $row 0.0 0.0 top] 1 }
+# Floor plan: a digital region (comparator, SR latch, steering logic: the cell's order, twins
+# side by side) left, an analog region (the mirrored devices, axis xa) right, c12 right of it.
+# One p+ ring round both NMOS rows; each region has its own channel height, PMOS row and n-well
+# ring: the digital nets cross only the digital channel (short drops: the latch has to flip
+# within the strobe at ss/85 C), the analog nets only the analog one.
 set xdev0 6.0
-set xa [lay::g [expr {$xdev0 + max([rowspan $nrow], [rowspan $prow])/2.0}]]
-lassign [place_row $nrow [expr {$xa - [rowspan $nrow]/2.0}] 0.0 top] nplace nxend
+set wdig [expr {max([rowspan $ndig], [rowspan $pdig])}]
+set rdx1 [expr {$xdev0 + $wdig + 2.0}]     ;# digital n-well ring, right side (centre line)
+set rax0 [expr {$rdx1 + 3.0}]              ;# analog n-well ring, left side
+set wan [expr {max([rowspan $nan], [rowspan $pan])}]
+set xa [lay::g [expr {$rax0 + $jog + 4.0 + $wan/2.0}]]
+set ha [expr {$wan/2.0 + 2.0}]             ;# analog region: xa +- ha
+proc place_two {dig an yalign side} {
+    lassign [place_row $dig $::xdev0 $yalign $side] p1 e1
+    lassign [place_row $an [expr {$::xa - [rowspan $an]/2.0}] $yalign $side] p2 e2
+    list [concat $p1 $p2] $e2
+}
+lassign [place_two $ndig $nan 0.0 top] nplace nxend
 set nbot 1e9
 foreach p $nplace {
     lassign $p d ox y
@@ -202,52 +220,114 @@ set nets {}
 foreach d [concat $nrow $prow] { foreach n [lrange $d 2 4] { if {$n ni $nets} { lappend nets $n } } }
 foreach n [dict values $c12conn] { if {$n ni $nets} { lappend nets $n } }
 foreach p $ports { if {$p ni $nets} { lappend nets $p } }
-# analog group in the middle of the channel, mirror-symmetric about the vss bus on which c12
-# is centred (c12's b1/t2 below its centre line, b2/t1 above), every analog bus between two
-# vss shield tracks (~sN, tied together by a metal2 strap right of the rows):
-#   vref t1 b2 fb | vss | fa b1 t2 vg   (top to bottom)
-# twin digital nets (q/qb, s1g/s2g, ...) next to each other with a shield between (same
-# neighbours, nearly the same drop lengths, no coupling between twins that switch in opposite
-# directions), the self-symmetric nets (clocks, biases, supplies) at the channel's ends
 set t1n [dict get $c12conn t1]; set t2n [dict get $c12conn t2]; set c12vss [dict get $c12conn vss]
 set b1n [dict get $c12conn b1]; set b2n [dict get $c12conn b2]
-foreach n {fa fb vg vref} { if {$n ni $nets} { error "slice.tcl: no net $n in slice" } }
+foreach n {fa fb vg vref vdd} { if {$n ni $nets} { error "slice.tcl: no net $n in slice" } }
 foreach {x y} [list $t1n $t2n $b1n $b2n fa fb] { if {[netmir $x] ne $y} { error "slice.tcl: $x does not mirror to $y" } }
-set alo [list vg $t2n $b1n fa]
-set ahi [list fb $b2n $t1n vref]
-set analog [concat $alo $ahi [list $c12vss]]
-set pairs {}; set selfn {}
+# net regions: D (digital devices only), A (analog devices, c12), DA (both)
+foreach d [concat $nrow $prow] { foreach n [lrange $d 2 4] { set inreg($n,$region([lindex $d 0])) 1 } }
+foreach n [dict values $c12conn] { set inreg($n,A) 1 }
 foreach n $nets {
-    if {$n in $analog} continue
-    set m [netmir $n]
-    if {$m eq $n} { lappend selfn $n } elseif {$m ni $pairs} { lappend pairs $n $m }
+    set r [expr {[info exists inreg($n,D)] ? "D" : ""}][expr {[info exists inreg($n,A)] ? "A" : ""}]
+    if {$r eq ""} { error "slice.tcl: net $n on no device" }
+    set nreg($n) $r
 }
-set pitch 0.8
+# order of a set of twin pairs by preference (listed first = placed outermost)
+proc byprefs {pairs prefs} {
+    set out {}
+    foreach p $prefs { set i [lsearch -exact $pairs $p]; if {$i >= 0} { lappend out [lindex $pairs [expr {$i & ~1}]] [lindex $pairs [expr {$i | 1}]] } }
+    foreach {a b} $pairs { if {$a ni $out} { lappend out $a $b } }
+    set out
+}
+proc classify {want} {
+    set pairs {}; set selfn {}
+    foreach n $::nets {
+        if {$::nreg($n) ne $want} continue
+        set m [netmir $n]
+        if {$m eq $n} { lappend selfn $n } elseif {$m ni $pairs} { lappend pairs $n $m }
+    }
+    list $pairs $selfn
+}
+# palindrome: A1 A2 .. An X.. M(An) .. M(A1): every twin's neighbours are the twin images
+proc palin {pairs mid} {
+    set lo {}; set hi {}
+    foreach {a b} $pairs { lappend lo $a; set hi [linsert $hi 0 $b] }
+    concat $lo $mid $hi
+}
+# tracks shared by both regions (bottom of both channels): the DA nets as a palindrome round
+# a quiet one, vss and vdd outside it, further DA nets (p2b) beyond
+lassign [classify DA] dapairs daself
+foreach n {vss vdd} { if {$n ni $daself} { error "slice.tcl: $n not in both regions" } }
+set dapairs [byprefs $dapairs {s1g xcmp/xn s1r}]
+set damid [expr {"xcmp/ps" in $daself ? "xcmp/ps" : [lindex [lmap n $daself { expr {$n in {vss vdd} ? [continue] : $n} }] 0]}]
+set daout [lmap n $daself { expr {$n in [list vss vdd $damid] ? [continue] : $n} }]
+# one net in the palindrome's centre (two would give the inner twins different neighbours)
+set datr [concat [list vss] [palin $dapairs [list $damid]] [list vdd] $daout]
+# digital region above them: digital twins as a palindrome round a comparator node, the other
+# digital self-symmetric nets split to its ends (quiet ones next to it)
+lassign [classify D] dpairs dself
+set dpairs [byprefs $dpairs {xg1/m xl1/m xs1/m sb cp xcmp/ln q}]
+set dx [expr {"xcmp/t2" in $dself ? "xcmp/t2" : [lindex $dself 0]}]
+set dends [lmap n $dself { expr {$n eq $dx ? [continue] : $n} }]
+set dquiet [lmap n {vbn xcmp/ps} { expr {$n in $dends ? $n : [continue]} }]
+set dends [concat [lmap n $dends { expr {$n in $dquiet ? [continue] : $n} }] $dquiet]
+set hd [expr {[llength $dends]/2}]
+set dtr [concat [lrange $dends $hd end] [palin $dpairs [list $dx]] [lrange $dends 0 [expr {$hd-1}]]]
+if {[llength $dquiet] == 2} {
+    set dtr [concat [lrange $dends 0 end-2] [lindex $dquiet 0] [palin $dpairs [list $dx]] [lindex $dquiet 1]]
+}
+# analog region above the shared tracks: the nmos-gate clocks (short drops from the NMOS row),
+# then the analog group with every analog bus between two vss shields (tied by a metal2 strap
+# right of the rows) and twins next to each other (drops of nearly the same length):
+#   vg t2 t1 b1 b2 fa fb vref, c12 centred on the shield ~sc between b1 and b2 (equal b1/b2
+# legs to its left-edge pins); then the other analog twins (va/vs) round a quiet bias, then
+# the PMOS-side clocks and supplies
+lassign [classify A] apairs aself
+foreach n [list $t1n $t2n $b1n $b2n fa fb] { if {$n ni $apairs} { error "slice.tcl: $n not an analog twin" } }
+foreach n {vg vref} { if {$n ni $aself} { error "slice.tcl: $n not analog-only" } }
+set atr [lmap n {p1 p2} { expr {$n in $aself ? $n : [continue]} }]
 set nsh 0
-set hs [expr {[llength $selfn]/2}]
-set hp [expr {([llength $pairs]/2+1)/2*2}]
-set order [lrange $selfn 0 [expr {$hs-1}]]
-lappend order ~s[incr nsh]
-foreach {n m} [lrange $pairs 0 [expr {$hp-1}]] { lappend order $n ~s[incr nsh] $m ~s[incr nsh] }
-foreach n $alo { lappend order $n ~s[incr nsh] }
-lappend order $c12vss
-foreach n $ahi { lappend order ~s[incr nsh] $n }
-lappend order ~s[incr nsh]
-foreach {n m} [lrange $pairs $hp end] { lappend order $n ~s[incr nsh] $m ~s[incr nsh] }
-foreach n [lrange $selfn $hs end] { lappend order $n }
-set ring_n_top 1.3       ;# p+ ring centre line above the NMOS row
+foreach n [list vg $t2n $t1n $b1n $b2n fa fb vref] {
+    lappend atr [expr {$n eq $b2n ? "~sc" : "~s[incr nsh]"}] $n
+}
+lappend atr ~s[incr nsh]
+set used [concat $atr [list vg vref $t1n $t2n $b1n $b2n fa fb]]
+set aq [lmap n {vbp vpre} { expr {$n in $aself ? $n : [continue]} }]
+set k 0
+foreach {a b} $apairs {
+    if {$a in $used} continue
+    set x [lindex $aq $k]; incr k
+    if {$x eq ""} { error "slice.tcl: no quiet analog net left to sit between $a and $b" }
+    lappend atr $a $x $b ~s[incr nsh]
+    lappend used $a $b $x
+}
+foreach n $aself { if {$n ni $used} { lappend atr $n; lappend used $n } }
+# every net exactly once
+set all [concat $datr $dtr $atr]
+foreach n $nets { if {[llength [lsearch -all -exact $all $n]] != 1} { error "slice.tcl: net $n placed [llength [lsearch -all -exact $all $n]] times in the channel" } }
+set pitch 0.8
+set ring_n_top 1.3       ;# p+ ring centre line above the NMOS rows
 set ych0 [expr {$ring_n_top + 1.4}]
 set k 0
-foreach n $order { set ybus($n) [expr {$ych0 + $k*$pitch}]; incr k }
-set ych1 [expr {$ych0 + ($k-1)*$pitch}]
-puts "slice: channel bottom to top: $order"
-set nw_y0 [expr {$ych1 + 1.6}]
-set prow_y0 [expr {$nw_y0 + 1.3}]
-lassign [place_row $prow [expr {$xa - [rowspan $prow]/2.0}] $prow_y0 bottom] pplace pxend
-set ptop -1e9
+foreach n [concat $datr $dtr] { set ybus($n) [expr {$ych0 + $k*$pitch}]; incr k }
+set ych1d [expr {$ych0 + ($k-1)*$pitch}]
+set k [llength $datr]
+foreach n $atr { set ybus($n) [expr {$ych0 + $k*$pitch}]; incr k }
+set ych1a [expr {$ych0 + ($k-1)*$pitch}]
+set shields [lsearch -all -inline -glob $atr ~s*]
+puts "slice: shared tracks: $datr"
+puts "slice: digital channel above: $dtr"
+puts "slice: analog channel above: $atr"
+set nw_y0d [expr {$ych1d + 1.6}]; set nw_y0a [expr {$ych1a + 1.6}]
+lassign [place_row $pdig $xdev0 [expr {$nw_y0d + 1.3}] bottom] pp1
+lassign [place_row $pan [expr {$xa - [rowspan $pan]/2.0}] [expr {$nw_y0a + 1.3}] bottom] pp2 pxend
+set pplace [concat $pp1 $pp2]
+array set ptop {D -1e9 A -1e9}
+array set gatetop {D -1e9 A -1e9}
 foreach p $pplace {
     lassign $p d ox y
-    set ptop [expr {max($ptop, $y + [lindex [dict get [geo $d] bbox] 3])}]
+    set r $region([lindex $d 0])
+    set ptop($r) [expr {max($ptop($r), $y + [lindex [dict get [geo $d] bbox] 3])}]
 }
 
 # ---------------- draw the devices and their drops ----------------
@@ -282,7 +362,7 @@ proc handgate {info type} {
 }
 set k 0
 set placelog {}
-set gatebot 1e9; set gatetop -1e9
+set gatebot 1e9
 foreach p [concat $nplace $pplace] {
     lassign $p d ox y
     lassign $d name type nd ng ns
@@ -329,7 +409,7 @@ foreach p [concat $nplace $pplace] {
         lay::vwire metal4 $xj $yj $ybus($ng) 0.2
         lay::via 3 $xj $ybus($ng)
         lay::touch $ng $xj
-        set gatetop [expr {max($gatetop, $yj + 0.22)}]
+        set gatetop($region($name)) [expr {max($gatetop($region($name)), $yj + 0.22)}]
     }
 }
 
@@ -339,12 +419,14 @@ set rx0 [expr {$xdev0 - $jog - 4.0}]
 set rx1 [expr {$xrow1 + 2.0}]
 set ry0 [expr {min($nbot, $gatebot) - 1.2}]
 lay::subring $rx0 $ry0 $rx1 $ring_n_top
-set nw_y1 [expr {max($ptop, $gatetop) + 1.1}]
-lay::nwring $rx0 $nw_y0 $rx1 $nw_y1
-# ring to bus: vdd from the n-well ring's bottom side, vss from the p+ ring's top side (metal1)
-set xvd [expr {$rx0 + 1.2}]; set xvs [expr {$rx0 + 2.4}]
-lay::rect metal1 [expr {$xvd-0.22}] $ybus(vdd) [expr {$xvd+0.22}] $nw_y0
-lay::stack 1 3 $xvd $ybus(vdd); lay::touch vdd $xvd
+lay::nwring $rx0 $nw_y0d $rdx1 [expr {max($ptop(D), $gatetop(D)) + 1.1}]
+lay::nwring $rax0 $nw_y0a $rx1 [expr {max($ptop(A), $gatetop(A)) + 1.1}]
+# ring to bus: vdd from each n-well ring's bottom side, vss from the p+ ring's top side (metal1)
+set xvd [expr {$rx0 + 1.2}]; set xvs [expr {$rx0 + 2.4}]; set xva [expr {$rax0 + 1.2}]
+foreach {x y} [list $xvd $nw_y0d $xva $nw_y0a] {
+    lay::rect metal1 [expr {$x-0.22}] $ybus(vdd) [expr {$x+0.22}] $y
+    lay::stack 1 3 $x $ybus(vdd); lay::touch vdd $x
+}
 lay::rect metal1 [expr {$xvs-0.22}] $ring_n_top [expr {$xvs+0.22}] $ybus(vss)
 lay::stack 1 3 $xvs $ybus(vss); lay::touch vss $xvs
 
@@ -362,7 +444,7 @@ set xsc [expr {$xl - $dw/2.0 - 3.05}]
 set c12_l [expr {$xsc - 1.15}]
 set xt1 [expr {$rx1 + 4.0}]; set xt2 [expr {$xt1 + 4.5}]; set xvc [expr {$xt2 + 4.5}]   ;# TopMetal2 space 2.0
 set ccx [lay::g [expr {$xvc + 3.0 - $c12_l}]]
-set ccy $ybus($c12vss)
+set ccy $ybus(~sc)
 box [lay::fmt $ccx]um [lay::fmt $ccy]um [lay::fmt $ccx]um [lay::fmt $ccy]um
 addpath $lay::out
 getcell c12 child 0 0
@@ -378,7 +460,7 @@ foreach {pin xs s} [list t1 $xt1 1 t2 $xt2 -1] {
 }
 # vss: c12's TopMetal2 vss pad (left side, on its centre line) to the stack on the vss bus
 lay::hwire metal7 $ccy $xvc [expr {$ccx + $xsc}] 2.0
-lay::stack 3 7 $xvc $ccy; lay::touch $c12vss $xvc
+lay::stack 3 7 $xvc $ccy; lay::touch ~sc $xvc
 # b1 / b2: metal4 pins on c12's left edge (below / above its centre line), metal4 to their
 # buses (via3): mirror images about the vss bus
 foreach {pin ye} [list b1 [expr {$ccy - $yv}] b2 [expr {$ccy + $yv}]] {
@@ -391,64 +473,69 @@ foreach {pin ye} [list b1 [expr {$ccy - $yv}] b2 [expr {$ccy + $yv}]] {
 
 # ---------------- buses, shields and pins ----------------
 set edge_l [expr {$rx0 - 1.5}]
+set alo [expr {$xa - $ha}]      ;# analog-only buses stay right of this (digital buses share their tracks)
 array set ext {}
 foreach n [array names busx] {
     set xs [lsort -real $busx($n)]
     set a [lindex $xs 0]; set b [lindex $xs end]
-    if {$n in $ports} { set a $edge_l }
+    # a port's pin on the left edge, except an analog-only one: at its bus's left end
+    if {$n in $ports && $nreg($n) ne "A"} { set a $edge_l }
     if {$a == $b} { set b [expr {$a + 0.5}] }
     set ext($n) [list $a $b]
 }
-# Bus extents mirror-symmetric about the axis xa, so that a bus crosses the drops of a net and
-# of its twin alike (a clock bus reaching further on one side kicks one follower output more):
-# a self-symmetric net's bus covers its extent and the extent's mirror image, an analog twin
-# pair's buses are each other's mirror images (covering both nets' drops). Clamped to the left
-# edge; t1/t2 (which run on to c12) keep the union of the two.
+# Bus extents mirror-symmetric about the axis xa within the analog region, so that a bus
+# crosses the drops of a net and of its twin alike (a clock bus reaching further on one side
+# kicks one follower output more): a self-symmetric net covers the mirror image of its part
+# inside the region, an analog twin pair's buses are each other's mirror images (covering both
+# nets' drops; clamped to the region); t1/t2 (which run on to c12) keep their union, twin
+# nets of both regions the union, digital twins equal length.
 proc mir {x} { expr {2.0*$::xa - $x} }
-proc symext {a b} { list [expr {max($::edge_l, min($a, [mir $b]))}] [expr {max($b, [mir $a])}] }
-foreach {m1 m2} [list $t1n $t2n] {
+proc symreg {a b} {
+    set lo [expr {max($a, $::xa - $::ha)}]; set hi [expr {min($b, $::xa + $::ha)}]
+    if {$lo >= $hi} { return [list $a $b] }
+    list [expr {min($a, [mir $hi])}] [expr {max($b, [mir $lo])}]
+}
+foreach {m1 m2} [concat [list $t1n $t2n] $dapairs] {
     lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
     set ext($m1) [list [expr {min($a1,$a2)}] [expr {max($b1_,$b2_)}]]
     set ext($m2) $ext($m1)
 }
-foreach {m1 m2} [list $b1n $b2n fa fb va vs] {
-    if {![info exists ext($m1)] || ![info exists ext($m2)]} continue
+foreach {m1 m2} $apairs {
+    if {$m1 in [list $t1n $t2n]} continue
     lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
     set a [expr {min($a1, [mir $b2_])}]; set b [expr {max($b1_, [mir $a2])}]
-    set ext($m1) [list [expr {max($edge_l, $a)}] $b]
-    set ext($m2) [list [expr {max($edge_l, [mir $b])}] [mir $a]]
+    set ext($m1) [list [expr {max($alo, $a)}] $b]
+    set ext($m2) [list [expr {max($alo, [mir $b])}] [mir $a]]
 }
-# digital twins (the latch block keeps the cell's order, not mirrored): equal length, the
-# shorter bus lengthened at its end towards the axis (short: the latch must flip at ss/85 C)
-foreach {m1 m2} $pairs {
-    if {$m1 in {va vs} || ![info exists ext($m1)] || ![info exists ext($m2)]} continue
+foreach {m1 m2} $dpairs {
     lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
     set l1 [expr {$b1_-$a1}]; set l2 [expr {$b2_-$a2}]
     if {$l1 < $l2} { lassign [list $m1 $a1 $b1_ [expr {$l2-$l1}]] m a b dl } else { lassign [list $m2 $a2 $b2_ [expr {$l1-$l2}]] m a b dl }
-    if {abs($a - $xa) < abs($b - $xa)} { set a [expr {$a - $dl}] } else { set b [expr {$b + $dl}] }
+    set a [expr {$a - $dl}]
+    if {$a < $edge_l} { set b [expr {$b + $edge_l - $a}]; set a $edge_l }
     set ext($m) [list $a $b]
 }
-foreach n $selfn { if {[info exists ext($n)]} { set ext($n) [symext {*}$ext($n)] } }
-foreach n {vg vref} { set ext($n) [symext {*}$ext($n)] }
-# shields: vss metal3 tracks over their neighbours' extent + 1 um, tied by a metal2 strap
-# right of the rows (the connector zone to c12 has no device drops)
+foreach n [concat $daself $aself] { set ext($n) [symreg {*}$ext($n)] }
+foreach n $aself { lset ext($n) 0 [expr {max($alo, [lindex $ext($n) 0])}] }
+# shields: vss metal3 tracks over their neighbours' extent + 1 um (mirror-symmetric), tied by
+# a metal2 strap right of the rows (the connector zone to c12 has no device drops) to vss
 set xstrap [expr {$rx1 + 1.5}]
-set shields [lsearch -all -inline -glob $order ~s*]
 foreach sh $shields {
-    set i [lsearch -exact $order $sh]
+    set i [lsearch -exact $atr $sh]
     set a 1e9; set b -1e9
-    foreach nb [list [lindex $order [expr {$i-1}]] [lindex $order [expr {$i+1}]]] {
+    foreach nb [list [lindex $atr [expr {$i-1}]] [lindex $atr [expr {$i+1}]]] {
         if {$nb eq "" || ![info exists ext($nb)]} continue
         lassign $ext($nb) p q
         set a [expr {min($a,$p)}]; set b [expr {max($b,$q)}]
     }
-    set ext($sh) [symext [expr {max($edge_l, $a - 1.0)}] [expr {max($b + 1.0, $xstrap + 0.5)}]]
+    if {$sh eq "~sc"} { set b [expr {max($b, [lindex $ext(~sc) 1])}] }
+    lassign [symreg [expr {$a - 1.0}] [expr {max($b + 1.0, $xstrap + 0.5)}]] a b
+    set ext($sh) [list [expr {max($alo, $a)}] $b]
     lay::via 2 $xstrap $ybus($sh)
 }
-set ys [lmap sh $shields { set ybus($sh) }]
-lay::vwire metal2 $xstrap [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
-lay::via 2 $xstrap $ybus($c12vss)
-if {[lindex $ext($c12vss) 1] < $xstrap} { lset ext($c12vss) 1 $xstrap }
+lay::vwire metal2 $xstrap $ybus(vss) [tcl::mathfunc::max {*}[lmap sh $shields { set ybus($sh) }]] 0.3
+lay::via 2 $xstrap $ybus(vss)
+if {[lindex $ext(vss) 1] < $xstrap} { lset ext(vss) 1 $xstrap }
 foreach n [array names ext] {
     lassign $ext($n) a b
     # 0.44: as wide as a via2 pad (two pads 0.4-0.6 um apart leave no notch)
@@ -463,9 +550,10 @@ foreach n [array names ext] {
 foreach n $ports {
     set dir [dict get [dict get $cells slice pins] $n]
     set cls [expr {$dir eq "in" ? "input" : ($dir eq "out" ? "output" : "inout")}]
-    lay::pin $n metal3 $edge_l [expr {$ybus($n)-0.2}] [expr {$edge_l+0.6}] [expr {$ybus($n)+0.2}] $cls
+    set xp [lindex $ext($n) 0]
+    lay::pin $n metal3 $xp [expr {$ybus($n)-0.2}] [expr {$xp+0.6}] [expr {$ybus($n)+0.2}] $cls
 }
-puts [format "slice: %d nmos, %d pmos, %d nets, channel %.1f um" [llength $nrow] [llength $prow] [llength $nets] [expr {$ych1-$ych0}]]
+puts [format "slice: %d nmos, %d pmos, %d nets, channels %.1f (digital) / %.1f (analog) um" [llength $nrow] [llength $prow] [llength $nets] [expr {$ych1d-$ych0}] [expr {$ych1a-$ych0}]]
 set f [open [file join $lay::out slice.place] w]; puts $f [join $placelog \n]; close $f
 lay::finish
 quit -noprompt
