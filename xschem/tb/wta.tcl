@@ -212,8 +212,12 @@ proc tb::wta_resolution {Sl clabel netlist fault dir resdir opts} {
     set V $S(vdd_V)
     lassign [tb::wta_dut $clabel $netlist $fault $dir] c inc cell0 tag
     set nmc [dict get $c mc]
+    # -points ci: the CI short form, margins 10..25 mV and L1w 0, 0.6, 1.2 V
+    # (the resolved margin is then reported as 10 at best, 1000 above 25)
+    set margins $tb::wta_margins; set l1ws $tb::wta_l1w
+    if {[dict get $opts points] eq "ci"} { set margins {10 15 20 25}; set l1ws {0 0.6 1.2} }
     set rows [tb::wta_run $Sl $clabel $c $inc $cell0 dc $dir $nmc [dict get $opts seed] \
-        {0 1 2 3 4 5 6 7} $tb::wta_margins $tb::wta_l1w]
+        {0 1 2 3 4 5 6 7} $margins $l1ws]
     # per sample: margins (mV) at which some case fails
     set failed {}
     foreach r $rows {
@@ -224,7 +228,7 @@ proc tb::wta_resolution {Sl clabel netlist fault dir resdir opts} {
     set worst 0; set nok 0
     dict for {s fl} $failed {
         set res 1000
-        foreach m [lreverse $tb::wta_margins] { if {$m in $fl} break; set res $m }
+        foreach m [lreverse $margins] { if {$m in $fl} break; set res $m }
         set worst [expr {max($worst, $res)}]
         if {20 ni $fl} { incr nok }
     }

@@ -63,12 +63,21 @@ linear gain error common to all words; the settling ratio is kept >= 3 tau so th
 gm spread stays below a few mV of L1.
 
 ## WTA: one PMOS and three NMOS per word (Lazzaro, seed Fig. 7)
-MP1 (gate = word output) turns the distance into the word current; MN1 (gate = common node) is
-Lazzaro's T1; MN2 (drain VDD, source on the shared node) is the common-drain max selector;
-MN3 is the word's share of the common sink. The smallest L1 draws the largest current and
-wins. Areas come from A_VT so that 8 words with all seven losers at the 20 mV margin pick the
-right winner with >= 99 % (Gaussian integral, not a sweep). The output is restored by an
-inverter per word (issue 4) and encoded to 3 bits.
+MP1 (gate = word output Vref + L1) has its source and n-well on a line vs shared by the eight
+words and fed by one tail PMOS (8 uA, a mirror of the follower bias; cell `wta_tail`): the eight
+MP1 form one N-input pair, so the tail divides by exp(-L1/(n Ut)) and the smallest L1 takes the
+largest share whatever its level. MN1 (gate = shared vc) is Lazzaro's T1, MN2 (drain VDD, source
+vc) the common-drain max selector, MN3 the word's 0.25 uA share of the sink. Reset ties every vk
+to a node vr shared by the eight words, so all start at vc + Vgs(MN2) (balanced); the output is
+restored by an NMOS whose source sits on vc (it conducts only where vk - vc reaches MN2's Vgs,
+i.e. in the winner) against a small PMOS mirror, then a NOR with the reset. MP1/MN1 areas come
+from the joint offset budget with the word OTA (sizing section 3, >= 99 % at 20 mV by the hand
+model). The first design (MP1 from VDD) oscillated and resolved only ~40 mV in MC: its current
+fell from ~2 uA at L1 = 0 to ~70 nA at 1.2 V. Measured (xschem/tb/wta.tcl, inputs from ideal
+sources): resolved margin 5 mV at tt, ss/wcs/85, ff/bcs/-40, ss/wcs/-40, fs/85; decision
+27-35 ns after reset release; MC 40 samples at tt: 100 % correct at 20 mV, worst resolved 15 mV.
+Limit of the scheme: the tail keeps its headroom only while the winner's L1 is below ~1.2 V
+(vs ~ winner input + 0.6 V); beyond, the tail runs into triode (slower, same ranking).
 
 ## Comparator offset
 Static preamp (weak-inversion NMOS pair, PMOS diode loads with a cross-coupled share, gain
@@ -91,24 +100,6 @@ row-merged layout of the element's logic.
 ## Search timing
 reset + sample (comparator decides) | integrate (swap) | WTA decide; phase lengths in
 docs/sizing.md, sum <= 200 ns.
-
-## WTA: open problem (issue 4)
-The hand-sized Lazzaro WTA (xschem `wta`, bench xschem/tb/wta.tcl) does not work yet: with
-MN1 at 48 um2 the shared node vc carries ~2 pF against ~10 fF on each vk and the loop
-relaxes (oscillates, ~45-400 ns period) instead of deciding; the 40-sample Monte Carlo gives
-92.5 % correct at 20 mV (hand: 98 %), because the hand offset model leaves out current-factor
-mismatch and MP1's small gm/I at L1 = 0 (1.3 /V measured, 2/VovP assumed). A study (tt
-transients) found no sizing meeting 20 mV at >= 95 %, stability and ~30 ns across winner L1
-0..1.2 V inside the current budget: MP1 carries ~2 uA at L1 = 0 but ~70 nA at L1 = 1.2 V, so
-the decision time at large L1 is hundreds of ns, and the MN1 area that matching needs makes
-vc too slow for stability. Changes that carry over: reset of every vk to a node shared by the
-eight words (balanced start), a current-copy restore (NMOS copy of MN2 against a vbp load).
-Options, to decide in the hand analysis: gain 2-4 ahead of the WTA (word C3 smaller; words
-whose L1 clips lose anyway), current from the precharge share, per-word offset storage.
-Another option, untried: MP1's source on a shared line ramped up from below (still one PMOS
-per word): the word with the lowest gate starts conducting first, in weak inversion, where
-20 mV is a current ratio of ~1.8 whatever the winner's L1; the cost is a ramp generator and
-the ramp time inside the 200 ns search.
 
 ## Layout status (issue 5)
 store, ota (guard ring, closed: flood-fill check), c12 (C1/C2 as two units each in an ABBA
