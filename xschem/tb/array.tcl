@@ -148,8 +148,15 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""}} {
 # operating point of the array at a corner -> .nodeset file (see above)
 proc tb::arr_nodeset {Sl clabel c dut dir} {
     set n arr_op_[string map {. _ - m} $clabel]
+    # away from typical the operating point converges only from a guess:
+    # typical's (found first, if not there yet)
+    set guess ""
+    if {$clabel ne "mos_tt.cap_typ.27"} {
+        set guess [file join $dir arr_op_mos_tt_cap_typ_27.inc]
+        if {![file exists $guess]} { tb::arr_nodeset $Sl mos_tt.cap_typ.27 [bench::corner mos_tt.cap_typ.27] $dut $dir }
+    }
     file delete [file join $dir $n.ns]
-    bench::run $dir [dict create $n [tb::arr_deck $Sl $c $dut {} $n.ns op]]
+    bench::run $dir [dict create $n [tb::arr_deck $Sl $c $dut {} $n.ns op $guess]]
     set f [file join $dir $n.ns]
     if {![file exists $f]} { error "array operating point at $clabel did not converge (see $n.log)" }
     set ch [open $f]; set t [read $ch]; close $ch

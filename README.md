@@ -10,9 +10,13 @@ Status: milestone 1 done (hand analysis, fixed specification table, checker, CI)
 (storage element and differencing cell): xschem schematics, benches for droop, transfer
 (nonlinearity, asymmetry, range, cell current) and resolution, CACE datasheets (cace/*.yaml,
 generated from the spec table and sizes) with the ngspice fallback runner, 40-sample Monte
-Carlo and the planted faults in CI. Issue 4: search patterns (tests/cases) and the word's L1
-cell `word_l1`; the WTA cell exists but does not decide yet (docs/design.md, "WTA: open
-problem"); array not started. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
+Carlo and the planted faults in CI. Issue 4: search patterns (tests/cases), the word's L1
+cell `word_l1`, the WTA (MP1 on a shared tail-fed source line; 5 mV resolved at the tested
+corners, MC40 100 % at 20 mV), the cells `word`, `dec3to8`, `enc8to3` and `array8x4`, and the
+array benches `search_timing` (stored values preset) and `array_write` (written through the
+decoder and switches, held, refreshed); CI (`array-test`) runs the WTA at 3 corners + MC40 and
+two patterns through the whole array at typical. Open: the word current (55 uA at tt against
+50, the precharge), the array at the corner extremes, the decision time near 200 ns. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12` and `slice` DRC-clean and LVS-matched, planted
 DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,400 um2). Extraction
 (Magic, parasitic C) and re-simulation on the extracted netlist: the slice as laid out FAILS
@@ -42,7 +46,9 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `cells-check` | committed `.sch`/`.sym` are current; xschem netlists equal the cell descriptions |
 | `sim` | ngspice fallback runner: every cell bench over the full corner grid, then the spec check |
 | `sim-test` | CI short form: 3 corners, 40-sample MC (CI point sets), spec check, planted faults (C1 +30 % at a corner and in MC, C3 halved, switch x4) |
-| `mc` | Monte Carlo (`N=40` default, fixed seed) of the differencing cell, full point sets |
+| `mc` | Monte Carlo (`N=40` default, fixed seed) of the differencing cell and the WTA, full point sets |
+| `array-test` | CI: WTA resolution at 3 corners and MC40 (short margin set), the 8x4 array on two patterns at typical (winner, address, decision time), planted WTA fault |
+| `array` | WTA over the full grid, every pattern through the 8x4 array at 3 corners, the write-and-read test (long) |
 | `cace` | CACE datasheets of store and absdiff (`CACE_CORNERS` = full, short or corner labels) -> results/cace, spec check |
 | `cace-check` | committed cace/*.yaml and CACE benches are what scripts/gen_cace.tcl writes |
 | `cace-smoke` | CI: the CACE path end to end (store droop at typical) |
@@ -55,7 +61,7 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `va` / `fit` | Verilog-A behavioural view (OpenVAF -> build/va/*.osdi); fit of its parameters from the transistor benches -> va/params*.inc, docs/fit.md |
 | `va-check` | behavioural vs transistor absdiff on the bench grid (mV, input-referred), store droop, planted gain fault; `va-check-ci` on the CI rows |
 | `test` | CI: all of the checks above in short form; ends with `test: N passed, M failed` |
-| `datasheet` | main job: sizing, spec table, CACE over the 45-corner grid, Monte Carlo (long: ~1 h on 8 cores) |
+| `datasheet` | main job: sizing, spec table, CACE over the 45-corner grid, Monte Carlo, `array` (long: ~2-3 h on 8 cores) |
 
 ## Circuits and benches
 Cells are described once in `xschem/cells.tcl` (instances, pins, sizes as expressions of
