@@ -129,7 +129,7 @@ proc mirror_dev {name} {
     if {$first eq "xcmp" && [llength $p] > 1} { lset p 1 [swaptok [lindex $p 1] $::mcmp] }
     join $p /
 }
-set nleft {xt1a/xn xt1b/xn xs1r xs1g xcmp/xp1}
+set nleft {xs1r xs1g xcmp/xp1 xt1a/xn xt1b/xn}
 set pleft {xia xpa xfa xt1a/xp xt1b/xp}
 # row = left + digital block + mirrored left, reversed; the twins (right of the axis) are drawn
 # mirrored (flipd), gate jog on their right. The digital block (comparator, SR latch, steering
@@ -277,21 +277,21 @@ if {[llength $dquiet] == 2} {
     set dtr [concat [lrange $dends 0 end-2] [lindex $dquiet 0] [palin $dpairs [list $dx]] [lindex $dquiet 1]]
 }
 # analog region above the shared tracks: the nmos-gate clocks (short drops from the NMOS row),
-# then the analog group with every analog bus between two vss shields (tied by a metal2 strap
-# right of the rows) and twins next to each other (drops of nearly the same length):
-#   vg t2 t1 b1 b2 fa fb vref, c12 centred on the shield ~sc between b1 and b2 (equal b1/b2
-# legs to its left-edge pins); then the other analog twins (va/vs) round a quiet bias, then
-# the PMOS-side clocks and supplies
+# then the NMOS-side analog nets, every analog bus between two vss shields (tied by a metal2
+# strap right of the rows) and twins next to each other (drops of nearly the same length):
+#   vref vg t2 t1 b1 b2, c12 centred on the shield ~sc between b1 and b2 (equal b1/b2 legs
+# to its left-edge pins); then the other analog twins (va/vs) round a quiet bias, the PMOS-
+# side clocks and supplies, and on top, next to the PMOS row, the follower outputs fa fb
 lassign [classify A] apairs aself
 foreach n [list $t1n $t2n $b1n $b2n fa fb] { if {$n ni $apairs} { error "slice.tcl: $n not an analog twin" } }
 foreach n {vg vref} { if {$n ni $aself} { error "slice.tcl: $n not analog-only" } }
 set atr [lmap n {p1 p2} { expr {$n in $aself ? $n : [continue]} }]
 set nsh 0
-foreach n [list vg $t2n $t1n $b1n $b2n fa fb vref] {
+foreach n [list vref vg $t2n $t1n $b1n $b2n] {
     lappend atr [expr {$n eq $b2n ? "~sc" : "~s[incr nsh]"}] $n
 }
 lappend atr ~s[incr nsh]
-set used [concat $atr [list vg vref $t1n $t2n $b1n $b2n fa fb]]
+set used [concat $atr [list fa fb]]
 set aq [lmap n {vbp vpre} { expr {$n in $aself ? $n : [continue]} }]
 set k 0
 foreach {a b} $apairs {
@@ -302,18 +302,30 @@ foreach {a b} $apairs {
     lappend used $a $b $x
 }
 foreach n $aself { if {$n ni $used} { lappend atr $n; lappend used $n } }
+# the follower outputs last, next to the PMOS row (most of their drops come from it)
+foreach n {fa fb} { lappend atr ~s[incr nsh] $n }
+lappend atr ~s[incr nsh]
+set agrp [concat [lsearch -all -inline -glob $atr ~s*] [list vref vg $t1n $t2n $b1n $b2n fa fb]]
 # every net exactly once
 set all [concat $datr $dtr $atr]
 foreach n $nets { if {[llength [lsearch -all -exact $all $n]] != 1} { error "slice.tcl: net $n placed [llength [lsearch -all -exact $all $n]] times in the channel" } }
 set pitch 0.8
+set apitch 1.2
 set ring_n_top 1.3       ;# p+ ring centre line above the NMOS rows
 set ych0 [expr {$ring_n_top + 1.4}]
 set k 0
 foreach n [concat $datr $dtr] { set ybus($n) [expr {$ych0 + $k*$pitch}]; incr k }
 set ych1d [expr {$ych0 + ($k-1)*$pitch}]
-set k [llength $datr]
-foreach n $atr { set ybus($n) [expr {$ych0 + $k*$pitch}]; incr k }
-set ych1a [expr {$ych0 + ($k-1)*$pitch}]
+# the analog group (agrp: analog nets and their shields) at a wider pitch: less sidewall C
+# on the bottom plates and follower outputs (their load sets the settling at ss/85 C)
+set y [expr {$ych0 + ([llength $datr]-1)*$pitch}]
+set prev ""
+foreach n $atr {
+    set y [expr {$y + ($n in $agrp && $prev in $agrp ? $apitch : $pitch)}]
+    set ybus($n) $y
+    set prev $n
+}
+set ych1a $y
 set shields [lsearch -all -inline -glob $atr ~s*]
 puts "slice: shared tracks: $datr"
 puts "slice: digital channel above: $dtr"
@@ -487,21 +499,22 @@ foreach n [array names busx] {
 # crosses the drops of a net and of its twin alike (a clock bus reaching further on one side
 # kicks one follower output more): a self-symmetric net covers the mirror image of its part
 # inside the region, an analog twin pair's buses are each other's mirror images (covering both
-# nets' drops; clamped to the region); t1/t2 (which run on to c12) keep their union, twin
-# nets of both regions the union, digital twins equal length.
+# nets' drops; clamped to the region); t1/t2 and b1/b2 (which run on to c12) keep their union
+# (short: their tgs and switches sit next to the axis), twin nets of both regions the union,
+# digital twins equal length.
 proc mir {x} { expr {2.0*$::xa - $x} }
 proc symreg {a b} {
     set lo [expr {max($a, $::xa - $::ha)}]; set hi [expr {min($b, $::xa + $::ha)}]
     if {$lo >= $hi} { return [list $a $b] }
     list [expr {min($a, [mir $hi])}] [expr {max($b, [mir $lo])}]
 }
-foreach {m1 m2} [concat [list $t1n $t2n] $dapairs] {
+foreach {m1 m2} [concat [list $t1n $t2n $b1n $b2n] $dapairs] {
     lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
     set ext($m1) [list [expr {min($a1,$a2)}] [expr {max($b1_,$b2_)}]]
     set ext($m2) $ext($m1)
 }
 foreach {m1 m2} $apairs {
-    if {$m1 in [list $t1n $t2n]} continue
+    if {$m1 in [list $t1n $t2n $b1n $b2n]} continue
     lassign $ext($m1) a1 b1_; lassign $ext($m2) a2 b2_
     set a [expr {min($a1, [mir $b2_])}]; set b [expr {max($b1_, [mir $a2])}]
     set ext($m1) [list [expr {max($alo, $a)}] $b]
