@@ -18,10 +18,11 @@ decoder and switches, held, refreshed); CI (`array-test`) runs the WTA at 3 corn
 two patterns through the whole array at typical. Open: the word current (55 uA at tt against
 50, the precharge), the array at the corner extremes, the decision time near 200 ns. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12` and `slice` DRC-clean and LVS-matched, planted
-DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,400 um2). Extraction
-(Magic, parasitic C) and re-simulation on the extracted netlist: the slice as laid out FAILS
-nonlinearity and asymmetry (coupling between its C1/C2 nets) and stops working at ss/85 C;
-droop passes (docs/measurement-note.md, "Post-layout"); CI's `pex-sim` step fails on it. Issue 6: Verilog-A `store`/`absdiff` fitted from the benches, checked against the
+DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,700 um2). Extraction
+(Magic, parasitic C) and re-simulation on the extracted netlist (CI step `pex-sim`): with the
+mirrored slice layout asymmetry is <= 1.1 mV and NL <= 0.7 % at tt/ff, but NL at ss/85 C is
+1.08 % on the 5 x 5 grid (0.99 on CI's 3 x 3: no margin); droop passes
+(docs/measurement-note.md, "Post-layout"). Issue 6: Verilog-A `store`/`absdiff` fitted from the benches, checked against the
 transistor rows in CI (`va-check`). Issue 7 not started.
 The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the first slice layout is far from that estimate.

@@ -104,23 +104,44 @@ docs/sizing.md, sum <= 200 ns.
 ## Layout status (issue 5)
 store, ota (guard ring, closed: flood-fill check), c12 (C1/C2 as two units each in an ABBA
 row with a dummy ring; schematic and layout read the same unit and dummy sizes) and slice are
-DRC-clean on the kit's full deck and match their xschem cells in netgen. The slice is drawn as
-one NMOS row, a routing channel with a bus per net and one PMOS row: ~289 x 67 um, ~9x the
-hand estimate per element. Compaction (followers in their own row over which c12 sits, bus
-sharing) comes before the word and array. Two comparator devices (W 0.25 and 0.3 um) are
-below the generator's clean gate-contact width and are drawn with a poly extension and own
-contact; sizing them at >= 0.5 um would remove that special case.
+DRC-clean on the kit's full deck and match their xschem cells in netgen. Two comparator
+devices (W 0.25 and 0.3 um) are below the generator's clean gate-contact width and are drawn
+with a poly extension and own contact; sizing them at >= 0.5 um would remove that special case.
 
-Extraction (`make pex`: Magic, flat, devices + parasitic C; `-netlist extracted` in the
-benches; `make pex-sim` in CI after lvs). Post-layout the slice FAILS: NL 1.60 / 1.45 % FS and
-asymmetry 29 / 27 mV at tt / ff, and at ss/85 C the cell no longer computes |Va-Vb| (gain 0.26);
-droop passes (2.5 mV). Net-to-net coupling is the cause (with only C to the rails: 1.9 mV at
-tt, and ss works): C1's top plate sees 12.8 fF to C2's bottom plate against 0.6 fF for the
-mirror pair, and a bottom plate 16.5 fF to a follower source (docs/measurement-note.md,
-"Post-layout"). The compaction pass has to route the slice symmetrically: C1/C2 nets as mirrored
-pairs, plates shielded from each other's routes, clocks away from t1/t2/vg. absdiff (slice, ota,
-C3, reset switch) is not laid out yet; its extracted view is the schematic around the extracted
-slice and ota. Wire R is not in the extraction (extresist's node C does not reconcile).
+Slice floor plan (layout/slice.tcl, second version): ~297 x 66 um (19,700 um2; the first
+version was 289 x 67), still ~9x the hand estimate per element (no compaction yet).
+- Digital region (left): comparator, SR latch, steering logic in the cell's order (twins side
+  by side), its own channel (23 um) between its NMOS and PMOS rows. At ss/85 C the SR latch
+  must flip inside the strobe (76.5-77.5 ns) after the comparator resolves: with the digital
+  nets in one channel with everything else (q, qb ~50-60 fF) the latch went metastable and the
+  cell steered the wrong plate (gain 0.3); in their own channel q/qb are ~30 fF.
+- Analog region (right): the analog devices mirror-symmetric about one axis (followers, sources,
+  precharge, tgs, top switches, comparator input pair; twins drawn flipped, gate jogs mirrored);
+  own channel with every analog net between vss shield tracks (1.2 um pitch), twins on adjacent
+  tracks (vref vg t2 t1 b1 | b2 ... fa fb), c12 right of it centred between b1 and b2, both of
+  its bottom-plate pins now on its left edge (b1 below, b2 above its centre line: equal legs).
+- Tracks shared by both regions (vss, vdd, p2b and the nets that cross: s1g/s2g, s1r/s2r and
+  the preamp outputs) as a palindrome round one quiet net, so each twin has the twin image of
+  its partner's neighbours. Bus extents are made mirror-symmetric about the axis (a clock bus
+  reaching further on one side kicked one follower output by ~3 mV: comparator offset);
+  digital twin buses have equal length.
+- Analog-only ports (va vs vg vref p1 p2 p1b preb vpre vbp) have their pins at the left end of
+  their bus inside the cell, not on the cell edge; the others stay on the left edge.
+
+Extraction (`make pex`: Magic, flat, devices + parasitic C; `-netlist extracted` in the benches;
+`make pex-sim` in CI after lvs). Post-layout (5 x 5 grid, tt / ss 85 / ff -40): asymmetry
+0.71 / 0.41 / 1.13 mV (schematic 0.07 / 0.04 / 0.31), NL 0.67 / 1.08 / 0.56 % FS (schematic
+0.78 / 0.93 / 0.61); the 3 x 3 CI grid gives NL 0.99 at ss (passes, no margin). ss/85 C NL is
+the open item: with the OTA as schematic it is 0.98, with the bottom-plate (b1/b2) parasitic C
+removed 1.00, with fa/fb's removed 1.01 (docs/measurement-note.md, "Post-layout"). Two
+findings the circuit should take up: (1) the top-plate steering (s1g/s1r, s2g/s2r) and the p2
+tgs switch together, so the bottom plates start moving while the tops still hang on vref: a
+delay difference between the s1 and s2 paths is a gain difference between the two signs
+(12.8 fF of p2b next to s2r only gave 5 mV asymmetry at tt); a p2 for the tgs that comes
+after the steering has settled would remove that sensitivity. (2) The latch's strobe window
+at ss/85 C has little margin for wiring load. absdiff (slice, ota, C3, reset switch) is not
+laid out yet; its extracted view is the schematic around the extracted slice and ota. Wire R
+is not in the extraction (extresist's node C does not reconcile).
 
 ## Word (issue 4): first measurements, schematic (xschem/tb/word.tcl)
 `word_l1` (four slices on one virtual ground, one OTA, C3) over the CI pattern subset, and the

@@ -76,38 +76,54 @@ threshold; fingers of one device merged as m=N); `-netlist extracted` swaps thos
 the schematic netlist. absdiff has no layout yet: its extracted view is the schematic absdiff
 (C3, reset switch) around the extracted slice and ota. No wire R: Magic's extresist runs, but
 its node C does not reconcile with the C-only extraction (OTA 288 fF against 144 fF), so it is
-not used. Measured with `make pex-sim PEX_GRID=5 PEX_SCH=1` (5 x 5 grid, the sim-test grid):
+not used. Measured with `make pex-sim PEX_GRID=5 PEX_SCH=1` (5 x 5 grid plus the 10 mV pairs,
+the sim-test grid), slice as laid out by layout/slice.tcl of the commit that wrote this table
+(second floor plan, docs/design.md "Layout status"):
 
 | bench / figure | corner | schematic | extracted | limit |
 |---|---|---|---|---|
-| store_droop droop_mV | mos_tt.cap_typ.27 | 2.93 | 2.47 | <= 5 |
-| | mos_ss.cap_wcs.85 | 2.84 | 2.35 | |
+| store_droop droop_mV | mos_tt.cap_typ.27 | 2.93 | 2.44 | <= 5 |
+| | mos_ss.cap_wcs.85 | 2.84 | 2.33 | |
 | | mos_ff.cap_bcs.-40 | 3.04 | 2.56 | |
-| absdiff_transfer nl_pct | mos_tt.cap_typ.27 | 0.78 | **1.60** | <= 1 |
-| | mos_ss.cap_wcs.85 | 0.93 | **270.6** (gain 0.26) | |
-| | mos_ff.cap_bcs.-40 | 0.61 | **1.45** | |
-| absdiff_transfer asym_mV | mos_tt.cap_typ.27 | 0.07 | **29.3** | <= 5 |
-| | mos_ss.cap_wcs.85 | 0.04 | **5761** | |
-| | mos_ff.cap_bcs.-40 | 0.31 | **26.8** | |
-| absdiff_transfer gain / offset_mV | mos_tt.cap_typ.27 | 1.023 / 4.6 | 0.958 / 31.0 | |
-| absdiff_transfer i_cell_uA | mos_tt.cap_typ.27 | 31.8 | 41.9 | |
+| absdiff_transfer nl_pct | mos_tt.cap_typ.27 | 0.78 | 0.67 | <= 1 |
+| | mos_ss.cap_wcs.85 | 0.93 | **1.08** | |
+| | mos_ff.cap_bcs.-40 | 0.61 | 0.56 | |
+| absdiff_transfer asym_mV | mos_tt.cap_typ.27 | 0.07 | 0.71 | <= 5 |
+| | mos_ss.cap_wcs.85 | 0.04 | 0.41 | |
+| | mos_ff.cap_bcs.-40 | 0.31 | 1.13 | |
+| absdiff_transfer gain / offset_mV | mos_tt.cap_typ.27 | 1.023 / 4.6 | 0.981 / -2.7 | |
+| | mos_ss.cap_wcs.85 | 0.997 / 7.1 | 0.961 / 1.6 | |
+| absdiff_transfer i_cell_uA | mos_tt.cap_typ.27 | 31.8 | 38.1 | |
 
-The slice as laid out fails NL and asymmetry at all three corners and stops working at
-ss/85 C. What-if runs at tt on the 4 CI asymmetry pairs (hand-edited copies of the extraction
-via `KENMATCH_PEXDIR`): with every net-to-net coupling C removed (only C to vss/vdd kept) the
-asymmetry is 1.9 mV and the ss/85 C run works again (asymmetry 0.9 mV, gain 0.99); removing only
-the couplings among the four C1/C2 plate nets gives 19 mV (from 29). The largest are a C1
-top-plate to C2 bottom-plate coupling of 12.8 fF (the mirror pair has 0.6 fF) and a
-bottom-plate to follower-source coupling of 16.5 fF: the one-bus-per-net channel and the c12
-connections are not symmetric. The droop is lower after extraction (the stored node's
-parasitic C, ~2.4 fF, dilutes the switch's charge injection).
+The first layout (one channel, a bus per net) had NL 1.60 / 270 / 1.45 % and asymmetry 29 /
+5761 / 27 mV (tt / ss / ff), and stopped computing |Va-Vb| at ss/85 C. Asymmetry and the ss
+failure are fixed; ss/85 C NL is 1.08 % on this grid (0.99 % on the CI's 3 x 3 grid, a pass
+without margin). What-if runs at ss/85 C, 5 x 5 grid, on hand-edited copies of the extraction
+(`KENMATCH_PEXDIR`): OTA as schematic 0.98 %; b1/b2 parasitic C removed 1.00 %; fa/fb's
+removed 1.01 %; t1/t2/vg/vref's removed 1.13 %; all of those removed 0.92 % (the schematic's
+0.93); the top-switch gate nets' (s1g s2g s1r s2r) C x 0.3: 1.34 % with gain 0.999 (the
+steering races the bottom-plate step, design.md). What mattered on the way, found the same way:
+- Net-to-net C between the C1 and C2 nets (first layout: t2-b1 12.8 fF, b2-fb 16.5 fF against
+  0.5-8 fF for their mirror pairs): fixed by the mirrored analog placement and shields.
+- At ss/85 C the SR latch did not flip inside the strobe once q/qb carried ~50-60 fF (digital
+  nets in the shared channel): scaling the caps on the latch/comparator/steering nets by 0.65
+  made it work, hence the digital region with its own channel (q/qb now ~30 fF).
+- 12.8 fF between p2b and s2r only (two nets in the centre of a palindrome): 5 mV asymmetry
+  at tt, gain differing by 0.4 % between the two signs; 0.6 mV once p2b moved out.
+- stb and p1b buses reaching further over fa's drops than fb's (0.55 against 0.09 fF): 2.7 mV
+  between fa and fb during the comparison at ss, comparator offset; mirror-symmetric bus
+  extents fixed it (0.7 mV).
+The droop is lower after extraction (the stored node's parasitic C, ~2.4 fF, dilutes the
+switch's charge injection).
 
-CI (`pex-sim`, after `lvs`): layout + extraction, store_droop and absdiff_transfer extracted at
-the three CI corners on a 3 x 3 grid plus the 10 mV pairs (grid 5 takes ~8 min on 2 cores),
-spec check on nonlinearity, asymmetry and droop; then a planted parasitic (2 fF from the write
-enable to the stored node in a copy of the extraction) must fail droop (measured: 18.2 mV at
-tt). 3 min 57 s with `taskset -c 0,1` (a first run took 4 min 22 s). It fails today, on the
-rows above.
+CI (`pex-sim`, back in `make test` after `lvs`): layout + extraction, store_droop and
+absdiff_transfer extracted at the three CI corners on a 3 x 3 grid plus the 10 mV pairs, spec
+check on nonlinearity, asymmetry and droop (measured: NL 0.67 / 0.99 / 0.44 %, asymmetry 0.71 /
+0.26 / 1.14 mV, droop 2.44 / 2.33 / 2.56 mV at tt / ss / ff); then a planted parasitic (2 fF
+from the write enable to the stored node in a copy of the extraction) must fail droop
+(measured: 18.4 mV at tt). 4 min 01 s with `taskset -c 0,1` (JOBS=2). The ss NL row passes
+with no margin (0.993 against 1 % FS): a layout or model change that adds load on the bottom
+plates or follower outputs will trip it.
 
 ## Not covered yet
 Resolution, MC and cell current in CACE (fallback only); the 45-corner grid in CI (`make sim`,
