@@ -60,12 +60,15 @@ proc tb::pwl {name node v0 ts vals {tr 0.5}} {
 }
 # form op: the operating-point deck (no case: search lines and stored
 # values at park_V), writes the node voltages to resfile
-proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""}} {
+proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     array set S $Sl
     set V $S(vdd_V); set park $S(park_V)
     lassign [tb::arr_times $Sl $form] tw0 tr0 T0 tend
     set d [bench::header $c "array8x4 [expr {$form eq "op" ? "operating point" : "$form ([dict get $cs name])"}]"]
     if {$form eq "op"} { append d ".option gmin=1e-9\n" }
+    # retries as in absdiff: tighter reltol, then trap + 1 pS to ground
+    if {$retry == 1} { append d ".option reltol=5e-5\n" }
+    if {$retry == 2} { append d ".option reltol=5e-5 method=trap rshunt=1e12\n" }
     append d ".include $dut\n" [bench::supplies $Sl]
     if {$nodeset ne ""} { append d ".include $nodeset\n" }
     if {$form ne "write"} {
@@ -174,6 +177,13 @@ proc tb::search_timing {Sl clabel netlist fault dir resdir opts} {
 proc tb::array_write {Sl clabel netlist fault dir resdir opts} {
     tb::arr_bench array_write write $Sl $clabel $netlist $fault $dir $resdir $opts
 }
+# a result row is usable: 52 numbers, and the transient ran (the word
+# outputs are not all 0: ngspice's failed measures print 0)
+proc tb::arr_rowok {r} {
+    if {[llength $r] != 52} { return 0 }
+    foreach x $r { if {![string is double -strict $x]} { return 0 } }
+    expr {[lindex $r 36] != 0}
+}
 proc tb::arr_bench {bname form Sl clabel netlist fault dir resdir opts} {
     array set S $Sl
     set V $S(vdd_V)
@@ -199,9 +209,23 @@ proc tb::arr_bench {bname form Sl clabel netlist fault dir resdir opts} {
         dict set css $n $cs
     }
     bench::run $dir $decks
-    set worst 0; set wrong {}; set lines {}
+    # a case whose transient stopped (timestep too small) is rerun alone,
+    # tighter, then with trap
+    set rows {}
     dict for {n cs} $css {
         set r [lindex [bench::rows [file join $dir $n.res]] 0]
+        foreach lvl {1 2} {
+            if {[tb::arr_rowok $r]} break
+            puts "$bname at $clabel: [dict get $cs name] retried (level $lvl)"
+            file delete [file join $dir ${n}_r$lvl.res]
+            bench::run $dir [dict create ${n}_r$lvl [tb::arr_deck $Sl $c $dut $cs ${n}_r$lvl.res $form $ns $lvl]]
+            set r [lindex [bench::rows [file join $dir ${n}_r$lvl.res]] 0]
+        }
+        dict set rows $n $r
+    }
+    set worst 0; set wrong {}; set lines {}
+    dict for {n cs} $css {
+        set r [dict get $rows $n]
         if {[llength $r] != 52} { error "$bname at $clabel: bad row for [dict get $cs name]: '$r'" }
         foreach x $r { if {![string is double -strict $x]} { error "$bname at $clabel: analysis failed for [dict get $cs name]: '$r'" } }
         set acc [dict get $cs accept]

@@ -45,6 +45,27 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
   -i(vdd) - i(vpre) over one search cycle, worst operand pair; it includes the bench's two
   bias reference currents (8.25 uA). The per-word row is measured on the word (issue 4).
 
+- **WTA resolution** (`wta_resolution`, xschem/tb/wta.tcl): eight `wta` cells and the tail on
+  ideal word-output sources in_i = Vref + L1_i (the WTA alone); the winner at each position
+  0..7, L1w 0..1.2 V, all seven losers at L1w + margin (the worst near tie). Which word wins is
+  read from the DC solution (the WTA has no hysteresis; one nested DC sweep per position); the
+  figure is the smallest margin from which every case is right, and it only counts if the 20 mV
+  transients (winner at both ends, L1w 0/0.6/1.2 V, inputs applied in reset, reset released at
+  100 ns) end right. CI short form (`-points ci`): margins 10..25 mV, L1w 0/0.6/1.2 V.
+  Monte Carlo: % of samples whose every case at 20 mV is right (8 decks, seeds 11..18).
+- **Search decision and patterns** (`search_timing`, `array_write`, xschem/tb/array.tcl): the
+  whole `array8x4` at transistor level. Bench-only: supplies, bias references, write drivers,
+  address and wen, and the search phases. `search_timing` presets the stored values as the
+  storage nodes' initial condition; `array_write` writes them through the decoder and the
+  switches (50 ns per word), holds 50 ns, rewrites every word (refresh), then searches. The
+  search starts at T0 (precharge); the WTA reset is released 15 ns before the integrate phase
+  ends. Decision instant: the last VDD/2 crossing after T0 of any win line, y0..y2 or valid,
+  provided the end state is one-hot on the expected winner (any tied word for a tie), the
+  address encodes it and valid is high; otherwise the case counts 1000 ns and is listed wrong.
+  The array's operating point is found first at gmin 1e-9 and used as a nodeset (from scratch
+  ngspice's stepping does not converge); a case whose transient stops is rerun tighter, then
+  with trap. Cost: ~1 min operating point, ~3-4 min per case per core (tt).
+
 ## Monte Carlo in CI
 40 samples in 8 decks of 5 (seed 11 + deck index, 11..18, on any number of cores), at
 mos_tt/cap_typ/27. Until this session the deck count followed the core count, so a 2-core CI
