@@ -4,17 +4,21 @@
 # flattens them on the schematic side); c12 (layout/c12.tcl, built first) is placed as a subcell.
 # So the devices, their sizes and their connections come from the one description: LVS checks
 # the drawing, not a second copy of the netlist.
-# Floor plan (channel routing, bottom to top):
-#   NMOS row (gate contacts below the devices) in a p+ substrate tap ring (vss)
-#   channel: one metal3 bus per net
-#   PMOS row (gate contacts above the devices) in an n-well with its n+ tap ring (vdd)
-#   c12 to the right of the rows, centred on the vss bus.
+# Floor plan (channel routing, bottom to top), two regions side by side:
+#   NMOS rows (gate contacts below the devices) in one p+ substrate tap ring (vss)
+#   channels: one metal3 bus per net; the digital region's (comparator, latch, logic) and the
+#     analog region's (mirror-symmetric devices, shields) have their own height, the nets of
+#     both regions share the bottom tracks
+#   PMOS rows (gate contacts above the devices), one n-well with its n+ tap ring per region
+#   c12 right of the analog region, centred on the shield between b1 and b2.
 # NMOS S/D columns run up on metal2 to their bus (via2); NMOS gates: metal1 from the gate pads to
-# a jog left of the device, via1, metal2 up. PMOS S/D columns: via2+via3 at the column foot,
-# metal4 down to the bus (via3); PMOS gates: metal1 to the jog, stack to metal4, metal4 down.
-# Within a row every drop has its own x (>= 0.78 um apart), the two rows use different metals,
-# so drops never meet; buses only meet drops through the via at their own bus.
-# Pins: every slice port is its metal3 bus at the left edge.
+# a jog left of the device (right of a flipped twin), via1, metal2 up. PMOS S/D columns:
+# via2+via3 at the column foot, metal4 down to the bus (via3); PMOS gates: metal1 to the jog,
+# stack to metal4, metal4 down. Within a row every drop has its own x (>= 0.78 um apart), the
+# two rows use different metals, so drops never meet; buses only meet drops through the via at
+# their own bus. Shield tracks (vss) join on a metal2 strap right of the rows.
+# Pins: every slice port is its metal3 bus, at the left edge; analog-only ports at the left end
+# of their bus in the analog region.
 # Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/slice.tcl [-out build/layout]
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cell [lay::init slice]
