@@ -175,16 +175,29 @@ cell wta_tail {vs io vbp in vdd io} {
     xt pmos {d vs g vbp s vdd b vdd} {w $size(wta_tail_w_um) l $size(src_l_um)}
 }
 # one word: four stored elements (store) feeding the word's charge-summed L1
-# (word_l1), which drives the word's WTA cell. Search lines s0..s3 and write
-# lines wl0..wl3 run through all words; we (from the decoder) writes or
-# refreshes this word's four values; vs, vc, vr are the WTA's shared nets.
-cell word {s0 in s1 in s2 in s3 in wl0 io wl1 io wl2 io wl3 io we in vs io vc io vr io win out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in wrst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
+# (word_l1); its output d (Vref + L1) drives the word's WTA cell in wta8.
+# Search lines s0..s3 and write lines wl0..wl3 run through all words; we
+# (from the decoder) writes or refreshes this word's four values.
+cell word {s0 in s1 in s2 in s3 in wl0 io wl1 io wl2 io wl3 io we in d out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
     xm0 store {wl wl0 we we vs m0 vss vss} {}
     xm1 store {wl wl1 we we vs m1 vss vss} {}
     xm2 store {wl wl2 we we vs m2 vss vss} {}
     xm3 store {wl wl3 we we vs m3 vss vss} {}
     xl word_l1 {va0 s0 va1 s1 va2 s2 va3 s3 vs0 m0 vs1 m1 vs2 m2 vs3 m3 out d vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw wta {in d vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win vdd vdd vss vss} {}
+}
+# the WTA of the array: eight wta cells (one PMOS, three NMOS each) on the
+# shared common-drain node vc, the shared MP1 source line vs with its tail,
+# and the shared reset node vr
+cell wta8 {d0 in d1 in d2 in d3 in d4 in d5 in d6 in d7 in win0 out win1 out win2 out win3 out win4 out win5 out win6 out win7 out wrst in vbn in vbp in vdd io vss io} {
+    xt wta_tail {vs vs vbp vbp vdd vdd} {}
+    xk0 wta {in d0 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win0 vdd vdd vss vss} {}
+    xk1 wta {in d1 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win1 vdd vdd vss vss} {}
+    xk2 wta {in d2 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win2 vdd vdd vss vss} {}
+    xk3 wta {in d3 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win3 vdd vdd vss vss} {}
+    xk4 wta {in d4 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win4 vdd vdd vss vss} {}
+    xk5 wta {in d5 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win5 vdd vdd vss vss} {}
+    xk6 wta {in d6 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win6 vdd vdd vss vss} {}
+    xk7 wta {in d7 vs vs vc vc vr vr vbn vbn vbp vbp rst wrst win win7 vdd vdd vss vss} {}
 }
 # word-address decoder (seed 001's idea, static CMOS): we_i = wen AND
 # (address == i); the four low-address NANDs and two high-address NANDs are
@@ -224,19 +237,19 @@ cell enc8to3 {w0 in w1 in w2 in w3 in w4 in w5 in w6 in w7 in y0 out y1 out y2 o
     xv nor2 {a lo b y2 y vb vdd vdd vss vss} {}
     xvi inv {a vb y valid vdd vdd vss vss} {}
 }
-# the 8 x 4 array: eight words on shared search and write lines and one WTA
-# (tail, common nodes vs, vc, vr), the write decoder and the winner encoder.
+# the 8 x 4 array: eight words on shared search and write lines, the WTA
+# (wta8), the write decoder and the winner encoder.
 # Phases and bias references come from outside (the benches' sources).
 cell array8x4 {s0 in s1 in s2 in s3 in wl0 io wl1 io wl2 io wl3 io a0 in a1 in a2 in wen in win0 out win1 out win2 out win3 out win4 out win5 out win6 out win7 out y0 out y1 out y2 out valid out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in wrst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
     xdec dec3to8 {a0 a0 a1 a1 a2 a2 wen wen we0 we0 we1 we1 we2 we2 we3 we3 we4 we4 we5 we5 we6 we6 we7 we7 vdd vdd vss vss} {}
-    xtail wta_tail {vs vs vbp vbp vdd vdd} {}
-    xw0 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we0 vs vs vc vc vr vr win win0 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw1 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we1 vs vs vc vc vr vr win win1 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw2 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we2 vs vs vc vc vr vr win win2 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw3 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we3 vs vs vc vc vr vr win win3 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw4 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we4 vs vs vc vc vr vr win win4 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw5 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we5 vs vs vc vc vr vr win win5 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw6 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we6 vs vs vc vc vr vr win win6 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
-    xw7 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we7 vs vs vc vc vr vr win win7 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst wrst wrst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw0 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we0 d d0 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw1 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we1 d d1 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw2 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we2 d d2 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw3 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we3 d d3 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw4 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we4 d d4 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw5 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we5 d d5 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw6 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we6 d d6 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xw7 word {s0 s0 s1 s1 s2 s2 s3 s3 wl0 wl0 wl1 wl1 wl2 wl2 wl3 wl3 we we7 d d7 vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
+    xwta wta8 {d0 d0 d1 d1 d2 d2 d3 d3 d4 d4 d5 d5 d6 d6 d7 d7 win0 win0 win1 win1 win2 win2 win3 win3 win4 win4 win5 win5 win6 win6 win7 win7 wrst wrst vbn vbn vbp vbp vdd vdd vss vss} {}
     xenc enc8to3 {w0 win0 w1 win1 w2 win2 w3 win3 w4 win4 w5 win5 w6 win6 w7 win7 y0 y0 y1 y1 y2 y2 valid valid vdd vdd vss vss} {}
 }

@@ -141,8 +141,8 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     }
     # the word outputs at the end of integration (diagnostics: L1 per word)
     for {set w 0} {$w < 8} {incr w} {
-        append d "meas tran d0_$w find v(xa.xxw$w.d) at=[format %.2f [expr {$rst-0.5}]]n\n"
-        append d "meas tran d1_$w find v(xa.xxw$w.d) at=[format %.2f [expr {$p2b-0.3}]]n\n"
+        append d "meas tran d0_$w find v(xa.d$w) at=[format %.2f [expr {$rst-0.5}]]n\n"
+        append d "meas tran d1_$w find v(xa.d$w) at=[format %.2f [expr {$p2b-0.3}]]n\n"
         append out " \$&d0_$w \$&d1_$w"
     }
     append d "echo \"[string trim $out]\" > $resfile\nquit\n.endc\n.end\n"
