@@ -135,9 +135,10 @@ patterns: ## search patterns for the 8x4 array -> tests/cases (fixed seed)
 # ---- Layout (issue 5): Magic Tcl generators layout/<cell>.tcl (sizes from sizing/sizes.tcl),
 # products under build/layout (git-ignored). drc: Magic drc(full) + the kit's full KLayout deck
 # (no density on single cells); lvs: Magic ext2spice lvs vs the xschem netlist, netgen.
-LAYOUT_CELLS ?= store ota c12 slice
+# wta before wta_tail before wta8 (wta8 places the two; wta_tail reads wta's floor plan)
+LAYOUT_CELLS ?= store ota c12 slice wta wta_tail wta8
 # LVS reference: the xschem cell, or CELL=FILE.spice (a generator-written netlist, no xschem cell yet)
-LVS_CELLS    ?= store ota c12 slice
+LVS_CELLS    ?= store ota c12 slice wta wta_tail wta8
 LAYOUT_DIR   := $(BUILD)/layout
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC_GEN     = magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$(1).tcl -out $(CURDIR)/$(LAYOUT_DIR) $(2) </dev/null > $(LAYOUT_DIR)/$(1)$(3).gen.log 2>&1
@@ -154,13 +155,15 @@ drc: ## Magic drc(full) and the kit's KLayout deck on every cell: zero violation
 lvs: ## netgen LVS of every cell (Magic extraction) against its xschem netlist
 	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) $(LVS_CELLS)
 
-layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shorted nets (LVS), OTA guard ring deleted or cut
+layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shorted nets (LVS), WTA common node vc opened (LVS), OTA guard ring deleted or cut
 	@mkdir -p $(LAYOUT_DIR)
 	@$(call MAGIC_GEN,store,-fault mim_space,_f_mim_space); $(call MAGIC_GEN,store,-fault short,_f_short); \
 	 $(call MAGIC_GEN,ota,-fault short,_f_short); $(call MAGIC_GEN,ota,-fault noring,_f_noring); \
 	 $(call MAGIC_GEN,ota,-fault ringgap,_f_ringgap)
+	@for c in wta wta_tail wta8; do $(call MAGIC_GEN,$$c,,); done; $(call MAGIC_GEN,wta8,-fault vc_open,_f_vc_open)
 	@$(TCLSH) drc/run.tcl -dir $(LAYOUT_DIR) -expect fail:MIM.b store_f_mim_space
-	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) -expect fail store_f_short=store ota_f_short=ota
+	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) wta8
+	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) -expect fail store_f_short=store ota_f_short=ota wta8_f_vc_open=wta8
 	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) -expect fail ota_f_noring ota_f_ringgap
 
 guardring: ## Magic flood-fill check: the OTA's p+ guard ring is present and closed

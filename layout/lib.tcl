@@ -294,16 +294,49 @@ proc lay::drop {net x yfrom} {
 }
 
 # write CELL.mag and CELL.gds (the device subcells go into the GDS as well)
-proc lay::finish {} {
+# children 0: a cell that places cells built by another generator (wta8: wta, wta_tail) writes
+# only itself; writing the children again from this session rewrote their device subcells at
+# a coarser magscale (geometry halved and rounded: connections lost)
+proc lay::finish {{children 1}} {
     variable out; variable cell
     select top cell
     set bb [box values]
     cd $out
     save $cell
     # device subcells next to it (the .mag of the top refers to them by name)
-    writeall force
+    if {$children} { writeall force }
     gds write $cell.gds
     set w [expr {[lindex $bb 2]-[lindex $bb 0]}]; set h [expr {[lindex $bb 3]-[lindex $bb 1]}]
     puts [format "layout: %s bbox %.3f x %.3f um = %.1f um2" $cell $w $h [expr {$w*$h}]]
     set f [open [file join $out $cell.area] w]; puts $f [format "%.3f %.3f %.2f" $w $h [expr {$w*$h}]]; close $f
+}
+
+# flatten a cell of xschem/cells.tcl (loaded by scripts/cells_db.tcl into ::cells) to its
+# transistors: returns {{name type d g s b w l ng} ...}; subcell devices named PREFIX/inst,
+# their internal nets PREFIX/net. (Caps are not handled: draw them in a cell of their own.)
+proc lay::flatcell {c {prefix ""} {netmap {}}} {
+    if {![llength $netmap]} { foreach p [dict keys [dict get $::cells $c pins]] { dict set netmap $p $p } }
+    set out {}
+    foreach inst [dict get $::cells $c insts] {
+        lassign $inst iname type conn params
+        set n {}
+        dict for {pin net} $conn {
+            if {[dict exists $netmap $net]} { dict set n $pin [dict get $netmap $net] } \
+            else { dict set n $pin "$prefix$net" }
+        }
+        switch $type {
+            nmos - pmos {
+                set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+                lappend out [list $prefix$iname $type [dict get $n d] [dict get $n g] [dict get $n s] [dict get $n b] \
+                    [dict get $params w] [dict get $params l] $ng]
+            }
+            cap { error "lay::flatcell: a cap in $c ($iname)" }
+            default {
+                set m {}
+                foreach pin [dict keys [dict get $::cells $type pins]] { dict set m $pin [dict get $n $pin] }
+                set out [concat $out [lay::flatcell $type "$prefix$iname/" $m]]
+            }
+        }
+    }
+    return $out
 }

@@ -71,6 +71,8 @@ foreach c $pexcells {
     }
     if {![llength $err]} {
         set f [open $raw]; set text [read $f]; close $f
+        # continuation lines joined (a cell with many ports, wta8, has its .subckt line continued)
+        regsub -all {\n\+} $text { } text
         set want [dict keys [dict get $::cells $c pins]]
         if {![regexp -line "^\\.subckt ${c}_pexflat (.*)$" $text -> got]} {
             lappend err "no .subckt ${c}_pexflat line in $raw"
