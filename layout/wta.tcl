@@ -3,13 +3,14 @@
 # flattened to transistors by lay::flatcell: the NOR xo is drawn flat; netgen flattens nor2 on
 # the schematic side). Nothing is sized here.
 # Floor plan (bottom to top), channel routing as in slice.tcl:
-#   NMOS row (gates below; MN1 in the middle of the row so that its neighbours are devices of
+#   NMOS row (gates below; MN1 between the reset switch and MN2, so that its neighbours are devices of
 #     its own word in every tile) in a p+ substrate tap ring (vss) whose left/right sides lie on
 #     the tile edges (x = 0 and x = W): tiles abut ring side on ring side
 #   channel: one metal3 bus per net. vss vbn rst vbp vdd run the full tile width (abutting
 #     tiles continue them); vs vc vr (shared by the words) and the word's own nets span their
 #     drops only: wta8 draws vs/vc/vr across the row on top (the planted fault cuts vc there)
 #   VDD n-well (n+ ring, vdd) with the restore PMOS and the NOR's PMOS, left part of the tile
+#   (MP1 and MN1 as two fingers of W/2 each: lower rows; netgen sums parallel fingers)
 #   on top: the MP1 n-well, tied to vs by its n+ ring whose left/right sides lie on the tile
 #     edges, so the eight tiles' MP1 wells merge into one well on vs, 2 um (NW.b1 1.8) above
 #     the VDD wells. MP1 sits right of the VDD well; its drops run straight down on metal4.
@@ -32,6 +33,7 @@ set ports [dict keys [dict get $cells wta pins]]
 set norder {xo/xn1 xo/xn2 xtn xr xn1 xn2 xn3}
 set porder {xo/xp1 xo/xp2 xtp}
 set mp1 xp1
+set pair {xp1 xn1}
 array set dev {}
 foreach d $flat { set dev([lindex $d 0]) $d }
 set want [lsort [concat $norder $porder [list $mp1]]]
@@ -45,6 +47,9 @@ if {[lindex $dev($mp1) 5] ne "vs"} { error "wta.tcl: MP1 body is not vs" }
 proc kind {name} { expr {$name eq $::mp1 ? "m" : [lindex $::dev($name) 1] eq "nmos" ? "n" : "p"} }
 proc params {name} {
     lassign $::dev($name) - type - - - - w l ng
+    # the matched pair MP1/MN1 (one finger in the schematic) drawn as two fingers of W/2: the
+    # rows' height halves; netgen sums the parallel fingers (W compared as the total)
+    if {$name in $::pair && $ng == 1} { set ng 2 }
     set top [expr {[kind $name] eq "p"}]
     list w [lay::fmt [expr {$w/double($ng)}]] l $l nf $ng topc $top botc [expr {!$top}] viagate 0
 }

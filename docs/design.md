@@ -145,13 +145,15 @@ is not in the extraction (extresist's node C does not reconcile).
 
 WTA (layout/wta.tcl, wta_tail.tcl, wta8.tcl; devices, sizes and connections read from
 xschem/cells.tcl through scripts/cells_db.tcl, the NOR drawn flat). One word's tile `wta` is
-31.2 x 50.8 um (1,583 um2; tile pitch 29.6 um, rings shared with the neighbours): NMOS row in a
-p+ ring (MN1 in the middle of the row, so its neighbours are its own word's devices in every
+34.0 x 41.0 um (1,396 um2; tile pitch 32.5 um, rings shared with the neighbours): NMOS row in a
+p+ ring (MN1 between the reset switch and MN2, so its neighbours are its own word's devices in every
 tile), a 14-track metal3 channel, the restore PMOS and NOR PMOS in a VDD n-well, and on top
 MP1 in an n-well on vs whose n+ ring sides lie on the tile edges: the eight tiles' MP1 wells
-merge into one n-well on vs, 2 um (NW.b1 1.8) from the VDD wells. `wta_tail` (the 12.8/8
+merge into one n-well on vs, 2 um (NW.b1 1.8) from the VDD wells. MP1 and MN1 (W 9.8, one
+finger in the schematic) are drawn as two fingers of W/2 (netgen sums the parallel fingers;
+one finger gave a 31.2 x 50.8 um tile, 1,583 um2). `wta_tail` (the 12.8/8
 PMOS) is 17.2 x 21.0 um. `wta8` (tail + eight tiles, all translated, same orientation) is
-255.7 x 50.8 um = 12,990 um2; vs, vc, vr are drawn across the row over the tiles' own bus
+278.7 x 41.0 um = 11,430 um2; vs, vc, vr are drawn across the row over the tiles' own bus
 pieces; pins vdd vss vbn vbp wrst (metal3, left edge), d0..d7 and win0..win7 (metal5 pads over
 each tile). No dummy MP1/MN1 at the row ends (MP1s are one tile pitch apart; their near
 surroundings are identical in every tile). Magic drc(full) 0 and KLayout full deck 0 (no
@@ -159,12 +161,13 @@ density) on wta, wta_tail, wta8; netgen "Circuits match uniquely", no property e
 three (wta8 hierarchical: wta and wta_tail matched as subcells, nor2 flattened on the schematic
 side). Planted fault (`make layout-faults`): wta8 -fault vc_open draws the row's vc bus with a
 gap between words 3 and 4: netgen splits vc into 4 + 4 word connections, LVS fails, while the
-clean wta8 matches in the same step. `make pex` extracts wta8 (82 devices after merging the
-eight identical MN3 into m=8, 658 fF parasitic C in total). CI cost of these additions
-(taskset 2 cores): DRC 78 s, LVS 3 s, faults ~6 s, generation ~4 s.
-The WTA is not compact: eight words take ~0.013 mm2, a quarter of the array's 0.05 mm2 limit;
-drawing MP1/MN1 (9.8 um wide) as two fingers and merging the VDD-well row into the channel
-side would remove ~10 um of the 50.8 um height.
+clean wta8 matches in the same step. `make pex` extracts wta8 (98 devices after merging
+fingers and the eight identical MN3 into m=, 695 fF parasitic C in total; the WTA bench still
+instantiates wta, not re-simulated on the extraction yet). CI cost of these additions (taskset
+2 cores): DRC 74 s, LVS 3 s, faults ~5 s, generation ~4 s.
+The WTA is not compact: eight words take ~0.011 mm2, a fifth of the array's 0.05 mm2 limit;
+the 2 um well gap between the VDD row and the MP1 well and a 14-track channel for 11
+devices are the next things to squeeze.
 
 ## Word (issue 4): first measurements, schematic (xschem/tb/word.tcl)
 `word_l1` (four slices on one virtual ground, one OTA, C3) over the CI pattern subset, and the
