@@ -240,6 +240,8 @@ proc tb::wta_resolution {Sl clabel netlist fault dir resdir opts} {
     # decision time at 20 mV: winner at both ends of the row, L1w 0, 0.6, 1.2 V
     set tc {}
     foreach p $tb::wta_tpos { foreach l {0 0.6 1.2} { lappend tc [list $p $l 0.02] } }
+    # CI short form: two of the six (winner at each end, L1w 0 and 1.2 V)
+    if {[dict get $opts points] eq "ci"} { set tc [list [list 0 0 0.02] [list 7 1.2 0.02]] }
     set trows [tb::wta_run $Sl $clabel $c $inc $cell0 tran $dir 0 0 $tc]
     set tw 0; set twrong 0
     foreach r $trows {
