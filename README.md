@@ -15,9 +15,11 @@ cell `word_l1`, the WTA (MP1 on a shared tail-fed source line; 5 mV resolved at 
 corners, MC40 100 % at 20 mV), the cells `word`, `dec3to8`, `enc8to3` and `array8x4`, and the
 array benches `search_timing` (stored values preset) and `array_write` (written through the
 decoder and switches, held, refreshed); CI (`array-test`) runs the WTA at 3 corners + MC40 and
-two patterns through the whole array at typical. Open: the word current (55 uA at tt against
-50, the precharge), the array at the corner extremes, the decision time near 200 ns. Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
-guard-ring flood fill) with `store`, `ota`, `c12` and `slice` DRC-clean and LVS-matched, planted
+two patterns through the whole array at typical (4 patterns also pass at ff/bcs/-40, decision
+<= 185 ns). Open: the word current (55 uA at tt against 50, the precharge), the decision time
+near 200 ns at typical (195 ns). Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
+guard-ring flood fill) with `store`, `ota`, `c12`, `slice`, `wta`, `wta_tail` and `wta8`
+DRC-clean and LVS-matched (the WTA common node opened in wta8 fails LVS), planted
 DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,700 um2). Extraction
 (Magic, parasitic C) and re-simulation on the extracted netlist (CI step `pex-sim`): with the
 mirrored slice layout asymmetry is <= 1.1 mV and NL <= 0.7 % at tt/ff, but NL at ss/85 C is
@@ -57,7 +59,7 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `layout` | Magic Tcl generators layout/*.tcl -> build/layout (GDS never committed) |
 | `drc` / `lvs` | kit's full KLayout deck + Magic drc(full); netgen LVS against the xschem netlist |
 | `pex` / `pex-sim` | Magic extraction (devices + parasitic C) of the laid-out cells -> build/pex; CI: store droop and absdiff transfer on the extracted netlist at 3 corners (3 x 3 grid), spec check, planted parasitic must fail droop (`PEX_GRID=5 PEX_SCH=1`: schematic beside extracted) |
-| `layout-faults` | planted MiM spacing (DRC), shorted nets (LVS), OTA guard ring deleted or cut (guard-ring check) must fail |
+| `layout-faults` | planted MiM spacing (DRC), shorted nets (LVS), WTA common node vc opened in wta8 (LVS), OTA guard ring deleted or cut (guard-ring check) must fail |
 | `guardring` | Magic flood-fill check that the OTA's p+ guard ring is present and closed |
 | `va` / `fit` | Verilog-A behavioural view (OpenVAF -> build/va/*.osdi); fit of its parameters from the transistor benches -> va/params*.inc, docs/fit.md |
 | `va-check` | behavioural vs transistor absdiff on the bench grid (mV, input-referred), store droop, planted gain fault; `va-check-ci` on the CI rows |
