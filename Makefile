@@ -75,7 +75,7 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA 
 
 test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, extracted re-simulation, layout faults, cell benches + MC
 	@mkdir -p $(BUILD)
-	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs pex-sim layout-faults guardring sim-test array-test va-check-ci
+	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci
 
 datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo, WTA and array patterns
 	@$(MAKE) --no-print-directory sizing spec cace mc array
@@ -195,12 +195,12 @@ pex-sim: ## CI: layout, extraction, store_droop + absdiff_transfer on the extrac
 # run when their rows are missing). va-check: behavioural vs transistor absdiff on the bench's
 # operand grid, plus a planted gain +10 % that must fail. Heavy steps: prefix `taskset -c ...`.
 VA_DIR      := $(BUILD)/va
-VA_MODELS   := store absdiff
+VA_MODELS   := store absdiff word wta dec enc
 FIT_CORNERS := mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40
 FIT_TEMPS   := mos_tt.cap_typ.-40 mos_tt.cap_typ.85
 FIT_SIM     ?= 0
 
-.PHONY: va fit va-check va-check-ci
+.PHONY: va fit va-check va-check-ci views views-ci
 va: ## Verilog-A behavioural models -> build/va/*.osdi (OpenVAF), ngspice smoke deck
 	@mkdir -p $(VA_DIR)
 	@for m in $(VA_MODELS); do openvaf --target_cpu generic va/$$m.va -o $(VA_DIR)/$$m.osdi > $(VA_DIR)/$$m.log 2>&1 \
@@ -220,3 +220,18 @@ va-check: va ## behavioural vs transistor absdiff on the bench grid (mV input-re
 
 va-check-ci: ## CI: va-check on the rows the sim-test step just simulated (tt, 5 x 5 grid)
 	@$(MAKE) --no-print-directory va-check VA_ROWS=$(BUILD)/sim VA_GRID=5
+
+# ---- Cross-view check of the 8x4 array (issue 6): scripts/compare_views.tcl runs the same
+# tests/cases patterns through the behavioural array (va/array_va.spice) and the transistor
+# array (schematic netlist: no extracted array yet) with the same search_timing deck, at
+# typical; per pattern both winners and both L1 per word (mV, input-referred by the fitted
+# word gain); fails on a winner mismatch or an L1 difference > 5 mV; wall-time ratio; a
+# planted model fault (word gain x 1.1, WTA resolution x 2) must fail. Transistor results of the same decks are
+# reused from VIEWS_REUSE (array-test's work dir) when provably the same (see the script);
+# otherwise simulated (~1 min operating point + ~6 min per pattern per core).
+VIEWS_REUSE ?= $(BUILD)/sim
+views: va ## every pattern of tests/cases through the behavioural and the transistor array, compared (tt)
+	$(TCLSH) scripts/compare_views.tcl -points all -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -report $(BUILD)/views/report_all.txt
+
+views-ci: va ## CI: the two array-test patterns through both views (transistor rows reused from array-test), planted fault
+	$(TCLSH) scripts/compare_views.tcl -points ci -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -report $(BUILD)/views/report_ci.txt

@@ -23,6 +23,8 @@ source [file join $::root scripts va_lib.tcl]
 source [file join $::root scripts spec_check.tcl]
 namespace eval tb {}
 source [file join $::root xschem tb absdiff.tcl]
+source [file join $::root xschem tb wta.tcl]
+source [file join $::root xschem tb word.tcl]
 
 array set o {-work build/simfit -results results/fit -out va -doc docs/fit.md -nominal mos_tt.cap_typ.27
              -corners "mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -temps "-40 27 85" -charwork build/fit -rerun 0 -jobs 6}
@@ -211,6 +213,218 @@ foreach c $corners {
     }
 }
 
+# ---- word (km_word): own transistor decks, a word_l1 with its four stores ---------------
+# The array's word sees its stored operands on the storage nodes (Cs + the follower gate),
+# which the search phases kick; the word_l1 bench drives them from ideal sources. So the word
+# is fitted from its own decks at the nominal corner: four transistor `store` cells preset
+# by .ic (as bench search_timing presets the array, write line parked, we low), a transistor
+# word_l1, the bench's phases and supplies, one search; one deck per point (an .ic cannot be
+# altered in a loop). Points: a fixed-seed set over the operand range, independent of the
+# test patterns (tests/cases): exact matches, near matches and L1 up to word_fit_max.
+# Measured: out at the end of integration minus out before the reset release (the bench's
+# definition). Model: each stored operand seen as b + kb0 + kb1*(b - vmid) (kick), each
+# element the km_absdiff basis in (a, b'), one word offset; kb0, kb1 by a grid search, the
+# rest by least squares at each grid point.
+set wwork [file join $o(-charwork) wordst]
+set wfile [file join $wwork rows.tcl]
+expr {srand(6)}
+set wpts {}
+set rlo $LIM(range_lo); set rhi $LIM(range_hi)
+proc rnd {lo hi} { expr {$lo + ($hi-$lo)*rand()} }
+proc q1 {x} { expr {round($x*1000)/1000.0} }
+for {set k 0} {$k < 56} {incr k} {
+    # target L1: 8 exact matches, 8 near ones, 32 spread to word_fit_max, 8 beyond (ceiling)
+    set tl [expr {$k < 8 ? 0.0 : ($k < 16 ? [rnd 0.005 0.08] : ($k < 48 ? [rnd 0.08 $tb::word_fit_max] : [rnd 1.3 3.6]))}]
+    set a {}; set b {}
+    set w {}; for {set i 0} {$i < 4} {incr i} { lappend w [rnd 0.05 1.0] }
+    set ws [expr {[lindex $w 0]+[lindex $w 1]+[lindex $w 2]+[lindex $w 3]}]
+    foreach wi $w {
+        set d [expr {min(1.15, $tl*$wi/$ws)*(rand() < 0.5 ? -1 : 1)}]
+        set x [rnd [expr {max($rlo, $rlo - $d)}] [expr {min($rhi, $rhi - $d)}]]
+        lappend a [q1 $x]; lappend b [q1 [expr {$x + $d}]]
+    }
+    lappend wpts [list $a $b]
+}
+if {$o(-rerun) || ![file exists $wfile]} {
+    puts "fit: word-with-stores decks at $o(-nominal) ([llength $wpts] points, transistor, $o(-jobs) at a time)"
+    file mkdir $wwork
+    lassign [bench::prep $o(-nominal) schematic "" $wwork] cc dut
+    set ph [bench::phases [array get S]]
+    # retry: as the word bench (tb::word_deck), tighter reltol, then trap + 1 pS to ground
+    proc wdeck {cc dut ph a b k retry} {
+        global S
+        set d [bench::header $cc "word with stores (fit), point $k"]
+        if {$retry == 1} { append d ".option reltol=5e-5\n" }
+        if {$retry == 2} { append d ".option reltol=5e-5 method=trap rshunt=1e12\n" }
+        append d ".include $dut\n" [bench::supplies [array get S]] [bench::clocks [array get S]]
+        append d "vwe we 0 0\n"
+        for {set i 0} {$i < 4} {incr i} {
+            append d "vs$i s$i 0 [lindex $a $i]\nvwl$i wl$i 0 $S(park_V)\nxst$i wl$i we m$i 0 store\n.ic v(m$i)=[lindex $b $i]\n"
+        }
+        append d "xd s0 s1 s2 s3 m0 m1 m2 m3 out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd 0 word_l1\n"
+        append d ".control\nset noaskquit\ntran 0.1n [format %.2f [dict get $ph end]]n\n"
+        append d "meas tran o0 find v(out) at=[format %.2f [expr {[dict get $ph rst]-0.5}]]n\n"
+        append d "meas tran o1 find v(out) at=[format %.2f [expr {[dict get $ph end]-0.3}]]n\n"
+        append d "echo \"$k \$&o0 \$&o1\" > w$k.res\nquit\n.endc\n.end\n"
+        return $d
+    }
+    proc wrow {dir k} {
+        set f [file join $dir w$k.res]
+        if {![file exists $f]} { return "" }
+        set r [lindex [bench::rows $f] 0]
+        if {[llength $r] != 3} { return "" }
+        foreach x $r { if {![string is double -strict $x]} { return "" } }
+        return $r
+    }
+    set todo {}
+    for {set k 0} {$k < [llength $wpts]} {incr k} { lappend todo $k }
+    foreach retry {0 1 2} {
+        set decks {}
+        foreach k $todo {
+            lassign [lindex $wpts $k] a b
+            set d [wdeck $cc $dut $ph $a $b $k $retry]
+            # a first-pass deck already run with this exact text keeps its row
+            set cf [file join $wwork w$k.cir]
+            if {$retry == 0 && [file exists $cf] && [wrow $wwork $k] ne "" && [file mtime [file join $wwork w$k.res]] >= [file mtime $cf]} {
+                set fh [open $cf]; set old [read $fh]; close $fh
+                if {$old eq "$d\n"} continue
+            }
+            file delete [file join $wwork w$k.res]
+            dict set decks w$k $d
+        }
+        if {[llength $todo]} { bench::run $wwork $decks }
+        set todo [lmap k $todo { if {[wrow $wwork $k] ne ""} continue; set k }]
+        if {[llength $todo] && $retry < 2} { puts "fit: word-with-stores: [llength $todo] point(s) retried (level [expr {$retry+1}])" }
+    }
+    if {[llength $todo]} { error "word-with-stores points $todo failed three times (see $wwork/w*.log)" }
+    set wrows {}
+    for {set k 0} {$k < [llength $wpts]} {incr k} {
+        set r [wrow $wwork $k]
+        lappend wrows [concat [lindex $wpts $k] [expr {[lindex $r 2] - [lindex $r 1]}]]
+    }
+    set fh [open $wfile w]; puts $fh [list set wrows $wrows]; close $fh
+} else { source $wfile }
+if {[llength $wrows] != [llength $wpts] || [lrange [lindex $wrows end] 0 1] ne [lindex $wpts end]} {
+    error "$wfile: cached rows are not this script's points (rerun with -rerun 1)"
+}
+# rows inside the word's range (exact L1 <= word_fit_max) for the fit; the rest: ceiling
+proc l1of {a b} { set s 0; foreach x $a y $b { set s [expr {$s + abs($x-$y)}] }; return $s }
+set wall $wrows
+set wrows [lmap r $wall { if {[l1of [lindex $r 0] [lindex $r 1]] > $tb::word_fit_max + 1e-9} continue; set r }]
+set wbeyond [lmap r $wall { if {[l1of [lindex $r 0] [lindex $r 1]] <= $tb::word_fit_max + 1e-9} continue; set r }]
+proc kicked {b kb0 kb1 vmid} { lmap x $b { expr {$x + $kb0 + $kb1*($x - $vmid)} } }
+proc word_lsq {rows kb0 kb1 vmid} {
+    set A {}; set ys {}
+    foreach r $rows { lassign $r a b y; lappend A [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid]; lappend ys $y }
+    va::lsq $A $ys
+}
+set best ""
+for {set i -40} {$i <= 40} {incr i} {
+    for {set j -10} {$j <= 10} {incr j} {
+        set kb0 [expr {$i*0.0005}]; set kb1 [expr {$j*0.002}]
+        lassign [word_lsq $wrows $kb0 $kb1 $vmid] cf mx rms
+        if {$best eq "" || $rms < [lindex $best 3]} { set best [list $kb0 $kb1 $mx $rms $cf] }
+    }
+}
+lassign $best kb0 kb1 wmx wrms wcoef
+# refine around the best grid point
+set st0 0.0005; set st1 0.002
+for {set it 0} {$it < 3} {incr it} {
+    set st0 [expr {$st0/5}]; set st1 [expr {$st1/5}]
+    lassign $best c0 c1
+    for {set i -5} {$i <= 5} {incr i} {
+        for {set j -5} {$j <= 5} {incr j} {
+            set kb0 [expr {$c0 + $i*$st0}]; set kb1 [expr {$c1 + $j*$st1}]
+            lassign [word_lsq $wrows $kb0 $kb1 $vmid] cf mx rms
+            if {$rms < [lindex $best 3]} { set best [list $kb0 $kb1 $mx $rms $cf] }
+        }
+    }
+}
+lassign $best kb0 kb1 wmx wrms wcoef
+set wg [lindex $wcoef 1]
+# leave-one-out at the fitted kick
+set wloo 0
+for {set i 0} {$i < [llength $wrows]} {incr i} {
+    lassign [word_lsq [lreplace $wrows $i $i] $kb0 $kb1 $vmid] ci
+    lassign [lindex $wrows $i] a b y
+    set p 0; foreach x [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid] k $ci { set p [expr {$p + $x*$k}] }
+    set wloo [expr {max($wloo, abs($y - $p))}]
+}
+# ceiling: the largest output of the decks (the points beyond the range reach it)
+set umax [tcl::mathfunc::max {*}[lmap r $wall {lindex $r 2}]]
+set wsrc "word-with-stores decks at $o(-nominal) ([llength $wrows] points)"
+# (nominal corner only: the array's cross-view check runs at typical)
+set c $o(-nominal)
+foreach t $va::word_terms k $wcoef { setp $c km_wd_$t $k $wsrc "" }
+setp $c km_wd_kb0 $kb0 "$wsrc, kick grid search" ""
+setp $c km_wd_kb1 $kb1 "$wsrc, kick grid search" ""
+setp $c km_wd_umax $umax "$wsrc, largest output" ""
+dict set derived km_wd_uw [list [expr {$S(vdd_V)/330.0}] "sizes.tcl vdd_V / 330 (10 mV): output ceiling knee width"]
+
+# ---- WTA (km_wta8): resolution from a fine DC sweep, decision time from transients -------
+# Own decks of the wta_resolution bench (tb::wta_deck, xschem/tb/wta.tcl) at the nominal
+# corner: DC sweep of the margin (all seven losers at L1w + margin) from -2 to 3 mV in
+# 0.125 mV steps at L1w 0, 0.6, 1.2 V, winner at positions 0 and 7; the margin at which the
+# winner's win crosses VDD/2 (linear interpolation) is its resolution, res = the mean, wres
+# from the mean slope there (model: dwin/dmargin = vdd/(8*qw*wres) at the crossing). Decision
+# time: the bench's transients at 20 mV (tb::wta_tdec), tau = mean(t)/ln 2 (the model's
+# state crosses 1/2 a time tau*ln 2 after release for a clear winner).
+set twork [file join $o(-charwork) wta]
+set tfile [file join $twork rows.tcl]
+set rms_ [list]; for {set m -2.0} {$m <= 3.0001} {set m [expr {$m + 0.125}]} { lappend rms_ $m }
+set tl1 {0 0.6 1.2}
+if {$o(-rerun) || ![file exists $tfile]} {
+    puts "fit: WTA decks at $o(-nominal) (DC margin sweep, decision transients; transistor)"
+    file mkdir $twork
+    lassign [tb::wta_dut $o(-nominal) schematic "" $twork] cc inc cell0
+    set decks {}
+    foreach p $tb::wta_tpos {
+        file delete [file join $twork dc$p.res]
+        dict set decks dc$p [tb::wta_deck [array get S] $cc $inc $cell0 [list $p $rms_ $tl1] dc 0 0 dc$p.res]
+    }
+    bench::run $twork $decks
+    set drows {}
+    foreach p $tb::wta_tpos {
+        foreach l [split [read [set fh [open [file join $twork dc$p.res]]]][close $fh] \n] {
+            if {[llength $l] == 10} { lappend drows [concat $p $l] }
+        }
+    }
+    set tc {}
+    foreach p $tb::wta_tpos { foreach l $tl1 { lappend tc [list $p $l 0.02] } }
+    set trows [tb::wta_run [array get S] $o(-nominal) $cc $inc $cell0 tran $twork 0 0 $tc]
+    set tdec [lmap r $trows { tb::wta_tdec $r $vdd }]
+    set fh [open $tfile w]; puts $fh [list set drows $drows]; puts $fh [list set tdec $tdec]; close $fh
+} else { source $tfile }
+# crossings: rows {p margin l1 win0..7}
+set wtab {}
+foreach p $tb::wta_tpos {
+    foreach l $tl1 {
+        set pts [lsort -real -index 0 [lmap r $drows { if {[lindex $r 0] != $p || abs([lindex $r 2]-$l) > 1e-6} continue; list [lindex $r 1] [lindex $r [expr {3+$p}]] }]]
+        if {[llength $pts] != [llength $rms_]} { error "WTA DC sweep p=$p L1w=$l: [llength $pts] of [llength $rms_] points" }
+        set mc ""
+        foreach q0 [lrange $pts 0 end-1] q1 [lrange $pts 1 end] {
+            lassign $q0 m0 w0; lassign $q1 m1 w1
+            if {$w0 < $vdd/2 && $w1 >= $vdd/2} { set mc [expr {$m0 + ($vdd/2 - $w0)*($m1-$m0)/($w1-$w0)}]; set sl [expr {($w1-$w0)/($m1-$m0)}]; break }
+        }
+        if {$mc eq ""} { error "WTA DC sweep p=$p L1w=$l: the winner's win never crosses VDD/2" }
+        lappend wtab [list $p $l $mc $sl]
+    }
+}
+set res [math::statistics::mean [lmap r $wtab {lindex $r 2}]]
+set slope [math::statistics::mean [lmap r $wtab {lindex $r 3}]]
+set qw 0.02
+set wres [expr {$vdd/(8*$qw*$slope)}]
+set resres [tcl::mathfunc::max {*}[lmap r $wtab {expr {abs([lindex $r 2]-$res)}}]]
+foreach t $tdec { if {$t eq ""} { error "WTA decision transient ended wrong at 20 mV" } }
+set tmean [math::statistics::mean $tdec]
+set wtau [expr {$tmean*1e-9/log(2)}]
+set tres [tcl::mathfunc::max {*}[lmap t $tdec {expr {abs($t-$tmean)}}]]
+foreach c [list $o(-nominal)] {
+    setp $c km_wta_res $res "WTA DC margin sweep at $o(-nominal) (winner's win at VDD/2, mean of [llength $wtab])" ""
+    setp $c km_wta_wres $wres "WTA DC margin sweep at $o(-nominal) (slope at the crossing)" ""
+    setp $c km_wta_tau $wtau "WTA decision transients at $o(-nominal), 20 mV (mean t / ln 2)" ""
+}
+
 # ---- write params files --------------------------------------------------------------
 proc write_params {file c} {
     set fh [open $file w]
@@ -229,7 +443,9 @@ set L {}
 lappend L "# Behavioural view: fitted parameters (generated)" ""
 lappend L "GENERATED by \`make fit\` (scripts/fit.tcl) from the transistor (schematic) bench rows; do not edit."
 lappend L "Model: va/store.va (km_store), va/absdiff.va (km_absdiff), wrappers va/cells_va.spice with the"
-lappend L "pins of xschem/store.sym and xschem/absdiff.sym. Parameters: va/params.inc (nominal corner"
+lappend L "pins of xschem/store.sym and xschem/absdiff.sym; va/word.va (km_word), va/wta.va (km_wta8), va/dec.va,"
+lappend L "va/enc.va and the behavioural array8x4 in va/array_va.spice (word and WTA parameters: nominal corner only)."
+lappend L "Parameters: va/params.inc (nominal corner"
 lappend L "$o(-nominal), store over [join $tlist {, }] C) and va/params_<corner>.inc." ""
 lappend L "Inputs: \`scripts/run_bench.tcl -bench absdiff_transfer|store_droop -results $o(-results) -work $o(-work)\`"
 lappend L "raw rows (decks and echoed rows under $o(-work)), two own transistor decks at $o(-nominal) (store"
@@ -289,6 +505,41 @@ lappend L "" "Not reproduced: pedestal dependence on the we edge rate and on wl 
 lappend L "the table temperatures (linear interpolation of an exponential), the switch's Vth (the on-conductance"
 lappend L "is a linear fit over 0.3..1.5 V; above that the model keeps conducting), kickback of vs loads (vs is"
 lappend L "an ideal source in the model)." ""
+lappend L "## Word (word_l1, km_word, va/word.va) and the behavioural array (va/array_va.spice)" ""
+lappend L "Source: own transistor decks at $o(-nominal), a word_l1 with its four transistor \`store\` cells preset by .ic"
+lappend L "(as bench search_timing presets the array; we low, write lines parked), bench phases and supplies, one search"
+lappend L "per deck ([llength $wall] points, fixed seed, independent of tests/cases: 8 exact matches, 8 near ones (L1 5..80 mV),"
+lappend L "32 up to word_fit_max = $tb::word_fit_max V, 8 beyond it; cached in $wwork). Quantity: out at the end of integration minus"
+lappend L "out before the reset release. Model: stored operand seen as b' = b + kb0 + kb1*(b - vmid) (the search phases' kick"
+lappend L "on the storage node, which the word_l1 bench's ideal sources do not show), each element the km_absdiff basis in"
+lappend L "(a, b'), one word offset; kb0/kb1 by grid search, the rest least squares, over the [llength $wrows] points inside the range."
+lappend L "The ceiling umax is the largest output of the decks (the beyond-range points), knee width km_wd_uw." ""
+lappend L "| parameter | value |" "|---|---|"
+foreach t $va::word_terms k $wcoef { lappend L "| km_wd_$t | [fmt $k] |" }
+lappend L "| km_wd_kb0 (V) | [fmt $kb0] |" "| km_wd_kb1 | [fmt $kb1] |" "| km_wd_umax (V) | [fmt $umax] |"
+lappend L [format "| residual in range, worst / rms (mV in, /gain) | %.2f / %.2f |" [expr {$wmx*1e3/$wg}] [expr {$wrms*1e3/$wg}]]
+lappend L [format "| leave-one-out, worst (mV in) | %.2f |" [expr {$wloo*1e3/$wg}]]
+set bo [lmap r $wbeyond { lassign $r a b y; set p 0; foreach x [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid] k $wcoef { set p [expr {$p + $x*$k}] }
+    set z [expr {($umax - $p)/0.01}]; set pc [expr {$z > 30 ? $p : $umax - 0.01*log(1+exp($z))}]; expr {abs($y - $pc)*1e3/$wg} }]
+lappend L [format "| beyond the range (%d points, L1 > %g V), worst with the ceiling (mV in) | %.1f |" [llength $wbeyond] $tb::word_fit_max [tcl::mathfunc::max {*}$bo]]
+lappend L "" "Not reproduced: the array's coupling between words (the eight words share the bias diodes vbp/vbn and the"
+lappend L "search lines; the cross-view check, docs/measurement-note.md, measures what this leaves), the transistor word's"
+lappend L "bend-over beyond its range (non-monotonic at L1 > ~2 V), mismatch, supply current. Nominal corner only." ""
+lappend L "## WTA (wta8, km_wta8, va/wta.va)" ""
+lappend L "Source: own decks of the wta_resolution bench (tb::wta_deck) at $o(-nominal), cached in $twork. Resolution: DC sweep"
+lappend L "of the margin (seven losers at L1w + margin) from [lindex $rms_ 0] to [lindex $rms_ end] mV in 0.125 mV steps; the margin where the"
+lappend L "winner's win crosses VDD/2 (interpolated) per winner position and L1w; res = mean, wres from the mean slope there"
+lappend L "(model: dwin/dmargin = vdd/(8 qw wres), qw = $qw). Decision time: the bench's 20 mV transients (winner at positions"
+lappend L "[join $tb::wta_tpos {, }], L1w [join $tl1 {, }] V), tau = mean(t)/ln 2." ""
+lappend L "| winner position | L1w (V) | crossing margin (mV) | slope (V/mV) |" "|---|---|---|---|"
+foreach r $wtab { lassign $r p l m sl; lappend L [format "| %d | %.1f | %.3f | %.1f |" $p $l [expr {$m*1e3}] [expr {$sl*1e-3}]] }
+lappend L "" [format "km_wta_res = %.4g mV (worst deviation of a crossing from it %.3f mV), km_wta_wres = %.4g mV." [expr {$res*1e3}] [expr {$resres*1e3}] [expr {$wres*1e3}]]
+lappend L [format "Decision times at 20 mV (ns): %s; km_wta_tau = %.4g ns (model decision tau ln2 = %.2f ns, worst deviation %.2f ns)." \
+    [join [lmap t $tdec {format %.2f $t}] {, }] [expr {$wtau*1e9}] $tmean $tres] ""
+lappend L "Not reproduced: the resolution's and decision time's dependence on the input level and margin (one value each),"
+lappend L "a tie between identical inputs (the model gives no winner; so does the transistor array in allequal_01),"
+lappend L "mismatch, the load on the word outputs. Encoder (enc8to3 = km_enc) and decoder (dec3to8 = km_dec): smooth logic"
+lappend L "without delay, threshold km_sw_th." ""
 lappend L "## Derived constants (not fitted)" "" "| parameter | value | from |" "|---|---|---|"
 dict for {n v} $derived { lappend L "| $n | [fmt [lindex $v 0]] | [lindex $v 1] |" }
 file mkdir [file dirname $o(-doc)]
@@ -296,5 +547,7 @@ set fh [open $o(-doc) w]; puts $fh [join $L \n]; close $fh
 
 puts "fit: absdiff $o(-nominal): gain [fmt [lindex $coefN 1]] off [fmt [expr {[lindex $coefN 0]*1e3}]] mV, residual [format %.2f [dict get $FIT $o(-nominal) max_mV]] mV in (max)"
 foreach c $o(-corners) { puts "fit: absdiff $c: residual [format %.2f [dict get $FIT $c max_mV]] mV in (max)" }
+puts [format "fit: word gain %.5g, kick kb0 %.3g mV kb1 %.4g, residual %.2f mV in (max), umax %.4g V" $wg [expr {$kb0*1e3}] $kb1 [expr {$wmx*1e3/$wg}] $umax]
+puts [format "fit: WTA res %.4g mV, wres %.4g mV, tau %.4g ns" [expr {$res*1e3}] [expr {$wres*1e3}] [expr {$wtau*1e9}]]
 puts "fit: vmax [fmt $vmax] V; store c_hold [fmt $chold] F, g0 [fmt [lindex $gc 0]] S"
 puts "fit: wrote [file join $o(-out) params.inc], [join [lmap c $o(-corners) {file join $o(-out) params_[va::base $c].inc}] {, }], $o(-doc)"

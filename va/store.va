@@ -6,12 +6,13 @@
 // Internal hold node h (capacitance c_hold) is charged from wl through a smooth
 // switch (we above we_th) of conductance g0 + g1*V(h), V(h) clamped to the fitted
 // levels vlo..vhi: the track phase with a finite on-resistance. With we low the node holds; it drifts at the droop rate
-// r(V, T) = r0(T) + r1(T)*V (V/s). The output vs is an ideal voltage
-// V(h) + ped(V, T)*(1 - s(we)), ped = p0(T) + p1(T)*V: the charge-injection pedestal
-// appears when the switch opens. Coefficients are tabulated at three temperatures
+// r(V, T) = r0(T) + r1(T)*V (V/s). The output vs is V(h) + ped(V, T)*(1 - s(we)) through
+// 1 S (an ideal source for the loads it sees), ped = p0(T) + p1(T)*V: the charge-injection
+// pedestal appears when the switch opens. Coefficients are tabulated at three temperatures
 // (t1 < t2 < t3, degC) and interpolated linearly in $temperature (held flat outside).
 // The droop acts in time-domain analyses only (it is a rate; in the operating point h
-// sits at 0 V with the switch open, as an uninitialised store; with we high it is wl).
+// sits at 0 V with the switch open, as an uninitialised store, unless a bench's .ic on vs
+// sets it; with we high it is wl).
 // Continuous: no events, no @(cross).
 `include "disciplines.vams"
 `include "constants.vams"
@@ -28,6 +29,8 @@ module km_store(wl, we, vs, vss);
     parameter real vhi = 1.5;
     parameter real we_th = 1.65;
     parameter real we_s = 0.05 from (0:inf);
+    parameter real gout = 1.0 from (0:inf);
+    parameter real gtie = 1e-6 from (0:inf);
     parameter real t1 = -40;
     parameter real t2 = 27;
     parameter real t3 = 85;
@@ -62,13 +65,17 @@ module km_store(wl, we, vs, vss);
         r = r0 + r1*vh;
         I(wl, h) <+ s*g*V(wl, h);
         I(h, vss) <+ c_hold*ddt(V(h, vss));
-        // droop: the hold node moves at r V/s while the switch is open
-        // droop in time-domain analyses; in the operating point a tiny conductance
-        // keeps h defined (0 V) when the switch is open
-        if (analysis("static"))
+        // droop: the hold node moves at r V/s while the switch is open (time-domain
+        // analyses); in an operating point 1 fS to vss keeps h defined when nothing else does
+        if (analysis("static") || analysis("ic"))
             I(h, vss) <+ 1e-15*V(h, vss);
         else
             I(h, vss) <+ -(1 - s)*c_hold*r;
-        V(vs, vss) <+ vh + (1 - s)*ped;
+        // output: vs = h + pedestal through gout (1 S: an ideal source for any load the
+        // cell sees); the tie gtie pulls h to vs - pedestal, which carries no current
+        // unless vs is forced from outside: a bench's .ic on vs (the stored value as an
+        // initial condition, as on the transistor store's node) then sets h
+        I(vs, vss) <+ gout*(V(vs, vss) - vh - (1 - s)*ped);
+        I(h, vss) <+ gtie*(V(h, vss) + (1 - s)*ped - V(vs, vss));
     end
 endmodule
