@@ -1,7 +1,8 @@
-# Post-layout re-simulation (issue 5): the storage element and differencing benches on the
+# Post-layout re-simulation (issue 5): the storage element, differencing and WTA benches on the
 # extracted netlist (bench::dut extracted: every laid-out cell as Magic extracted it, pex/run.tcl;
 # absdiff itself has no layout yet, so it is the schematic absdiff around the extracted slice
-# and ota) at the CI corners, then the spec check of the rows they measure. Fails when a row
+# and ota; the WTA bench uses the extracted wta tiles, CI margin set) at the CI corners, then the
+# spec check of the rows they measure. Fails when a row
 # fails. With -schematic 1 the schematic runs too, on the same grid, and the report shows the
 # two side by side (the measurement-note figures; not in CI, to keep its time down).
 # Then a planted parasitic (2 fF write enable to stored node in a copy of the extraction) must
@@ -27,14 +28,14 @@ proc step {what cmd} {
 file delete -force $o(-results)
 set nls [expr {$o(-schematic) ? {schematic extracted} : {extracted}}]
 foreach nl $nls {
-    foreach {b extra} [list store_droop {} absdiff_transfer [list -grid $o(-grid)]] {
+    foreach {b extra} [list store_droop {} absdiff_transfer [list -grid $o(-grid)] wta_resolution {-points ci}] {
         lassign [step "$b $nl" [list tclsh $root/scripts/run_bench.tcl -bench $b -netlist $nl -corners $corners \
             -results $o(-results) -work [file join $root build pexsim] {*}$jobs {*}$extra]] rc
         if {$rc} { incr fail } else { incr pass }
     }
 }
 lassign [step "spec check, [join $nls { + }] (grid $o(-grid))" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
-    -results $o(-results) -netlist {*}$nls -corners $corners -rows {nonlinearity asymmetry droop}]] rc out
+    -results $o(-results) -netlist {*}$nls -corners $corners -rows {nonlinearity asymmetry droop wta_margin} -scopes {corner nominal all}]] rc out
 # passes only on real figures, every row met
 if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n > 0 && ![regexp {missing} $out]} { incr pass } else { incr fail }
 # planted parasitic: a copy of the extraction whose store has 2 fF more from the write enable

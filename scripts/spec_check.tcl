@@ -72,14 +72,16 @@ proc spec_check::load_spec {path} {
 # Returns dict: passed failed lines errors (malformed results messages).
 # Spec or usage errors are raised, not returned.
 proc spec_check::run {opts} {
-    set o [dict merge {-mc {} -rows {}} $opts]
+    # -scopes: the check scopes this run covers (a run without Monte Carlo
+    # says -scopes {corner nominal all}; its mc checks are listed as not run)
+    set o [dict merge {-mc {} -rows {} -scopes {corner mc nominal all}} $opts]
     foreach k {-spec -results -netlist -corners} {
         if {![dict exists $o $k] || [dict get $o $k] eq ""} {
             return -code error -errorcode {SPEC USAGE} "spec_check: $k is required"
         }
     }
     dict for {k -} $o {
-        if {$k ni {-spec -results -netlist -corners -mc -rows}} {
+        if {$k ni {-spec -results -netlist -corners -mc -rows -scopes}} {
             return -code error -errorcode {SPEC USAGE} "spec_check: unknown option $k"
         }
     }
@@ -98,6 +100,10 @@ proc spec_check::run {opts} {
         if {[llength $sel] && $id ni $sel} continue
         foreach c $checks {
             lassign $c fig op lim scope
+            if {$scope ni [dict get $o -scopes]} {
+                lappend lines "$id | $fig | (scope $scope not in this run) | - | - | - | NOT RUN"
+                continue
+            }
             set where [switch $scope {
                 corner {set corners}
                 nominal {lindex $corners 0}
@@ -164,7 +170,7 @@ proc spec_check::parse_argv {argv} {
 }
 
 proc spec_check::main {argv} {
-    set usage "usage: tclsh spec_check.tcl -spec FILE -results DIR -netlist NAME -corners {typ ...} ?-mc {label ...}? ?-rows {id ...}?"
+    set usage "usage: tclsh spec_check.tcl -spec FILE -results DIR -netlist NAME -corners {typ ...} ?-mc {label ...}? ?-rows {id ...}? ?-scopes {corner mc nominal all}?"
     if {[catch {parse_argv $argv} opts]} {
         puts stderr $opts; puts stderr $usage; return 2
     }

@@ -179,6 +179,13 @@ test scope-mc-none {an mc check with no -mc runs is a FAIL, not dropped} -setup 
     counts [check]
 } -result {0 1 0}
 
+test scope-excluded {-scopes without mc: the mc check is listed NOT RUN, not counted; corner checks still run} -setup fresh -body {
+    spec {{ id w brief "W" checks {{y_pct >= 95 mc} {m_mV <= 20 corner}} unit x bench w cond c revised no }}
+    foreach c [list $TT $SS] {res w $c "figure m_mV 30"}
+    set r [check -scopes {corner nominal all}]
+    list [counts $r] [regexp {NOT RUN} [lindex [dict get $r lines] 0]]
+} -result {{0 2 0} 1}
+
 test rows-select {-rows limits the rows checked} -setup allpass -body {
     counts [check -rows yld]
 } -result {2 0 0}
