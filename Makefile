@@ -233,5 +233,7 @@ VIEWS_REUSE ?= $(BUILD)/sim
 views: va ## every pattern of tests/cases through the behavioural and the transistor array, compared (tt)
 	$(TCLSH) scripts/compare_views.tcl -points all -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -report $(BUILD)/views/report_all.txt
 
-views-ci: va ## CI: the two array-test patterns through both views (transistor rows reused from array-test), planted fault
-	$(TCLSH) scripts/compare_views.tcl -points ci -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -report $(BUILD)/views/report_ci.txt
+# views-ci: -run 0, the transistor rows must be array-test's (run just before in make test);
+# without them the step fails instead of simulating ~8-14 min on 2 cores (CI budget 6 min).
+views-ci: va ## CI: the two array-test patterns through both views (transistor rows reused from array-test), planted faults
+	$(TCLSH) scripts/compare_views.tcl -points ci -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -run 0 -report $(BUILD)/views/report_ci.txt
