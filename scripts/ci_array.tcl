@@ -1,12 +1,14 @@
 # CI short form of the WTA and array benches: the WTA at typical and two
 # extremes plus a 40-sample Monte Carlo (CI margin/L1 sets), the 8x4 array
-# searching two CI patterns at typical (the near tie with all seven losers at
-# the margin, and an exact match), the spec check of the rows they measure,
-# and the planted WTA fault, which must FAIL its row.
+# searching one CI pattern at typical (the near tie with all seven losers at
+# the margin: ~5 min of one core, operating point then the case; more
+# patterns do not fit CI's 60 minutes on two cores, `make array` runs them),
+# the spec check of the rows they measure, and the planted WTA fault, which
+# must FAIL its row.
 #   tclsh scripts/ci_array.tcl ?-results results/ci_array? ?-jobs N?
 # Ends with "array: N passed, M failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set o [list -results results/ci_array -jobs "" -cases {near20all_03 exact_01}]
+array set o [list -results results/ci_array -jobs "" -cases {near20all_03}]
 foreach {k v} $argv { set o($k) $v }
 set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
@@ -44,7 +46,7 @@ check "search decision, typical" -netlist schematic -corners mos_tt.cap_typ.27 -
 lassign [bench wta_resolution -corners mos_tt.cap_typ.27 -fault wta_p1_x0p3 -points ci] rc
 lassign [step "spec check, fault wta_p1_x0p3 (must fail wta_margin)" [list tclsh $root/scripts/spec_check.tcl \
     -spec $root/spec/spec.tcl -results $o(-results) -netlist schematic_wta_p1_x0p3 \
-    -corners mos_tt.cap_typ.27 -rows wta_margin]] rc2 out
+    -corners mos_tt.cap_typ.27 -rows wta_margin -scopes {corner nominal all}]] rc2 out
 if {$rc == 0 && $rc2 == 1 && [regexp {\| FAIL} $out] && ![regexp {missing} $out]} {
     puts "fault wta_p1_x0p3: caught by wta_margin"; incr pass
 } else {

@@ -15,7 +15,7 @@ cell `word_l1`, the WTA (MP1 on a shared tail-fed source line; 5 mV resolved at 
 corners, MC40 100 % at 20 mV), the cells `word`, `dec3to8`, `enc8to3` and `array8x4`, and the
 array benches `search_timing` (stored values preset) and `array_write` (written through the
 decoder and switches, held, refreshed); CI (`array-test`) runs the WTA at 3 corners + MC40 and
-two patterns through the whole array at typical (4 patterns also pass at ff/bcs/-40, decision
+one pattern through the whole array at typical (4 patterns also pass at ff/bcs/-40, decision
 <= 185 ns). Open: the word current (55 uA at tt against 50, the precharge), the decision time
 near 200 ns at typical (195 ns). Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12`, `slice`, `wta`, `wta_tail` and `wta8`
@@ -50,7 +50,7 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `sim` | ngspice fallback runner: every cell bench over the full corner grid, then the spec check |
 | `sim-test` | CI short form: 3 corners, 40-sample MC (CI point sets), spec check, planted faults (C1 +30 % at a corner and in MC, C3 halved, switch x4) |
 | `mc` | Monte Carlo (`N=40` default, fixed seed) of the differencing cell and the WTA, full point sets |
-| `array-test` | CI: WTA resolution at 3 corners and MC40 (short margin set), the 8x4 array on two patterns at typical (winner, address, decision time), planted WTA fault |
+| `array-test` | CI: WTA resolution at 3 corners and MC40 (short margin set), the 8x4 array on one pattern at typical (all seven losers at the margin: winner, address, decision time), planted WTA fault |
 | `array` | WTA over the full grid, every pattern through the 8x4 array at 3 corners, the write-and-read test (long) |
 | `cace` | CACE datasheets of store and absdiff (`CACE_CORNERS` = full, short or corner labels) -> results/cace, spec check |
 | `cace-check` | committed cace/*.yaml and CACE benches are what scripts/gen_cace.tcl writes |
