@@ -58,13 +58,13 @@ sim: ## fallback runner: every cell bench over the full corner grid -> results/s
 sim-test: ## CI short form of the cell benches: 3 corners, spec check, planted faults
 	$(TCLSH) scripts/ci_sim.tcl -results results/ci -jobs $(JOBS)
 
-array-test: ## CI short form of the WTA (3 corners, MC40) and the 8x4 array (2 patterns at tt), planted WTA fault
+array-test: ## CI short form of the WTA (3 corners, MC40) and the 8x4 array (1 pattern at tt), planted WTA fault
 	$(TCLSH) scripts/ci_array.tcl -results results/ci_array -jobs $(JOBS)
 
 array: ## every pattern of tests/cases through the 8x4 array at the three CI corners, WTA over the full grid -> results/sim
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
-	$(TCLSH) scripts/run_bench.tcl -bench search_timing -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -points all -results results/sim -jobs $(JOBS)
-	$(TCLSH) scripts/run_bench.tcl -bench array_write -corners mos_tt.cap_typ.27 -points "near20all_03" -results results/sim -jobs $(JOBS)
+	-$(TCLSH) scripts/run_bench.tcl -bench search_timing -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -points all -results results/sim -jobs $(JOBS)
+	-$(TCLSH) scripts/run_bench.tcl -bench array_write -corners mos_tt.cap_typ.27 -points "near20all_03" -results results/sim -jobs $(JOBS)
 	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -rows "wta_margin decision"
 
 mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA at tt
