@@ -71,7 +71,11 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     if {$retry == 2} { append d ".option reltol=5e-5 method=trap rshunt=1e12\n" }
     append d ".include $dut\n" [bench::supplies $Sl]
     if {$nodeset ne ""} { append d ".include $nodeset\n" }
-    if {$form ne "write"} {
+    if {$form eq "write"} {
+        # before the first write the storage nodes sit at the park level
+        # (floating, they leave the operating point without a solution)
+        for {set w 0} {$w < 8} {incr w} { foreach k {0 1 2 3} { append d ".ic v(xa.xxw$w.m$k)=$park\n" } }
+    } else {
         # no write: address 0, wen low, write lines parked; preset form: the
         # stored values as the storage nodes' initial condition
         append d "va0 a0 0 0\nva1 a1 0 0\nva2 a2 0 0\nvwen wen 0 0\n"
@@ -155,7 +159,7 @@ proc tb::arr_nodeset {Sl clabel c dut dir} {
     # typical's (found first, if not there yet)
     set guess ""
     if {$clabel ne "mos_tt.cap_typ.27"} {
-        set guess [file join $dir arr_op_mos_tt_cap_typ_27.inc]
+        set guess [file normalize [file join $dir arr_op_mos_tt_cap_typ_27.inc]]
         if {![file exists $guess]} { tb::arr_nodeset $Sl mos_tt.cap_typ.27 [bench::corner mos_tt.cap_typ.27] $dut $dir }
     }
     file delete [file join $dir $n.ns]
