@@ -578,12 +578,20 @@ size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
 # nodes, tails, clkb, outputs, preamp recovery; ~280 fC simulated) at 1/Tsearch
 set Icmp [expr {4*($S(cmp_pre_i_A) + 85e-15*$VDD/$tsearch)}]
 # precharge: each search lifts both bottom-plate nodes of every element from
-# the follower level (mid-range input) to Vpre; charge C_node (Vpre - F(0.9 V))
-set Fmid [folout [list 0 [D vthp_vbs(tt,27,0)] 0.5 [D vthp_vbs(tt,27,0.5)] 1.0 [D vthp_vbs(tt,27,1.0)] 1.5 [D vthp_vbs(tt,27,1.5)]] 0 0.9]
+# the follower level to Vpre; charge C_node (Vpre - F(Vin)). Worst pattern:
+# every operand at the bottom of the range (the word bench measures it:
+# 55 uA at tt against this estimate; the mid-range figure is the typical use)
+set ftab [list 0 [D vthp_vbs(tt,27,0)] 0.5 [D vthp_vbs(tt,27,0.5)] 1.0 [D vthp_vbs(tt,27,1.0)] 1.5 [D vthp_vbs(tt,27,1.5)]]
+set Fmid [folout $ftab 0 0.9]
+set Flo [folout $ftab 0 $LIM(range_lo)]
 set Ipre [expr {4*2*$Cfol*($Vpre - $Fmid)/$tsearch}]
-note "current" "per word: OTA [fmt [expr {$Iota*1e6}]], followers [fmt [expr {8*$If*1e6}]], WTA [fmt [expr {($Ik+$Isk+1.25*$Isk/8)*1e6}]], comparators [fmt [expr {$Icmp*1e6}]], precharge [fmt [expr {$Ipre*1e6}]] uA (C_node [fmt $Cfol] F, Vpre - F(0.9 V) = [fmt [expr {$Vpre-$Fmid}]] V)"
-set Iword [expr {$Iota + 8*$If + $Ik + $Isk + 1.25*$Isk/8 + $Icmp + $Ipre}]
-check "supply current per word (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators + precharge"
+set Iprew [expr {4*2*$Cfol*($Vpre - $Flo)/$tsearch}]
+note "current" "per word: OTA [fmt [expr {$Iota*1e6}]], followers [fmt [expr {8*$If*1e6}]], WTA [fmt [expr {($Ik+$Isk+1.25*$Isk/8)*1e6}]], comparators [fmt [expr {$Icmp*1e6}]], precharge [fmt [expr {$Ipre*1e6}]] uA mid-range, [fmt [expr {$Iprew*1e6}]] uA all operands at [fmt $LIM(range_lo)] V (C_node [fmt $Cfol] F, Vpre - F(0.9 V) = [fmt [expr {$Vpre-$Fmid}]] V)"
+set Ibase [expr {$Iota + 8*$If + $Ik + $Isk + 1.25*$Isk/8 + $Icmp}]
+set Iword [expr {$Ibase + $Ipre}]
+check "supply current per word, mid-range operands (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators + precharge"
+# the row is measured on the worst pattern (word bench): reported, not a sizing pass
+risk "supply current per word, all operands at the range bottom (uA)" [expr {($Ibase + $Iprew)*1e6}] <= $LIM(i_word_uA) uA "precharge from F(range_lo) to Vpre: the open item of the current row"
 # area: MIM (between Metal5 and TopMetal1) sits over the devices, so an element
 # takes the larger of its capacitor and device areas. Device footprint:
 # the kit generator's outline (devdata fp_*: nf L + x0 + (nf-1) px by W/nf + hy,

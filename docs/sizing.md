@@ -105,7 +105,8 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | 4x switch: smallest worst-value pedestal over corners (mV) | 9.231 | >= 6 | 3.231 | yes | planted fault caught at every corner |
 | WTA yield at 20 mV, 8 words all at the margin (%) | 99.27 | >= 95 | 4.274 | yes | spec 95 %, sized for 99 % |
 | search time sample + integrate + WTA (ns) | 195 | <= 200 | 5 | yes | decision row |
-| supply current per word (uA) | 45.87 | <= 50 | 4.133 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| supply current per word, mid-range operands (uA) | 45.87 | <= 50 | 4.133 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| supply current per word, all operands at the range bottom (uA) | 58.28 | <= 50 | -8.281 | AT RISK | precharge from F(range_lo) to Vpre: the open item of the current row |
 | array area estimate (mm2) | 0.07596 | <= 0.065 | -0.01096 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
@@ -119,5 +120,5 @@ Notes:
 - follower: p2 re-settling leaves 0.3076 % of small differences (a gain error) and ~0.0906 mV for large ones: a soft knee of ~0.00755 % FS
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.02063 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: tail line vs ~ winner's input + Vsg(MP1): the tail keeps ~0.3 V up to a winner L1 of ~1.2 V at 3.3 V; larger winners run the tail into triode (slower, same ranking)
-- current: per word: OTA 7, followers 10, WTA 1.289, comparators 6.754, precharge 20.82 uA (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
+- current: per word: OTA 7, followers 10, WTA 1.289, comparators 6.754, precharge 20.82 uA mid-range, 33.24 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
 - area: element 2118 um2 (devices 1765, caps 1051), word overhead 1023 um2
