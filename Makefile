@@ -73,9 +73,9 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA 
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
 	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/mc -netlist schematic -corners mc$(N).mos_tt.cap_typ.27 -rows "asymmetry resolution wta_margin"
 
-test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, extracted re-simulation, layout faults, cell benches + MC
+test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell benches + MC
 	@mkdir -p $(BUILD)
-	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci
+	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci
 
 datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo, WTA and array patterns
 	@$(MAKE) --no-print-directory sizing spec cace mc array
@@ -168,6 +168,25 @@ layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shor
 
 guardring: ## Magic flood-fill check: the OTA's p+ guard ring is present and closed
 	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) ota
+
+# ---- LEF (issues 5 and 7): Magic `lef write -hide -pinonly` of every laid-out cell with the
+# wrappers' kit set-up (lef/run.tcl -> build/lef/<cell>.lef, never committed): DIRECTION and USE
+# from the pin list of xschem/cells.tcl, SIZE = the GDS bounding box. lef/check.tcl holds each
+# LEF against the GDS (KLayout) and cells.tcl: every pin present, its label layer(s), position,
+# direction, size. Planted faults (lef/plant.tcl: pin deleted, pin on another layer, wrong
+# direction, SIZE of Magic's own bbox) must fail in the same run. array8x4 is not laid out yet:
+# once it is in LAYOUT_CELLS the same target covers it.
+LEF_CELLS ?= $(LAYOUT_CELLS)
+LEF_DIR   := $(BUILD)/lef
+
+.PHONY: lef lef-check
+lef: ## Magic LEF of every laid-out cell -> build/lef/<cell>.lef, checked against the GDS pins and bbox, planted LEF faults
+	@$(TCLSH) lef/run.tcl -dir $(LAYOUT_DIR) $(LEF_CELLS)
+	@$(MAKE) --no-print-directory lef-check
+
+lef-check: ## the LEFs agree with the GDS and cells.tcl (pins, layers, directions, size); planted LEF faults must fail
+	@$(TCLSH) lef/check.tcl -dir $(LAYOUT_DIR) -lefdir $(LEF_DIR) $(LEF_CELLS)
+	@$(TCLSH) lef/check.tcl -dir $(LAYOUT_DIR) -lefdir $(LEF_DIR) -expect fail $$($(TCLSH) lef/plant.tcl $(LEF_DIR))
 
 # ---- Extraction and re-simulation (issue 5): Magic flat extraction of the laid-out cells with
 # parasitic C (pex/run.tcl, the wrappers' kit set-up; PEX_MODE=rc adds extresist's R, not used:

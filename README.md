@@ -58,6 +58,7 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `patterns` | search patterns for the 8x4 array -> tests/cases (format: docs/cases-format.md) |
 | `layout` | Magic Tcl generators layout/*.tcl -> build/layout (GDS never committed) |
 | `drc` / `lvs` | kit's full KLayout deck + Magic drc(full); netgen LVS against the xschem netlist |
+| `lef` | Magic LEF abstract of every laid-out cell -> build/lef/<cell>.lef (not committed; DIRECTION/USE from `xschem/cells.tcl`, SIZE = GDS bbox), checked against the GDS by KLayout (every pin, its label layer and position, direction, size) with planted LEF faults (pin deleted, pin on another layer, wrong direction, wrong SIZE); `array8x4` is not laid out yet, the target covers it once it is in `LAYOUT_CELLS` |
 | `pex` / `pex-sim` | Magic extraction (devices + parasitic C) of the laid-out cells -> build/pex; CI: store droop and absdiff transfer on the extracted netlist at 3 corners (3 x 3 grid), spec check, planted parasitic must fail droop (`PEX_GRID=5 PEX_SCH=1`: schematic beside extracted) |
 | `layout-faults` | planted MiM spacing (DRC), shorted nets (LVS), WTA common node vc opened in wta8 (LVS), OTA guard ring deleted or cut (guard-ring check) must fail |
 | `guardring` | Magic flood-fill check that the OTA's p+ guard ring is present and closed |
