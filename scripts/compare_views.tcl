@@ -103,6 +103,7 @@ proc parse_row {r} {
     }
     dict create hi $hi adr [expr {$bit(8) + 2*$bit(9) + 4*$bit(10)}] valid $bit(11) l1 $l1 out $out tdec [expr {$t*1e9 - $T0}]
 }
+proc bench::rows_or_empty {f} { expr {[file exists $f] ? [bench::rows $f] : {}} }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc mtime {f} { file mtime $f }
 # wall time of a deck run by bench::run: deck written at launch, log written at exit
@@ -130,13 +131,21 @@ proc reusable {rdir names} {
     set now [clock seconds]
     foreach n $names {
         set b arr_${clab}_$n
-        set cir [file join $rdir $b.cir]; set res [file join $rdir $b.res]
-        if {![file exists $cir] || ![file exists $res]} { return [list 0 "no $b results in $rdir"] }
-        set want [tb::arr_deck $Sl $c [file normalize $dut] [dict get $CS $n] $b.res preset [file normalize $ns]]
-        if {[slurp $cir] ne "$want\n"} { return [list 0 "deck $b.cir in $rdir differs from this script's"] }
-        if {[mtime $res] < [mtime $cir] || [mtime $res] < [mtime $dut] || $now - [mtime $res] > $o(-reuse_age)} {
-            return [list 0 "$b results in $rdir are older than their deck or than $o(-reuse_age) s"]
+        # the bench's own retries (tb::arr_bench: <deck>_r1, _r2 at tighter options) count
+        set ok 0; set why ""
+        foreach lvl {0 1 2} {
+            set bl [expr {$lvl ? "${b}_r$lvl" : $b}]
+            set cir [file join $rdir $bl.cir]; set res [file join $rdir $bl.res]
+            if {![file exists $cir] || ![file exists $res]} { set why "no $bl results in $rdir"; continue }
+            set want [tb::arr_deck $Sl $c [file normalize $dut] [dict get $CS $n] $bl.res preset [file normalize $ns] $lvl]
+            if {[slurp $cir] ne "$want\n"} { set why "deck $bl.cir in $rdir differs from this script's"; break }
+            if {[mtime $res] < [mtime $cir] || $now - [mtime $res] > $o(-reuse_age)} {
+                set why "$bl results in $rdir are older than their deck or than $o(-reuse_age) s"; break
+            }
+            if {[parse_row [lindex [bench::rows $res] 0]] ne ""} { set ok 1; break }
+            set why "$bl in $rdir: no valid row"
         }
+        if {!$ok} { return [list 0 $why] }
     }
     list 1 "same DUT netlist, same decks, results [expr {$now - [mtime $res]}] s old"
 }
@@ -174,14 +183,35 @@ if {[llength $torun]} {
         dict set XDIR $n $xdir
     }
     bench::run $xdir $decks
+    # a stopped transient: the bench's retries (tighter reltol, then trap), as tb::arr_bench
+    foreach lvl {1 2} {
+        set decks {}
+        foreach n $torun {
+            set b arr_${clab}_$n
+            if {[parse_row [lindex [bench::rows_or_empty [file join $xdir $b.res]] 0]] ne ""} continue
+            set ok 0
+            for {set l 1} {$l < $lvl} {incr l} { if {[parse_row [lindex [bench::rows_or_empty [file join $xdir ${b}_r$l.res]] 0]] ne ""} { set ok 1 } }
+            if {$ok} continue
+            file delete [file join $xdir ${b}_r$lvl.res]
+            dict set decks ${b}_r$lvl [tb::arr_deck $Sl $c $dut [dict get $CS $n] ${b}_r$lvl.res preset $ns $lvl]
+        }
+        if {[dict size $decks]} { puts "compare_views: retry level $lvl: [join [dict keys $decks] {, }]"; bench::run $xdir $decks }
+    }
 }
 set XT [dict create]; set TX [dict create]; set TOP [dict create]
 foreach n $names {
     set xdir [dict get $XDIR $n]
     set b arr_${clab}_$n
-    set r [expr {[file exists [file join $xdir $b.res]] ? [lindex [bench::rows [file join $xdir $b.res]] 0] : {}}]
-    dict set XT $n [parse_row $r]
-    dict set TX $n [deck_wall $xdir $b]
+    # first valid of the main deck and its retries; wall time = all attempts
+    set row ""; set tw 0
+    foreach bl [list $b ${b}_r1 ${b}_r2] {
+        set t [deck_wall $xdir $bl]
+        if {$t ne ""} { set tw [expr {$tw + $t}] }
+        set row [parse_row [lindex [bench::rows_or_empty [file join $xdir $bl.res]] 0]]
+        if {$row ne ""} break
+    }
+    dict set XT $n $row
+    dict set TX $n [expr {$row eq "" ? "" : $tw}]
     dict set TOP $xdir [deck_wall $xdir arr_op_$clab]
 }
 set txop 0
@@ -351,7 +381,7 @@ foreach fault $o(-fault) {
     # caught: the faulted model fails a criterion, and fails it by more than the clean model
     # does (more winner mismatches, or a largest in-range difference above the limit and
     # more than the limit above the clean model's)
-    set caught [expr {$fmiss == 0 && ($fnw > $nw || ($fmx > $o(-tol_mV) && $fmx > $mx + $o(-tol_mV)))}]
+    set caught [expr {$fmiss == $miss && ($fnw > $nw || ($fmx > $o(-tol_mV) && $fmx > $mx + $o(-tol_mV)))}]
     lassign [wta_views $o(-params) $fault fault] fwmx fwbad
     set wcaught [expr {$fwbad > 0 || $fwmx > $o(-wta_tol_mV)}]
     check "planted_fault [join $fault { x }]" [expr {$caught || $wcaught}] [format "model with %s: array: %d winner mismatch(es) (clean %d), max in-range |dL1| %.2f mV (clean %.2f) at %s%s; WTA crossing max difference %.3f mV (clean %.3f, limit %g)%s: must fail the check" \
