@@ -103,7 +103,8 @@ phase lengths in docs/sizing.md, sum 195 ns. The WTA's reset is released 15 ns b
 integrate phase ends: it tracks the settling tail of the word outputs. Measured on the whole
 array (search_timing, schematic, stored values preset): tt 160-195 ns over four CI patterns
 (exact_01 is the slowest: a runner-up 20 mV away briefly leads while the words settle),
-ff/bcs/-40 159-185 ns; the margin to 200 ns is small, and the WTA decides in ~60 ns on its
+ff/bcs/-40 159-185 ns, ss/wcs/85 199.4 ns (exact_01) and 202.3 ns (near20all_03): the
+decision row FAILS at ss/85 by 2 ns (all winners and addresses right); and the WTA decides in ~60 ns on its
 extracted tiles (30 ns schematic), so post-layout the search would exceed 200 ns as phased
 today. Levers: a shorter sample phase (followers settle 4.8 tau in 75 ns), a faster WTA
 (larger tail), releasing the WTA earlier.
@@ -112,7 +113,7 @@ today. Levers: a shorter sample phase (followers settle 4.8 tau in 75 ns), a fas
 The array's operating point does not converge from scratch in ngspice 45 (gmin and source
 stepping fail after minutes; 32 bistable SR latches and 32 floating storage nodes): the bench
 finds it at gmin 1e-9 first and uses it as a nodeset. Away from typical it converges only
-from typical's solution (ff/bcs/-40 yes; ss/wcs/85 did not within ~20 min in one attempt).
+from typical's solution (ff/bcs/-40 and ss/wcs/85 do).
 A search costs ~0.7 s of one core per simulated ns (~2,400 PSP devices), ~4 min per pattern:
 CI runs one pattern at typical, `make array` all 43 at three corners.
 
