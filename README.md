@@ -15,19 +15,25 @@ cell `word_l1`, the WTA (MP1 on a shared tail-fed source line; 5 mV resolved at 
 corners, MC40 100 % at 20 mV), the cells `word`, `dec3to8`, `enc8to3` and `array8x4`, and the
 array benches `search_timing` (stored values preset) and `array_write` (written through the
 decoder and switches, held, refreshed); CI (`array-test`) runs the WTA at 3 corners + MC40 and
-one pattern through the whole array at typical (4 patterns also pass at ff/bcs/-40, decision
-<= 185 ns). Open: the word current (55 uA at tt against 50, the precharge), the decision time
-near 200 ns at typical (195 ns). Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
+one pattern through the whole array at typical (4 patterns pass at tt and ff/bcs/-40, 2 at
+ss/wcs/85). Open, failing rows: the word current (55 uA at tt against 50: the precharge) and the
+decision time at ss/wcs/85 (202 ns against 200; tt 195, ff 185). Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12`, `slice`, `wta`, `wta_tail` and `wta8`
 DRC-clean and LVS-matched (the WTA common node opened in wta8 fails LVS), planted
 DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,700 um2). Extraction
 (Magic, parasitic C) and re-simulation on the extracted netlist (CI step `pex-sim`): with the
 mirrored slice layout asymmetry is <= 1.1 mV and NL <= 0.7 % at tt/ff, but NL at ss/85 C is
 1.08 % on the 5 x 5 grid (0.99 on CI's 3 x 3: no margin); droop passes
-(docs/measurement-note.md, "Post-layout"). Issue 6: Verilog-A `store`/`absdiff` fitted from the benches, checked against the
-transistor rows in CI (`va-check`). Issue 7 not started.
+(docs/measurement-note.md, "Post-layout"); the WTA on its extracted tiles resolves <= 10 mV
+but decides in ~60 ns (30 schematic). LEF of every laid-out cell, checked against the GDS pins
+(`make lef`). Not laid out yet: absdiff, word, the decoder/encoder and the array itself.
+Issue 6: Verilog-A views of the store, absdiff, word, WTA, decoder and encoder (a behavioural
+array8x4) fitted from the benches; `compare_views` runs the same patterns through both views
+(the transistor view is the schematic array: the extracted array does not exist yet).
+Issue 7: LEF done for the laid-out cells; the generated datasheet and the array's symbol/LEF
+are not.
 The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
-the first slice layout is far from that estimate.
+the slice layout (~19,700 um2 per element) is far from that estimate.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
     make setup datasheet      # main job: sizing, spec table, CACE datasheets over the 45-corner grid, MC
