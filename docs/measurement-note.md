@@ -146,6 +146,53 @@ from the write enable to the stored node in a copy of the extraction) must fail 
 with no margin (0.993 against 1 % FS): a layout or model change that adds load on the bottom
 plates or follower outputs will trip it.
 
+## Cross-view check (behavioural vs transistor array, issue 6)
+`scripts/compare_views.tcl` (`make views` all patterns, CI `views-ci`): the same search_timing
+deck (preset form, typical) through the behavioural array (va/array_va.spice: km_store, km_word,
+km_wta8, km_dec, km_enc; parameters from `make fit`, docs/fit.md) and the transistor array. The
+transistor view is the SCHEMATIC netlist: no extracted array8x4 exists yet. L1 per word, both
+views: (out at the end of integration - out before the reset release) / km_wd_gain (0.9555), mV.
+Criteria: same winner (one-hot win, address, valid) and |L1 beh - L1 xtor| <= 5 mV for every
+word inside the word's range (expected L1 <= 1.2 V, word_fit_max; beyond it the transistor word
+bends over and is no distance: reported, not a criterion). Plus the WTA resolution on the
+wta_resolution DC deck, both views (crossing margin within 0.125 mV). Planted faults: word gain
+x 1.1 and WTA resolution x 2 must each fail.
+
+CI (`views-ci`, near20all_03 and exact_01, transistor rows reused from array-test's run of the same
+decks, verified): winners agree 2/2; max in-range |dL1| 16.1 mV (near20all_03; exact_01 14.0 mV):
+FAILS the 5 mV limit. Beyond-range words: up to 415 mV. WTA crossing: transistor 0.315-0.335 mV,
+behavioural 0.320 mV (max difference 0.014 mV). Planted faults caught: gain x 1.1 gives 80.9 mV;
+resolution x 2 moves the crossing by 0.342 mV (the array patterns, margins >= 20 mV, cannot see it).
+Wall time: transistor 429 + 375 s per pattern (+ 45 s operating point), behavioural 0.30 + 0.29 s:
+ratio 1360x (1436x with the operating point). Step: 8.1 s with `taskset -c 0,1` (JOBS=2).
+
+All patterns (`make views` form, run 2026-12-16 over 40 of the 43 cases: transistor rows from
+bench search_timing runs of the same decks in this session, verified and reused; near20_07,
+near25_04 (transient stopped, the bench's retries not finished) and random_08 not in yet):
+winners differ in 8 of 40 patterns; in-range words 141: |dL1| max 50.3 mV (extreme_04, words at
+L1 1.2 V), rms 18.4 mV, 35 % within 5 mV; beyond-range words 179: mean 190 mV, max 550 mV (the
+model's ceiling is the lone word's 1.70 V, the array's is ~1.49 V). Wall time 15019 s transistor
+(+ 132 s operating points) against 11.4 s behavioural: ratio 1318x. The winner mismatches are
+near ties the two views resolve differently (near20_02, near20_05, near20all_02/04/05/06,
+near25_05) or end without a winner in one view (near20_08, near25_06, near20_02).
+The transistor array itself (schematic, tt, preset form) does not find the expected winner in 14
+of these 40 patterns: no winner for the three allequal ties and near20all_01, two winners in
+near20_01 and near25_06, the wrong word in near20_05, near20all_02/05/06, near25_01/03/05, and
+valid low in near20all_04 (bench search_timing would count them wrong; the CI array step
+checks near20all_03 and exact_01 only, which pass). The behavioural view gets 13 wrong.
+
+Why 5 mV is not reached (measured): (1) the word model's own fit to the lone word-with-stores decks
+leaves 12.2 mV worst / 3.2 mV rms (input-referred; the element polynomial misses the follower at
+the bottom of the range); (2) the transistor words of the array interact: an exact match reads
+36.6 mV when all eight words are at L1 0 (allequal_01) and 42-50 mV when the other words carry
+large L1 (near20_01, near25_01, exact_01..06); a word at L1 1.2 V reads 1106 mV (out) in
+extreme_04 against 1154 mV for the lone word; the word output's ceiling in the array is ~1.49 V
+above vref against 1.70 V for a lone word. The likely path is the shared bias lines (the bench's
+vbp/vbn diodes feed all 64 follower sources and 8 OTA tails). A 4-term coupling correction fitted on
+six patterns reached 6 mV on them but 65 mV on a held-out pattern (near20all_03): not kept.
+Example of the array-level offset eating a margin: in near20_01 the transistor array's exact
+match reads 42.5 mV and the 20 mV word 42.3 mV (two winners).
+
 ## Not covered yet
 Resolution, MC and cell current in CACE (fallback only); the 45-corner grid in CI (`make sim`,
 `make cace`); the word's current; wire resistance in the extracted netlists; the resolution bench and Monte
