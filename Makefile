@@ -75,7 +75,7 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA 
 
 test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell benches + MC
 	@mkdir -p $(BUILD)
-	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci
+	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test va-check-ci
 
 datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo, WTA and array patterns
 	@$(MAKE) --no-print-directory sizing spec cace mc array

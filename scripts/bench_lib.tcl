@@ -192,7 +192,7 @@ proc bench::run {dir decks} {
     set queue [dict keys $decks]; set running {}; set logs {}
     set ::bench::done {}
     while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $bench::jobs && [llength $queue]} {
+        while {[dict size $running] < $bench::jobs && [llength $queue]} {
             set n [lindex $queue 0]; set queue [lrange $queue 1 end]
             set f [open [file join $dir $n.cir] w]; puts $f [dict get $decks $n]; close $f
             set ch [open "|sh -c {cd [list $dir] && exec ngspice -b $n.cir 2>&1}" r]

@@ -64,7 +64,10 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     array set S $Sl
     set V $S(vdd_V); set park $S(park_V)
     lassign [tb::arr_times $Sl $form] tw0 tr0 T0 tend
-    set d [bench::header $c "array8x4 [expr {$form eq "op" ? "operating point" : "$form ([dict get $cs name])"}]"]
+    # write form: gmin 1e-15 as in the droop bench (the default 1e-12 S at every
+    # junction leaks the storage nodes by ~80 mV/us, a leak the devices do not
+    # have, over the ~1 us of writing, holding and refreshing)
+    set d [bench::header $c "array8x4 [expr {$form eq "op" ? "operating point" : "$form ([dict get $cs name])"}]" [expr {$form eq "write" ? 1e-15 : 1e-12}]]
     if {$form eq "op"} { append d ".option gmin=1e-9\n" }
     # retries as in absdiff: tighter reltol, then trap + 1 pS to ground
     if {$retry == 1} { append d ".option reltol=5e-5\n" }
