@@ -28,8 +28,14 @@ mirrored slice layout asymmetry is <= 1.1 mV and NL <= 0.7 % at tt/ff, but NL at
 but decides in ~60 ns (30 schematic). LEF of every laid-out cell, checked against the GDS pins
 (`make lef`). Not laid out yet: absdiff, word, the decoder/encoder and the array itself.
 Issue 6: Verilog-A views of the store, absdiff, word, WTA, decoder and encoder (a behavioural
-array8x4) fitted from the benches; `compare_views` runs the same patterns through both views
-(the transistor view is the schematic array: the extracted array does not exist yet).
+array8x4) fitted from the benches; `make views` / `make views-ci` run the same patterns through
+both views (the transistor view is the schematic array: the extracted array does not exist
+yet). The check FAILS (L1 disagreement up to 16 mV on the CI pair, 50 mV over 40 patterns,
+against 5; winners agree on the CI pair) and is therefore not in `make test`; speed ratio
+~1300x. It also found that the transistor array picks the wrong or no winner in 14 of 40
+patterns at typical (pattern-dependent word errors of ~10 mV, likely coupling through the
+shared bias lines): the array does not meet the WTA row yet (docs/measurement-note.md,
+"Cross-view check").
 Issue 7: LEF done for the laid-out cells; the generated datasheet and the array's symbol/LEF
 are not.
 The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
