@@ -195,5 +195,10 @@ match reads 42.5 mV and the 20 mV word 42.3 mV (two winners).
 
 ## Not covered yet
 Resolution, MC and cell current in CACE (fallback only); the 45-corner grid in CI (`make sim`,
-`make cace`); the word's current; wire resistance in the extracted netlists; the resolution bench and Monte
-Carlo on the extracted netlist.
+`make cace`); the word current in CI (it fails: 55 uA at tt, the `word_current` bench in
+xschem/tb/word.tcl); wire resistance in the extracted netlists; the resolution bench and Monte
+Carlo on the extracted netlist; the WTA, search and array benches in CACE (fallback only);
+the array at transistor level beyond one CI pattern (`make array`; it misses 14 of 40
+patterns at typical, see "Cross-view check"); Monte Carlo of the whole array (only the WTA
+alone, on ideal word outputs, and the element alone are MC'd); the extracted array (not laid
+out); 3.0/3.6 V supplies.
