@@ -109,6 +109,20 @@ extracted tiles (30 ns schematic), so post-layout the search would exceed 200 ns
 today. Levers: a shorter sample phase (followers settle 4.8 tau in 75 ns), a faster WTA
 (larger tail), releasing the WTA earlier.
 
+## Array at transistor level: why near ties fail (open, issue 4)
+The cross-view run found 14 of 40 patterns wrong at typical (schematic). A diagnostic with
+ideal (stiff) bias lines vbp/vbn gives the same three failures (near20_05, near20all_02,
+near20_01), so shared-bias coupling is not the cause. The cause is the element near
+|Va - Vb| = 0: near20_01's runner-up differs from the search by 8, 2, 9, 1 mV per element
+(L1 20 mV) and reads 40.6 mV against the exact match's 40.7 mV. Per-element differences below
+the element's resolved difference (10 mV, comparator sign decision and the small-signal
+knee) carry errors of the size of the difference itself, so a 20 mV L1 margin spread over
+four elements is not resolved, whatever the WTA does (the WTA alone resolves 5 mV). The spec
+rows "resolved difference 10 mV" (per element) and "20 mV WTA margin" (per word) are only
+compatible if the element's error near zero is well below 5 mV: the lever is the element
+(comparator offset and the knee: e.g. an offset-cancelled comparator, or a larger
+precharge-independent sampling of small differences), not the WTA.
+
 ## Array at transistor level: what the simulator allows
 The array's operating point does not converge from scratch in ngspice 45 (gmin and source
 stepping fail after minutes; 32 bistable SR latches and 32 floating storage nodes): the bench
