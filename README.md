@@ -42,8 +42,10 @@ The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 >
 the slice layout (~19,700 um2 per element) is far from that estimate.
 
 CI (`.ci/run` on a clean clone of 81e9fb3): 508 passed, 0 failed in 1617 s with 6 cores (a
-loaded machine). Two cores: not measured end to end this session; an earlier commit (before the
-bench runner kept all its jobs busy) took 48 min up to the end of sim-test on 2 cores.
+loaded machine). Two cores (`taskset -c 0,1`, clean clone of 07d45ae, loaded machine): 3621 s
+(60.4 min) including the installs; that commit's bench runner kept only half its jobs busy
+(one ngspice on two cores, fixed in 81e9fb3) and still had views-ci. The current tree on two
+cores is not measured end to end.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
     make setup datasheet      # main job: sizing, spec table, CACE datasheets over the 45-corner grid, MC
