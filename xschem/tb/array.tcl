@@ -129,24 +129,7 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     foreach k {pre0 pre1 rst p1 clk0 clk1 p2a p2b} { set $k [expr {$T0 + [dict get $p $k]}] }
     set wr [expr {$p2b - $tb::wta_lead}]
     append d [bench::pulse vrst rst $V 0 $rst 1e6] [bench::pulse vwrst wrst $V 0 $wr 1e6]
-    if {$form eq "write"} {
-        # every write slot precharges the followers' outputs first (all
-        # words), so the written element's follower settles down to its new
-        # level while the switch is still on: it pulls up only with its bias
-        # current (~230 ns for 0.4 V), and its gate capacitance would carry
-        # that late step onto the stored value (~+25 mV) after the switch opens
-        set pt {}; set pv {}
-        foreach t0 [list $tw0 $tr0] {
-            for {set w 0} {$w < 8} {incr w} {
-                set ts [expr {$t0 + $w*$tb::arr_tw}]
-                lappend pt [expr {$ts + 3.0}] [expr {$ts + 11.0}]; lappend pv 0 $V
-            }
-        }
-        lappend pt $pre0 $pre1; lappend pv 0 $V
-        append d [tb::pwl vpreb preb $V $pt $pv 2.0]
-    } else {
-        append d [bench::pulse vpreb preb $V 0 $pre0 $pre1 2.0]
-    }
+    append d [bench::pulse vpreb preb $V 0 $pre0 $pre1 2.0]
     append d [bench::pulse vp1 p1 $V 0 $p1 1e6] [bench::pulse vp1b p1b 0 $V $p1 1e6]
     append d [bench::pulse vclk clk 0 $V $clk0 $clk1] [bench::pulse vstb stb 0 $V [expr {$clk0+1.5}] $clk1]
     append d [bench::pulse vp2 p2 0 $V $p2a 1e6] [bench::pulse vp2b p2b $V 0 $p2a 1e6]
