@@ -123,6 +123,18 @@ compatible if the element's error near zero is well below 5 mV: the lever is the
 (comparator offset and the knee: e.g. an offset-cancelled comparator, or a larger
 precharge-independent sampling of small differences), not the WTA.
 
+## Write-and-read test (array_write): fails (open, issue 4)
+Written through the decoder and switches (50 ns per word), held, refreshed, then searched,
+near20all_03 at typical picks word 3 instead of 7: the word outputs read 231..490 mV against
+~480..500 expected. A probe shows why: after the switch opens the element's follower is still
+pulling its output up with its bias current (~230 ns for a 0.4 V step) and its gate
+capacitance carries that late step onto the stored value (word 0, element 1: 1.343 V written,
+1.368 V 150 ns later); the same run at gmin 1e-15 gives identical values, so it is not a
+simulator leak. Precharging the followers at the start of every write slot made it worse
+(126..450 mV; reverted). Levers: a write slot longer than the follower's settling, or a
+write that holds the follower output (a write-phase bias boost), or a smaller follower gate
+share of the stored charge (larger Cs).
+
 ## Array at transistor level: what the simulator allows
 The array's operating point does not converge from scratch in ngspice 45 (gmin and source
 stepping fail after minutes; 32 bistable SR latches and 32 floating storage nodes): the bench
