@@ -13,13 +13,7 @@ foreach {k v} $argv { set o($k) $v }
 set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
 set pass 0; set fail 0
-proc step {what cmd} {
-    set t0 [clock seconds]
-    set rc [catch {exec -ignorestderr {*}$cmd 2>@1} out]
-    puts [regsub -all -line {^} $out "    "]
-    puts "-- $what: [expr {$rc ? "exit [lindex $::errorCode 2]" : "ok"}] ([expr {[clock seconds]-$t0}] s)"
-    return [list $rc $out]
-}
+source [file join $root scripts ci_lib.tcl]
 proc bench {name args} {
     global root o jobs
     step "$name $args" [list tclsh $root/scripts/run_bench.tcl -bench $name -results $o(-results) {*}$jobs {*}$args]

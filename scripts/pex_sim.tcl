@@ -18,13 +18,7 @@ foreach {k v} $argv {
 set corners $o(-corners)
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
 set pass 0; set fail 0
-proc step {what cmd} {
-    set t0 [clock seconds]
-    set rc [catch {exec -ignorestderr {*}$cmd 2>@1} out]
-    puts [regsub -all -line {^} $out "    "]
-    puts "-- $what: [expr {$rc ? "exit [lindex $::errorCode 2]" : "ok"}] ([expr {[clock seconds]-$t0}] s)"
-    return [list $rc $out]
-}
+source [file join $root scripts ci_lib.tcl]
 file delete -force $o(-results)
 set nls [expr {$o(-schematic) ? {schematic extracted} : {extracted}}]
 foreach nl $nls {

@@ -541,9 +541,10 @@ size bias_vcn_V [format %.2f [expr {$vtail + 0.25 + [D vthn_vsb(tt,27,1.0)] + 0.
 size bias_vcp_V [format %.2f [expr {$VDD - 0.45 - [D vthp(tt,27)] - 0.2}]] V "vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2"
 size vdd_V $VDD V "supply"
 # WTA mirrors (section 6) of the bench's bias diodes (OTA tail, follower source)
-set W3 [ceilto [expr {$S(ota_tail_w_um)/$S(ota_tail_l_um)*$Isk/$Iota*6.0}] 0.1]
-size wta_n3_w_um $W3 um "MN3 W (L 6): mirror of the OTA tail diode at Isk = [fmt [expr {$Isk*1e6}]] uA per word"
-size wta_n3_l_um 6.0 um "MN3 L"
+set L3 6.0
+set W3 [ceilto [expr {$S(ota_tail_w_um)/$S(ota_tail_l_um)*$Isk/$Iota*$L3}] 0.1]
+size wta_n3_w_um $W3 um "MN3 W (L $L3): mirror of the OTA tail diode at Isk = [fmt [expr {$Isk*1e6}]] uA per word"
+size wta_n3_l_um $L3 um "MN3 L"
 size wta_tail_w_um [expr {$S(src_w_um)*$Itw/$If}] um "tail W (L = follower source L): Itw = [fmt [expr {$Itw*1e6}]] uA from the follower bias"
 size wta_rp_w_um [expr {$S(src_w_um)*$Isk*1.25/$If}] um "restore pmos W (L = follower source L): Isk x 1.25, below the winner's restore current"
 # comparator, continued. Preamp tail: a mirror of the OTA's vbn diode

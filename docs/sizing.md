@@ -70,7 +70,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | bias_vcn_V | 1.82 | V | vcn = Vtail + 0.25 + Vth(Vsb 1) + 0.2, Vtail = 0.5681 V |
 | bias_vcp_V | 2.03 | V | vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2 |
 | vdd_V | 3.3 | V | supply |
-| wta_n3_w_um | 0.5 | um | MN3 W (L 6): mirror of the OTA tail diode at Isk = 0.25 uA per word |
+| wta_n3_w_um | 0.5 | um | MN3 W (L 6.0): mirror of the OTA tail diode at Isk = 0.25 uA per word |
 | wta_n3_l_um | 6 | um | MN3 L |
 | wta_tail_w_um | 12.8 | um | tail W (L = follower source L): Itw = 8 uA from the follower bias |
 | wta_rp_w_um | 0.5 | um | restore pmos W (L = follower source L): Isk x 1.25, below the winner's restore current |
