@@ -289,7 +289,7 @@ set sdel [expr {$avtp/$Af*sqrt(2.0/$WLf_real)}]
 #   s_w^2 = (Avt_p^2 + (gmid_n1/gmid_p1 Avt_n)^2) / Aw   (Aw = W L of each)
 set kpP [expr {2*10e-6*0.4/([vgs p 10]-[D vthp(tt,27)])**2}]
 set kpN [expr {2*10e-6*0.45/([vgs n 10]-[D vthn(tt,27)])**2}]
-set Ik 1e-6
+set Ik 2e-6
 set Itw [expr {8*$Ik}]
 set Isk 0.25e-6
 set rWL 4.0
@@ -419,33 +419,42 @@ proc qrange {W L} {
     }}
     list $qmax $qmin
 }
-set Wsw 0.3
 set lim $LIM(droop_mV)
-# Cs is kept small (the Fb gate already holds the value); the switch L is
-# chosen so that the pedestal sits in the window: worst <= 0.7 limit and the
-# 4x-wide switch's smallest pedestal >= 1.3 limit
-set sside 4.0
-set Cs_real [expr {[D cmim_area(typ)]*($sside*1e-6)**2 + [D cmim_perim(typ)]*4*$sside*1e-6}]
+# Cs against the follower's bootstrap: Fb's gate floats during a search while
+# Fa's is driven, and its source is still settling at the end of the sample
+# phase, so a share k = Cg_fb/(Cg_fb + Cs) of that residual rides onto the
+# stored operand (measured on the word with stores, docs/design.md: ~2.4 mV
+# per element at k = 0.91, 0.4/1.0 mV at tt/ss 85 C for k = 0.28). k <= 0.3
+# keeps that offset near 1 mV, so a 20 mV word margin keeps >= 12 mV.
+set kboot 0.3
+set Cs_min [expr {$Cg_fb*(1-$kboot)/$kboot}]
+set ca [D cmim_area(typ)]; set cp [D cmim_perim(typ)]
+set sside [expr {ceil(2*((-4*$cp + sqrt(16*$cp*$cp + 4*$ca*$Cs_min))/(2*$ca))*1e6)/2.0}]
+set Cs_real [expr {$ca*($sside*1e-6)**2 + $cp*4*$sside*1e-6}]
 set Chold [expr {$Cs_real + $Cg_fb + 10e-15}]
+# the switch at minimum L (fastest write into the large Chold), W chosen so
+# that the pedestal sits in the window: worst <= 0.7 limit and the 4x-wide
+# switch's smallest pedestal >= 1.3 limit
+set Lsw 0.45
 set best ""
-for {set Lsw 0.45} {$Lsw <= 6.0} {set Lsw [expr {$Lsw + 0.05}]} {
+for {set Wsw 0.3} {$Wsw <= 10.0} {set Wsw [expr {$Wsw + 0.05}]} {
     lassign [qrange $Wsw $Lsw] qmax -
     lassign [qrange [expr {4*$Wsw}] $Lsw] - qmin4
     set lo [expr {$qmax/$Chold*1e3}]; set hi [expr {$qmin4/$Chold*1e3}]
     # centre of the window in the log sense
     set score [expr {abs(log($lo/(0.7*$lim)) + log($hi/(1.3*$lim)))}]
-    if {$best eq "" || $score < [lindex $best 0]} { set best [list $score $Lsw $qmax $qmin4] }
+    if {$best eq "" || $score < [lindex $best 0]} { set best [list $score $Wsw $qmax $qmin4] }
 }
-lassign $best - Lsw qmax qmin4
-set Lsw [format %.2f $Lsw]
+lassign $best - Wsw qmax qmin4
+set Wsw [format %.2f $Wsw]
 # leakage at 85 C, ff, Vgs = -0.3 V at worst (stored 0.3 V, park 0.9 V):
 # subthreshold slope n*Ut*ln10 from the weak-inversion gm/Id
 set Ss [expr {log(10)/[D gmid_n(0.05)]*$THOT/300.15}]
 set ileak [expr {[D ioff_n_vds0.1(ff,0.3)]*pow(10,-0.3/$Ss)*(0.6/0.1)**0.2 + [D jleak_n(ff,0.3)]}]
-size store_side_um $sside um "Cs side (small: the Fb gate, [fmt $Cg_fb] F, holds most of the charge)"
+size store_side_um $sside um "Cs side: Cs >= Cg_fb (1-k)/k, k = $kboot (follower bootstrap share), Cg_fb = [fmt $Cg_fb] F"
 size store_c_F $Cs_real F "Cs"
-size sw_w_um $Wsw um "storage switch W (minimum)"
-size sw_l_um $Lsw um "storage switch L: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)"
+size sw_w_um $Wsw um "storage switch W: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)"
+size sw_l_um $Lsw um "storage switch L (minimum: fastest write into C_hold)"
 size park_V 0.9 V "write line level during hold"
 set ped [expr {$qmax/$Chold*1e3}]
 set ped4 [expr {$qmin4/$Chold*1e3}]

@@ -28,22 +28,22 @@ set size(ota_itail_A) 7e-06 ;# A, word OTA tail current
 set size(t_int_s) 9e-08 ;# s, integrate (swap) phase
 set size(ota_topology) telescopic ;# -, NMOS pair + NMOS cascodes, cascoded PMOS mirror (A0 ~ av^2)
 set size(t_sample_s) 7.5e-08 ;# s, reset + sample phase (comparator decides at its end)
-set size(store_side_um) 4 ;# um, Cs side (small: the Fb gate, 3.495e-13 F, holds most of the charge)
-set size(store_c_F) 2.464e-14 ;# F, Cs
-set size(sw_w_um) 0.3 ;# um, storage switch W (minimum)
-set size(sw_l_um) 0.6 ;# um, storage switch L: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)
+set size(store_side_um) 23.5 ;# um, Cs side: Cs >= Cg_fb (1-k)/k, k = 0.3 (follower bootstrap share), Cg_fb = 3.495e-13 F
+set size(store_c_F) 8.321e-13 ;# F, Cs
+set size(sw_w_um) 1.15 ;# um, storage switch W: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)
+set size(sw_l_um) 0.45 ;# um, storage switch L (minimum: fastest write into C_hold)
 set size(park_V) 0.9 ;# V, write line level during hold
 set size(refresh_period_s) 0.001 ;# s, refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms
-set size(wta_ik_A) 1e-06 ;# A, word current near a tie (tail / 8)
-set size(wta_p1_w_um) 9.8 ;# um, MP1 W: W/L = 4.0 (gm/Id 20.17 at Ik), W L = 24 um2 (joint offset budget, word sigma 4.658 mV)
+set size(wta_ik_A) 2e-06 ;# A, word current near a tie (tail / 8)
+set size(wta_p1_w_um) 9.8 ;# um, MP1 W: W/L = 4.0 (gm/Id 17.31 at Ik), W L = 24 um2 (joint offset budget, word sigma 4.734 mV)
 set size(wta_p1_l_um) 2.5 ;# um, MP1 L
-set size(wta_n1_w_um) 9.8 ;# um, MN1 (Lazzaro T1) W: same W/L and area (gm/Id 26.43)
+set size(wta_n1_w_um) 9.8 ;# um, MN1 (Lazzaro T1) W: same W/L and area (gm/Id 24.72)
 set size(wta_n1_l_um) 2.5 ;# um, MN1 L
 set size(wta_n2_w_um) 2 ;# um, MN2 common-drain follower W (its offset is divided by the Vk swing)
 set size(wta_n2_l_um) 0.45 ;# um, MN2 L
 set size(wta_rn_w_um) 4 ;# um, restore nmos W (source on vc): 2 x MN2, sinks ~Isk in the winner
 set size(wta_rn_l_um) 0.45 ;# um, restore nmos L
-set size(t_wta_s) 3e-08 ;# s, WTA decision after reset release: Ck 0.3 V/dI + 5 ns (28.22 ns)
+set size(t_wta_s) 2e-08 ;# s, WTA decision after reset release: Ck 0.3 V/dI + 5 ns (18.17 ns)
 set size(tg_n_w_um) 0.6 ;# um, TG nmos W: L C/(T/20 kn Vov), Vov = VDD-1.0-Vth(ss,-40,Vsb 1) = 1.396 V
 set size(tg_p_w_um) 0.9 ;# um, TG pmos W: L C/(T/20 kp Vov), Vov = 2.4-|Vtp|(ss,-40,Vbs 1) = 1.266 V
 set size(tg_n_l_um) 0.45 ;# um, TG nmos L
@@ -67,7 +67,7 @@ set size(bias_vcp_V) 2.03 ;# V, vcp = VDD - (0.3 + 0.15) - |Vtp| - 0.2
 set size(vdd_V) 3.3 ;# V, supply
 set size(wta_n3_w_um) 0.5 ;# um, MN3 W (L 6.0): mirror of the OTA tail diode at Isk = 0.25 uA per word
 set size(wta_n3_l_um) 6 ;# um, MN3 L
-set size(wta_tail_w_um) 12.8 ;# um, tail W (L = follower source L): Itw = 8 uA from the follower bias
+set size(wta_tail_w_um) 25.6 ;# um, tail W (L = follower source L): Itw = 16 uA from the follower bias
 set size(wta_rp_w_um) 0.5 ;# um, restore pmos W (L = follower source L): Isk x 1.25, below the winner's restore current
 set size(cmp_pre_tail_w_um) 0.65 ;# um, preamp tail W: mirror of vbn, W/L = (W/L)_ota_tail x Icp/Iota
 set size(cmp_pre_tail_l_um) 8 ;# um, preamp tail L (0.2528 uA)

@@ -59,10 +59,10 @@ test cmp-drift {drift check fails when a committed value is off by 5 %} -body {
     list [catch {exec tclsh $root/scripts/cmp_tcldata.tcl $root/sizing/devdata.tcl $tmp/d4.tcl 0.02}] [string match "*vthn(tt,27) differs*" $out]
 } -result {1 1}
 test sizes-limits {hand analysis reads limits from the spec table} -body {
-    # a spec table with the droop limit at 1 mV must fail the droop check
+    # a spec table with the droop limit at 0.1 mV (below the minimum switch's pedestal) must fail the droop check
     file mkdir $tmp/spec
     set s [read [set f [open $root/spec/spec.tcl]]]; close $f
-    set s [string map {"{droop_mV <= 5.0}" "{droop_mV <= 1.0}"} $s]
+    set s [string map {"{droop_mV <= 5.0}" "{droop_mV <= 0.1}"} $s]
     set f [open $tmp/spec.tcl w]; puts $f $s; close $f
     lassign [hand_spec $tmp/spec.tcl] rc out
     list $rc [string match "*droop*| NO |*" $out]

@@ -31,10 +31,13 @@
 # core): ~4 min per preset case, ~15 min for a written case.
 source [file join $::root scripts cases.tcl]
 
-# write slot per word (ns): address set up, wen high for arr_won (~5 tau of
-# the storage switch into Cs + follower gate), then parked
-set tb::arr_tw 55.0
-set tb::arr_won 50.0
+# write slot per word: a search's sample phase (precharge, then the
+# followers settle with the switch on), wen falling when a search's p1 falls:
+# the follower's source then stands where it stands at the end of every
+# search's sample phase, so its gate share of the stored charge is the same
+# (a write that ended on a still-rising follower carried +25 mV onto the
+# value, docs/design.md); then 5 ns parked
+proc tb::arr_slot {Sl} { expr {[dict get [bench::phases $Sl] p1] + 5.0} }
 set tb::arr_hold 50.0
 set tb::wta_lead 15.0
 
@@ -43,8 +46,9 @@ proc tb::arr_times {Sl form} {
     array set S $Sl
     set p [bench::phases $Sl]
     set tw0 2.0
-    set tr0 [expr {$tw0 + 8*$tb::arr_tw + $tb::arr_hold}]
-    set T0 [expr {$form eq "write" ? $tr0 + 8*$tb::arr_tw + 5.0 : 5.0}]
+    set tw [tb::arr_slot $Sl]
+    set tr0 [expr {$tw0 + 8*$tw + $tb::arr_hold}]
+    set T0 [expr {$form eq "write" ? $tr0 + 8*$tw + 5.0 : 5.0}]
     set tend [expr {$T0 + [dict get $p end] + $S(t_wta_s)*1e9 + 10.0}]
     list $tw0 $tr0 $T0 $tend
 }
@@ -103,18 +107,21 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     set words [dict get $cs words_mV]
     if {$form eq "write"} {
     foreach k {0 1 2 3} { set wt($k) {}; set wv($k) {} }
-    set at {}; set a0 {}; set a1 {}; set a2 {}; set et {}; set ev {}
+    set at {}; set a0 {}; set a1 {}; set a2 {}; set et {}; set ev {}; set pt {}; set pv {}
+    set tw [tb::arr_slot $Sl]; set p [bench::phases $Sl]
     foreach t0 [list $tw0 $tr0] {
         for {set w 0} {$w < 8} {incr w} {
-            set ts [expr {$t0 + $w*$tb::arr_tw}]
+            set ts [expr {$t0 + $w*$tw}]
             lappend at $ts
             lappend a0 [expr {($w & 1) ? $V : 0}]; lappend a1 [expr {($w & 2) ? $V : 0}]; lappend a2 [expr {($w & 4) ? $V : 0}]
             foreach k {0 1 2 3} {
-                lappend wt($k) $ts [expr {$ts + $tb::arr_won + 3.0}]
+                lappend wt($k) $ts [expr {$ts + [dict get $p p1] + 3.0}]
                 lappend wv($k) [expr {[lindex $words $w $k]/1000.0}] $park
             }
-            lappend et [expr {$ts + 1.5}] [expr {$ts + 1.5 + $tb::arr_won}]
+            lappend et [expr {$ts + 0.5}] [expr {$ts + [dict get $p p1]}]
             lappend ev $V 0
+            # the precharge of every word, as in a search
+            lappend pt [expr {$ts + [dict get $p pre0]}] [expr {$ts + [dict get $p pre1]}]; lappend pv 0 $V
         }
     }
     append d [tb::pwl va0 a0 0 $at $a0] [tb::pwl va1 a1 0 $at $a1] [tb::pwl va2 a2 0 $at $a2]
@@ -129,7 +136,12 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     foreach k {pre0 pre1 rst p1 clk0 clk1 p2a p2b} { set $k [expr {$T0 + [dict get $p $k]}] }
     set wr [expr {$p2b - $tb::wta_lead}]
     append d [bench::pulse vrst rst $V 0 $rst 1e6] [bench::pulse vwrst wrst $V 0 $wr 1e6]
-    append d [bench::pulse vpreb preb $V 0 $pre0 $pre1 2.0]
+    if {$form eq "write"} {
+        lappend pt $pre0 $pre1; lappend pv 0 $V
+        append d [tb::pwl vpreb preb $V $pt $pv 2.0]
+    } else {
+        append d [bench::pulse vpreb preb $V 0 $pre0 $pre1 2.0]
+    }
     append d [bench::pulse vp1 p1 $V 0 $p1 1e6] [bench::pulse vp1b p1b 0 $V $p1 1e6]
     append d [bench::pulse vclk clk 0 $V $clk0 $clk1] [bench::pulse vstb stb 0 $V [expr {$clk0+1.5}] $clk1]
     append d [bench::pulse vp2 p2 0 $V $p2a 1e6] [bench::pulse vp2b p2b $V 0 $p2a 1e6]

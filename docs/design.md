@@ -5,11 +5,23 @@ docs/sizing.md, generated from measured device data; none is typed here.
 
 ## Element: storage + differencing slice
 - **Storage.** The value sits on the gate of the element's sampling follower Fb (a large PMOS,
-  sized for matching) plus a small cap_cmim Cs, behind one sg13_hv_nmos switch from the column
+  sized for matching) plus Cs on cap_cmim, behind one sg13_hv_nmos switch from the column
   write line. During hold the write line is parked at 0.9 V, so the switch sees Vgs <= -0.3 V
   and the far side never falls to 0 V (leakage ~10 fA at 85 C, ff). The droop row is then the
-  charge-injection pedestal; the switch L is chosen so that the worst pedestal sits at ~0.5 x
-  the limit and a fourfold-wide switch exceeds 1.2 x the limit at every corner (brief's fault).
+  charge-injection pedestal; the switch (minimum L, W chosen) puts the worst pedestal at ~0.5 x
+  the limit and a fourfold-wide switch above 1.2 x the limit at every corner (brief's fault).
+- **Cs against the follower's bootstrap.** Fb's gate floats during a search while Fa's is
+  driven by the search line, and at the end of the sample phase both followers' sources are
+  still settling (weak inversion, log tail, several mV). A share k = Cg_fb/(Cg_fb + Cs) of Fb's
+  source movement rides onto its gate, so the stored operand reads shifted by an offset c that
+  the search operand does not have. With the first Cs (4 um side, k = 0.91) c was ~2.4 mV per
+  element at typical, ~8 mV where the write ended on a still-moving follower: a 20 mV L1 margin
+  spread over four elements then read as ~0 and 14 of 40 patterns chose a wrong winner. Cs is
+  now sized for k = 0.3 (23.5 um side, 0.83 pF): c measured 0.4 / 1.0 / -0.1 mV at tt / ss 85 C /
+  ff -40 C (two-cycle word bench: a write cycle, then a search, all four elements at +-20 mV).
+  Sampling the search operand onto an identical floating gate (a symmetric element) was also
+  tried: c = 0 by construction, but the transfer NL rose to 1.09-1.24 % FS at ss/85 C (Cs 24/16 um; the top of the
+  range compresses on a floating gate): rejected.
 - **Refresh path.** The same switch: the word-address decoder selects the word and the column
   driver rewrites the value from the controller's digital copy every refresh period (1 ms;
   phase 2 moves the sequencer into XSPICE). Read-back for test is through Fb onto C1/C2.

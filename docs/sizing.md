@@ -33,22 +33,22 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | t_int_s | 9e-08 | s | integrate (swap) phase |
 | ota_topology | telescopic | - | NMOS pair + NMOS cascodes, cascoded PMOS mirror (A0 ~ av^2) |
 | t_sample_s | 7.5e-08 | s | reset + sample phase (comparator decides at its end) |
-| store_side_um | 4 | um | Cs side (small: the Fb gate, 3.495e-13 F, holds most of the charge) |
-| store_c_F | 2.464e-14 | F | Cs |
-| sw_w_um | 0.3 | um | storage switch W (minimum) |
-| sw_l_um | 0.6 | um | storage switch L: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner) |
+| store_side_um | 23.5 | um | Cs side: Cs >= Cg_fb (1-k)/k, k = 0.3 (follower bootstrap share), Cg_fb = 3.495e-13 F |
+| store_c_F | 8.321e-13 | F | Cs |
+| sw_w_um | 1.15 | um | storage switch W: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner) |
+| sw_l_um | 0.45 | um | storage switch L (minimum: fastest write into C_hold) |
 | park_V | 0.9 | V | write line level during hold |
 | refresh_period_s | 0.001 | s | refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms |
-| wta_ik_A | 1e-06 | A | word current near a tie (tail / 8) |
-| wta_p1_w_um | 9.8 | um | MP1 W: W/L = 4.0 (gm/Id 20.17 at Ik), W L = 24 um2 (joint offset budget, word sigma 4.658 mV) |
+| wta_ik_A | 2e-06 | A | word current near a tie (tail / 8) |
+| wta_p1_w_um | 9.8 | um | MP1 W: W/L = 4.0 (gm/Id 17.31 at Ik), W L = 24 um2 (joint offset budget, word sigma 4.734 mV) |
 | wta_p1_l_um | 2.5 | um | MP1 L |
-| wta_n1_w_um | 9.8 | um | MN1 (Lazzaro T1) W: same W/L and area (gm/Id 26.43) |
+| wta_n1_w_um | 9.8 | um | MN1 (Lazzaro T1) W: same W/L and area (gm/Id 24.72) |
 | wta_n1_l_um | 2.5 | um | MN1 L |
 | wta_n2_w_um | 2 | um | MN2 common-drain follower W (its offset is divided by the Vk swing) |
 | wta_n2_l_um | 0.45 | um | MN2 L |
 | wta_rn_w_um | 4 | um | restore nmos W (source on vc): 2 x MN2, sinks ~Isk in the winner |
 | wta_rn_l_um | 0.45 | um | restore nmos L |
-| t_wta_s | 3e-08 | s | WTA decision after reset release: Ck 0.3 V/dI + 5 ns (28.22 ns) |
+| t_wta_s | 2e-08 | s | WTA decision after reset release: Ck 0.3 V/dI + 5 ns (18.17 ns) |
 | tg_n_w_um | 0.6 | um | TG nmos W: L C/(T/20 kn Vov), Vov = VDD-1.0-Vth(ss,-40,Vsb 1) = 1.396 V |
 | tg_p_w_um | 0.9 | um | TG pmos W: L C/(T/20 kp Vov), Vov = 2.4-|Vtp|(ss,-40,Vbs 1) = 1.266 V |
 | tg_n_l_um | 0.45 | um | TG nmos L |
@@ -72,7 +72,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | vdd_V | 3.3 | V | supply |
 | wta_n3_w_um | 0.5 | um | MN3 W (L 6.0): mirror of the OTA tail diode at Isk = 0.25 uA per word |
 | wta_n3_l_um | 6 | um | MN3 L |
-| wta_tail_w_um | 12.8 | um | tail W (L = follower source L): Itw = 8 uA from the follower bias |
+| wta_tail_w_um | 25.6 | um | tail W (L = follower source L): Itw = 16 uA from the follower bias |
 | wta_rp_w_um | 0.5 | um | restore pmos W (L = follower source L): Isk x 1.25, below the winner's restore current |
 | cmp_pre_tail_w_um | 0.65 | um | preamp tail W: mirror of vbn, W/L = (W/L)_ota_tail x Icp/Iota |
 | cmp_pre_tail_l_um | 8 | um | preamp tail L (0.2528 uA) |
@@ -101,24 +101,24 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | NL share of the OTA (telescopic, % FS) | 0.01776 | <= 0.25 | 0.2322 | yes | A0 variation over the output swing |
 | telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V) | 0.08349 | >= 0 | 0.08349 | yes | output never goes below Vref |
 | follower settle: sample phase / tau_f | 4.82 | >= 3 | 1.82 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
-| droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.46 | <= 5 | 2.54 | yes | all corners, 0.3/0.9/1.5 V |
-| 4x switch: smallest worst-value pedestal over corners (mV) | 9.231 | >= 6 | 3.231 | yes | planted fault caught at every corner |
-| WTA yield at 20 mV, 8 words all at the margin (%) | 99.27 | >= 95 | 4.274 | yes | spec 95 %, sized for 99 % |
-| search time sample + integrate + WTA (ns) | 195 | <= 200 | 5 | yes | decision row |
-| supply current per word, mid-range operands (uA) | 45.87 | <= 50 | 4.133 | yes | OTA + 8 followers + WTA + comparators + precharge |
-| supply current per word, all operands at the range bottom (uA) | 58.28 | <= 50 | -8.281 | AT RISK | precharge from F(range_lo) to Vpre: the open item of the current row |
-| array area estimate (mm2) | 0.07596 | <= 0.065 | -0.01096 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
+| droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.461 | <= 5 | 2.539 | yes | all corners, 0.3/0.9/1.5 V |
+| 4x switch: smallest worst-value pedestal over corners (mV) | 9.372 | >= 6 | 3.372 | yes | planted fault caught at every corner |
+| WTA yield at 20 mV, 8 words all at the margin (%) | 99.15 | >= 95 | 4.154 | yes | spec 95 %, sized for 99 % |
+| search time sample + integrate + WTA (ns) | 185 | <= 200 | 15 | yes | decision row |
+| supply current per word, mid-range operands (uA) | 48.3 | <= 50 | 1.696 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| supply current per word, all operands at the range bottom (uA) | 61.39 | <= 50 | -11.39 | AT RISK | precharge from F(range_lo) to Vpre: the open item of the current row |
+| array area estimate (mm2) | 0.07602 | <= 0.065 | -0.01102 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1095 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.219 mV rms
 - swing: OTA output ceiling with cascoded PMOS load: VDD - 2 Vdsat = 2.9 V
 - word: word L1 is linear up to 1.634 V; larger distances clip (they lose in the WTA)
 - follower: n-well at VDD: large-signal gain 0.7633 (small-signal, measured: 0.7477), NL 0.08219 % FS. Body = source was rejected: the well and Cgb then load the source node (prototype: 130 mV short of settled after 45 ns)
-- offset: word sigma 4.658 mV = WTA 2.161 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.505; yield 99.27 %
+- offset: word sigma 4.734 mV = WTA 2.322 (+) 4 x OTA Vos 0.9611 (+) 2 x follower 0.505; yield 99.15 %
 - ota: slew rate 22.84 V/us; a 1 V word step slews for 43.78 ns (losers only); beta word 0.1343, single element 0.3055
 - ota: NL from A0 variation over the swing: plain 5T (L = 4 um) 1.097 % FS - rejected; telescopic cascode (L = 1 um) 0.01776 % FS - chosen
 - follower: p2 re-settling leaves 0.3076 % of small differences (a gain error) and ~0.0906 mV for large ones: a soft knee of ~0.00755 % FS
-- store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.02063 mV/ms; subthreshold slope 99.79 mV/dec
+- store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.006649 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: tail line vs ~ winner's input + Vsg(MP1): the tail keeps ~0.3 V up to a winner L1 of ~1.2 V at 3.3 V; larger winners run the tail into triode (slower, same ranking)
-- current: per word: OTA 7, followers 10, WTA 1.289, comparators 6.754, precharge 20.82 uA mid-range, 33.24 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
-- area: element 2118 um2 (devices 1765, caps 1051), word overhead 1023 um2
+- current: per word: OTA 7, followers 10, WTA 2.289, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
+- area: element 2120 um2 (devices 1767, caps 1667), word overhead 1023 um2
