@@ -10,7 +10,7 @@ JOBS   ?= $(shell nproc)
 N      ?= 40
 CORNERS_FULL := $(foreach m,tt ss ff sf fs,$(foreach c,typ bcs wcs,$(foreach t,-40 27 85,mos_$(m).cap_$(c).$(t))))
 
-.PHONY: help setup devchar sizing spec test unit sizing-check schematics cells-check sim sim-test mc datasheet clean
+.PHONY: help setup devchar sizing spec test unit sizing-check schematics cells-check sim sim-test mc datasheet datasheet-doc clean
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-14s %s\n", $$1, $$2}'
@@ -65,7 +65,8 @@ array: ## every pattern of tests/cases through the 8x4 array at the three CI cor
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
 	-$(TCLSH) scripts/run_bench.tcl -bench search_timing -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -points all -results results/sim -jobs $(JOBS)
 	-$(TCLSH) scripts/run_bench.tcl -bench array_write -corners mos_tt.cap_typ.27 -points "near20all_03" -results results/sim -jobs $(JOBS)
-	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -rows "wta_margin decision"
+	-$(TCLSH) scripts/run_bench.tcl -bench word_current -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -results results/sim -jobs $(JOBS)
+	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -rows "wta_margin decision current"
 
 mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA at tt
 	$(TCLSH) scripts/run_bench.tcl -bench absdiff_transfer -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
@@ -77,8 +78,11 @@ test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift
 	@mkdir -p $(BUILD)
 	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test va-check-ci
 
-datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo, WTA and array patterns
-	@$(MAKE) --no-print-directory sizing spec cace mc array
+datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo, WTA and array patterns, extracted re-simulation -> docs/datasheet.md
+	@$(MAKE) --no-print-directory sizing spec cace mc array pex-sim datasheet-doc
+
+datasheet-doc: ## docs/datasheet.md from the results files present (no simulation)
+	$(TCLSH) scripts/datasheet.tcl -results "results/sim results/cace results/mc results/pex"
 
 clean: ## remove generated products
 	rm -rf $(BUILD) results
