@@ -108,7 +108,7 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
         for {set i 0} {$i < $chunks} {incr i} {
             set ns [expr {$nsamp/$chunks + ($i < $nsamp%$chunks)}]
             file delete [file join $dir ${base}_$i.res]
-            dict set decks ${base}_$i [list $pts [tb::absdiff_deck $Sl $c $dut $pts $ns [expr {$seed + $i}] ${base}_$i.res]]
+            dict set decks ${base}_$i [list $pts [tb::absdiff_deck $Sl $c $dut $pts $ns [expr {$seed + $i}] ${base}_$i.res] $ns]
         }
     } else {
         # corners: points split over decks
@@ -117,7 +117,7 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
             set sub {}
             for {set k $i} {$k < [llength $pts]} {incr k $chunks} { lappend sub [lindex $pts $k] }
             file delete [file join $dir ${base}_$i.res]
-            dict set decks ${base}_$i [list $sub [tb::absdiff_deck $Sl $c $dut $sub 0 0 ${base}_$i.res]]
+            dict set decks ${base}_$i [list $sub [tb::absdiff_deck $Sl $c $dut $sub 0 0 ${base}_$i.res] 1]
         }
     }
     set texts {}
@@ -126,9 +126,12 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     set rows {}; set failed {}
     set i 0
     foreach name [dict keys $decks] {
-        set sub [lindex [dict get $decks $name] 0]
+        lassign [dict get $decks $name] sub - nsd
+        set seen {}
         foreach r [bench::rows [file join $dir $name.res]] {
             lassign $r s k o0 o1 ia
+            if {![string is double -strict $s] || ![string is double -strict $k]} continue
+            dict set seen [expr {int($s)}],[expr {int($k)}] 1
             lassign [lindex $sub [expr {int($k)}]] a b
             if {[llength $r] != 5 || ![string is double -strict $o1] || ![string is double -strict $o0]} {
                 # ngspice stalled ("timestep too small"): retry this point alone,
@@ -139,6 +142,12 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
             # sample key deck/sample: a string, never through expr ("0.10" became 0.1
             # there, merging sample 10 into sample 1)
             lappend rows [list [tb::skey $nsamp $i [expr {int($s)}]] $a $b [expr {$o1-$o0}] $ia]
+        }
+        # points with no row at all (ngspice died inside the deck): retried too
+        for {set s 0} {$s < $nsd} {incr s} {
+            for {set k 0} {$k < [llength $sub]} {incr k} {
+                if {![dict exists $seen $s,$k]} { lassign [lindex $sub $k] a b; lappend failed [list $i $name $s $a $b] }
+            }
         }
         incr i
     }

@@ -60,7 +60,10 @@ proc tb::pwl {name node v0 ts vals {tr 0.5}} {
         append s " [format %.2f $t]n $prev [format %.2f [expr {$t+$tr}]]n $v"
         set prev $v
     }
-    return "$s) r=0\n"
+    # no r=: ngspice repeats a PWL with r=0 from t = 0 after its last point
+    # (the address lines went back to word 0 during the last refresh slot
+    # and word 0 took word 7's vector)
+    return "$s)\n"
 }
 # form op: the operating-point deck (no case: search lines and stored
 # values at park_V), writes the node voltages to resfile

@@ -15,9 +15,13 @@ cell `word_l1`, the WTA (MP1 on a shared tail-fed source line; 5 mV resolved at 
 corners, MC40 100 % at 20 mV), the cells `word`, `dec3to8`, `enc8to3` and `array8x4`, and the
 array benches `search_timing` (stored values preset) and `array_write` (written through the
 decoder and switches, held, refreshed); CI (`array-test`) runs the WTA at 3 corners + MC40 and
-one pattern through the whole array at typical (4 patterns pass at tt and ff/bcs/-40, 2 at
-ss/wcs/85). Open, failing rows: the word current (55 uA at tt against 50: the precharge) and the
-decision time at ss/wcs/85 (202 ns against 200; tt 195, ff 185). Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
+one pattern through the whole array at typical. With Cs sized against the follower's bootstrap
+(docs/design.md) 39 of 43 patterns pick the right winner and address at typical, decision
+154.7-196.8 ns; open: the three all-equal patterns give no winner, near20_07 (winner L1 1.03 V)
+does not settle, at ss/wcs/85 near20all_02 (operands near 1.5 V) gives no winner, and the
+write-and-read test still picks wrong winners in two near-tie patterns. Failing row: the word
+current (word_current: 56 / 48.6 / 66.9 uA at tt / ss 85 / ff -40 against 50; the precharge).
+Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12`, `slice`, `wta`, `wta_tail` and `wta8`
 DRC-clean and LVS-matched (the WTA common node opened in wta8 fails LVS), planted
 DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,700 um2). Extraction
@@ -25,27 +29,25 @@ DRC/LVS/guard-ring faults caught; the slice is not compact yet (~19,700 um2). Ex
 mirrored slice layout asymmetry is <= 1.1 mV and NL <= 0.7 % at tt/ff, but NL at ss/85 C is
 1.08 % on the 5 x 5 grid (0.99 on CI's 3 x 3: no margin); droop passes
 (docs/measurement-note.md, "Post-layout"); the WTA on its extracted tiles resolves <= 10 mV
-but decides in ~60 ns (30 schematic). LEF of every laid-out cell, checked against the GDS pins
+but decides in ~60 ns (25-28 schematic). LEF of every laid-out cell, checked against the GDS pins
 (`make lef`). Not laid out yet: absdiff, word, the decoder/encoder and the array itself.
 Issue 6: Verilog-A views of the store, absdiff, word, WTA, decoder and encoder (a behavioural
 array8x4) fitted from the benches; `make views` / `make views-ci` run the same patterns through
 both views (the transistor view is the schematic array: the extracted array does not exist
 yet). The check FAILS (L1 disagreement up to 16 mV on the CI pair, 50 mV over 40 patterns,
-against 5; winners agree on the CI pair) and is therefore not in `make test`; speed ratio
-~1300x. It also found that the transistor array picks the wrong or no winner in 14 of 40
-patterns at typical (pattern-dependent word errors of ~10 mV, likely coupling through the
-shared bias lines): the array does not meet the WTA row yet (docs/measurement-note.md,
-"Cross-view check").
-Issue 7: LEF done for the laid-out cells; the generated datasheet and the array's symbol/LEF
-are not.
+against 5; measured before the Cs change of the stored operand) and is not in `make test`;
+speed ratio ~1300x.
+Issue 7: LEF done for the laid-out cells; `make datasheet` ends with `datasheet-doc`, which
+writes docs/datasheet.md from the results files (every spec row: min / typ / max over the
+corners run, MC, extracted beside schematic; "not measured" where a view or run is missing).
+The committed docs/datasheet.md is built from this machine's partial runs (folders named in
+its header); no array layout, so no array LEF and no area figure yet.
 The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the slice layout (~19,700 um2 per element) is far from that estimate.
 
-CI (`.ci/run` on a clean clone of 81e9fb3): 508 passed, 0 failed in 1617 s with 6 cores (a
-loaded machine). Two cores (`taskset -c 0,1`, clean clone of 07d45ae, loaded machine): 3621 s
-(60.4 min) including the installs; that commit's bench runner kept only half its jobs busy
-(one ngspice on two cores, fixed in 81e9fb3) and still had views-ci. The current tree on two
-cores is not measured end to end.
+CI (`.ci/run` on a clean clone): 7387b9d on two cores (`taskset -c 0,1`, loaded machine):
+508 passed, 0 failed in 41 min 5 s (2465 s) including the installs; 81e9fb3 on 6 cores:
+1617 s.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
     make setup datasheet      # main job: sizing, spec table, CACE datasheets over the 45-corner grid, MC

@@ -110,42 +110,52 @@ buffered storage read so the shared gate does not share charge with Cs), next to
 row-merged layout of the element's logic.
 
 ## Search timing
-reset + sample (75 ns, comparator decides) | integrate (swap, 90 ns) | WTA decide (30 ns);
-phase lengths in docs/sizing.md, sum 195 ns. The WTA's reset is released 15 ns before the
-integrate phase ends: it tracks the settling tail of the word outputs. Measured on the whole
-array (search_timing, schematic, stored values preset): tt 160-195 ns over four CI patterns
-(exact_01 is the slowest: a runner-up 20 mV away briefly leads while the words settle),
-ff/bcs/-40 159-185 ns, ss/wcs/85 199.4 ns (exact_01) and 202.3 ns (near20all_03): the
-decision row FAILS at ss/85 by 2 ns (all winners and addresses right); and the WTA decides in ~60 ns on its
-extracted tiles (30 ns schematic), so post-layout the search would exceed 200 ns as phased
-today. Levers: a shorter sample phase (followers settle 4.8 tau in 75 ns), a faster WTA
-(larger tail), releasing the WTA earlier.
+reset + sample (75 ns, comparator decides) | integrate (swap, 90 ns) | WTA decide (20 ns budget);
+phase lengths in docs/sizing.md. The WTA's reset is released 15 ns before the integrate phase
+ends: it tracks the settling tail of the word outputs. The WTA word current is 2 uA (tail
+16 uA): at 1 uA the near-tie pattern near20all_02 decided at 200.6 ns at tt once the element
+offset was fixed (smaller read margins), at 2 uA 189.9 ns. Measured on the whole array
+(search_timing, schematic, stored values preset, Cs 23.5 um, WTA 2 uA): tt 181.6-190.5 ns on
+the CI and near-tie patterns; ss/wcs/85: exact_01 191.2 ns, near20all_03 192.6 ns, but
+near20all_02 gives no winner (word outputs 227.3 against 231.9 mV: a 20 mV L1 margin read as
+4.6 mV, see "near ties" below). The WTA decides in ~60 ns on its extracted tiles (schematic
+25-28 ns): post-layout the search would exceed 200 ns as phased today.
 
-## Array at transistor level: why near ties fail (open, issue 4)
-The cross-view run found 14 of 40 patterns wrong at typical (schematic). A diagnostic with
-ideal (stiff) bias lines vbp/vbn gives the same three failures (near20_05, near20all_02,
-near20_01), so shared-bias coupling is not the cause. The cause is the element near
-|Va - Vb| = 0: near20_01's runner-up differs from the search by 8, 2, 9, 1 mV per element
-(L1 20 mV) and reads 40.6 mV against the exact match's 40.7 mV. Per-element differences below
-the element's resolved difference (10 mV, comparator sign decision and the small-signal
-knee) carry errors of the size of the difference itself, so a 20 mV L1 margin spread over
-four elements is not resolved, whatever the WTA does (the WTA alone resolves 5 mV). The spec
-rows "resolved difference 10 mV" (per element) and "20 mV WTA margin" (per word) are only
-compatible if the element's error near zero is well below 5 mV: the lever is the element
-(comparator offset and the knee: e.g. an offset-cancelled comparator, or a larger
-precharge-independent sampling of small differences), not the WTA.
+## Array at transistor level: near ties (issue 4)
+The first cross-view run found 14 of 40 patterns wrong at typical (schematic). Diagnosis: not
+the shared bias lines (a run with stiff vbp/vbn failed the same way) and not the element as
+characterised (the absdiff bench drives both follower gates from sources and is linear
+through |Va - Vb| = 0), but the stored operand: Fb's gate floats, and the follower's settling
+at the end of the sample phase rode onto it (section "Cs against the follower's bootstrap":
+c ~2.4 mV per element, up to ~8 mV). With Cs sized for k = 0.3 and the WTA at 2 uA per word,
+every pattern of tests/cases at typical (search_timing, schematic, stored values preset):
+39 of 43 right with the right address, decision 154.7-196.8 ns (4140 s on 4 cores). The four
+others: the three all-equal patterns give no winner (eight identical distances in a
+mismatch-free simulation leave the WTA balanced; a designer expects some valid winner), and
+near20_07 (winner L1 1.03 V, runner-up 20 mV above) shows the right one-hot winner but the
+address reads 7 and the outputs are not settled at the end (near the WTA's 1.2 V headroom
+limit). At ss/wcs/85 near20all_02 gives no winner: its elements sit near 1.5 V, where the
+follower's gain is lower (body effect, well at VDD; a static compression of ~10 mV between
+1.2 and 1.5 V at ss/85 C that neither a longer sample nor a longer integrate phase removes),
+so a 20 mV L1 margin reads as 4.6 mV.
 
 ## Write-and-read test (array_write): fails (open, issue 4)
-Written through the decoder and switches (50 ns per word), held, refreshed, then searched,
-near20all_03 at typical picks word 3 instead of 7: the word outputs read 231..490 mV against
-~480..500 expected. A probe shows why: after the switch opens the element's follower is still
-pulling its output up with its bias current (~230 ns for a 0.4 V step) and its gate
-capacitance carries that late step onto the stored value (word 0, element 1: 1.343 V written,
-1.368 V 150 ns later); the same run at gmin 1e-15 gives identical values, so it is not a
-simulator leak. Precharging the followers at the start of every write slot made it worse
-(126..450 mV; reverted). Levers: a write slot longer than the follower's settling, or a
-write that holds the follower output (a write-phase bias boost), or a smaller follower gate
-share of the stored charge (larger Cs).
+Written through the decoder and switches, held, refreshed, then searched. Each write slot is
+now a search's sample phase (precharge, the followers settle with the switch on, wen falls
+when a search's p1 would end, 78.5 ns per word), so the written follower stands where it
+stands at the end of every sample phase. A probe of the storage nodes found a bench bug that
+had spoiled every earlier run: the write waveforms were PWL sources with r=0, which ngspice
+repeats from t = 0 after the last point, so during the last refresh slot the address went
+back to 000 and word 0 took word 7's vector (fixed: no repeat). After the fix (Cs 23.5 um, tt)
+the values after writing sit 2.1-3.6 mV below the written ones (the switch's pedestal, as the
+droop bench predicts) and the outputs come within ~15 mV of the preset run, but two near-tie
+patterns still pick a wrong or double winner: near20all_03 picks word 3 (460.5 mV against word
+7's 463.6), near20_01 reads words 4 and 5 equal (17.3 / 17.4 mV; preset 34.8 / 22.7). Not
+diagnosed yet. The pedestal alone is a systematic stored-minus-search offset of ~-2.5 mV per
+element that the preset benches do not have; the droop row's planted fault (a fourfold switch
+must fail the droop limit) forces a pedestal of >= ~1.5 mV, so the candidate is a half-size
+dummy switch on the storage node clocked by the inverted write enable (compensates the
+pedestal while the widened main switch still fails the row).
 
 ## Array at transistor level: what the simulator allows
 The array's operating point does not converge from scratch in ngspice 45 (gmin and source
