@@ -136,7 +136,7 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
             if {[llength $r] != 5 || ![string is double -strict $o1] || ![string is double -strict $o0]} {
                 # ngspice stalled ("timestep too small"): retry this point alone,
                 # for Monte Carlo with the same sample replayed
-                lappend failed [list $i $name [expr {int($s)}] $a $b]
+                lappend failed [list $i $name [expr {int($s)}] $a $b [expr {int($k)}]]
                 continue
             }
             # sample key deck/sample: a string, never through expr ("0.10" became 0.1
@@ -146,15 +146,15 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
         # points with no row at all (ngspice died inside the deck): retried too
         for {set s 0} {$s < $nsd} {incr s} {
             for {set k 0} {$k < [llength $sub]} {incr k} {
-                if {![dict exists $seen $s,$k]} { lassign [lindex $sub $k] a b; lappend failed [list $i $name $s $a $b] }
+                if {![dict exists $seen $s,$k]} { lassign [lindex $sub $k] a b; lappend failed [list $i $name $s $a $b $k] }
             }
         }
         incr i
     }
     set retry {}
     foreach f $failed {
-        lassign $f i name s a b
-        set rn ${name}_retry_${s}_[string map {. p} $a]_[string map {. p} $b]
+        lassign $f i name s a b k
+        set rn ${name}_retry_${s}_${k}_[string map {. p} $a]_[string map {. p} $b]
         file delete [file join $dir $rn.res]
         set ns [expr {$nsamp > 0 ? 1 : 0}]
         dict set retry $rn [tb::absdiff_deck $Sl $c $dut [list [list $a $b]] $ns [expr {$seed + $i}] $rn.res 1 $s]
@@ -162,7 +162,7 @@ proc tb::absdiff_run {Sl clabel dut pts dir nsamp seed} {
     }
     if {[dict size $retry]} { bench::run $dir $retry }
     dict for {rn f} [expr {[dict size $retry] ? $rinfo : {}}] {
-        lassign $f i name s a b
+        lassign $f i name s a b k
         set r [lindex [bench::rows [file join $dir $rn.res]] 0]
         lassign $r - - o0 o1 ia
         if {[llength $r] != 5 || ![string is double -strict $o1] || ![string is double -strict $o0]} {

@@ -57,14 +57,26 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
   whole `array8x4` at transistor level. Bench-only: supplies, bias references, write drivers,
   address and wen, and the search phases. `search_timing` presets the stored values as the
   storage nodes' initial condition; `array_write` writes them through the decoder and the
-  switches (50 ns per word), holds 50 ns, rewrites every word (refresh), then searches. The
+  switches, holds 50 ns, rewrites every word (refresh), then searches. A write slot is a
+  search's sample phase (78.5 ns): precharge 1-9 ns, wen high from 0.5 ns until the instant a
+  search's p1 would fall, so the written follower ends where every sample phase ends. The
   search starts at T0 (precharge); the WTA reset is released 15 ns before the integrate phase
   ends. Decision instant: the last VDD/2 crossing after T0 of any win line, y0..y2 or valid,
   provided the end state is one-hot on the expected winner (any tied word for a tie), the
   address encodes it and valid is high; otherwise the case counts 1000 ns and is listed wrong.
   The array's operating point is found first at gmin 1e-9 and used as a nodeset (from scratch
   ngspice's stepping does not converge); a case whose transient stops is rerun tighter, then
-  with trap. Cost: ~1 min operating point, ~3-4 min per case per core (tt).
+  with trap. Cost: ~1 min operating point, ~6-7 min per case per core (tt; all 43 patterns
+  4140 s on 4 cores), ~23 min per written case.
+- **Word current** (`word_current`, xschem/tb/word.tcl): two back-to-back search cycles of the
+  word's L1 cell; -i(vdd) - i(vpre) averaged over the second cycle (vpre stands for a regulator
+  from VDD), the bench's bias references replaced by an eighth share; worst of four operand
+  patterns (mid, all at 0.3 V, far, all at 1.5 V). The WTA's share (2 uA tail + sink) is not in
+  this bench: the row's figure is low by ~2.3 uA.
+- **Datasheet** (`scripts/datasheet.tcl`, `make datasheet-doc`): every results file in the
+  named folders (planted-fault runs excluded); per spec row and figure min / typical / max over
+  the corners that were run, with their count and PASS/FAIL against the limit; Monte Carlo per
+  run; extracted beside schematic. A row with no file reads "not measured".
 
 ## Monte Carlo in CI
 40 samples in 8 decks of 5 (seed 11 + deck index, 11..18, on any number of cores), at
@@ -195,10 +207,10 @@ match reads 42.5 mV and the 20 mV word 42.3 mV (two winners).
 
 ## Not covered yet
 Resolution, MC and cell current in CACE (fallback only); the 45-corner grid in CI (`make sim`,
-`make cace`); the word current in CI (it fails: 55 uA at tt, the `word_current` bench in
+`make cace`); the word current in CI (it fails: 56 uA at tt, the `word_current` bench in
 xschem/tb/word.tcl); wire resistance in the extracted netlists; the resolution bench and Monte
 Carlo on the extracted netlist; the WTA, search and array benches in CACE (fallback only);
-the array at transistor level beyond one CI pattern (`make array`; it misses 14 of 40
-patterns at typical, see "Cross-view check"); Monte Carlo of the whole array (only the WTA
+the array at transistor level beyond one CI pattern (`make array`; at typical 39 of 43 right,
+docs/design.md "near ties"); Monte Carlo of the whole array (only the WTA
 alone, on ideal word outputs, and the element alone are MC'd); the extracted array (not laid
 out); 3.0/3.6 V supplies.
