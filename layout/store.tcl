@@ -1,8 +1,13 @@
 # layout/store.tcl - the storage element `store` (xschem/cells.tcl):
-#   xsw nmos d=wl g=we s=vs b=vss  W/L = size(sw_w_um)/size(sw_l_um)
+#   xsw nmos d=wl g=we s=vs b=vss   W/L = size(sw_w_um)/size(sw_l_um)
+#   xsd nmos d=vs g=web s=vs b=vss  W/L = size(sw_dummy_w_um)/size(sw_l_um): half-width dummy,
+#                                   on while the switch turns off, takes back its injected charge
 #   xcs cap_cmim top=vs bot=vss     side size(store_side_um)
-# pins wl (metal2, bottom edge), we (metal2, top edge), vs (metal2, bottom edge; TopMetal2 over the
-# cap top), vss (metal1 tap ring). A p+ substrate tap ring around the cell (latch-up rules).
+# The dummy sits left of the switch (the ring's left side moved out for it); its two S/D
+# columns go down to metal3 at the vs stack's row and over to the stack (crossing wl on metal3).
+# pins wl (metal2, bottom edge), we and web (metal2, top edge), vs (metal2, bottom edge;
+# TopMetal2 over the cap top), vss (metal1 tap ring). A p+ substrate tap ring around the cell
+# (latch-up rules).
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #        layout/store.tcl [-out build/layout] [-fault mim_space|short]
 #   -fault mim_space: a second cap_cmim 0.5 um (< MIM.b 0.6 um) from Cs  -> DRC must fail
@@ -17,6 +22,14 @@ lassign [lindex [dict get $sw cols] 0] xd dy0 dy1
 lassign [lindex [dict get $sw cols] 1] xs sy0 sy1
 lassign [lindex [dict get $sw gates] 0] gx0 gy0 gx1 gy1
 set gcx [expr {($gx0+$gx1)/2.0}]; set gcy [expr {($gy0+$gy1)/2.0}]
+
+# --- the dummy, left of the switch (diffusions 0.37 um apart; its right column's via2 pad 0.35 um
+# clear of the wl column); gate contact on top only
+set xdm -1.5
+set sd [lay::dev xsd sg13_hv_nmos $xdm 0 [list w $size(sw_dummy_w_um) l $size(sw_l_um) nf 1 topc 1 botc 0]]
+set dcols [dict get $sd cols]
+lassign [lindex [dict get $sd gates] 0] hx0 hy0 hx1 hy1
+set hcx [expr {($hx0+$hx1)/2.0}]; set hcy [expr {($hy0+$hy1)/2.0}]
 
 # --- Cs: top (metal6 over the MiM contact) = vs, bottom plate (metal5) = vss
 set side $size(store_side_um)
@@ -34,7 +47,7 @@ lassign [dict get $cs mim] mx0 my0 mx1 my1
 foreach x [list $xd $xs] { lay::rect metal1 [expr {$x-0.15}] -0.4 [expr {$x+0.15}] -0.105 }
 
 # --- tap ring (centre line): around the switch and the cap
-set rx0 -1.6; set rx1 [expr {$px1 + 0.6}]
+set rx0 [expr {$xdm - 1.6}]; set rx1 [expr {$px1 + 0.6}]
 set ry0 [lay::g [expr {$my0 - 0.81 - 0.15 - 0.9}]]; set ry1 [expr {$py1 + 0.7}]
 lay::subring $rx0 $ry0 $rx1 $ry1
 set edge_lo [expr {$ry0 - 0.6}]; set edge_hi [expr {$ry1 + 0.6}]
@@ -45,10 +58,21 @@ lay::pin wl metal2 [expr {$xd-0.1}] $edge_lo [expr {$xd+0.1}] [expr {$edge_lo+0.
 # --- we: gate contact up to the top edge
 lay::rect metal2 [expr {$gcx-0.1}] $gcy [expr {$gcx+0.1}] [expr {$edge_hi-0.4}]
 lay::pin we metal2 [expr {$gcx-0.1}] [expr {$edge_hi-0.4}] [expr {$gcx+0.1}] $edge_hi input
+# --- web: the dummy's gate contact up to the top edge
+lay::rect metal2 [expr {$hcx-0.1}] $hcy [expr {$hcx+0.1}] [expr {$edge_hi-0.4}]
+lay::pin web metal2 [expr {$hcx-0.1}] [expr {$edge_hi-0.4}] [expr {$hcx+0.1}] $edge_hi input
 # --- vs: source column down to the stack's row, over to the stack, up to metal6, metal6 to the cap
 lay::rect metal2 [expr {$xs-0.1}] $sy1 [expr {$xs+0.1}] [expr {$yst-0.1}]
 lay::hwire metal2 $yst $xs $xst 0.2
 lay::stack 2 7 $xst $yst
+# the dummy's S/D columns (both vs): metal2 down to the stack's row, via2, metal3 over to the
+# stack (over the wl column)
+foreach c $dcols {
+    lassign $c x y0
+    lay::rect metal2 [expr {$x-0.1}] $y0 [expr {$x+0.1}] $yst
+    lay::via 2 $x $yst
+}
+lay::hwire metal3 $yst [lindex $dcols 0 0] $xst 0.44
 lay::captop $cs
 lay::hwire metal7 $yst $xst $cx 2.0
 lay::rect metal2 [expr {$xst-0.1}] $yst [expr {$xst+0.1}] [expr {$edge_lo+0.4}]

@@ -138,11 +138,11 @@ if {$o(-rerun) || ![file exists $cfile]} {
     set d [bench::header $cc "store tracking (fit)"]
     append d ".include $dut\n" [bench::supplies [array get S]]
     append d "vp1 p1 0 0\nvp1b p1b 0 $vdd\nvp2 p2 0 0\nvp2b p2b 0 $vdd\nvpreb preb 0 $vdd\nvclk clk 0 0\nvstb stb 0 0\nvva va 0 0.9\n"
-    append d [bench::pulse vwe we 0 $vdd 10 1000]
+    append d [bench::pulse vwe we 0 $vdd 10 1000] "xwi we web vdd 0 inv\n"
     set i 0
     foreach v $levels {
         append d "vwl$i wl$i 0 pwl(0 [expr {$v-0.1}] 300n [expr {$v-0.1}] 300.1n $v)\n"
-        append d "xst$i wl$i we vs$i 0 store\n"
+        append d "xst$i wl$i we web vs$i 0 store\n"
         append d "xsl$i va vs$i vref vref p1 p1b p2 p2b preb clk stb vbp vbn vpre vdd 0 slice\n"
         incr i
     }
@@ -257,9 +257,9 @@ if {$o(-rerun) || ![file exists $wfile]} {
         if {$retry == 1} { append d ".option reltol=5e-5\n" }
         if {$retry == 2} { append d ".option reltol=5e-5 method=trap rshunt=1e12\n" }
         append d ".include $dut\n" [bench::supplies [array get S]] [bench::clocks [array get S]]
-        append d "vwe we 0 0\n"
+        append d "vwe we 0 0\nxwi we web vdd 0 inv\n"
         for {set i 0} {$i < 4} {incr i} {
-            append d "vs$i s$i 0 [lindex $a $i]\nvwl$i wl$i 0 $S(park_V)\nxst$i wl$i we m$i 0 store\n.ic v(m$i)=[lindex $b $i]\n"
+            append d "vs$i s$i 0 [lindex $a $i]\nvwl$i wl$i 0 $S(park_V)\nxst$i wl$i we web m$i 0 store\n.ic v(m$i)=[lindex $b $i]\n"
         }
         append d "xd s0 s1 s2 s3 m0 m1 m2 m3 out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd 0 word_l1\n"
         append d ".control\nset noaskquit\ntran 0.1n [format %.2f [dict get $ph end]]n\n"

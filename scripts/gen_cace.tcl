@@ -274,6 +274,8 @@ foreach {n} {vp1b vp2b vpreb} i {4 5 6} {
 }
 append b [src vsource.sym vva 300 -350 va 0 0.9]
 append b [src vsource.sym vwe 400 -350 we 0 "pwl(0 0 10n 0 10.5n CACE{vdd} 1000n CACE{vdd} 1000.5n 0)"]
+# web for the storage dummies: the word's own inverter cell
+append b [inst inv.sym 700 -350 "name=xwi" [dict create a we y web vss 0]]
 set i 0
 foreach v {0.3 0.9 1.5} {
     set x [expr {-200+600*$i}]

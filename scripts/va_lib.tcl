@@ -17,7 +17,7 @@ namespace eval va {
 proc va::base {clabel} { string map {. _ - m} $clabel }
 
 # --- raw rows of absdiff_transfer ------------------------------------------------
-# Every deck <base>_<i>[_retry_...].cir in dir carries its operands in
+# Every deck <base>_<i>[_retry_<s>[_<k>]_<a>_<b>].cir in dir carries its operands in
 # "compose pa/pb values ... 0" (trailing spare value) and echoes "s k o0 o1 iavg"
 # into <same>.res. Returns a list of {va vb dout} with dout = o1 - o0 (the bench's
 # own definition); a later retry deck overrides a failed row of the same pair.
@@ -27,7 +27,7 @@ proc va::absdiff_rows {dir clabel} {
     set out [dict create]
     # main decks first, then retries, then trap retries
     set ordered {}
-    foreach pat [list "^${base}_\\d+\\.cir\$" "^${base}_\\d+_retry_\[^_\]+_\[^_\]+_\[^_\]+\\.cir\$" "_trap\\.cir\$"] {
+    foreach pat [list "^${base}_\\d+\\.cir\$" "^${base}_\\d+_retry_(?:\[^_\]+_)\{2,3\}\[^_\]+\\.cir\$" "_trap\\.cir\$"] {
         foreach f $files { if {[regexp $pat [file tail $f]] && $f ni $ordered} { lappend ordered $f } }
     }
     foreach cir $ordered {

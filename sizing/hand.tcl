@@ -409,12 +409,18 @@ proc qinj {W L V c t} {
     set cov [expr {$::Cov*$W*1e-6}]
     expr {0.5*$qchan + $cov*($V+$vt) + 0.5*$cov*(3.3-$V-$vt)}
 }
-# worst-value pedestal charge (max over 0.3/0.9/1.5 V), worst and best corner
-proc qrange {W L} {
+# worst-value pedestal charge (max over 0.3/0.9/1.5 V), worst and best corner;
+# with Wd > 0 a dummy of width Wd (d = s = vs, gate on the inverted enable)
+# takes back what a switch of width 2 Wd injects
+proc qrange {W L {Wd 0}} {
     set qmax 0; set qmin 1e9
     foreach c $::CORNERS { foreach t $::TEMPS {
         set qw 0
-        foreach V {0.3 0.9 1.5} { set qw [expr {max($qw, [qinj $W $L $V $c $t])}] }
+        foreach V {0.3 0.9 1.5} {
+            set q [qinj $W $L $V $c $t]
+            if {$Wd > 0} { set q [expr {$q - [qinj [expr {2*$Wd}] $L $V $c $t]}] }
+            set qw [expr {max($qw, $q)}]
+        }
         set qmax [expr {max($qmax,$qw)}]; set qmin [expr {min($qmin,$qw)}]
     }}
     list $qmax $qmin
@@ -455,12 +461,24 @@ size store_side_um $sside um "Cs side: Cs >= Cg_fb (1-k)/k, k = $kboot (follower
 size store_c_F $Cs_real F "Cs"
 size sw_w_um $Wsw um "storage switch W: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)"
 size sw_l_um $Lsw um "storage switch L (minimum: fastest write into C_hold)"
+# dummy: half the switch's channel charge goes to the storage node when we
+# falls; a half-width device on vs (d = s) turned on by the inverted enable
+# takes it back, and its two overlaps match the switch's one. A pedestal left
+# uncompensated is a stored-minus-search offset of ~2-3 mV per element that
+# the preset benches never see (the write-and-read test, docs/design.md).
+# on the 10 nm W grid: the generator centres the device, so its half-widths sit on 5 nm
+set Wdum [format %.2f [expr {round($Wsw/2.0/0.01)*0.01}]]
+size sw_dummy_w_um $Wdum um "storage dummy W = switch W / 2 on the 10 nm grid (L as the switch), gate on the inverted write enable"
 size park_V 0.9 V "write line level during hold"
 set ped [expr {$qmax/$Chold*1e3}]
 set ped4 [expr {$qmin4/$Chold*1e3}]
 set dleak [expr {$ileak*1e-3/$Chold*1e3}]
-check "droop: worst pedestal + 1 ms leakage at 85 C (mV)" [expr {$ped+$dleak}] <= $lim mV "all corners, 0.3/0.9/1.5 V"
-check "4x switch: smallest worst-value pedestal over corners (mV)" $ped4 >= [expr {1.2*$lim}] mV "planted fault caught at every corner"
+lassign [qrange $Wsw $Lsw $Wdum] qmaxd -
+check "droop: worst residual pedestal beside the dummy + 1 ms leakage at 85 C (mV)" [expr {abs($qmaxd)/$Chold*1e3+$dleak}] <= [expr {0.2*$lim}] mV "all corners, 0.3/0.9/1.5 V"
+check "uncompensated pedestal (dummy off) + 1 ms leakage (mV)" [expr {$ped+$dleak}] <= $lim mV "W window: the row holds even if the dummy's edge came late"
+lassign [qrange [expr {4*$Wsw}] $Lsw $Wdum] - qmin4d
+set ped4d [expr {$qmin4d/$Chold*1e3}]
+check "4x switch beside the W/2 dummy: smallest residual over corners (mV)" $ped4d >= $lim mV "planted fault caught at every corner (3/4 of the wide switch's charge is left)"
 set Tref [expr {min(1e-3, ($lim - $ped)*1e-3*$Chold/$ileak)}]
 size refresh_period_s $Tref s "refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms"
 note "store" "leakage at 85 C ff with park 0.9 V: [fmt $ileak] A -> [fmt $dleak] mV/ms; subthreshold slope [fmt [expr {$Ss*1e3}]] mV/dec"

@@ -32,6 +32,7 @@ set size(store_side_um) 23.5 ;# um, Cs side: Cs >= Cg_fb (1-k)/k, k = 0.3 (follo
 set size(store_c_F) 8.321e-13 ;# F, Cs
 set size(sw_w_um) 1.15 ;# um, storage switch W: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner)
 set size(sw_l_um) 0.45 ;# um, storage switch L (minimum: fastest write into C_hold)
+set size(sw_dummy_w_um) 0.57 ;# um, storage dummy W = switch W / 2 on the 10 nm grid (L as the switch), gate on the inverted write enable
 set size(park_V) 0.9 ;# V, write line level during hold
 set size(refresh_period_s) 0.001 ;# s, refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms
 set size(wta_ik_A) 2e-06 ;# A, word current near a tie (tail / 8)

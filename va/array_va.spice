@@ -14,10 +14,10 @@ Nw va0 va1 va2 va3 vs0 vs1 vs2 vs3 out vref p1 p1b p2 p2b preb clk stb rst vbp v
 .ends word_l1
 
 .subckt word s0 s1 s2 s3 wl0 wl1 wl2 wl3 we d vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd vss
-xxm0 wl0 we m0 vss store
-xxm1 wl1 we m1 vss store
-xxm2 wl2 we m2 vss store
-xxm3 wl3 we m3 vss store
+xxm0 wl0 we web m0 vss store
+xxm1 wl1 we web m1 vss store
+xxm2 wl2 we web m2 vss store
+xxm3 wl3 we web m3 vss store
 xxl s0 s1 s2 s3 m0 m1 m2 m3 d vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd vss word_l1
 .ends word
 

@@ -72,9 +72,11 @@ cell ota {vg in vr in out out vbn in vcn in vcp in vdd io vss io} {
 }
 # storage element: the value sits on vs (Cs plus the follower gate of the
 # slice) behind one switch from the column write line wl; the same switch
-# is the refresh path. Cs bottom to vss.
-cell store {wl io we in vs io vss io} {
+# is the refresh path. Cs bottom to vss. A half-width dummy on vs, on while
+# the switch is off (web), takes back the switch's injected charge.
+cell store {wl io we in web in vs io vss io} {
     xsw nmos {d wl g we s vs b vss} {w $size(sw_w_um) l $size(sw_l_um)}
+    xsd nmos {d vs g web s vs b vss} {w $size(sw_dummy_w_um) l $size(sw_l_um)}
     xcs cap  {top vs bot vss} {w $size(store_side_um) l $size(store_side_um)}
 }
 # C1 (t1/b1) and C2 (t2/b2) as drawn (layout/c12.tcl): two unit caps each in
@@ -177,12 +179,14 @@ cell wta_tail {vs io vbp in vdd io} {
 # one word: four stored elements (store) feeding the word's charge-summed L1
 # (word_l1); its output d (Vref + L1) drives the word's WTA cell in wta8.
 # Search lines s0..s3 and write lines wl0..wl3 run through all words; we
-# (from the decoder) writes or refreshes this word's four values.
+# (from the decoder) writes or refreshes this word's four values; one
+# inverter makes web for the four storage dummies.
 cell word {s0 in s1 in s2 in s3 in wl0 io wl1 io wl2 io wl3 io we in d out vref io p1 in p1b in p2 in p2b in preb in clk in stb in rst in vbp in vpre in vbn in vcn in vcp in vdd io vss io} {
-    xm0 store {wl wl0 we we vs m0 vss vss} {}
-    xm1 store {wl wl1 we we vs m1 vss vss} {}
-    xm2 store {wl wl2 we we vs m2 vss vss} {}
-    xm3 store {wl wl3 we we vs m3 vss vss} {}
+    xwi inv {a we y web vdd vdd vss vss} {}
+    xm0 store {wl wl0 we we web web vs m0 vss vss} {}
+    xm1 store {wl wl1 we we web web vs m1 vss vss} {}
+    xm2 store {wl wl2 we we web web vs m2 vss vss} {}
+    xm3 store {wl wl3 we we web web vs m3 vss vss} {}
     xl word_l1 {va0 s0 va1 s1 va2 s2 va3 s3 vs0 m0 vs1 m1 vs2 m2 vs3 m3 out d vref vref p1 p1 p1b p1b p2 p2 p2b p2b preb preb clk clk stb stb rst rst vbp vbp vpre vpre vbn vbn vcn vcn vcp vcp vdd vdd vss vss} {}
 }
 # the WTA of the array: eight wta cells (one PMOS, three NMOS each) on the

@@ -24,6 +24,14 @@ test rows-retry {absdiff rows: operands from the deck, a failed row replaced by 
     wr $d/mos_tt_cap_typ_2_0.res "0 0 1.2 9 1e-5\n"
     lsort [lmap r [va::absdiff_rows $d mos_tt.cap_typ.27] { format "%.1f %.1f %.3f" {*}$r }]
 } -result {{0.3 1.5 1.200} {0.9 0.9 0.005}}
+test rows-retry-k {absdiff rows: a retry deck named with the point index (runner since 2ac146c) is read} -body {
+    set d $tmp/rowsk; file mkdir $d
+    wr $d/mos_tt_cap_typ_27_0.cir "x\ncompose pa values 0.3 0.9 0\ncompose pb values 1.5 0.9 0\n"
+    wr $d/mos_tt_cap_typ_27_0.res "0 0 1.2 2.4 1e-5\n0 1  1.2 1e-5\n"
+    wr $d/mos_tt_cap_typ_27_0_retry_0_1_0p9_0p9.cir "x\ncompose pa values 0.9 0\ncompose pb values 0.9 0\n"
+    wr $d/mos_tt_cap_typ_27_0_retry_0_1_0p9_0p9.res "0 0 1.2 1.205 1e-5\n"
+    lsort [lmap r [va::absdiff_rows $d mos_tt.cap_typ.27] { format "%.1f %.1f %.3f" {*}$r }]
+} -result {{0.3 1.5 1.200} {0.9 0.9 0.005}}
 test rows-missing {no rows: an error naming the corner} -body {
     va::absdiff_rows $tmp/none mos_ss.cap_wcs.85
 } -returnCodes error -match glob -result {no absdiff rows for mos_ss.cap_wcs.85*}
@@ -50,7 +58,7 @@ test lsq-exact {least squares recovers the coefficients of noiseless data} -body
 test pins {wrappers have the pins of the xschem cells, in order} -body { va::check_pins } -result {}
 test pins-fault {a wrapper with two pins swapped is caught} -body {
     set t [rd $root/va/cells_va.spice]
-    regsub {\.subckt store wl we vs vss} $t {.subckt store we wl vs vss} t
+    regsub {\.subckt store wl we web vs vss} $t {.subckt store we wl web vs vss} t
     wr $tmp/w.spice $t
     va::check_pins $tmp/w.spice
 } -match glob -result {{store: wrapper pins*}}

@@ -99,6 +99,11 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     }
     if {$form eq "op"} {
         foreach k {0 1 2 3} { append d "vs$k s$k 0 $park\n" }
+        # op form only (an initial guess, never a measured deck): op ignores .ic, and
+        # a floating storage node beside its dummy (d = s on the node) leaves gmin
+        # and source stepping without a solution; 1 GOhm to the park level holds it
+        append d "vpark vpark 0 $park\n"
+        for {set w 0} {$w < 8} {incr w} { foreach k {0 1 2 3} { append d "rop$w$k xa.xxw$w.m$k vpark 1e9\n" } }
         set p [bench::phases $Sl]
         append d "vrst rst 0 $V\nvwrst wrst 0 $V\nvpreb preb 0 $V\nvp1 p1 0 $V\nvp1b p1b 0 0\nvclk clk 0 0\nvstb stb 0 0\nvp2 p2 0 0\nvp2b p2b 0 $V\n"
         append d "xa s0 s1 s2 s3 wl0 wl1 wl2 wl3 a0 a1 a2 wen win0 win1 win2 win3 win4 win5 win6 win7 y0 y1 y2 valid vref p1 p1b p2 p2b preb clk stb rst wrst vbp vpre vbn vcn vcp vdd 0 array8x4\n"

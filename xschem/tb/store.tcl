@@ -11,11 +11,13 @@ proc tb::store_deck {Sl c dut resfile} {
     # search phases idle: followers biased, switches open
     append d "vp1 p1 0 0\nvp1b p1b 0 $V\nvp2 p2 0 0\nvp2b p2b 0 $V\nvpreb preb 0 $V\nvclk clk 0 0\nvstb stb 0 0\nvva va 0 0.9\n"
     append d [bench::pulse vwe we 0 $V 10 1000]
+    # web for the storage dummies from the word's own inverter cell
+    append d "xwi we web vdd 0 inv\n"
     set i 0
     foreach v {0.3 0.9 1.5} {
         # the write line carries the value, then returns to the park level
         append d "vwl$i wl$i 0 pwl(0 $v 1020n $v 1030n $S(park_V))\n"
-        append d "xst$i wl$i we vs$i 0 store\n"
+        append d "xst$i wl$i we web vs$i 0 store\n"
         append d "xsl$i va vs$i vref vref p1 p1b p2 p2b preb clk stb vbp vbn vpre vdd 0 slice\n"
         incr i
     }

@@ -8,8 +8,13 @@ docs/sizing.md, generated from measured device data; none is typed here.
   sized for matching) plus Cs on cap_cmim, behind one sg13_hv_nmos switch from the column
   write line. During hold the write line is parked at 0.9 V, so the switch sees Vgs <= -0.3 V
   and the far side never falls to 0 V (leakage ~10 fA at 85 C, ff). The droop row is then the
-  charge-injection pedestal; the switch (minimum L, W chosen) puts the worst pedestal at ~0.5 x
-  the limit and a fourfold-wide switch above 1.2 x the limit at every corner (brief's fault).
+  charge-injection pedestal. The switch (minimum L, W chosen) keeps the uncompensated
+  pedestal at ~0.5 x the limit, and a half-width dummy on the storage node (drain = source =
+  vs, gate on the inverted write enable `web`, one inverter per word) takes the injected
+  charge back: measured droop <= 0.15 mV at five corners (was 2.8-3.2 mV). The pedestal
+  mattered beyond the droop row: it is a stored-minus-search offset of ~-2.5 mV per element
+  that the preset array benches never see (write-and-read test below). A fourfold-wide switch
+  beside the same dummy still leaves 3/4 of its charge: 6.6-7.5 mV (brief's fault, caught).
 - **Cs against the follower's bootstrap.** Fb's gate floats during a search while Fa's is
   driven by the search line, and at the end of the sample phase both followers' sources are
   still settling (weak inversion, log tail, several mV). A share k = Cg_fb/(Cg_fb + Cs) of Fb's

@@ -21,32 +21,32 @@ m = (a+b)/2 - vmid. Least squares over the bench's operand grid (7x7 over the ra
 
 | parameter | mos_tt.cap_typ.27 | mos_ss.cap_wcs.85 | mos_ff.cap_bcs.-40 |
 |---|---|---|---|
-| off (offset, V) | 0.00517084 | 0.00969142 | 0.00309972 |
-| gain (x abs(d)) | 1.01759 | 0.970745 | 1.04208 |
-| k2 (x abs(d)^2, 1/V) | 0.0186303 | 0.0510845 | 0.0143652 |
-| k3 (x abs(d)^3, 1/V2) | -0.0165499 | -0.0281269 | -0.0121801 |
-| km (x m*abs(d), 1/V) | -0.0455335 | -0.0585421 | -0.0383591 |
-| kmm (x m^2, 1/V) | -0.00659964 | -0.00901199 | -0.00593985 |
-| kma (x d, asymmetry) | -7.90786e-06 | 4.45136e-06 | 4.08594e-05 |
-| residual, worst (mV in) | 0.8719 | 2.331 | 1.505 |
-| residual, rms (mV in) | 0.469 | 0.7613 | 0.5646 |
-| leave-one-out, worst (mV in) | 1.001 | 2.685 | 1.734 |
+| off (offset, V) | 0.00522722 | 0.00976649 | 0.00312235 |
+| gain (x abs(d)) | 1.02058 | 0.972962 | 1.04536 |
+| k2 (x abs(d)^2, 1/V) | 0.01882 | 0.0524228 | 0.0147636 |
+| k3 (x abs(d)^3, 1/V2) | -0.01674 | -0.0291589 | -0.0124075 |
+| km (x m*abs(d), 1/V) | -0.0456967 | -0.0587959 | -0.0382766 |
+| kmm (x m^2, 1/V) | -0.00661587 | -0.0090788 | -0.00591578 |
+| kma (x d, asymmetry) | -6.37731e-07 | -7.27013e-06 | -1.42086e-05 |
+| residual, worst (mV in) | 0.868 | 2.335 | 1.449 |
+| residual, rms (mV in) | 0.4759 | 0.7651 | 0.5703 |
+| leave-one-out, worst (mV in) | 1.041 | 2.69 | 1.651 |
 | points | 55 | 55 | 55 |
-| bench: straight-line gain | 1.021 | 0.9955 | 1.045 |
-| bench: straight-line offset (mV) | 4.617 | 6.633 | 2.425 |
-| bench: NL (% FS) | 0.7476 | 0.9843 | 0.581 |
+| bench: straight-line gain | 1.024 | 0.998 | 1.049 |
+| bench: straight-line offset (mV) | 4.68 | 6.709 | 2.441 |
+| bench: NL (% FS) | 0.7488 | 0.9835 | 0.586 |
 
 Source of each column: bench absdiff_transfer at that corner (rows in build/simfit/absdiff_transfer/schematic); the rows are
 checked against the bench's results file (same gain) before the fit.
 
 Validity limit vmax = 1.9 V: sweep of one operand from range_hi = 1.5 V up (other at 0.3 V),
 same bench deck, mos_tt.cap_typ.27; an operand is inside while |transistor - model| <= NL limit
-1.0 % x gain x FS = 12.25 mV. The model clips operands softly above vmax
+1.0 % x gain x FS = 12.29 mV. The model clips operands softly above vmax
 (knee 5 x vclip_w above it), so the output stops growing there (no flag pin on the cell).
 
 | operand (V) | 1.5 | 1.55 | 1.6 | 1.65 | 1.7 | 1.75 | 1.8 | 1.85 | 1.9 | 1.95 | 2.0 | 2.05 | 2.1 | 2.15 | 2.2 | 2.25 | 2.3 | 2.35 | 2.4 | 2.45 | 2.5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| worst error vs fitted model (mV out) | 0.50 | 1.16 | 1.85 | 2.51 | 2.92 | 2.80 | 1.67 | 1.09 | 6.52 | 14.88 | 27.75 | 45.77 | 68.90 | 97.21 | 129.16 | 163.50 | 199.10 | 235.48 | 272.11 | 309.06 | 346.36 |
+| worst error vs fitted model (mV out) | 0.53 | 1.20 | 1.74 | 2.52 | 2.89 | 2.67 | 1.22 | 1.72 | 7.11 | 15.73 | 29.02 | 47.65 | 71.34 | 99.74 | 132.13 | 166.74 | 202.67 | 239.22 | 276.15 | 313.44 | 351.20 |
 
 Not reproduced: the waveform inside a phase (sampling and integration are first-order smooth
 switches, tau_s = t_sample/20, tau_i = t_int/20, so the end value is settled), the comparator below
@@ -61,11 +61,11 @@ linear in the level: g = g0 + g1*V, V clamped to the deck's levels (vlo..vhi).
 
 | level (V) | C (fF) | tau (ns) |
 |---|---|---|
-| 0.3 | 322.3 | 2.64 |
-| 0.9 | 327.1 | 3.38 |
-| 1.5 | 266.7 | 5.33 |
+| 0.3 | 1080.3 | 1.63 |
+| 0.9 | 1098.5 | 2.07 |
+| 1.5 | 1057.7 | 3.07 |
 
-c_hold = 3.05344e-13 F, g0 = 0.000131497 S, g1 = -4.86081e-05 S/V; worst conductance residual 2.9 %.
+c_hold = 1.07883e-12 F, g0 = 0.000745391 S, g1 = -0.000259725 S/V; worst conductance residual 1.7 %.
 
 Pedestal ped = p0 + p1*V (h - v written, h 10 ns after we falls) and droop rate r = r0 + r1*V
 ((e - h)/(te - th), V/s) from the store_droop rows (values 0.3, 0.9, 1.5 V), per corner. The rate
@@ -75,11 +75,11 @@ Residuals: worst |row - line| in mV (pedestal; droop over the 1 ms hold).
 
 | corner | p0 (mV) | p1 (mV/V) | ped. residual (mV) | r0 (mV/ms) | r1 (mV/ms/V) | droop residual (mV) | bench droop_mV |
 |---|---|---|---|---|---|---|---|
-| mos_tt.cap_typ.-40 | -3.1232 | 1.0717 | 0.0087 | -0.1002 | 0.0392 | 0.0030 | 2.893 |
-| mos_tt.cap_typ.27 | -3.1507 | 1.0908 | 0.0110 | -0.1150 | 0.0367 | 0.0000 | 2.933 |
-| mos_tt.cap_typ.85 | -3.1669 | 1.0958 | 0.0137 | -0.1430 | 0.0467 | 0.0060 | 2.971 |
-| mos_ss.cap_wcs.85 | -3.0233 | 1.0600 | 0.0133 | -0.1371 | 0.0442 | 0.0017 | 2.835 |
-| mos_ff.cap_bcs.-40 | -3.2756 | 1.1125 | 0.0063 | -0.1035 | 0.0283 | 0.0020 | 3.039 |
+| mos_tt.cap_typ.-40 | 0.0999 | -0.0992 | 0.0177 | -0.0022 | -0.0050 | 0.0007 | 0.075 |
+| mos_tt.cap_typ.27 | 0.0491 | -0.0642 | 0.0143 | -0.0086 | -0.0008 | 0.0003 | 0.050 |
+| mos_tt.cap_typ.85 | 0.0218 | -0.0450 | 0.0113 | -0.0128 | -0.0050 | 0.0007 | 0.060 |
+| mos_ss.cap_wcs.85 | 0.0021 | -0.0308 | 0.0083 | -0.0142 | -0.0042 | 0.0010 | 0.060 |
+| mos_ff.cap_bcs.-40 | 0.1547 | -0.1367 | 0.0207 | -0.0046 | 0.0025 | 0.0017 | 0.121 |
 
 Not reproduced: pedestal dependence on the we edge rate and on wl during the edge, leakage between
 the table temperatures (linear interpolation of an exponential), the switch's Vth (the on-conductance
@@ -99,19 +99,19 @@ The ceiling umax is the largest output of the decks (the beyond-range points), k
 
 | parameter | value |
 |---|---|
-| km_wd_off | 0.0164211 |
-| km_wd_gain | 0.955498 |
-| km_wd_k2 | -0.136075 |
-| km_wd_k3 | 0.0899353 |
-| km_wd_km | -0.0425189 |
-| km_wd_kmm | -0.00814942 |
-| km_wd_kma | -0.00884494 |
-| km_wd_kb0 (V) | 0.005984 |
-| km_wd_kb1 | -0.004784 |
-| km_wd_umax (V) | 1.7036 |
-| residual in range, worst / rms (mV in, /gain) | 12.19 / 3.19 |
-| leave-one-out, worst (mV in) | 14.61 |
-| beyond the range (8 points, L1 > 1.2 V), worst with the ceiling (mV in) | 115.8 |
+| km_wd_off | 0.00940575 |
+| km_wd_gain | 0.949554 |
+| km_wd_k2 | -0.0764833 |
+| km_wd_k3 | 0.0341567 |
+| km_wd_km | -0.0350823 |
+| km_wd_kmm | -0.00687189 |
+| km_wd_kma | -0.00373286 |
+| km_wd_kb0 (V) | 0.00142 |
+| km_wd_kb1 | -0.001248 |
+| km_wd_umax (V) | 1.70354 |
+| residual in range, worst / rms (mV in, /gain) | 11.06 / 2.58 |
+| leave-one-out, worst (mV in) | 13.22 |
+| beyond the range (8 points, L1 > 1.2 V), worst with the ceiling (mV in) | 106.7 |
 
 Not reproduced: the array's coupling between words (the eight words share the bias diodes vbp/vbn and the
 search lines; the cross-view check, docs/measurement-note.md, measures what this leaves), the transistor word's
@@ -127,15 +127,15 @@ winner's win crosses VDD/2 (interpolated) per winner position and L1w; res = mea
 
 | winner position | L1w (V) | crossing margin (mV) | slope (V/mV) |
 |---|---|---|---|
-| 0 | 0.0 | 0.335 | 19.4 |
-| 0 | 0.6 | 0.323 | 22.3 |
-| 0 | 1.2 | 0.315 | 23.8 |
-| 7 | 0.0 | 0.335 | 19.4 |
-| 7 | 0.6 | 0.323 | 22.3 |
-| 7 | 1.2 | 0.315 | 23.8 |
+| 0 | 0.0 | 0.440 | 22.4 |
+| 0 | 0.6 | 0.435 | 22.1 |
+| 0 | 1.2 | 0.323 | 22.2 |
+| 7 | 0.0 | 0.440 | 22.4 |
+| 7 | 0.6 | 0.435 | 22.1 |
+| 7 | 1.2 | 0.323 | 22.2 |
 
-km_wta_res = 0.3243 mV (worst deviation of a crossing from it 0.010 mV), km_wta_wres = 0.9451 mV.
-Decision times at 20 mV (ns): 26.46, 26.16, 26.16, 31.42, 31.42, 26.46; km_wta_tau = 40.42 ns (model decision tau ln2 = 28.01 ns, worst deviation 3.41 ns).
+km_wta_res = 0.3994 mV (worst deviation of a crossing from it 0.076 mV), km_wta_wres = 0.9273 mV.
+Decision times at 20 mV (ns): 19.79, 19.53, 19.53, 24.98, 24.98, 19.79; km_wta_tau = 30.92 ns (model decision tau ln2 = 21.43 ns, worst deviation 3.55 ns).
 
 Not reproduced: the resolution's and decision time's dependence on the input level and margin (one value each),
 a tie between identical inputs (the model gives no winner; so does the transistor array in allequal_01),

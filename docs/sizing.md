@@ -37,6 +37,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | store_c_F | 8.321e-13 | F | Cs |
 | sw_w_um | 1.15 | um | storage switch W: centres the pedestal between 0.7 limit (worst) and 1.3 limit (4x W, best corner) |
 | sw_l_um | 0.45 | um | storage switch L (minimum: fastest write into C_hold) |
+| sw_dummy_w_um | 0.57 | um | storage dummy W = switch W / 2 on the 10 nm grid (L as the switch), gate on the inverted write enable |
 | park_V | 0.9 | V | write line level during hold |
 | refresh_period_s | 0.001 | s | refresh: (limit - pedestal) * C_hold / I_leak, capped at 1 ms |
 | wta_ik_A | 2e-06 | A | word current near a tie (tail / 8) |
@@ -101,13 +102,14 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | NL share of the OTA (telescopic, % FS) | 0.01776 | <= 0.25 | 0.2322 | yes | A0 variation over the output swing |
 | telescopic output floor: Vref - Vth + 2 Vdsat below Vref (V) | 0.08349 | >= 0 | 0.08349 | yes | output never goes below Vref |
 | follower settle: sample phase / tau_f | 4.82 | >= 3 | 1.82 | yes | p1 residual nUt*exp(-T/tau) common to fa, fb |
-| droop: worst pedestal + 1 ms leakage at 85 C (mV) | 2.461 | <= 5 | 2.539 | yes | all corners, 0.3/0.9/1.5 V |
-| 4x switch: smallest worst-value pedestal over corners (mV) | 9.372 | >= 6 | 3.372 | yes | planted fault caught at every corner |
+| droop: worst residual pedestal beside the dummy + 1 ms leakage at 85 C (mV) | 0.02799 | <= 1 | 0.972 | yes | all corners, 0.3/0.9/1.5 V |
+| uncompensated pedestal (dummy off) + 1 ms leakage (mV) | 2.461 | <= 5 | 2.539 | yes | W window: the row holds even if the dummy's edge came late |
+| 4x switch beside the W/2 dummy: smallest residual over corners (mV) | 7.05 | >= 5 | 2.05 | yes | planted fault caught at every corner (3/4 of the wide switch's charge is left) |
 | WTA yield at 20 mV, 8 words all at the margin (%) | 99.15 | >= 95 | 4.154 | yes | spec 95 %, sized for 99 % |
 | search time sample + integrate + WTA (ns) | 185 | <= 200 | 15 | yes | decision row |
 | supply current per word, mid-range operands (uA) | 48.3 | <= 50 | 1.696 | yes | OTA + 8 followers + WTA + comparators + precharge |
 | supply current per word, all operands at the range bottom (uA) | 61.39 | <= 50 | -11.39 | AT RISK | precharge from F(range_lo) to Vpre: the open item of the current row |
-| array area estimate (mm2) | 0.07602 | <= 0.065 | -0.01102 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
+| array area estimate (mm2) | 0.07621 | <= 0.065 | -0.01121 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1095 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.219 mV rms
@@ -121,4 +123,4 @@ Notes:
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.006649 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: tail line vs ~ winner's input + Vsg(MP1): the tail keeps ~0.3 V up to a winner L1 of ~1.2 V at 3.3 V; larger winners run the tail into triode (slower, same ranking)
 - current: per word: OTA 7, followers 10, WTA 2.289, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
-- area: element 2120 um2 (devices 1767, caps 1667), word overhead 1023 um2
+- area: element 2126 um2 (devices 1772, caps 1667), word overhead 1023 um2
