@@ -18,8 +18,11 @@ decoder and switches, held, refreshed); CI (`array-test`) runs the WTA at 3 corn
 one pattern through the whole array at typical. With Cs sized against the follower's bootstrap
 (docs/design.md) 39 of 43 patterns pick the right winner and address at typical, decision
 154.7-196.8 ns; open: the three all-equal patterns give no winner, near20_07 (winner L1 1.03 V)
-does not settle, at ss/wcs/85 near20all_02 (operands near 1.5 V) gives no winner, and the
-write-and-read test still picks wrong winners in two near-tie patterns. Failing row: the word
+does not settle, at ss/wcs/85 near20all_02 (operands near 1.5 V) gives no winner. The store
+now has a half-width dummy on its storage node (gate on the inverted write enable, one
+inverter per word) that cancels the write pedestal (droop 0.05-0.12 mV at tt / ss 85 / ff -40,
+was 2.7-3.3 mV): in the write-and-read test near20all_03 is now right; near20_01 (every
+element of the runner-up within 9 mV of the search vector) still reads a tie. Failing row: the word
 current (word_current: 56 / 48.6 / 66.9 uA at tt / ss 85 / ff -40 against 50; the precharge).
 Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12`, `slice`, `wta`, `wta_tail` and `wta8`
@@ -36,7 +39,8 @@ array8x4) fitted from the benches; `make views` / `make views-ci` run the same p
 both views (the transistor view is the schematic array: the extracted array does not exist
 yet). The check FAILS (L1 disagreement up to 16 mV on the CI pair, 50 mV over 40 patterns,
 against 5; measured before the Cs change of the stored operand) and is not in `make test`;
-speed ratio ~1300x.
+speed ratio ~1300x. The parameters were refitted (`make fit`) after the Cs change and the
+storage dummy: `va-check-ci` (absdiff and store, in `make test`) had gone stale and failed.
 Issue 7: LEF done for the laid-out cells; `make datasheet` ends with `datasheet-doc`, which
 writes docs/datasheet.md from the results files (every spec row: min / typ / max over the
 corners run, MC, extracted beside schematic; "not measured" where a view or run is missing).

@@ -144,34 +144,38 @@ follower's gain is lower (body effect, well at VDD; a static compression of ~10 
 1.2 and 1.5 V at ss/85 C that neither a longer sample nor a longer integrate phase removes),
 so a 20 mV L1 margin reads as 4.6 mV.
 
-## Write-and-read test (array_write): fails (open, issue 4)
+## Write-and-read test (array_write): one near tie open (issue 4)
 Written through the decoder and switches, held, refreshed, then searched. Each write slot is
-now a search's sample phase (precharge, the followers settle with the switch on, wen falls
-when a search's p1 would end, 78.5 ns per word), so the written follower stands where it
-stands at the end of every sample phase. A probe of the storage nodes found a bench bug that
-had spoiled every earlier run: the write waveforms were PWL sources with r=0, which ngspice
-repeats from t = 0 after the last point, so during the last refresh slot the address went
-back to 000 and word 0 took word 7's vector (fixed: no repeat). After the fix (Cs 23.5 um, tt)
-the values after writing sit 2.1-3.6 mV below the written ones (the switch's pedestal, as the
-droop bench predicts) and the outputs come within ~15 mV of the preset run, but two near-tie
-patterns still pick a wrong or double winner: near20all_03 picks word 3 (460.5 mV against word
-7's 463.6), near20_01 reads words 4 and 5 equal (17.3 / 17.4 mV; preset 34.8 / 22.7). Not
-diagnosed yet. The pedestal alone is a systematic stored-minus-search offset of ~-2.5 mV per
-element that the preset benches do not have; the droop row's planted fault (a fourfold switch
-must fail the droop limit) forces a pedestal of >= ~1.5 mV, so the candidate is a half-size
-dummy switch on the storage node clocked by the inverted write enable (compensates the
-pedestal while the widened main switch still fails the row).
+a search's sample phase (precharge, the followers settle with the switch on, wen falls when a
+search's p1 would end, 78.5 ns per word), so the written follower stands where it stands at
+the end of every sample phase. (An earlier bench bug, PWL sources with r=0 repeating from
+t = 0, sent word 7's vector into word 0 during the last refresh slot; fixed.)
+Without compensation the values after writing sat 2.1-3.6 mV below the written ones (the
+switch's pedestal), a stored-minus-search offset the preset benches never see, and
+near20all_03 picked word 3 (460.5 mV against word 7's 463.6). With the storage dummy
+(section "Storage") the pedestal is <= 0.15 mV and, at typical (schematic, bench
+array_write, 1397 s for two cases on two cores): near20all_03 right (word 7 at 459.0 mV, next
+464.0; address 7, 189.1 ns); near20_01 still reads words 4 and 5 equal (24.4 / 24.5 mV; 17.3 /
+17.4 before the dummy, 34.8 / 22.7 preset). near20_01's runner-up differs from the search
+vector by 8, 2, 9 and 1 mV per element: every element sits below the resolved difference, where
+the comparator's decision and the element's error near |dV| = 0 set the reading (section "near
+ties"), so the pedestal was not its cause. Open.
 
 ## Array at transistor level: what the simulator allows
 The array's operating point does not converge from scratch in ngspice 45 (gmin and source
 stepping fail after minutes; 32 bistable SR latches and 32 floating storage nodes): the bench
 finds it at gmin 1e-9 first and uses it as a nodeset. Away from typical it converges only
-from typical's solution (ff/bcs/-40 and ss/wcs/85 do).
+from typical's solution (ff/bcs/-40 and ss/wcs/85 do). With the storage dummies (d = s on
+the floating storage node) even gmin 1e-9 failed (stepping, then a transient op of > 14 min);
+the op form, an initial guess only, holds each storage node by 1 GOhm to the park level
+(op ignores .ic); it converges again in ~1.5 min. The measured decks keep their .ic values.
 A search costs ~0.7 s of one core per simulated ns (~2,400 PSP devices), ~4 min per pattern:
 CI runs one pattern at typical, `make array` all 43 at three corners.
 
 ## Layout status (issue 5)
-store, ota (guard ring, closed: flood-fill check), c12 (C1/C2 as two units each in an ABBA
+store (32.75 x 27.86 um with its dummy left of the switch; the dummy's metal3 link crosses
+the wl column: extracted, a wl step of 0.6 V moves the held value by ~0.36 mV, 0.25 mV
+before), ota (guard ring, closed: flood-fill check), c12 (C1/C2 as two units each in an ABBA
 row with a dummy ring; schematic and layout read the same unit and dummy sizes) and slice are
 DRC-clean on the kit's full deck and match their xschem cells in netgen. Two comparator
 devices (W 0.25 and 0.3 um) are below the generator's clean gate-contact width and are drawn
