@@ -58,8 +58,10 @@ sim: ## fallback runner: every cell bench over the full corner grid -> results/s
 sim-test: ## CI short form of the cell benches: 3 corners, spec check, planted faults
 	$(TCLSH) scripts/ci_sim.tcl -results results/ci -jobs $(JOBS)
 
+# the patterns CI runs through the transistor array (array-test) and both views (views-ci)
+ARRAY_CI_CASES ?= near20all_03
 array-test: ## CI short form of the WTA (3 corners, MC40) and the 8x4 array (1 pattern at tt), planted WTA fault
-	$(TCLSH) scripts/ci_array.tcl -results results/ci_array -jobs $(JOBS)
+	$(TCLSH) scripts/ci_array.tcl -results results/ci_array -jobs $(JOBS) -cases "$(ARRAY_CI_CASES)"
 
 array: ## every pattern of tests/cases through the 8x4 array at the three CI corners, WTA over the full grid -> results/sim
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
@@ -76,7 +78,7 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA 
 
 test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell benches + MC
 	@mkdir -p $(BUILD)
-	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test va-check-ci
+	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci
 
 datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo, WTA and array patterns, extracted re-simulation -> docs/datasheet.md
 	@$(MAKE) --no-print-directory sizing spec cace mc array pex-sim datasheet-doc
@@ -258,5 +260,5 @@ views: va ## every pattern of tests/cases through the behavioural and the transi
 
 # views-ci: -run 0, the transistor rows must be array-test's (run just before in make test);
 # without them the step fails instead of simulating ~8-14 min on 2 cores (CI budget 6 min).
-views-ci: va ## CI: the two array-test patterns through both views (transistor rows reused from array-test), planted faults
-	$(TCLSH) scripts/compare_views.tcl -points ci -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -run 0 -report $(BUILD)/views/report_ci.txt
+views-ci: va ## CI: the array-test patterns (ARRAY_CI_CASES) through both views (transistor rows reused from array-test), planted faults
+	$(TCLSH) scripts/compare_views.tcl -points "$(ARRAY_CI_CASES)" -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -run 0 -report $(BUILD)/views/report_ci.txt

@@ -20,11 +20,11 @@
 # Planted model faults (-fault, a list; default word gain x 1.1 and WTA resolution x 2) must
 # each make the check fail: the array comparison or the WTA resolution comparison below.
 #
-#   tclsh scripts/compare_views.tcl ?-points ci|all|"case ..."? ?-corner mos_tt.cap_typ.27?
+#   tclsh scripts/compare_views.tcl ?-points all|"case ..."? ?-corner mos_tt.cap_typ.27?
 #       ?-params va/params.inc? ?-jobs 2? ?-tol_mV 5? ?-fault {{km_wd_gain 1.1} {km_wta_res 2}}|{}?
 #       ?-reuse "build/sim ..."? ?-reuse_age 7200? ?-run 1? ?-work build/views? ?-report FILE?
-# -points ci: the two patterns of the CI array step (scripts/ci_array.tcl: near20all_03,
-#   exact_01); all: every case of tests/cases.
+# -points all: every case of tests/cases; or case names (CI: the Makefile's ARRAY_CI_CASES,
+#   the patterns the array-test step simulates).
 # -reuse DIR: transistor results of bench search_timing already in DIR/search_timing/schematic
 #   (the array-test step's work dir) are used instead of re-simulating a pattern only when
 #   that directory's DUT netlist equals the schematic netlist written now, its operating-point
@@ -42,7 +42,7 @@ source [file join $::root xschem tb array.tcl]
 source [file join $::root xschem tb word.tcl]
 source [file join $::root xschem tb wta.tcl]
 
-array set o [list -points ci -corner mos_tt.cap_typ.27 -params "" -jobs 2 -tol_mV 5 \
+array set o [list -points all -corner mos_tt.cap_typ.27 -params "" -jobs 2 -tol_mV 5 \
     -fault {{km_wd_gain 1.1} {km_wta_res 2}} -reuse build/sim -reuse_age 7200 -work build/views -report "" -netlist schematic -run 1 -wta_tol_mV 0.125]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "compare_views: unknown option $k"; exit 2 }; set o($k) $v }
 set ::env(PDK) ihp-sg13g2
@@ -75,7 +75,6 @@ proc rep {l} { lappend ::REPORT $l; puts $l }
 set dirc [file join $::root tests cases]
 switch -- $o(-points) {
     all { set files [cases::list $dirc] }
-    ci { set files [lmap n {near20all_03 exact_01} { file join $dirc $n.case }] }
     default { set files [lmap n $o(-points) { file join $dirc $n.case }] }
 }
 set CS [dict create]

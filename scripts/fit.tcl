@@ -312,10 +312,13 @@ proc l1of {a b} { set s 0; foreach x $a y $b { set s [expr {$s + abs($x-$y)}] };
 set wall $wrows
 set wrows [lmap r $wall { if {[l1of [lindex $r 0] [lindex $r 1]] > $tb::word_fit_max + 1e-9} continue; set r }]
 set wbeyond [lmap r $wall { if {[l1of [lindex $r 0] [lindex $r 1]] <= $tb::word_fit_max + 1e-9} continue; set r }]
+# the word terms' clamp: the fitted range plus 25 % (beyond it the cubic in S would turn over)
+set wsmax [expr {1.25*$tb::word_fit_max}]
+dict set derived km_wd_smax [list $wsmax "xschem/tb/word.tcl word_fit_max x 1.25: clamp of the word terms' L1 sum"]
 proc kicked {b kb0 kb1 vmid} { lmap x $b { expr {$x + $kb0 + $kb1*($x - $vmid)} } }
 proc word_lsq {rows kb0 kb1 vmid} {
     set A {}; set ys {}
-    foreach r $rows { lassign $r a b y; lappend A [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid]; lappend ys $y }
+    foreach r $rows { lassign $r a b y; lappend A [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid $::wsmax]; lappend ys $y }
     va::lsq $A $ys
 }
 set best ""
@@ -347,7 +350,7 @@ set wloo 0
 for {set i 0} {$i < [llength $wrows]} {incr i} {
     lassign [word_lsq [lreplace $wrows $i $i] $kb0 $kb1 $vmid] ci
     lassign [lindex $wrows $i] a b y
-    set p 0; foreach x [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid] k $ci { set p [expr {$p + $x*$k}] }
+    set p 0; foreach x [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid $wsmax] k $ci { set p [expr {$p + $x*$k}] }
     set wloo [expr {max($wloo, abs($y - $p))}]
 }
 # ceiling: the largest output of the decks (the points beyond the range reach it)
@@ -519,7 +522,7 @@ foreach t $va::word_terms k $wcoef { lappend L "| km_wd_$t | [fmt $k] |" }
 lappend L "| km_wd_kb0 (V) | [fmt $kb0] |" "| km_wd_kb1 | [fmt $kb1] |" "| km_wd_umax (V) | [fmt $umax] |"
 lappend L [format "| residual in range, worst / rms (mV in, /gain) | %.2f / %.2f |" [expr {$wmx*1e3/$wg}] [expr {$wrms*1e3/$wg}]]
 lappend L [format "| leave-one-out, worst (mV in) | %.2f |" [expr {$wloo*1e3/$wg}]]
-set bo [lmap r $wbeyond { lassign $r a b y; set p 0; foreach x [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid] k $wcoef { set p [expr {$p + $x*$k}] }
+set bo [lmap r $wbeyond { lassign $r a b y; set p 0; foreach x [va::word_basis $a [kicked $b $kb0 $kb1 $vmid] $vmid $wsmax] k $wcoef { set p [expr {$p + $x*$k}] }
     set z [expr {($umax - $p)/0.01}]; set pc [expr {$z > 30 ? $p : $umax - 0.01*log(1+exp($z))}]; expr {abs($y - $pc)*1e3/$wg} }]
 lappend L [format "| beyond the range (%d points, L1 > %g V), worst with the ceiling (mV in) | %.1f |" [llength $wbeyond] $tb::word_fit_max [tcl::mathfunc::max {*}$bo]]
 lappend L "" "Not reproduced: the array's coupling between words (the eight words share the bias diodes vbp/vbn and the"

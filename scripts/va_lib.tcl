@@ -83,15 +83,19 @@ proc va::word_rows {dir clabel} {
     return [dict values $out]
 }
 # basis of the word fit: off, then the element terms of va::absdiff_basis summed over the
-# four elements (gain k2 k3 km kmm kma)
-namespace eval va { variable word_terms {off gain k2 k3 km kmm kma} }
-proc va::word_basis {a b vmid} {
+# four elements (gain k2 k3 km kmm kma), then the word's own terms in the sum S of the
+# elements' |d| (q2 q3): the word amplifier settles one output step of size ~S, so its
+# compression goes with the word's L1, not with each element's (one 0.45 V element and four
+# of 0.11 V compress alike). S is clamped at smax (beyond the fitted range the cubic turns).
+namespace eval va { variable word_terms {off gain k2 k3 km kmm kma q2 q3} }
+proc va::word_basis {a b vmid {smax 1e9}} {
     set s {0 0 0 0 0 0}
     foreach x $a y $b {
         set e [lrange [va::absdiff_basis $x $y $vmid] 1 end]
         set s [lmap u $s v $e { expr {$u + $v} }]
     }
-    linsert $s 0 1.0
+    set S [expr {min([lindex $s 0], $smax)}]
+    concat 1.0 $s [expr {$S*$S}] [expr {$S*$S*$S}]
 }
 # --- raw rows of store_droop ----------------------------------------------------
 # droop_<base>.cir measures h<i> and e<i> at two times; .res rows "v h e".

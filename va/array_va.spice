@@ -9,7 +9,7 @@
 .subckt word_l1 va0 va1 va2 va3 vs0 vs1 vs2 vs3 out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd vss
 Nw va0 va1 va2 va3 vs0 vs1 vs2 vs3 out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd vss km_word_m
 .model km_word_m km_word off={km_wd_off} gain={km_wd_gain} k2={km_wd_k2} k3={km_wd_k3} km={km_wd_km}
-+ kmm={km_wd_kmm} kma={km_wd_kma} kb0={km_wd_kb0} kb1={km_wd_kb1} vmid={km_ad_vmid} umax={km_wd_umax} uw={km_wd_uw}
++ kmm={km_wd_kmm} kma={km_wd_kma} kb0={km_wd_kb0} kb1={km_wd_kb1} q2={km_wd_q2} q3={km_wd_q3} smax={km_wd_smax} vmid={km_ad_vmid} umax={km_wd_umax} uw={km_wd_uw}
 + tau_s={km_ad_tau_s} tau_i={km_ad_tau_i} sw_th={km_sw_th} sw_s={km_sw_s}
 .ends word_l1
 

@@ -45,6 +45,9 @@ module km_word(va0, va1, va2, va3, vs0, vs1, vs2, vs3, out, vref, p1, p1b, p2, p
     parameter real vmid = 0.9;
     parameter real kb0 = 0;
     parameter real kb1 = 0;
+    parameter real q2 = 0;
+    parameter real q3 = 0;
+    parameter real smax = 1.5 from (0:inf);
     parameter real umax = 1.5;
     parameter real uw = 0.01 from (0:inf);
     parameter real eps = 1e-4 from (0:inf);
@@ -54,7 +57,7 @@ module km_word(va0, va1, va2, va3, vs0, vs1, vs2, vs3, out, vref, p1, p1b, p2, p
     parameter real sw_s = 0.05 from (0:inf);
     parameter real cn = 1e-13 from (0:inf);
 
-    real s1, s2, sr, u, y, go, gs, z;
+    real s1, s2, sr, u, y, go, gs, z, sa, sc;
 
     analog function real elem;   // one element's contribution
         input a, b0, gain, k2, k3, km, kmm, kma, vmid, eps, kb0, kb1;
@@ -65,6 +68,15 @@ module km_word(va0, va1, va2, va3, vs0, vs1, vs2, vs3, out, vref, p1, p1b, p2, p
             ad = d*d/sqrt(d*d + eps*eps);
             m = 0.5*(a + b) - vmid;
             elem = gain*ad + k2*ad*ad + k3*ad*ad*ad + km*m*ad + kmm*m*m + kma*d;
+        end
+    endfunction
+
+    analog function real absd;  // one element's |d| as elem sees it (kicked stored operand)
+        input a, b0, vmid, eps, kb0, kb1;
+        real a, b0, vmid, eps, kb0, kb1, d;
+        begin
+            d = a - (b0 + kb0 + kb1*(b0 - vmid));
+            absd = d*d/sqrt(d*d + eps*eps);
         end
     endfunction
 
@@ -87,6 +99,15 @@ module km_word(va0, va1, va2, va3, vs0, vs1, vs2, vs3, out, vref, p1, p1b, p2, p
                 + elem(V(sa2, vss), V(sb2, vss), gain, k2, k3, km, kmm, kma, vmid, eps, kb0, kb1)
                 + elem(V(sa3, vss), V(sb3, vss), gain, k2, k3, km, kmm, kma, vmid, eps, kb0, kb1);
         // smooth ceiling of the output stage
+        // word terms in the sum of |d| (the word amplifier's compression), sum clamped
+        // smoothly at smax
+        sa = absd(V(sa0, vss), V(sb0, vss), vmid, eps, kb0, kb1) + absd(V(sa1, vss), V(sb1, vss), vmid, eps, kb0, kb1)
+           + absd(V(sa2, vss), V(sb2, vss), vmid, eps, kb0, kb1) + absd(V(sa3, vss), V(sb3, vss), vmid, eps, kb0, kb1);
+        z = (sa - smax)/uw;
+        if (z > 30) sc = smax;
+        else if (z < -30) sc = sa;
+        else sc = sa - uw*ln(1 + exp(z));
+        u = u + q2*sc*sc + q3*sc*sc*sc;
         z = (umax - u)/uw;
         if (z > 30) y = u;
         else if (z < -30) y = umax;

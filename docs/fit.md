@@ -99,19 +99,21 @@ The ceiling umax is the largest output of the decks (the beyond-range points), k
 
 | parameter | value |
 |---|---|
-| km_wd_off | 0.00940575 |
-| km_wd_gain | 0.949554 |
-| km_wd_k2 | -0.0764833 |
-| km_wd_k3 | 0.0341567 |
-| km_wd_km | -0.0350823 |
-| km_wd_kmm | -0.00687189 |
-| km_wd_kma | -0.00373286 |
-| km_wd_kb0 (V) | 0.00142 |
-| km_wd_kb1 | -0.001248 |
+| km_wd_off | 0.00964904 |
+| km_wd_gain | 0.929326 |
+| km_wd_k2 | 0.0968787 |
+| km_wd_k3 | -0.0823322 |
+| km_wd_km | -0.0432758 |
+| km_wd_kmm | -0.00603563 |
+| km_wd_kma | -0.00400887 |
+| km_wd_q2 | 0.00682948 |
+| km_wd_q3 | -0.0290309 |
+| km_wd_kb0 (V) | 0.001344 |
+| km_wd_kb1 | -0.000592 |
 | km_wd_umax (V) | 1.70354 |
-| residual in range, worst / rms (mV in, /gain) | 11.06 / 2.58 |
-| leave-one-out, worst (mV in) | 13.22 |
-| beyond the range (8 points, L1 > 1.2 V), worst with the ceiling (mV in) | 106.7 |
+| residual in range, worst / rms (mV in, /gain) | 1.82 / 0.67 |
+| leave-one-out, worst (mV in) | 3.25 |
+| beyond the range (8 points, L1 > 1.2 V), worst with the ceiling (mV in) | 107.7 |
 
 Not reproduced: the array's coupling between words (the eight words share the bias diodes vbp/vbn and the
 search lines; the cross-view check, docs/measurement-note.md, measures what this leaves), the transistor word's
@@ -152,4 +154,5 @@ without delay, threshold km_sw_th.
 | km_ad_tau_i | 4.5e-09 | sizes.tcl t_int_s / 20 |
 | km_ad_vclip_w | 0.002 | sizes.tcl vdd_V / 1650 (2 mV): soft-clip width |
 | km_ad_vmid | 0.9 | spec.tcl (range_lo + range_hi) / 2 |
+| km_wd_smax | 1.5 | xschem/tb/word.tcl word_fit_max x 1.25: clamp of the word terms' L1 sum |
 | km_wd_uw | 0.01 | sizes.tcl vdd_V / 330 (10 mV): output ceiling knee width |
