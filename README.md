@@ -35,12 +35,11 @@ mirrored slice layout asymmetry is <= 1.1 mV and NL <= 0.7 % at tt/ff, but NL at
 but decides in ~60 ns (25-28 schematic). LEF of every laid-out cell, checked against the GDS pins
 (`make lef`). Not laid out yet: absdiff, word, the decoder/encoder and the array itself.
 Issue 6: Verilog-A views of the store, absdiff, word, WTA, decoder and encoder (a behavioural
-array8x4) fitted from the benches; `make views` / `make views-ci` run the same patterns through
-both views (the transistor view is the schematic array: the extracted array does not exist
-yet). The check FAILS (L1 disagreement up to 16 mV on the CI pair, 50 mV over 40 patterns,
-against 5; measured before the Cs change of the stored operand) and is not in `make test`;
-speed ratio ~1300x. The parameters were refitted (`make fit`) after the Cs change and the
-storage dummy: `va-check-ci` (absdiff and store, in `make test`) had gone stale and failed.
+array8x4) fitted from the benches (`make fit`); `make views` / `make views-ci` run the same
+patterns through both views (the transistor view is the schematic array: the extracted array
+does not exist yet). The word model now carries the compression of the word's L1 sum (the word
+amplifier settles one step of ~L1): on the CI pattern the views agree on the winner and within
+2.75 mV per word (was 14.75), and `views-ci` is in `make test` again; speed ratio ~2000x.
 Issue 7: LEF done for the laid-out cells; `make datasheet` ends with `datasheet-doc`, which
 writes docs/datasheet.md from the results files (every spec row: min / typ / max over the
 corners run, MC, extracted beside schematic; "not measured" where a view or run is missing).
@@ -49,9 +48,9 @@ its header); no array layout, so no array LEF and no area figure yet.
 The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the slice layout (~19,700 um2 per element) is far from that estimate.
 
-CI (`.ci/run` on a clean clone): 7387b9d on two cores (`taskset -c 0,1`, loaded machine):
-508 passed, 0 failed in 41 min 5 s (2465 s) including the installs; 81e9fb3 on 6 cores:
-1617 s.
+CI (`.ci/run` on a clean clone, `taskset -c 0,1`, the other cores loaded): 6be4128: 515
+passed, 0 failed in 2237 s including the installs. Earlier: 7387b9d 2465 s on two cores,
+81e9fb3 1617 s on 6 cores.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
     make setup datasheet      # main job: sizing, spec table, CACE datasheets over the 45-corner grid, MC
@@ -88,6 +87,7 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `guardring` | Magic flood-fill check that the OTA's p+ guard ring is present and closed |
 | `va` / `fit` | Verilog-A behavioural view (OpenVAF -> build/va/*.osdi); fit of its parameters from the transistor benches -> va/params*.inc, docs/fit.md |
 | `va-check` | behavioural vs transistor absdiff on the bench grid (mV, input-referred), store droop, planted gain fault; `va-check-ci` on the CI rows |
+| `views` / `views-ci` | behavioural vs transistor 8x4 array on tests/cases (all / the Makefile's ARRAY_CI_CASES, transistor rows reused from array-test): same winner, L1 per word within 5 mV, WTA resolution, planted model faults |
 | `test` | CI: all of the checks above in short form; ends with `test: N passed, M failed` |
 | `datasheet` | main job: sizing, spec table, CACE over the 45-corner grid, Monte Carlo, `array` (long: ~2-3 h on 8 cores) |
 

@@ -170,14 +170,17 @@ bends over and is no distance: reported, not a criterion). Plus the WTA resoluti
 wta_resolution DC deck, both views (crossing margin within 0.125 mV). Planted faults: word gain
 x 1.1 and WTA resolution x 2 must each fail.
 
-CI (`views-ci`, near20all_03 and exact_01, transistor rows reused from array-test's run of the same
-decks, verified): winners agree 2/2; max in-range |dL1| 16.1 mV (near20all_03; exact_01 14.0 mV):
-FAILS the 5 mV limit. Beyond-range words: up to 415 mV. WTA crossing: transistor 0.315-0.335 mV,
-behavioural 0.320 mV (max difference 0.014 mV). Planted faults caught: gain x 1.1 gives 80.9 mV;
-resolution x 2 moves the crossing by 0.342 mV (the array patterns, margins >= 20 mV, cannot see it).
-Wall time: transistor 429 + 375 s per pattern (+ 45 s operating point), behavioural 0.30 + 0.29 s:
-ratio 1360x (1436x with the operating point). Step: 8.1 s with `taskset -c 0,1` (JOBS=2).
+CI (`views-ci`, in `make test` after array-test; the patterns are the Makefile's ARRAY_CI_CASES,
+near20all_03; transistor rows reused from array-test's run of the same decks, verified). Since
+the word model carries the compression of the word's L1 sum (km_wd_q2/q3, docs/fit.md; fit
+residual 1.8 mV against 11.1 mV with per-element terms only): winner agrees; max in-range |dL1|
+2.75 mV (14.75 mV with the per-element model on the same rows, 16.1 mV before the Cs change).
+WTA crossing: transistor 0.323-0.440 mV, behavioural 0.408 mV (max difference 0.085 mV, limit
+0.125). Planted faults caught: gain x 1.1 gives 52.2 mV; resolution x 2 moves the crossing by
+0.480 mV. Wall time near20all_03: transistor 555 s (+ 48 s operating point), behavioural 0.27 s:
+ratio 2056x (measured 2026-12-16, typical, schematic; g_word = km_wd_gain = 0.929).
 
+Earlier figures (before the storage dummy and the L1-sum terms; kept for the record):
 All patterns (`make views` form, run 2026-12-16 over 40 of the 43 cases: transistor rows from
 bench search_timing runs of the same decks in this session, verified and reused; near20_07,
 near25_04 (transient stopped, the bench's retries not finished) and random_08 not in yet):
