@@ -40,6 +40,8 @@ patterns through both views (the transistor view is the schematic array: the ext
 does not exist yet). The word model now carries the compression of the word's L1 sum (the word
 amplifier settles one step of ~L1): on the CI pattern the views agree on the winner and within
 2.75 mV per word (was 14.75), and `views-ci` is in `make test` again; speed ratio ~2000x.
+On six more patterns the winners agree 6/6 but L1 differs by up to 33.5 mV where other words
+are beyond the range (word-to-word coupling in the transistor array): `make views` still fails.
 Issue 7: LEF done for the laid-out cells; `make datasheet` ends with `datasheet-doc`, which
 writes docs/datasheet.md from the results files (every spec row: min / typ / max over the
 corners run, MC, extracted beside schematic; "not measured" where a view or run is missing).

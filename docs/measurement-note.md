@@ -180,6 +180,17 @@ WTA crossing: transistor 0.323-0.440 mV, behavioural 0.408 mV (max difference 0.
 0.480 mV. Wall time near20all_03: transistor 555 s (+ 48 s operating point), behavioural 0.27 s:
 ratio 2056x (measured 2026-12-16, typical, schematic; g_word = km_wd_gain = 0.929).
 
+Six more patterns, same model, transistor array simulated fresh (2026-12-16, typical, schematic,
+1933 s on two cores; `compare_views.tcl -points "exact_01 near20_03 near25_02 random_01
+extreme_02 near20all_05"`): winners agree 6/6; in-range |dL1| up to 33.5 mV, so the check still
+FAILS off the CI pattern. Where every word sits near the same L1 the views agree (near20all_05:
+8.2 mV, near20all_03: 2.75 mV); where other words are beyond the range (their outputs at the
+array's ~1.5 V ceiling) the transistor words in range move: small distances read high (exact_01:
+the exact match 26.5 mV against 9.1 behavioural, the 20 mV word 37.0 against 24.5), large ones
+low (near25_02: the 1.095 V word 1068.8 against 1102.4). That is the word-to-word coupling the
+lone-word fit cannot see (next item: find its path in the transistor array; the earlier
+stiff-bias diagnostic covered the near-tie failures, not this).
+
 Earlier figures (before the storage dummy and the L1-sum terms; kept for the record):
 All patterns (`make views` form, run 2026-12-16 over 40 of the 43 cases: transistor rows from
 bench search_timing runs of the same decks in this session, verified and reused; near20_07,
