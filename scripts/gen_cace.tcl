@@ -345,12 +345,16 @@ while k < npt
   end
   alter va dc = a
   alter vs dc = b
-  * a point where ngspice gives up is retried once with reltol 5e-5 (as the fallback runner)
+  * a point where ngspice gives up is retried with reltol 5e-5, then with trap as well (as the
+  * fallback runner): one lost point makes the corner, and CACE the whole parameter, fail
   let ok = 0
   let tries = 0
-  while tries < 2
+  while tries < 3
     if tries eq 1
       option reltol=5e-5
+    end
+    if tries eq 2
+      option method=trap
     end
     tran 0.1n CACE{t_end}n
     let ok = vecmax(time) ge CACE[CACE{t_end}-0.4]e-9
@@ -360,7 +364,7 @@ while k < npt
     destroy all
     let tries = tries + 1
   end
-  option reltol=2e-4
+  option reltol=2e-4 method=gear
   meas tran o0 find v(out) at=CACE[CACE{t_rst}-0.5]n
   meas tran o1 find v(out) at=CACE[CACE{t_end}-0.3]n
   echo $&a $&b $&o0 $&o1 $&ok >> CACE{simpath}/CACE{filename}_CACE{N}.data
