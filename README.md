@@ -10,7 +10,11 @@ Status: milestone 1 done (hand analysis, fixed specification table, checker, CI)
 (storage element and differencing cell): xschem schematics, benches for droop, transfer
 (nonlinearity, asymmetry, range, cell current) and resolution, CACE datasheets (cace/*.yaml,
 generated from the spec table and sizes) with the ngspice fallback runner, 40-sample Monte
-Carlo and the planted faults in CI. Issue 4: search patterns (tests/cases), the word's L1
+Carlo and the planted faults in CI. Full 45-corner grid, schematic (2026-12-16, `make cace`
+and the fallback runner): NL <= 0.984 % FS (ss/wcs/85), asymmetry <= 0.384 mV, droop <= 0.121
+mV (CACE: 135 passed, 0 failed); resolved difference <= 10 mV (5 mV at 44 corners, 10 at
+ss/wcs/85: no margin at the 5 mV step). At 3.0 / 3.6 V (ss/wcs/85, CACE) NL fails: 13.7 % /
+1.01 % (docs/measurement-note.md). Issue 4: search patterns (tests/cases), the word's L1
 cell `word_l1`, the WTA (MP1 on a shared tail-fed source line; 5 mV resolved at the tested
 corners, MC40 100 % at 20 mV), the cells `word`, `dec3to8`, `enc8to3` and `array8x4`, and the
 array benches `search_timing` (stored values preset) and `array_write` (written through the
@@ -45,13 +49,16 @@ are beyond the range (word-to-word coupling in the transistor array): `make view
 Issue 7: LEF done for the laid-out cells; `make datasheet` ends with `datasheet-doc`, which
 writes docs/datasheet.md from the results files (every spec row: min / typ / max over the
 corners run, MC, extracted beside schematic; "not measured" where a view or run is missing).
-The committed docs/datasheet.md is built from this machine's partial runs (folders named in
-its header); no array layout, so no array LEF and no area figure yet.
+The committed docs/datasheet.md (2026-12-16) is built from this session's runs, named in its
+header: the 45-corner grid for the cell rows (CACE + fallback), CI's three corners and MC40 for
+the WTA, search and Monte Carlo rows, the extracted cells at three corners, the word current at
+three corners (FAIL); no array layout, so no array LEF and no area figure yet.
 The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the slice layout (~19,700 um2 per element) is far from that estimate.
 
-CI (`.ci/run` on a clean clone, `taskset -c 0,1`, the other cores loaded): 6be4128: 515
-passed, 0 failed in 2237 s including the installs. Earlier: 7387b9d 2465 s on two cores,
+CI (`.ci/run` on a clean clone, `taskset -c 0,1`, the other cores loaded): 3b6eaad (CACE trap
+retry, views-ci in make test): 531 passed, 0 failed in 1841 s including the installs;
+6be4128: 515 passed in 2237 s. Earlier: 7387b9d 2465 s on two cores,
 81e9fb3 1617 s on 6 cores.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)

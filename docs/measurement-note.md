@@ -219,6 +219,16 @@ six patterns reached 6 mV on them but 65 mV on a held-out pattern (near20all_03)
 Example of the array-level offset eating a margin: in near20_01 the transistor array's exact
 match reads 42.5 mV and the 20 mV word 42.3 mV (two winners).
 
+## Supply 3.0 / 3.6 V (CACE, absdiff transfer, 2026-12-16)
+`gen_cace.tcl -corner K -vdd "3.0 3.6"` then CACE on that datasheet (bench references vpre
+2.65 V, vref 1.2 V and the bias currents fixed; the phase clocks swing to VDD). ss/wcs/85: NL
+13.7 % FS at 3.0 V and 1.01 % at 3.6 V: FAIL both (asymmetry 0.19 / 0.08 mV passes);
+ff/bcs/-40: 3.07 % at 3.0 V (FAIL), 0.46 % at 3.6 V; tt: one point lost its operating point in
+all three tries, so CACE gave no figure. Not in the
+datasheet's corner grid (the corner label has no supply); the cell is specified at 3.3 V.
+The 3.0 V failure is a headroom question for the follower bias and the precharge level
+against the lower VDD: open.
+
 ## Not covered yet
 Resolution, MC and cell current in CACE (fallback only); the 45-corner grid in CI (`make sim`,
 `make cace`); the word current in CI (it fails: 56 uA at tt, the `word_current` bench in
@@ -227,4 +237,4 @@ Carlo on the extracted netlist; the WTA, search and array benches in CACE (fallb
 the array at transistor level beyond one CI pattern (`make array`; at typical 39 of 43 right,
 docs/design.md "near ties"); Monte Carlo of the whole array (only the WTA
 alone, on ideal word outputs, and the element alone are MC'd); the extracted array (not laid
-out); 3.0/3.6 V supplies.
+out); 3.0/3.6 V supplies beyond the probe above.
