@@ -3,7 +3,7 @@
 # array tile). A cell passes with zero violations in both.
 #   tclsh drc/run.tcl ?-dir build/layout? ?-expect clean|fail:RULE? CELL ...
 # -expect fail:RULE  planted-fault mode: the check passes when KLayout reports RULE (e.g. MIM.b).
-# A crash of the KLayout runner (no *_full.lyrdb, or a "Signal number" line) is a tool failure:
+# A crash or a hang (killed after 600 s) of the KLayout runner (no *_full.lyrdb, or a "Signal number" line) is a tool failure:
 # rerun (up to 3 tries), never a pass. Prints one line per cell and "drc: N passed, M failed".
 source [file join [file dirname [file normalize [info script]]] .. drc common.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python"}]
@@ -46,7 +46,8 @@ foreach c $cells {
         set rd [file join $dir drc_$c]
         file delete -force $rd; file mkdir $rd
         set klog [file join $rd run.log]
-        catch {exec $python [file join $kit klayout tech drc run_drc.py] --path=$gds --topcell=$c --run_dir=$rd --no_density >$klog 2>@1}
+        # a hung deck (seen once: the maximal deck at 100 % CPU for 16 min) is killed and rerun
+        catch {exec timeout -k 10 600 $python [file join $kit klayout tech drc run_drc.py] --path=$gds --topcell=$c --run_dir=$rd --no_density >$klog 2>@1}
         set f [open $klog]; set ktext [read $f]; close $f
         set full [glob -nocomplain -directory $rd *_full.lyrdb]
         if {[llength $full] == 1 && ![regexp {Signal number} $ktext]} {
