@@ -1,6 +1,6 @@
 # layout/wta.tcl - one word's winner-take-all cell `wta` (xschem/cells.tcl), the tile of wta8.
 # The devices, their sizes and connections come from the cell description (scripts/cells_db.tcl,
-# flattened to transistors by lay::flatcell: the NOR xo is drawn flat; netgen flattens nor2 on
+# flattened to transistors by lay::flatcell: the NOR xo is drawn flat; netgen flattens nor2_wta on
 # the schematic side). Nothing is sized here.
 # Floor plan (bottom to top), channel routing as in slice.tcl:
 #   NMOS row (gates below; MN1 between the reset switch and MN2, so that its neighbours are devices of
@@ -152,6 +152,13 @@ foreach p [concat $nplace $pplace [list [list $mp1 $mp1_x]]] {
         if {$kd eq "n"} { drop2 $net $cx $cy1 } else {
             lay::rect metal2 [expr {$cx-0.1}] [expr {$cy0-0.35}] [expr {$cx+0.1}] $cy1
             drop4 $net $cx [expr {$cy0-0.35}]
+        }
+        # narrow devices (the minimum-width restore PMOS): the kit's S/D contact metal1 is below
+        # the M1.d area; extend it away from the gate (the column's metal2 end on that side
+        # +- 0.25: never nearer the gate pad than the kit's own metal1)
+        if {[dict get [params $name] w] < 0.5} {
+            if {$kd eq "p"} { lay::rect metal1 [expr {$cx-0.15}] [expr {$cy0-0.25}] [expr {$cx+0.15}] [expr {$cy0+0.25}] } \
+            else { lay::rect metal1 [expr {$cx-0.15}] [expr {$cy1-0.25}] [expr {$cx+0.15}] [expr {$cy1+0.25}] }
         }
     }
     set gs [dict get $info gates]

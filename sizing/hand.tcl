@@ -494,7 +494,14 @@ note "store" "leakage at 85 C ff with park 0.9 V: [fmt $ileak] A -> [fmt $dleak]
 # Lazzaro's T1, MN2 (drain VDD, source vc) the max selector, MN3 the word's
 # share Isk of the common sink. Restore: an NMOS of twice MN2's W with its
 # source on vc (it conducts only where vk - vc reaches MN2's Vgs, i.e. in the
-# winner) against a PMOS mirror of the follower bias at Isk x 1.25.
+# winner) against a PMOS mirror of the follower bias (6b), then the cell's own
+# NOR (nor2_wta) with rst. In the winner that NMOS pulls wb only to vc (~0.67 V)
+# plus its Vds, and at ff/-40 C it is subthreshold (body effect): with the PMOS
+# at Isk x 1.25 (W 0.5) wb stopped at 1.06 V (0.70 at tt) and the logic NOR's
+# wb-input NMOS (0.6/0.45) drew 38 uA of crowbar (2.5 at tt). Hence (6b) the
+# restore PMOS at minimum W and the NOR's wb input a longer NMOS; a weaker PMOS
+# (W 0.3, L 16) left the winner's win low at ss/85 C, a long wb input (L >= 4)
+# loads wb and slows the decision.
 size wta_ik_A $Ik A "word current near a tie (tail / 8)"
 set WP [expr {sqrt($WLw*$rWL)}]; set LP [expr {$WP/$rWL}]
 set WP [ceilto $WP 0.1]; set LP [ceilto $LP 0.1]
@@ -573,7 +580,8 @@ set W3 [ceilto [expr {$S(ota_tail_w_um)/$S(ota_tail_l_um)*$Isk/$Iota*$L3}] 0.1]
 size wta_n3_w_um $W3 um "MN3 W (L $L3): mirror of the OTA tail diode at Isk = [fmt [expr {$Isk*1e6}]] uA per word"
 size wta_n3_l_um $L3 um "MN3 L"
 size wta_tail_w_um [expr {$S(src_w_um)*$Itw/$If}] um "tail W (L = follower source L): Itw = [fmt [expr {$Itw*1e6}]] uA from the follower bias"
-size wta_rp_w_um [expr {$S(src_w_um)*$Isk*1.25/$If}] um "restore pmos W (L = follower source L): Isk x 1.25, below the winner's restore current"
+set Wrp 0.3
+size wta_rp_w_um $Wrp um "restore pmos W (L = follower source L) at minimum W: [fmt [expr {$If*$Wrp/$S(src_w_um)*1e6}]] uA = Isk x [fmt [expr {$If*$Wrp/$S(src_w_um)/$Isk}]]: the winner's wb must fall toward vc at ff/-40, where the restore nmos is subthreshold (0.71 V at W 0.3; at 0.5 um, Isk x 1.25: wb 1.06 V, 38 uA crowbar); weaker (L 16) left win low at ss/85"
 # comparator, continued. Preamp tail: a mirror of the OTA's vbn diode
 # (ota_tail W/L at Iota), W/L scaled by Icp/Iota.
 set Wpt 0.65
@@ -598,6 +606,12 @@ size cmp_latch_p_w_um 2.0 um "latch pmos W: pulls the winner to VDD"
 size cmp_latch_p_l_um 0.5 um "latch pmos L"
 size logic_n_w_um 0.6 um "logic nmos W (L 0.45)"
 size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
+# the WTA's NOR (nor2_wta): its wb input sees the winner's wb (0.71 V at
+# ff/-40 C with the minimum-W restore pmos, section 6), above its threshold
+# (devdata vthn(ff,-40) 0.57 V): W/L of that NMOS bounds the crowbar
+# through the NOR's PMOS; at L 0.9 ~1.4 uA, at L >= 4 it loads wb (slower)
+size wta_nor_a_w_um $S(logic_n_w_um) um "WTA NOR wb-input nmos W (logic W)"
+size wta_nor_a_l_um [expr {3*0.45}] um "WTA NOR wb-input nmos L = 3 x logic L: crowbar at the winner's wb level bounded to ~1 uA at ff/-40 (0.92 uA at wb 0.71 V; 38 uA at L 0.45 with the W 0.5 restore pmos)"
 
 # =============================================================================
 # 7. Word current and array area
@@ -614,8 +628,8 @@ set Fmid [folout $ftab 0 0.9]
 set Flo [folout $ftab 0 $LIM(range_lo)]
 set Ipre [expr {4*2*$Cfol*($Vpre - $Fmid)/$tsearch}]
 set Iprew [expr {4*2*$Cfol*($Vpre - $Flo)/$tsearch}]
-note "current" "per word: OTA [fmt [expr {$Iota*1e6}]], followers [fmt [expr {8*$If*1e6}]], WTA [fmt [expr {($Ik+$Isk+1.25*$Isk/8)*1e6}]], comparators [fmt [expr {$Icmp*1e6}]], precharge [fmt [expr {$Ipre*1e6}]] uA mid-range, [fmt [expr {$Iprew*1e6}]] uA all operands at [fmt $LIM(range_lo)] V (C_node [fmt $Cfol] F, Vpre - F(0.9 V) = [fmt [expr {$Vpre-$Fmid}]] V)"
-set Ibase [expr {$Iota + 8*$If + $Ik + $Isk + 1.25*$Isk/8 + $Icmp}]
+note "current" "per word: OTA [fmt [expr {$Iota*1e6}]], followers [fmt [expr {8*$If*1e6}]], WTA [fmt [expr {($Ik+$Isk+$If*$Wrp/$S(src_w_um)/8)*1e6}]], comparators [fmt [expr {$Icmp*1e6}]], precharge [fmt [expr {$Ipre*1e6}]] uA mid-range, [fmt [expr {$Iprew*1e6}]] uA all operands at [fmt $LIM(range_lo)] V (C_node [fmt $Cfol] F, Vpre - F(0.9 V) = [fmt [expr {$Vpre-$Fmid}]] V)"
+set Ibase [expr {$Iota + 8*$If + $Ik + $Isk + $If*$Wrp/$S(src_w_um)/8 + $Icmp}]
 set Iword [expr {$Ibase + $Ipre}]
 check "supply current per word, mid-range operands (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators + precharge"
 # the row is measured on the worst pattern (word bench): reported, not a sizing pass

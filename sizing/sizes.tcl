@@ -69,7 +69,7 @@ set size(vdd_V) 3.3 ;# V, supply
 set size(wta_n3_w_um) 0.5 ;# um, MN3 W (L 6.0): mirror of the OTA tail diode at Isk = 0.25 uA per word
 set size(wta_n3_l_um) 6 ;# um, MN3 L
 set size(wta_tail_w_um) 25.6 ;# um, tail W (L = follower source L): Itw = 16 uA from the follower bias
-set size(wta_rp_w_um) 0.5 ;# um, restore pmos W (L = follower source L): Isk x 1.25, below the winner's restore current
+set size(wta_rp_w_um) 0.3 ;# um, restore pmos W (L = follower source L) at minimum W: 0.1875 uA = Isk x 0.75: the winner's wb must fall toward vc at ff/-40, where the restore nmos is subthreshold (0.71 V at W 0.3; at 0.5 um, Isk x 1.25: wb 1.06 V, 38 uA crowbar); weaker (L 16) left win low at ss/85
 set size(cmp_pre_tail_w_um) 0.65 ;# um, preamp tail W: mirror of vbn, W/L = (W/L)_ota_tail x Icp/Iota
 set size(cmp_pre_tail_l_um) 8 ;# um, preamp tail L (0.2528 uA)
 set size(cmp_sw_w_um) 1 ;# um, latch input switch W (L 0.40): passes the preamp output (~2.4 V) with gate at 0
@@ -82,3 +82,5 @@ set size(cmp_latch_p_w_um) 2 ;# um, latch pmos W: pulls the winner to VDD
 set size(cmp_latch_p_l_um) 0.5 ;# um, latch pmos L
 set size(logic_n_w_um) 0.6 ;# um, logic nmos W (L 0.45)
 set size(logic_p_w_um) 1.2 ;# um, logic pmos W (L 0.40)
+set size(wta_nor_a_w_um) 0.6 ;# um, WTA NOR wb-input nmos W (logic W)
+set size(wta_nor_a_l_um) 1.35 ;# um, WTA NOR wb-input nmos L = 3 x logic L: crowbar at the winner's wb level bounded to ~1 uA at ff/-40 (0.92 uA at wb 0.71 V; 38 uA at L 0.45 with the W 0.5 restore pmos)

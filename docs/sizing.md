@@ -74,7 +74,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | wta_n3_w_um | 0.5 | um | MN3 W (L 6.0): mirror of the OTA tail diode at Isk = 0.25 uA per word |
 | wta_n3_l_um | 6 | um | MN3 L |
 | wta_tail_w_um | 25.6 | um | tail W (L = follower source L): Itw = 16 uA from the follower bias |
-| wta_rp_w_um | 0.5 | um | restore pmos W (L = follower source L): Isk x 1.25, below the winner's restore current |
+| wta_rp_w_um | 0.3 | um | restore pmos W (L = follower source L) at minimum W: 0.1875 uA = Isk x 0.75: the winner's wb must fall toward vc at ff/-40, where the restore nmos is subthreshold (0.71 V at W 0.3; at 0.5 um, Isk x 1.25: wb 1.06 V, 38 uA crowbar); weaker (L 16) left win low at ss/85 |
 | cmp_pre_tail_w_um | 0.65 | um | preamp tail W: mirror of vbn, W/L = (W/L)_ota_tail x Icp/Iota |
 | cmp_pre_tail_l_um | 8 | um | preamp tail L (0.2528 uA) |
 | cmp_sw_w_um | 1 | um | latch input switch W (L 0.40): passes the preamp output (~2.4 V) with gate at 0 |
@@ -87,6 +87,8 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | cmp_latch_p_l_um | 0.5 | um | latch pmos L |
 | logic_n_w_um | 0.6 | um | logic nmos W (L 0.45) |
 | logic_p_w_um | 1.2 | um | logic pmos W (L 0.40) |
+| wta_nor_a_w_um | 0.6 | um | WTA NOR wb-input nmos W (logic W) |
+| wta_nor_a_l_um | 1.35 | um | WTA NOR wb-input nmos L = 3 x logic L: crowbar at the winner's wb level bounded to ~1 uA at ff/-40 (0.92 uA at wb 0.71 V; 38 uA at L 0.45 with the W 0.5 restore pmos) |
 
 | requirement | value | need | margin | ok | why |
 |---|---|---|---|---|---|
@@ -107,8 +109,8 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | 4x switch beside the W/2 dummy: smallest residual over corners (mV) | 7.05 | >= 5 | 2.05 | yes | planted fault caught at every corner (3/4 of the wide switch's charge is left) |
 | WTA yield at 20 mV, 8 words all at the margin (%) | 99.15 | >= 95 | 4.154 | yes | spec 95 %, sized for 99 % |
 | search time sample + integrate + WTA (ns) | 185 | <= 200 | 15 | yes | decision row |
-| supply current per word, mid-range operands (uA) | 48.3 | <= 50 | 1.696 | yes | OTA + 8 followers + WTA + comparators + precharge |
-| supply current per word, all operands at the range bottom (uA) | 61.39 | <= 50 | -11.39 | AT RISK | precharge from F(range_lo) to Vpre: the open item of the current row |
+| supply current per word, mid-range operands (uA) | 48.29 | <= 50 | 1.712 | yes | OTA + 8 followers + WTA + comparators + precharge |
+| supply current per word, all operands at the range bottom (uA) | 61.37 | <= 50 | -11.37 | AT RISK | precharge from F(range_lo) to Vpre: the open item of the current row |
 | array area estimate (mm2) | 0.07621 | <= 0.065 | -0.01121 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
@@ -122,5 +124,5 @@ Notes:
 - follower: p2 re-settling leaves 0.3076 % of small differences (a gain error) and ~0.0906 mV for large ones: a soft knee of ~0.00755 % FS
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.006649 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: tail line vs ~ winner's input + Vsg(MP1): the tail keeps ~0.3 V up to a winner L1 of ~1.2 V at 3.3 V; larger winners run the tail into triode (slower, same ranking)
-- current: per word: OTA 7, followers 10, WTA 2.289, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
+- current: per word: OTA 7, followers 10, WTA 2.273, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
 - area: element 2126 um2 (devices 1772, caps 1667), word overhead 1023 um2
