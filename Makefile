@@ -10,7 +10,7 @@ JOBS   ?= $(shell nproc)
 N      ?= 40
 CORNERS_FULL := $(foreach m,tt ss ff sf fs,$(foreach c,typ bcs wcs,$(foreach t,-40 27 85,mos_$(m).cap_$(c).$(t))))
 
-.PHONY: help setup devchar sizing spec test unit sizing-check schematics cells-check sim sim-test mc datasheet datasheet-doc clean
+.PHONY: help setup devchar sizing spec test unit coverage open-list release sizing-check schematics cells-check sim sim-test mc datasheet datasheet-doc clean
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-14s %s\n", $$1, $$2}'
@@ -25,7 +25,7 @@ devchar: ## measure device data with ngspice -> sizing/devdata.tcl
 	$(TCLSH) sizing/devchar.tcl -out sizing/devdata.tcl -work $(BUILD)/devchar
 
 sizing: ## hand analysis: print every size, equation, margin; write sizes.tcl, docs/sizing.md
-	$(TCLSH) sizing/hand.tcl -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md
+	KENMATCH_RUN=sizing $(TCLSH) sizing/hand.tcl -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md
 
 spec: ## print the specification table
 	@$(TCLSH) scripts/spec_table.tcl spec/spec.tcl
@@ -53,32 +53,50 @@ sim: ## fallback runner: every cell bench over the full corner grid -> results/s
 	$(TCLSH) scripts/run_bench.tcl -bench store_droop -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
 	$(TCLSH) scripts/run_bench.tcl -bench absdiff_transfer -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
 	$(TCLSH) scripts/run_bench.tcl -bench absdiff_resolution -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
-	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -corners "mos_tt.cap_typ.27 $(CORNERS_FULL)" -rows "range nonlinearity asymmetry resolution droop"
+	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -run sim -corners "mos_tt.cap_typ.27 $(CORNERS_FULL)" -rows "range nonlinearity asymmetry resolution droop"
 
 sim-test: ## CI short form of the cell benches: 3 corners, spec check, planted faults
 	$(TCLSH) scripts/ci_sim.tcl -results results/ci -jobs $(JOBS)
 
-# the patterns CI runs through the transistor array (array-test) and both views (views-ci)
-ARRAY_CI_CASES ?= near20all_03
-array-test: ## CI short form of the WTA (3 corners, MC40) and the 8x4 array (1 pattern at tt), planted WTA fault
-	$(TCLSH) scripts/ci_array.tcl -results results/ci_array -jobs $(JOBS) -cases "$(ARRAY_CI_CASES)"
+# the patterns CI runs through the transistor array (array-test) and both views (views-ci):
+# at typical (two at least; views-ci compares these) and at each CI extreme (one at least)
+ARRAY_CI_CASES   ?= near20all_03 exact_01
+ARRAY_CI_CASES_X ?= near20all_03
+# the write-and-read test in make array (~25 min of one core per written case)
+ARRAY_WRITE_CASES ?= near20all_03 near20_01
+array-test: ## CI: WTA resolution inside its budget (3 corners) + MC40, the 8x4 array on the CI patterns at 3 corners (winner, decision), word current at 3 corners with its independent check, planted WTA fault
+	KENMATCH_RUN=test $(TCLSH) scripts/ci_array.tcl -results results/ci_array -jobs $(JOBS) -cases_tt "$(ARRAY_CI_CASES)" -cases_x "$(ARRAY_CI_CASES_X)"
 
-array: ## every pattern of tests/cases through the 8x4 array at the three CI corners, WTA over the full grid -> results/sim
+array: ## every pattern of tests/cases through the 8x4 array at the three CI corners, the write-and-read test, the word current, WTA over the full grid -> results/sim; spec check and the array's criteria
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
-	-$(TCLSH) scripts/run_bench.tcl -bench search_timing -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -points all -results results/sim -jobs $(JOBS)
-	-$(TCLSH) scripts/run_bench.tcl -bench array_write -corners mos_tt.cap_typ.27 -points "near20all_03" -results results/sim -jobs $(JOBS)
-	-$(TCLSH) scripts/run_bench.tcl -bench word_current -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -results results/sim -jobs $(JOBS)
-	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -rows "wta_margin decision current"
+	$(TCLSH) scripts/run_bench.tcl -bench search_timing -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -points all -results results/sim -jobs $(JOBS)
+	$(TCLSH) scripts/run_bench.tcl -bench array_write -corners mos_tt.cap_typ.27 -points "$(ARRAY_WRITE_CASES)" -results results/sim -jobs $(JOBS)
+	$(TCLSH) scripts/run_bench.tcl -bench word_current -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -results results/sim -jobs $(JOBS)
+	@err=0; $(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -run array -corners "mos_tt.cap_typ.27 $(CORNERS_FULL)" -figures wta_margin_mV || err=1; \
+	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -run array -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -rows "decision current" || err=1; \
+	KENMATCH_RUN=array $(TCLSH) scripts/array_check.tcl -results results/sim || err=1; exit $$err
 
 mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA at tt
 	$(TCLSH) scripts/run_bench.tcl -bench absdiff_transfer -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
 	$(TCLSH) scripts/run_bench.tcl -bench absdiff_resolution -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
-	-$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/mc -netlist schematic -corners mc$(N).mos_tt.cap_typ.27 -rows "asymmetry resolution wta_margin"
+	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/mc -netlist schematic -run mc -corners mc$(N).mos_tt.cap_typ.27 -mc mc$(N).mos_tt.cap_typ.27 -figures "asym_mV resolved_mV wta_yield_pct"
 
-test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell benches + MC
+test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell, WTA, array and current benches + MC, cross-view check, coverage of every spec row; ends with the open list
 	@mkdir -p $(BUILD)
-	@$(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci
+	@KENMATCH_RUN=test $(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci coverage
+
+coverage: ## every spec row and figure judged in this `make test` run (build/ledger.txt) in its views at the CI corners, or on the open list
+	@$(TCLSH) scripts/open_list.tcl coverage -ledger $(BUILD)/ledger.txt -run test
+
+open-list: ## print the open list (spec/open.tcl): every figure not yet met
+	@$(TCLSH) scripts/open_list.tcl print
+
+release: ## tag a release: refused (exit 1, naming the rows) while spec/open.tcl holds a row, or the tree is not clean
+	@$(TCLSH) scripts/open_list.tcl release
+	@git diff --quiet HEAD || { echo "release: the tree has uncommitted changes"; exit 1; }
+	@test -n "$(VERSION)" || { echo "release: give VERSION=x.y"; exit 1; }
+	git tag -a v$(VERSION) -m "Kenmatch v$(VERSION)"
 
 datasheet: ## main job: sizing, specification table, CACE datasheets over the full grid, Monte Carlo, WTA and array patterns, extracted re-simulation -> docs/datasheet.md
 	@$(MAKE) --no-print-directory sizing spec cace mc array pex-sim datasheet-doc
@@ -111,7 +129,7 @@ ifeq ($(CACE_LIST),)
 	@err=0; for c in $(CACE_CELLS); do t0=$$(date +%s); \
 	  $(call CACE_RUN,$$c,cace/$$c.yaml,$(BUILD)/cace/$$c.log,full grid); done; \
 	$(TCLSH) scripts/cace_results.tcl -runs "$(foreach c,$(CACE_CELLS),$(BUILD)/cace/runs/$(c))" -results results/cace || err=1; \
-	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/cace -netlist schematic \
+	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/cace -netlist schematic -run $${KENMATCH_RUN:-cace} \
 	  -corners "mos_tt.cap_typ.27 $(CORNERS_FULL)" -rows "$(CACE_ROWS)"; exit $$err
 else
 	@err=0; for k in $(CACE_LIST); do q=$(BUILD)/cace/q/$$k; rm -rf $$q; \
@@ -120,7 +138,7 @@ else
 	    $(call CACE_RUN,$$c,$$q/$$c.yaml,$$q/$$c.log,$$k); done; done; \
 	$(TCLSH) scripts/cace_results.tcl -results results/cace \
 	  -runs "$(foreach k,$(CACE_LIST),$(foreach c,$(CACE_CELLS),$(BUILD)/cace/q/$(k)/runs/$(c)))" || err=1; \
-	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/cace -netlist schematic \
+	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/cace -netlist schematic -run $${KENMATCH_RUN:-cace} \
 	  -corners "$(CACE_LIST)" -rows "$(CACE_ROWS)"; exit $$err
 endif
 
@@ -203,7 +221,7 @@ lef-check: ## the LEFs agree with the GDS and cells.tcl (pins, layers, direction
 # when a row fails. PEX_SCH=1 also runs the schematic on the same grid and reports both columns.
 PEX_CELLS ?= $(LAYOUT_CELLS)
 PEX_MODE  ?= c
-PEX_GRID  ?= 3
+PEX_GRID  ?= 5
 PEX_SCH   ?= 0
 
 .PHONY: pex pex-sim
@@ -256,7 +274,7 @@ va-check-ci: ## CI: va-check on the rows the sim-test step just simulated (tt, 5
 # otherwise simulated (~1 min operating point + ~6 min per pattern per core).
 VIEWS_REUSE ?= $(BUILD)/sim
 views: va ## every pattern of tests/cases through the behavioural and the transistor array, compared (tt)
-	$(TCLSH) scripts/compare_views.tcl -points all -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -report $(BUILD)/views/report_all.txt
+	KENMATCH_RUN=views $(TCLSH) scripts/compare_views.tcl -points all -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -report $(BUILD)/views/report_all.txt
 
 # views-ci: -run 0, the transistor rows must be array-test's (run just before in make test);
 # without them the step fails instead of simulating ~8-14 min on 2 cores (CI budget 6 min).

@@ -1,50 +1,99 @@
-# CI short form of the WTA and array benches: the WTA at typical and two
-# extremes plus a 40-sample Monte Carlo (CI margin/L1 sets), the 8x4 array
-# searching one CI pattern at typical (the near tie with all seven losers at
-# the margin: ~5 min of one core, operating point then the case; more
-# patterns do not fit CI's 60 minutes on two cores, `make array` runs them),
-# the spec check of the rows they measure, and the planted WTA fault, which
-# must FAIL its row.
-#   tclsh scripts/ci_array.tcl ?-results results/ci_array? ?-jobs N?
-# Ends with "array: N passed, M failed".
+# CI short form of the WTA, array and word-current benches, each row measured as its
+# condition says, at typical and the two CI extremes:
+#  - WTA (wta_resolution, CI margin set): the margin resolved inside the WTA's decision
+#    budget, swept down, at the three corners; MC40 yield at 20 mV;
+#  - the 8x4 array (search_timing, stored values preset): the CI patterns, at least two at
+#    typical and one at each extreme (-cases_tt, -cases_x); every winner, address and valid
+#    right (acceptance criterion array_winner) and the decision row, worst pattern;
+#  - the word current (word_current: drivers and the WTA's share counted, idle beside it)
+#    at the three corners; its independent check: the whole array's own supply current on
+#    the first typical CI pattern against the word bench on the same operands
+#    (word_current_case, first cycle), within -i_tol (relative);
+#  - the planted WTA fault, which must FAIL its row.
+# Every verdict goes through the open list (spec/open.tcl): a listed miss is OPEN.
+#   tclsh scripts/ci_array.tcl ?-results results/ci_array? ?-jobs N? ?-cases_tt "a b"? ?-cases_x "c"?
+# Ends with "array: N passed, M failed, K open".
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set o [list -results results/ci_array -jobs "" -cases {near20all_03}]
-foreach {k v} $argv { set o($k) $v }
+array set o [list -results results/ci_array -jobs "" -cases_tt {near20all_03 exact_01} -cases_x {near20all_03} -i_tol 0.15]
+foreach {k v} $argv {
+    if {![info exists o($k)]} { puts stderr "ci_array: unknown option $k"; exit 2 }
+    set o($k) $v
+}
+if {[llength $o(-cases_tt)] < 2 || [llength $o(-cases_x)] < 1} { puts stderr "ci_array: two typical patterns and one per extreme at least"; exit 2 }
 set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
+set tt [lindex $corners 0]
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
-set pass 0; set fail 0
+set pass 0; set fail 0; set nopen 0
 source [file join $root scripts ci_lib.tcl]
+source [file join $root scripts open_list.tcl]
+source [file join $root scripts results.tcl]
+set OPEN [openlist::load]
+set RUN [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "test"}]
 proc bench {name args} {
     global root o jobs
     step "$name $args" [list tclsh $root/scripts/run_bench.tcl -bench $name -results $o(-results) {*}$jobs {*}$args]
 }
+proc tally {v} {
+    if {$v eq "PASS"} { incr ::pass } elseif {$v eq "OPEN"} { incr ::nopen } else { incr ::fail }
+}
+# a spec check: passes with no FAIL (listed misses are OPEN)
 proc check {what args} {
-    global root o pass fail
+    global root o pass fail nopen RUN
     lassign [step "spec check, $what" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
-        -results $o(-results) {*}$args]] rc out
-    if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n > 0} { incr pass } else { incr fail }
+        -results $o(-results) -run $RUN {*}$args]] rc out
+    if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed, (\d+) open} $out -> n k] && $n + $k > 0} {
+        if {$n > 0} { incr pass }
+        if {$k > 0} { incr nopen }
+    } else { incr fail }
     return $out
 }
 file delete -force $o(-results)
-set mc mc40.mos_tt.cap_typ.27
+set mc mc40.$tt
 foreach args [list [list -corners $corners -points ci] [list -corners $mc -points ci]] {
     lassign [bench wta_resolution {*}$args] rc
     if {$rc} { incr fail } else { incr pass }
 }
 check "WTA, 3 corners and $mc" -netlist schematic -corners $corners -mc $mc -rows wta_margin
-# the array: the CI cases at typical; every winner and address right
-lassign [bench search_timing -corners mos_tt.cap_typ.27 -points $o(-cases)] rc out
-if {$rc || ![regexp {wrong=0} $out]} { puts "array: a pattern was wrong or did not finish"; incr fail } else { incr pass }
-check "search decision, typical" -netlist schematic -corners mos_tt.cap_typ.27 -rows decision
-# planted fault: MP1 of word 0 at 0.3 x W must fail the WTA row
-lassign [bench wta_resolution -corners mos_tt.cap_typ.27 -fault wta_p1_x0p3 -points ci] rc
+# the array: the CI patterns at typical and at the extremes
+lassign [bench search_timing -corners $tt -points $o(-cases_tt)] rc1
+lassign [bench search_timing -corners [lrange $corners 1 end] -points $o(-cases_x)] rc2
+if {$rc1 || $rc2} { incr fail }
+foreach c $corners {
+    set f [results::path $o(-results) search_timing schematic $c]
+    set wrong [expr {[file exists $f] && ![catch {results::read $f} figs] && [dict exists $figs wrong] ? [dict get $figs wrong] : "not measured"}]
+    set v [openlist::judge $OPEN array_winner wrong schematic $c $RUN [expr {$wrong eq "0" || $wrong == 0.0}] $wrong]
+    puts "array_winner | wrong | $c | patterns with a wrong or missing winner, address or valid | $wrong | $v"
+    tally $v
+}
+check "search decision, worst CI pattern, 3 corners" -netlist schematic -corners $corners -rows decision
+# the word current at the three corners, then its independent check at typical
+lassign [bench word_current -corners $corners] rc
+if {$rc} { incr fail }
+check "word current, 3 corners" -netlist schematic -corners $corners -rows current
+set cs [lindex $o(-cases_tt) 0]
+lassign [bench word_current_case -corners $tt -points $cs] rc
+set fa [results::path $o(-results) search_timing schematic $tt]
+set fw [results::path $o(-results) word_current_case_$cs schematic $tt]
+if {!$rc && [file exists $fa] && [file exists $fw] && ![catch {
+        set ia [dict get [results::read $fa] i_arr_word_${cs}_uA]
+        set iw [dict get [results::read $fw] i_case_first_uA] }]} {
+    set d [expr {abs($iw - $ia)/$ia}]
+    set ok [expr {$d <= $o(-i_tol)}]
+    puts [format "word current, independent check at %s on %s: array bench %.2f uA per word (one search, phase sources' charge), word bench %.2f uA (first cycle, phase buffers), difference %.1f %% (limit %.0f %%): %s" \
+        $tt $cs $ia $iw [expr {100*$d}] [expr {100*$o(-i_tol)}] [expr {$ok ? "PASS" : "FAIL"}]]
+    if {$ok} { incr pass } else { incr fail }
+} else {
+    puts "word current, independent check: FAIL (no figures: array [file exists $fa], word bench [file exists $fw])"; incr fail
+}
+# planted fault: MP1 of word 0 at 0.3 x W must fail the WTA row on a measured figure
+lassign [bench wta_resolution -corners $tt -fault wta_p1_x0p3 -points ci] rc
 lassign [step "spec check, fault wta_p1_x0p3 (must fail wta_margin)" [list tclsh $root/scripts/spec_check.tcl \
     -spec $root/spec/spec.tcl -results $o(-results) -netlist schematic_wta_p1_x0p3 \
-    -corners mos_tt.cap_typ.27 -rows wta_margin -scopes {corner nominal all}]] rc2 out
-if {$rc == 0 && $rc2 == 1 && [regexp {\| FAIL} $out] && ![regexp {missing} $out]} {
+    -corners $tt -rows wta_margin -scopes {corner nominal all} -open none]] rc2 out
+if {$rc == 0 && $rc2 == 1 && [caught $out wta_margin_mV]} {
     puts "fault wta_p1_x0p3: caught by wta_margin"; incr pass
 } else {
     puts "fault wta_p1_x0p3: NOT caught by wta_margin"; incr fail
 }
-puts "array: $pass passed, $fail failed"
+puts "array: $pass passed, $fail failed, $nopen open"
 exit [expr {$fail > 0}]

@@ -3,13 +3,13 @@
 # the differencing cell at typical and two extremes, the spec check on the
 # rows they measure, and the planted faults, which must FAIL their row.
 #   tclsh scripts/ci_sim.tcl ?-results results/ci? ?-jobs N?
-# Ends with "sim: N passed, M failed".
+# Ends with "sim: N passed, M failed, K open" (K: checks with a miss listed in spec/open.tcl).
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set o [list -results results/ci -jobs "" -grid 5]
 foreach {k v} $argv { set o($k) $v }
 set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
-set pass 0; set fail 0
+set pass 0; set fail 0; set nopen 0
 source [file join $root scripts ci_lib.tcl]
 proc bench {name args} {
     global root o jobs corners
@@ -25,6 +25,7 @@ foreach b {store_droop absdiff_transfer absdiff_resolution} {
 lassign [step "spec check, schematic" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
     -results $o(-results) -netlist schematic -corners $corners -rows {range nonlinearity asymmetry resolution droop}]] rc out
 if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n > 0} { incr pass } else { incr fail }
+if {[regexp {, ([1-9]\d*) open} $out -> k]} { incr nopen }
 # Monte Carlo, 40 samples, fixed seed: asymmetry and resolution (CI point sets)
 set mc mc40.mos_tt.cap_typ.27
 set nfail0 $fail
@@ -34,13 +35,14 @@ if {$fail == $nfail0} {
     lassign [step "spec check, Monte Carlo $mc" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
         -results $o(-results) -netlist schematic -corners mos_tt.cap_typ.27 -mc $mc -rows {asymmetry resolution}]] rc out
     if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n >= 4} { incr pass } else { incr fail }
+    if {[regexp {, ([1-9]\d*) open} $out -> k]} { incr nopen }
 }
 # planted faults: each must fail its row (and the run must produce figures)
-foreach {fault b pts row} {
-    c1_plus30 absdiff_transfer transfer_mc asymmetry
-    c3_half   absdiff_transfer diagonal    nonlinearity
-    sw_x4     store_droop      transfer    droop
-    c1_plus30 absdiff_transfer mc4         asymmetry
+foreach {fault b pts row fig} {
+    c1_plus30 absdiff_transfer transfer_mc asymmetry    asym_mV
+    c3_half   absdiff_transfer diagonal    nonlinearity nl_pct
+    sw_x4     store_droop      transfer    droop        droop_mV
+    c1_plus30 absdiff_transfer mc4         asymmetry    asym_mV
 } {
     # mc4: the Monte Carlo check itself must catch the fault (4 samples)
     set cn [expr {$pts eq "mc4" ? "mc4.mos_tt.cap_typ.27" : "mos_tt.cap_typ.27"}]
@@ -49,13 +51,13 @@ foreach {fault b pts row} {
     lassign [bench $b -corners $cn -fault $fault -points $pts] rc
     lassign [step "spec check, fault $fault at $cn (must fail $row)" [list tclsh $root/scripts/spec_check.tcl \
         -spec $root/spec/spec.tcl -results $o(-results) -netlist schematic_$fault \
-        -corners $cn {*}$mcopt -rows $row]] rc2 out
-    # caught: the check ran on real figures and the row failed
-    if {$rc == 0 && $rc2 == 1 && [regexp {\| FAIL} $out] && ![regexp {missing} $out]} {
+        -corners $cn {*}$mcopt -rows $row -open none]] rc2 out
+    # caught: the check failed the row's figure on a measured value
+    if {$rc == 0 && $rc2 == 1 && [caught $out $fig]} {
         puts "fault $fault: caught by $row"; incr pass
     } else {
         puts "fault $fault: NOT caught by $row"; incr fail
     }
 }
-puts "sim: $pass passed, $fail failed"
+puts "sim: $pass passed, $fail failed, $nopen open"
 exit [expr {$fail > 0}]

@@ -10,6 +10,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts results.tcl]
 source [file join $root scripts spec_check.tcl]
 source [file join $root scripts cells_db.tcl]
+source [file join $root scripts open_list.tcl]
 
 namespace eval datasheet {}
 # results dirs -> dict {bench netlist} -> list {corner figs}
@@ -21,7 +22,7 @@ proc datasheet::collect {dirs} {
             set parts [split [file rootname [file tail $f]] .]
             set bench [lindex $parts 0]; set netlist [lindex $parts 1]
             set corner [join [lrange $parts 2 end] .]
-            if {$netlist ni {schematic extracted}} continue
+            if {$netlist ni {schematic extracted layout}} continue
             dict lappend db [list $bench $netlist] [list $corner $figs]
         }
     }
@@ -89,23 +90,46 @@ proc datasheet::write {dirs out} {
     append t "\n## Specification\n\n"
     append t "Each cell: min / typical / max over the corners run (number of corners, PASS or FAIL against the limit);\n"
     append t "Monte Carlo: the bench's figure over all samples (worst sample, or the yield), per run.\n\n"
-    append t "| row | brief | figure | limit | schematic corners | schematic MC | extracted corners | revised |\n|---|---|---|---|---|---|---|---|\n"
-    set nfail 0
+    append t "| row | brief | figure | limit | schematic corners | schematic MC | extracted corners | layout | revised |\n|---|---|---|---|---|---|---|---|---|\n"
+    set nfail 0; set nopen 0
+    set olist [openlist::load [file join $root spec open.tcl] [file join $root spec spec.tcl]]
     foreach r $rows {
+        set views [expr {[dict exists $r views] ? [dict get $r views] : {schematic extracted}}]
         foreach ch [dict get $r checks] {
             lassign $ch fig op lim scope
             set b [dict get $r bench]
             set sc [datasheet::cell [datasheet::values $db $b schematic $fig 0] $op $lim]
             set mc [datasheet::mccell [datasheet::values $db $b schematic $fig 1] $op $lim]
             set ex [datasheet::cell [datasheet::values $db $b extracted $fig 0] $op $lim]
+            set ly [datasheet::cell [datasheet::values $db $b layout $fig 0] $op $lim]
+            # a cell the row does not ask for: "-" (scope mc: no corners; corner/nominal: no MC;
+            # views: only the row's views)
             if {$scope eq "mc"} { set sc "-"; set ex "-" }
-            foreach c [list $sc $mc $ex] { if {[string match *FAIL* $c]} { incr nfail } }
+            if {$scope in {corner nominal}} { set mc "-" }
+            if {"schematic" ni $views} { set sc "-"; set mc "-" }
+            if {"extracted" ni $views} { set ex "-" }
+            if {"layout" ni $views} { set ly "-" }
+            # a FAIL or "not measured" counts unless spec/open.tcl lists the figure in that view
+            set cells {}
+            foreach c [list $sc $mc $ex $ly] view {schematic schematic extracted layout} {
+                if {[string match *FAIL* $c] || $c eq "not measured"} {
+                    if {[llength [lsearch -all -inline -exact [lmap o $olist {expr {[dict get $o row] eq [dict get $r id] && [dict get $o figure] eq $fig && [dict get $o view] eq $view}}] 1]]} {
+                        append c " (OPEN)"; incr nopen
+                    } else { incr nfail }
+                }
+                lappend cells $c
+            }
+            lassign $cells sc mc ex ly
             set rev [expr {[dict get $r revised] eq "no" ? "no" : "yes (M1)"}]
-            append t "| [dict get $r id] | [string map {| \\|} [dict get $r brief]] | $fig | $op $lim [dict get $r unit] | $sc | $mc | $ex | $rev |\n"
+            append t "| [dict get $r id] | [string map {| \\|} [dict get $r brief]] | $fig | $op $lim [dict get $r unit] | $sc | $mc | $ex | $ly | $rev |\n"
         }
     }
-    append t "\nCells that FAIL: $nfail. \"not measured\": no results file of that bench and netlist in the folders above\n"
-    append t "(the bench was not run, or the view does not exist yet).\n"
+    append t "\nCells that FAIL or are not measured and not on the open list: $nfail. OPEN: $nopen cells whose figure stands on\n"
+    append t "spec/open.tcl (printed below). \"not measured\": no results file of that bench and netlist in the folders above.\n"
+    append t "\n## Open list (spec/open.tcl)\n\n| row | figure | view | corners | runs | measured | limit | closes |\n|---|---|---|---|---|---|---|---|\n"
+    foreach o $olist {
+        append t "| [join [lmap k {row figure view corners runs measured limit closes} {string map {| \\|} [dict get $o $k]}] { | }] |\n"
+    }
     set ch [open $out w]; puts -nonewline $ch $t; close $ch
     return $nfail
 }
@@ -118,5 +142,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set dirs [lmap d $o(-results) { expr {[file isdirectory $d] ? $d : [continue]} }]
     set n [datasheet::write $dirs $o(-out)]
-    puts "datasheet: $o(-out) ([llength $dirs] results folders, $n failing cells)"
+    puts "datasheet: $o(-out) ([llength $dirs] results folders, $n cells FAIL or not measured outside spec/open.tcl)"
+    exit [expr {$n > 0}]
 }

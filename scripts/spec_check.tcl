@@ -1,13 +1,19 @@
 # Specification checker: compares results files against spec/spec.tcl.
 # Usage: tclsh scripts/spec_check.tcl -spec spec/spec.tcl -results DIR
 #          -netlist schematic -corners {typ c2 ...} ?-mc {label ...}? ?-rows {id ...}?
-# The first corner is the typical (nominal) one. Exit 0 all pass, 1 any FAIL,
-# 2 malformed spec/results or bad usage.
+#          ?-figures {fig ...}? ?-run test? ?-open spec/open.tcl|none?
+# The first corner is the typical (nominal) one. Every figure is judged through the open
+# list (scripts/open_list.tcl; -open defaults to open.tcl beside the spec, -run names the
+# make target for it): PASS, FAIL, OPEN (listed, not met) or FAIL "take it off". A check
+# outside -scopes or a missing figure is "not run"/"missing": a FAIL unless listed.
+# Exit 0 no FAIL (OPEN allowed), 1 any FAIL, 2 malformed spec/results/open list or bad usage.
 
 source [file join [file dirname [file normalize [info script]]] results.tcl]
 
 namespace eval spec_check {
     variable keys {id brief checks unit bench cond revised}
+    # optional keys: views (the views the row is judged in, default schematic extracted)
+    variable optkeys {views}
 }
 
 proc spec_check::Bad {path msg} {
@@ -38,8 +44,9 @@ proc spec_check::load_spec {path} {
         foreach k $keys {
             if {![dict exists $row $k]} {Bad $path "$where: missing key '$k'"}
         }
+        variable optkeys
         dict for {k -} $row {
-            if {$k ni $keys} {Bad $path "$where: unknown key '$k'"}
+            if {$k ni $keys && $k ni $optkeys} {Bad $path "$where: unknown key '$k'"}
         }
         if {![regexp {^[A-Za-z0-9_]+$} $rid]} {Bad $path "$where: bad id"}
         if {$rid in $ids} {Bad $path "$where: duplicate id"}
@@ -74,24 +81,38 @@ proc spec_check::load_spec {path} {
 proc spec_check::run {opts} {
     # -scopes: the check scopes this run covers (a run without Monte Carlo
     # says -scopes {corner nominal all}; its mc checks are listed as not run)
-    set o [dict merge {-mc {} -rows {} -scopes {corner mc nominal all}} $opts]
+    set o [dict merge [list -mc {} -rows {} -figures {} -scopes {corner mc nominal all} -run [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "test"}] -open ""] $opts]
     foreach k {-spec -results -netlist -corners} {
         if {![dict exists $o $k] || [dict get $o $k] eq ""} {
             return -code error -errorcode {SPEC USAGE} "spec_check: $k is required"
         }
     }
     dict for {k -} $o {
-        if {$k ni {-spec -results -netlist -corners -mc -rows -scopes}} {
+        if {$k ni {-spec -results -netlist -corners -mc -rows -figures -scopes -run -open}} {
             return -code error -errorcode {SPEC USAGE} "spec_check: unknown option $k"
         }
     }
     set corners [dict get $o -corners]
     set mc [dict get $o -mc]
     set rows [load_spec [dict get $o -spec]]
+    # the open list: beside the spec unless named; "none" for none
+    set op [dict get $o -open]
+    if {$op eq ""} { set op [file join [file dirname [dict get $o -spec]] open.tcl] ; if {![file exists $op]} { set op none } }
+    set olist [expr {$op eq "none" ? {} : [openlist::load $op [dict get $o -spec]]}]
+    set run [dict get $o -run]
+    set view [dict get $o -netlist]
+    set nopen 0
     set sel [dict get $o -rows]
     set ids [lmap r $rows {dict get $r id}]
     foreach id $sel {
         if {$id ni $ids} {return -code error -errorcode {SPEC USAGE} "spec_check: no row '$id' in the spec"}
+    }
+    # -figures: the figures this run checks (a selection the caller names; the coverage
+    # step of `make test` holds every figure of every row to account)
+    set fsel [dict get $o -figures]
+    set allf [concat {*}[lmap r $rows {lmap c [dict get $r checks] {lindex $c 0}}]]
+    foreach f $fsel {
+        if {$f ni $allf} {return -code error -errorcode {SPEC USAGE} "spec_check: no figure '$f' in the spec"}
     }
     set passed 0; set failed 0; set lines {}; set errors {}
     array set cache {}
@@ -100,8 +121,12 @@ proc spec_check::run {opts} {
         if {[llength $sel] && $id ni $sel} continue
         foreach c $checks {
             lassign $c fig op lim scope
+            if {[llength $fsel] && $fig ni $fsel} continue
             if {$scope ni [dict get $o -scopes]} {
-                lappend lines "$id | $fig | (scope $scope not in this run) | - | - | - | NOT RUN"
+                # not run: a failure unless the open list holds it (corner = the scope)
+                set v [openlist::judge $olist $id $fig $view $scope $run 0 "not run"]
+                if {[openlist::fails $v]} { incr failed } else { incr nopen }
+                lappend lines [join [list $id $fig $scope "\"$brief\"" "$op $lim $unit" "not run (scope $scope not in this run)" $v] " | "]
                 continue
             }
             set where [switch $scope {
@@ -137,13 +162,13 @@ proc spec_check::run {opts} {
                     set value missing
                     set ok 0
                 }
-                set verdict [expr {$ok ? "PASS" : "FAIL"}]
-                incr [expr {$ok ? "passed" : "failed"}]
+                set verdict [openlist::judge $olist $id $fig $view $corner $run $ok $value]
+                if {$verdict eq "PASS"} { incr passed } elseif {$verdict eq "OPEN"} { incr nopen } else { incr failed }
                 lappend lines [join [list $id $fig $corner "\"$brief\"" "$op $lim $unit" $value $verdict] " | "]
             }
         }
     }
-    dict create passed $passed failed $failed lines $lines errors $errors
+    dict create passed $passed failed $failed open $nopen lines $lines errors $errors
 }
 
 # CLI options: each -flag takes the words up to the next -flag, joined and read
@@ -170,7 +195,7 @@ proc spec_check::parse_argv {argv} {
 }
 
 proc spec_check::main {argv} {
-    set usage "usage: tclsh spec_check.tcl -spec FILE -results DIR -netlist NAME -corners {typ ...} ?-mc {label ...}? ?-rows {id ...}? ?-scopes {corner mc nominal all}?"
+    set usage "usage: tclsh spec_check.tcl -spec FILE -results DIR -netlist NAME -corners {typ ...} ?-mc {label ...}? ?-rows {id ...}? ?-figures {fig ...}? ?-scopes {corner mc nominal all}? ?-run test? ?-open FILE|none?"
     if {[catch {parse_argv $argv} opts]} {
         puts stderr $opts; puts stderr $usage; return 2
     }
@@ -186,7 +211,7 @@ proc spec_check::main {argv} {
     }
     foreach l [dict get $r lines] {puts $l}
     foreach e [dict get $r errors] {puts stderr "spec_check: malformed results: $e"}
-    set sum "spec_check: [dict get $r passed] passed, [dict get $r failed] failed"
+    set sum "spec_check: [dict get $r passed] passed, [dict get $r failed] failed, [dict get $r open] open"
     if {[llength [dict get $r errors]]} {append sum ", [llength [dict get $r errors]] malformed results files"}
     puts $sum
     expr {[llength [dict get $r errors]] ? 2 : [dict get $r failed] ? 1 : 0}
@@ -195,11 +220,11 @@ proc spec_check::main {argv} {
 # several netlists: rows keyed by id, figure, corner; one "netlist: value VERDICT" column each
 proc spec_check::side_by_side {opts} {
     set nls [dict get $opts -netlist]
-    set passed 0; set failed 0; set nerr 0; set keys {}
+    set passed 0; set failed 0; set nopen 0; set nerr 0; set keys {}
     foreach nl $nls {
         dict set opts -netlist $nl
         if {[catch {run $opts} r]} { puts stderr $r; return 2 }
-        incr passed [dict get $r passed]; incr failed [dict get $r failed]
+        incr passed [dict get $r passed]; incr failed [dict get $r failed]; incr nopen [dict get $r open]
         foreach e [dict get $r errors] { puts stderr "spec_check: malformed results: $e"; incr nerr }
         foreach l [dict get $r lines] {
             # (the brief may hold "|": the key is the first three fields, value and verdict the last two)
@@ -213,9 +238,14 @@ proc spec_check::side_by_side {opts} {
         set cols [lmap nl $nls { expr {[info exists col($k,$nl)] ? $col($k,$nl) : "$nl: -"} }]
         puts [join [concat [list $head($k)] $cols] " | "]
     }
-    puts "spec_check: $passed passed, $failed failed ([join $nls { + }])[expr {$nerr ? ", $nerr malformed results files" : ""}]"
+    puts "spec_check: $passed passed, $failed failed, $nopen open ([join $nls { + }])[expr {$nerr ? ", $nerr malformed results files" : ""}]"
     expr {$nerr ? 2 : $failed ? 1 : 0}
 }
+
+# the open list (its file may be run as a program: not from here)
+namespace eval ::openlist { variable nested 1 }
+source [file join [file dirname [file normalize [info script]]] open_list.tcl]
+unset ::openlist::nested
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
     exit [spec_check::main $::argv]

@@ -5,7 +5,7 @@
 #   tclsh sizing/hand.tcl -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md ?-quiet?
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spec_check.tcl]
-array set opt {-spec "" -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md -quiet 0}
+array set opt {-spec "" -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md -quiet 0 -open ""}
 foreach {k v} $argv { if {$k eq "-quiet"} { set opt(-quiet) 1 } else { set opt($k) $v } }
 if {[lsearch $argv -quiet] >= 0} { set opt(-quiet) 1 }
 source $opt(-dev)
@@ -28,16 +28,15 @@ proc size {key value unit eq} {
     set ::S($key) $value
     lappend ::SIZES [list $key $value $unit $eq]
 }
-# a requirement: value must be >= need (or <= with op "<=")
-proc check {what value op need unit why {risk 0}} {
+# a requirement: value must be >= need (or <= with op "<="). key {row figure}: the
+# spec row the estimate belongs to; such a check is judged through the open list
+# (spec/open.tcl, view "hand"): a listed miss is OPEN, any other miss fails
+proc check {what value op need unit why {key ""}} {
     set ok [expr "$value $op $need"]
     set m [expr {$op eq ">=" ? $value - $need : $need - $value}]
-    lappend ::CHECKS [list $what $value $op $need $unit $m $ok $why $risk]
+    lappend ::CHECKS [list $what $value $op $need $unit $m $ok $why $key]
     return $ok
 }
-# a row whose binding measurement is a later view (the area row: the layout's
-# bounding box, issue 5): the estimate is reported, a miss shown AT RISK
-proc risk {what value op need unit why} { check $what $value $op $need $unit $why 1 }
 proc note {sec text} { lappend ::NOTES [list $sec $text] }
 proc ceilto {x step} { expr {ceil($x/$step - 1e-9)*$step} }
 proc fmt {x} { if {![string is double -strict $x]} {return $x}; if {$x == 0} {return 0}; format %.4g $x }
@@ -631,9 +630,9 @@ set Iprew [expr {4*2*$Cfol*($Vpre - $Flo)/$tsearch}]
 note "current" "per word: OTA [fmt [expr {$Iota*1e6}]], followers [fmt [expr {8*$If*1e6}]], WTA [fmt [expr {($Ik+$Isk+$If*$Wrp/$S(src_w_um)/8)*1e6}]], comparators [fmt [expr {$Icmp*1e6}]], precharge [fmt [expr {$Ipre*1e6}]] uA mid-range, [fmt [expr {$Iprew*1e6}]] uA all operands at [fmt $LIM(range_lo)] V (C_node [fmt $Cfol] F, Vpre - F(0.9 V) = [fmt [expr {$Vpre-$Fmid}]] V)"
 set Ibase [expr {$Iota + 8*$If + $Ik + $Isk + $If*$Wrp/$S(src_w_um)/8 + $Icmp}]
 set Iword [expr {$Ibase + $Ipre}]
-check "supply current per word, mid-range operands (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators + precharge"
-# the row is measured on the worst pattern (word bench): reported, not a sizing pass
-risk "supply current per word, all operands at the range bottom (uA)" [expr {($Ibase + $Iprew)*1e6}] <= $LIM(i_word_uA) uA "precharge from F(range_lo) to Vpre: the open item of the current row"
+check "supply current per word, mid-range operands (uA)" [expr {$Iword*1e6}] <= $LIM(i_word_uA) uA "OTA + 8 followers + WTA + comparators + precharge" {current i_word_uA}
+# the row is measured on the worst pattern (word bench); the hand estimate is judged too
+check "supply current per word, all operands at the range bottom (uA)" [expr {($Ibase + $Iprew)*1e6}] <= $LIM(i_word_uA) uA "precharge from F(range_lo) to Vpre" {current i_word_uA}
 # area: MIM (between Metal5 and TopMetal1) sits over the devices, so an element
 # takes the larger of its capacitor and device areas. Device footprint:
 # the kit generator's outline (devdata fp_*: nf L + x0 + (nf-1) px by W/nf + hy,
@@ -681,21 +680,32 @@ set a_word_dev [expr {$ad - $sd + $wd}]
 set a_word [expr {1.2*max($a_word_dev, $ac - $sc)}]
 set area [expr {(32*$a_el + 8*$a_word)*1e-6}]
 note "area" "element [fmt $a_el] um2 (devices [fmt $a_el_dev], caps [fmt $a_el_cap]), word overhead [fmt $a_word] um2"
-risk "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring"
+check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring" {area area_mm2}
 
 # =============================================================================
 # output
 # =============================================================================
 
-set bad 0; set atrisk 0
+# keyed checks through the open list (beside the spec unless -open names one; none if absent)
+source [file join $here .. scripts open_list.tcl]
+if {$opt(-open) eq ""} { set opt(-open) [file join [file dirname $opt(-spec)] open.tcl] }
+set OPENROWS [expr {[file exists $opt(-open)] ? [openlist::load $opt(-open) $opt(-spec)] : {}}]
+set RUN [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "test"}]
+set bad 0; set nopen 0
 set lines {}
 lappend lines "| size | value | unit | equation |" "|---|---|---|---|"
 foreach s $SIZES { lassign $s k v u e; lappend lines "| $k | [fmt $v] | $u | $e |" }
 lappend lines "" "| requirement | value | need | margin | ok | why |" "|---|---|---|---|---|---|"
 foreach c $CHECKS {
-    lassign $c w v op need u m ok why r
-    if {!$ok} { if {$r} { incr atrisk } else { incr bad } }
-    lappend lines "| $w | [fmt $v] | $op [fmt $need] | [fmt $m] | [expr {$ok ? "yes" : ($r ? "AT RISK" : "NO")}] | $why |"
+    lassign $c w v op need u m ok why key
+    if {$key eq ""} {
+        set verdict [expr {$ok ? "yes" : "NO"}]
+    } else {
+        set verdict [openlist::judge $OPENROWS {*}$key hand nominal $RUN $ok [fmt $v]]
+        if {$verdict eq "PASS"} { set verdict yes } elseif {$verdict eq "FAIL"} { set verdict NO }
+    }
+    if {$verdict eq "OPEN"} { incr nopen } elseif {$verdict ne "yes"} { incr bad }
+    lappend lines "| $w | [fmt $v] | $op [fmt $need] | [fmt $m] | $verdict | $why |"
 }
 lappend lines "" "Notes:"
 foreach n $NOTES { lappend lines "- [lindex $n 0]: [lindex $n 1]" }
@@ -706,5 +716,5 @@ puts $doc "Device data: [file tail $opt(-dev)], measured by sizing/devchar.tcl w
 puts $doc "Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and docs/design.md.\n"
 puts $doc [join $lines \n]
 close $doc
-puts "sizing: [expr {[llength $CHECKS]-$bad-$atrisk}] passed, $bad failed[expr {$atrisk ? ", $atrisk at risk (measured on a later view)" : ""}]"
+puts "sizing: [expr {[llength $CHECKS]-$bad-$nopen}] passed, $bad failed, $nopen open"
 exit [expr {$bad > 0}]

@@ -9,6 +9,8 @@
 #   bench    the bench (results file prefix) that measures it
 #   cond     measurement conditions
 #   revised  "no", or the milestone-1 engineering reason for a revised limit
+#   views    (optional) the views the row is judged in: default schematic extracted
+# Figures not yet met stand on spec/open.tcl (scripts/open_list.tcl), never here.
 # Limits are fixed after milestone 1 (2026-12-16). See docs/sizing.md.
 {
   id range  brief "Input and stored range: 0.3 to 1.5 V"
@@ -42,14 +44,14 @@
   id wta_margin  brief "WTA: correct winner when the runner-up distance exceeds the winner's by >= 20 mV"
   checks {{wta_margin_mV <= 20.0 corner} {wta_yield_pct >= 95.0 mc}}
   unit "mV / %"  bench wta_resolution
-  cond "8 words, every loser at the margin above the winner (worst near tie), winner L1 0..1.2 V; MC: fraction of samples with the correct winner at 20 mV"
+  cond "8 words, every loser at the margin above the winner (worst near tie), winner L1 0..1.2 V; corners: the smallest margin resolved with the decision inside the WTA's budget t_wta (20 ns, sizing/sizes.tcl), the margin swept down from the largest, each level right in DC and in its transients (winner at both ends of the row) within the budget; MC: fraction of samples with the correct winner at 20 mV (DC)"
   revised no
 }
 {
   id decision  brief "Search decision: <= 200 ns"
   checks {{t_decision_ns <= 200.0}}
   unit ns  bench search_timing
-  cond "from search start (reset edge) to the winner's output crossing VDD/2 with all losers below, worst pattern"
+  cond "from search start (precharge) to the last VDD/2 crossing of the win lines, the address and valid, with the end state one-hot on the expected winner, the address encoding it and valid high (else 1000 ns); worst pattern of the run (CI: two patterns at typical, one at each extreme; make array: every pattern of tests/cases at the three CI corners)"
   revised no
 }
 {
@@ -61,15 +63,16 @@
 }
 {
   id current  brief "Supply current: <= 20 uA per word"
-  checks {{i_word_uA <= 50.0}}
+  checks {{i_word_uA <= 40.0}}
   unit uA  bench word_current
-  cond "VDD current of one word averaged over back-to-back search cycles, precharge charge included (bias generation shared, counted per word)"
-  revised "20 -> 50 uA. A floating-gate value needs no buffer; a value on cap_cmim must be buffered every search, and the buffer must move the sampling capacitors' bottom plates. Each search recharges 8 bottom-plate nodes per word (C1/C2 plus the follower source, ~0.67 pF each, C1 sized by the asymmetry row) by ~0.77 V to the precharge level: ~22 uA at 190 ns per search, on top of the OTA (7), followers (10), WTA (3) and comparators (~3): 44.4 uA in the hand analysis (docs/sizing.md), +13 % margin. Holding 20 uA would need ~2x slower searches or ~5x worse asymmetry."
+  cond "VDD current of one word over back-to-back searches of 190 ns (5.26 M searches/s), averaged over the second: the word's L1 cell, its precharge supply (a regulator from VDD), its phase drivers (two-inverter buffers from VDD, the word's share), the WTA's share (wta8 / 8), the bias references / 8; worst of four operand patterns; idle current (no search running) reported beside it as i_idle_uA"
+  revised "20 -> 40 uA, a factor of 2, the most a revision may take (it stood at 50 before, a factor of 2.5 the rule does not allow). A floating-gate value needs no buffer; a value held on cap_cmim is read through a follower whose source, with C1/C2's bottom plates, the word recharges every search. Measured on the element as built (word_current, schematic, worst pattern: all operands at 0.3 V, tt / ss-wcs-85 / ff-bcs--40): 66.4 / 58.0 / 78.8 uA, of which precharge 31.8 / 24.1 / 43.0, the L1 cell's static and switching current (8 followers 10, OTA 7, comparator preamps 1, logic) 26.1 / 25.9 / 26.4, phase drivers 4.7 / 4.3 / 5.3, WTA share 2.7 / 2.6 / 3.0, bias share 1.0; idle, no search running: 21.6 / 21.8 / 21.6 uA. 20 uA cannot hold even the static floor of this element (followers, OTA, preamps, WTA and bias: ~21 uA idle); 40 leaves room for what a prototype study with the kit's models measured on a decide-first element (one small follower per element, 100 fF C1/C2: 14-18 uA per word before a real comparator) plus the drivers, WTA and bias (~9 uA counted here). The element as built does not meet it: the row stands on spec/open.tcl until element v2."
 }
 {
   id area  brief "Array area: <= 0.05 mm2"
   checks {{area_mm2 <= 0.065 nominal}}
   unit mm2  bench array_area
-  cond "bounding box of the 8 x 4 array layout; milestone 1 holds the hand estimate"
-  revised "0.05 -> 0.065 mm2. The kit has no floating gate: each stored value is read through a PMOS follower, and the follower pair's mismatch enters the asymmetry row as 2*dVth/Af. Holding asymmetry <= 5 mV at 3.5 sigma (A_VT,p = 4.47 mV*um, Af = 0.75, both measured) needs ~276 um2 per follower, two per element; with C1/C2 over the devices the hand estimate is 0.056 mm2 (docs/sizing.md). Trading that area for larger C1/C2 instead breaks the 200 ns search (settling scales with C), and the asymmetry, timing and current rows serve the user's matching directly; the limit adds 15 % layout uncertainty to the estimate."
+  cond "bounding box of the 8 x 4 array layout (GDS); milestone 1 held the hand estimate"
+  revised "0.05 -> 0.065 mm2. The kit has no floating gate: each stored value is read through a PMOS follower, and the follower pair's mismatch enters the asymmetry row as 2*dVth/Af. Holding asymmetry <= 5 mV at 3.5 sigma (A_VT,p = 4.47 mV*um, Af = 0.75, both measured) needs ~276 um2 per follower, two per element; milestone 1's estimate with C1/C2 over the devices was 0.056 mm2 and the limit added 15 % layout uncertainty. Since then (2026-12-16): the hand estimate counting every device of the cells with the kit generator's outlines is 0.076 mm2, and the element as laid out (slice 19,731 um2 + store 912 um2 drawn, capacitors beside the devices) would tile to ~0.72 mm2; no array layout exists, so the row is not measured and stands on spec/open.tcl until element v2 is laid out compactly."
+  views layout
 }

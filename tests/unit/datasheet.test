@@ -46,7 +46,14 @@ test ds-fault-ignored {planted-fault runs and missing views do not count} -setup
     res store_droop schematic mos_tt.cap_typ.27 {droop_mV 2.5}
     res store_droop schematic_sw_x4 mos_tt.cap_typ.27 {droop_mV 9.0}
     lmap c [row droop droop_mV] { string trim $c }
-} -result {{2.5 / 2.5 / 2.5 (1, PASS)} {not measured} {not measured}}
+} -result {{2.5 / 2.5 / 2.5 (1, PASS)} - {not measured}}
+
+test ds-open {a FAIL or an unmeasured cell whose figure stands on spec/open.tcl reads OPEN; others count as failures} -setup fresh -body {
+    res word_current schematic mos_tt.cap_typ.27 {i_word_uA 66.0}
+    res store_droop schematic mos_tt.cap_typ.27 {droop_mV 9.0}
+    set n [datasheet::write [list $::tmp/res] $::tmp/ds.md]
+    list [lmap c [row current i_word_uA] { string trim $c }] [string trim [lindex [row droop droop_mV] 0]] [expr {$n > 0}]
+} -result {{{66 / 66 / 66 (1, FAIL) (OPEN)} - {not measured (OPEN)}} {9 / 9 / 9 (1, FAIL)} 1}
 
 test ds-mc {Monte Carlo runs in their own column, extracted beside schematic} -setup fresh -body {
     res absdiff_transfer schematic mc40.mos_tt.cap_typ.27 {asym_mV 3.1}

@@ -42,14 +42,21 @@ proc area_of {md} {
     regexp {array area estimate \(mm2\) \| (\S+) \|} $t -> a
     return $a
 }
-test hand-area {area estimate follows the measured device outlines; a miss is AT RISK, not a pass} -body {
+test hand-area {area estimate follows the measured device outlines; a miss is OPEN only while spec/open.tcl lists it} -body {
     hand $::root/sizing/devdata.tcl
     set a0 [area_of $::tmp/s.md]
     plant fp_n_hy 5.0 $tmp/d5.tcl
     lassign [hand $tmp/d5.tcl] rc out
     set a1 [area_of $::tmp/s.md]
-    list [expr {$a1 > 1.1*$a0}] [regexp {at risk} $out] [regexp {AT RISK} [read [set f [open $::tmp/s.md]]][close $f]]
-} -result {1 1 1}
+    set md [read [set f [open $::tmp/s.md]]][close $f]
+    list [expr {$a1 > 1.1*$a0}] $rc [regexp {array area estimate \(mm2\) \| \S+ \| <= \S+ \| \S+ \| OPEN \|} $md] [regexp {AT RISK} $md]
+} -result {1 0 1 0}
+test hand-unlisted {the same miss with no open list fails the sizing (no "at risk")} -body {
+    file mkdir $tmp/bare
+    file copy -force $root/spec/spec.tcl $tmp/bare/spec.tcl
+    set rc [catch {exec tclsh $::root/sizing/hand.tcl -dev $::root/sizing/devdata.tcl -spec $tmp/bare/spec.tcl -sizes $::tmp/s.tcl -doc $::tmp/s.md -quiet} out]
+    list $rc [regexp {sizing: \d+ passed, [1-9]\d* failed, 0 open} $out]
+} -result {1 1}
 test cmp-same {drift check passes on identical data} -body {
     catch {exec tclsh $root/scripts/cmp_tcldata.tcl $root/sizing/devdata.tcl $root/sizing/devdata.tcl 0.02}
 } -result 0

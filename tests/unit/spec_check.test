@@ -65,7 +65,7 @@ test all-pass {every figure within limits} -setup allpass -body {
 test all-pass-cli {CLI exit 0 and summary} -setup allpass -body {
     lassign [cli_std] rc out
     list $rc [lindex [split $out \n] end]
-} -result {0 {spec_check: 4 passed, 0 failed}}
+} -result {0 {spec_check: 4 passed, 0 failed, 0 open}}
 
 test line-format {line holds id figure corner brief limit value verdict} -setup allpass -body {
     lindex [dict get [check] lines] 0
@@ -81,7 +81,7 @@ test fail-cli {CLI exit 1 on a FAIL} -setup allpass -body {
     res tr $SS "figure nl_pct 1.01"
     lassign [cli_std] rc out
     list $rc [lindex [split $out \n] end]
-} -result {1 {spec_check: 3 passed, 1 failed}}
+} -result {1 {spec_check: 3 passed, 1 failed, 0 open}}
 
 test limit-inclusive {value equal to the limit passes for both ops} -setup allpass -body {
     res tr $TT "figure nl_pct 1.0"
@@ -126,7 +126,7 @@ test malformed-value-cli {CLI prints file:line and exits 2} -setup allpass -body
     lassign [cli_std] rc out
     list $rc [string match "*$f:5: figure value 'abc' is not a number*" $out] \
         [lindex [split $out \n] end]
-} -result {2 1 {spec_check: 3 passed, 0 failed, 1 malformed results files}}
+} -result {2 1 {spec_check: 3 passed, 0 failed, 0 open, 1 malformed results files}}
 
 test malformed-inf {Inf and NaN are not finite numbers} -setup allpass -body {
     set f [res tr $SS "figure nl_pct Inf"]
@@ -179,12 +179,12 @@ test scope-mc-none {an mc check with no -mc runs is a FAIL, not dropped} -setup 
     counts [check]
 } -result {0 1 0}
 
-test scope-excluded {-scopes without mc: the mc check is listed NOT RUN, not counted; corner checks still run} -setup fresh -body {
+test scope-excluded {-scopes without mc: the mc check is "not run", a FAIL (nothing may be skipped); corner checks still run} -setup fresh -body {
     spec {{ id w brief "W" checks {{y_pct >= 95 mc} {m_mV <= 20 corner}} unit x bench w cond c revised no }}
     foreach c [list $TT $SS] {res w $c "figure m_mV 30"}
     set r [check -scopes {corner nominal all}]
-    list [counts $r] [regexp {NOT RUN} [lindex [dict get $r lines] 0]]
-} -result {{0 2 0} 1}
+    list [counts $r] [regexp {\| mc \| .*not run.* \| FAIL$} [lindex [dict get $r lines] 0]]
+} -result {{0 3 0} 1}
 
 test rows-select {-rows limits the rows checked} -setup allpass -body {
     counts [check -rows yld]
@@ -197,7 +197,7 @@ test rows-unknown {an unknown row id is an error} -setup allpass -body {
 test real-spec {the real spec loads and every check is listed, all missing} -setup fresh -body {
     set rows [spec_check::load_spec $realspec]
     set r [spec_check::run [list -spec $realspec -results $tmp/res -netlist schematic \
-        -corners [list $TT $SS] -mc mc40.$TT]]
+        -corners [list $TT $SS] -mc mc40.$TT -open none]]
     # nominal area counts once; mc yield once; asymmetry and resolution (all) three
     # times; the other 7 corner checks twice.
     list [llength $rows] [counts $r] [llength [lsearch -all [dict get $r lines] *missing*]]
@@ -207,7 +207,7 @@ test real-spec-pass {real spec, area row passing via the CLI} -setup fresh -body
     results::write [results::path $tmp/res array_area schematic $TT] array_area schematic $TT {area_mm2 0.04}
     cli -spec $realspec -results $tmp/res -netlist schematic -corners $TT $SS -rows area
 } -result {0 {area | area_mm2 | mos_tt.cap_typ.27 | "Array area: <= 0.05 mm2" | <= 0.065 mm2 | 0.04 | PASS
-spec_check: 1 passed, 0 failed}}
+spec_check: 1 passed, 0 failed, 0 open}}
 
 # Malformed spec tables: each must raise a clear error naming the problem.
 foreach {name text msg} {

@@ -26,7 +26,11 @@
 # tie, any of the tied words), the encoded address equal to it and valid
 # high. t_decision_ns = that instant - T0, worst over the cases; a wrong or
 # unfinished case counts 1000 ns and is listed (figure wrong).
-# Figures (bench search_timing, array_write): t_decision_ns, cases, wrong.
+# Figures (bench search_timing, array_write): t_decision_ns, cases, wrong;
+# i_arr_word_uA: the array's supply current per word over one search cycle
+# (VDD + precharge supply over T0 .. T0 + the word bench's period, the phase
+# sources' rising-edge charge per cycle added, / 8), worst case; per case
+# t_dec_<case>_ns and i_arr_word_<case>_uA.
 # Cost: ~1 min for the operating point, ~0.7 s per simulated ns (tt, one
 # core): ~4 min per preset case, ~15 min for a written case.
 source [file join $::root scripts cases.tcl]
@@ -39,6 +43,10 @@ source [file join $::root scripts cases.tcl]
 # value, docs/design.md); then 5 ns parked
 proc tb::arr_slot {Sl} { expr {[dict get [bench::phases $Sl] p1] + 5.0} }
 set tb::arr_hold 50.0
+# the search's phase sources (their rising-edge charge is the drivers' share of the current)
+set tb::arr_phase_srcs {vrst vwrst vpreb vp1 vp1b vclk vstb vp2 vp2b}
+# numbers in a result row: 12 x {end rise fall}, 8 x {d0 d1}, iarr, qph
+set tb::arr_rowlen 54
 set tb::wta_lead 15.0
 
 # times (ns) of one case: write0, refresh0, T0, end
@@ -172,6 +180,15 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
         append d "meas tran d1_$w find v(xa.d$w) at=[format %.2f [expr {$p2b-0.3}]]n\n"
         append out " \$&d0_$w \$&d1_$w"
     }
+    # supply current over one search cycle from T0 (word bench's period): VDD and the
+    # precharge supply (a regulator from VDD), and the charge the ideal phase sources
+    # deliver on their rising edges (what a CMOS driver draws from VDD for them)
+    set tq0 [format %.2f $T0]; set tq1 [format %.2f [expr {$T0 + [tb::word_period $Sl]}]]
+    append d "let itot = -vdd#branch - vpre#branch\nmeas tran iarr avg itot from=${tq0}n to=${tq1}n\nlet qph = 0\n"
+    foreach v $tb::arr_phase_srcs {
+        append d "let i_$v = -$v#branch\nlet p_$v = i_$v * (i_$v gt 0)\nmeas tran q_$v integ p_$v from=${tq0}n to=${tq1}n\nlet qph = qph + q_$v\n"
+    }
+    append out " \$&iarr \$&qph"
     append d "echo \"[string trim $out]\" > $resfile\nquit\n.endc\n.end\n"
     return $d
 }
@@ -204,10 +221,10 @@ proc tb::search_timing {Sl clabel netlist fault dir resdir opts} {
 proc tb::array_write {Sl clabel netlist fault dir resdir opts} {
     tb::arr_bench array_write write $Sl $clabel $netlist $fault $dir $resdir $opts
 }
-# a result row is usable: 52 numbers, and the transient ran (the word
+# a result row is usable: arr_rowlen numbers, and the transient ran (the word
 # outputs are not all 0: ngspice's failed measures print 0)
 proc tb::arr_rowok {r} {
-    if {[llength $r] != 52} { return 0 }
+    if {[llength $r] != $tb::arr_rowlen} { return 0 }
     foreach x $r { if {![string is double -strict $x]} { return 0 } }
     expr {[lindex $r 36] != 0}
 }
@@ -250,10 +267,10 @@ proc tb::arr_bench {bname form Sl clabel netlist fault dir resdir opts} {
         }
         dict set rows $n $r
     }
-    set worst 0; set wrong {}; set lines {}
+    set worst 0; set wrong {}; set lines {}; set pcf {}; set imax 0
     dict for {n cs} $css {
         set r [dict get $rows $n]
-        if {[llength $r] != 52} { error "$bname at $clabel: bad row for [dict get $cs name]: '$r'" }
+        if {[llength $r] != $tb::arr_rowlen} { error "$bname at $clabel: bad row for [dict get $cs name]: '$r'" }
         foreach x $r { if {![string is double -strict $x]} { error "$bname at $clabel: analysis failed for [dict get $cs name]: '$r'" } }
         set acc [dict get $cs accept]
         set hi {}; set t 0
@@ -268,13 +285,20 @@ proc tb::arr_bench {bname form Sl clabel netlist fault dir resdir opts} {
         set td [expr {$t*1e9 - $T0}]
         if {!$ok} { lappend wrong [dict get $cs name]; set td 1000 }
         set worst [expr {max($worst, $td)}]
+        # the array's supply current per word over the search cycle: VDD + precharge,
+        # plus the phase sources' rising-edge charge per cycle
+        lassign [lrange $r end-1 end] iarr qph
+        set iw [expr {($iarr + $qph/([tb::word_period $Sl]*1e-9))/8.0*1e6}]
+        dict set pcf t_dec_[dict get $cs name]_ns $td
+        dict set pcf i_arr_word_[dict get $cs name]_uA $iw
+        set imax [expr {max($imax, $iw)}]
         set l1 {}
         for {set w 0} {$w < 8} {incr w} { lappend l1 [format %.1f [expr {([lindex $r [expr {37+2*$w}]] - [lindex $r [expr {36+2*$w}]])*1e3}]] }
-        lappend lines "[dict get $cs name] expect [join $acc ,] got [join $hi ,] adr $adr valid $bit(11) t [format %.1f $td] ns out-ref(mV) $l1"
+        lappend lines "[dict get $cs name] expect [join $acc ,] got [join $hi ,] adr $adr valid $bit(11) t [format %.1f $td] ns i/word [format %.2f $iw] uA out-ref(mV) $l1"
     }
     set f [open [file join $dir search_[string map {. _ - m} $clabel].txt] w]; puts $f [join $lines \n]; close $f
     foreach l $lines { puts "  $l" }
-    set figs [dict create t_decision_ns $worst cases [dict size $css] wrong [llength $wrong]]
+    set figs [dict merge [dict create t_decision_ns $worst cases [dict size $css] wrong [llength $wrong] i_arr_word_uA $imax] $pcf]
     if {[llength $wrong]} { puts "$bname $clabel: wrong or unfinished: [join $wrong {, }]" }
     results::write [results::path $resdir $bname $tag $clabel] $bname $tag $clabel $figs
     return $figs

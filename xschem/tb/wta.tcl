@@ -17,18 +17,24 @@
 #
 # Figures (results bench wta_resolution):
 #   corners: wta_margin_dc_mV = smallest margin from which on every case
-#            picks the right winner (1000 if none); wta_margin_mV = the same,
-#            or 1000 if a 20 mV transient ends wrong/unsettled; t_wta_ns = worst decision time
-#            at the 20 mV margin (WTA alone; the search decision row belongs
-#            to bench search_timing), tran_wrong = transients not settled right
+#            picks the right winner in DC (1000 if none); wta_margin_mV = the
+#            margin resolved inside the decision budget: swept down from the
+#            largest, each level's DC cases right and its transients right
+#            within t_wta (sizes.tcl), the last level before the first miss
+#            (1000 if the largest misses); t_wta_res_ns = worst decision time
+#            at that margin; t_wta_ns = worst decision time at 20 mV (WTA
+#            alone; the search decision row belongs to bench search_timing),
+#            tran_wrong = 20 mV transients not settled right; budget_ns = t_wta
 #   mcN:     wta_yield_pct = % of samples whose every case at 20 mV picks the
-#            right winner; wta_margin_mV = worst resolved margin over samples
+#            right winner (DC); wta_margin_mV = worst DC-resolved margin over samples
 # Planted fault wta_p1_x0p3: MP1 W x 0.3 in word 0 only (the runner's faults
 # scale a cell for all its instances, which would not change the winner):
 # the faulted cell is included again as wta_f and used by word 0.
 dict set bench::faults wta_p1_x0p3 {{wta xp1 w 0.3}}
 
 set tb::wta_margins {5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80}
+# the CI short form: fewer levels (uniform: one DC sweep covers them)
+set tb::wta_margins_ci {10 15 20 25 30 35 40 45 50}
 # winner positions of the decision-time transients
 set tb::wta_tpos {0 7}
 set tb::wta_l1w {0 0.3 0.6 0.9 1.2}
@@ -215,7 +221,7 @@ proc tb::wta_resolution {Sl clabel netlist fault dir resdir opts} {
     # -points ci: the CI short form, margins 10..25 mV and L1w 0, 0.6, 1.2 V
     # (the resolved margin is then reported as 10 at best, 1000 above 25)
     set margins $tb::wta_margins; set l1ws $tb::wta_l1w
-    if {[dict get $opts points] eq "ci"} { set margins {10 15 20 25}; set l1ws {0 0.6 1.2} }
+    if {[dict get $opts points] eq "ci"} { set margins $tb::wta_margins_ci; set l1ws {0 0.6 1.2} }
     set rows [tb::wta_run $Sl $clabel $c $inc $cell0 dc $dir $nmc [dict get $opts seed] \
         {0 1 2 3 4 5 6 7} $margins $l1ws]
     # per sample: margins (mV) at which some case fails
@@ -237,24 +243,43 @@ proc tb::wta_resolution {Sl clabel netlist fault dir resdir opts} {
         results::write [results::path $resdir wta_resolution $tag $clabel] wta_resolution $tag $clabel $figs
         return $figs
     }
-    # decision time at 20 mV: winner at both ends of the row, L1w 0, 0.6, 1.2 V
-    set tc {}
-    foreach p $tb::wta_tpos { foreach l {0 0.6 1.2} { lappend tc [list $p $l 0.02] } }
-    # CI short form: two of the six (winner at each end, L1w 0 and 1.2 V)
-    if {[dict get $opts points] eq "ci"} { set tc [list [list 0 0 0.02] [list 7 1.2 0.02]] }
-    set trows [tb::wta_run $Sl $clabel $c $inc $cell0 tran $dir 0 0 $tc]
-    set tw 0; set twrong 0
-    foreach r $trows {
-        set t [tb::wta_tdec $r $V]
-        # wrong (or still deciding) at the end of the transient
-        if {$t eq ""} { incr twrong; set t 1000 }
-        set tw [expr {max($tw, $t)}]
+    # Resolution inside the decision budget: the margin swept DOWN from the largest;
+    # a margin counts when every DC case at it is right and every transient at it
+    # ends right within t_wta (the WTA's budget in the search cycle, sizes.tcl);
+    # the resolved margin is the last one reached before the first that misses.
+    # Transients: winner at both ends of the row, L1w 0, 0.6, 1.2 V (CI: two of
+    # the six, winner at each end with L1w 0 and 1.2 V)
+    set budget [expr {$S(t_wta_s)*1e9}]
+    set tpl {}
+    foreach p $tb::wta_tpos { foreach l {0 0.6 1.2} { lappend tpl [list $p $l] } }
+    if {[dict get $opts points] eq "ci"} { set tpl [list {0 0} {7 1.2}] }
+    set dcfail [lsort -unique [concat {*}[dict values $failed]]]
+    set res 1000; set tres 0; set tw20 ""; set twrong20 ""
+    foreach m [lsort -real -decreasing $margins] {
+        set trows [tb::wta_run $Sl $clabel $c $inc $cell0 tran $dir 0 0 [lmap q $tpl {list {*}$q [expr {$m/1000.0}]}]]
+        set tw 0; set twrong 0
+        foreach r $trows {
+            set t [tb::wta_tdec $r $V]
+            if {$t eq ""} { incr twrong; set t 1000 }
+            set tw [expr {max($tw, $t)}]
+        }
+        if {$m == 20} { set tw20 $tw; set twrong20 $twrong }
+        puts "  wta $clabel margin $m mV: DC [expr {$m in $dcfail ? "wrong" : "right"}], transients worst [format %.1f $tw] ns ([expr {$twrong ? "$twrong wrong" : "all right"}]), budget $budget ns"
+        if {$m in $dcfail || $twrong || $tw > $budget} break
+        set res $m; set tres $tw
     }
-    # the DC solution only counts if the transients settle to it: a wrong or
-    # unsettled 20 mV transient fails the margin (the DC figure stays as
-    # wta_margin_dc_mV)
-    set figs [dict create wta_margin_mV [expr {$twrong ? 1000 : $worst}] wta_margin_dc_mV $worst \
-        t_wta_ns $tw tran_wrong $twrong]
+    # the 20 mV decision time is reported even where the sweep stopped above it
+    if {$tw20 eq "" && 20 in $margins} {
+        set trows [tb::wta_run $Sl $clabel $c $inc $cell0 tran $dir 0 0 [lmap q $tpl {list {*}$q 0.02}]]
+        set tw20 0; set twrong20 0
+        foreach r $trows {
+            set t [tb::wta_tdec $r $V]
+            if {$t eq ""} { incr twrong20; set t 1000 }
+            set tw20 [expr {max($tw20, $t)}]
+        }
+    }
+    set figs [dict create wta_margin_mV $res wta_margin_dc_mV $worst t_wta_res_ns $tres t_wta_ns $tw20 \
+        tran_wrong $twrong20 budget_ns $budget]
     results::write [results::path $resdir wta_resolution $tag $clabel] wta_resolution $tag $clabel $figs
     return $figs
 }

@@ -26,8 +26,10 @@ does not settle, at ss/wcs/85 near20all_02 (operands near 1.5 V) gives no winner
 now has a half-width dummy on its storage node (gate on the inverted write enable, one
 inverter per word) that cancels the write pedestal (droop 0.05-0.12 mV at tt / ss 85 / ff -40,
 was 2.7-3.3 mV): in the write-and-read test near20all_03 is now right; near20_01 (every
-element of the runner-up within 9 mV of the search vector) still reads a tie. Failing row: the word
-current (word_current: 56 / 48.6 / 66.9 uA at tt / ss 85 / ff -40 against 50; the precharge).
+element of the runner-up within 9 mV of the search vector) still reads a tie. Failing rows stand on
+`spec/open.tcl` (below): the word current (66.4 / 58.0 / 78.8 uA at tt / ss 85 / ff -40 with the
+phase drivers and the WTA's share counted, against 40: the precharge), the WTA margin inside its
+20 ns budget (25 mV), the area (not measured: no array layout) and the extracted rows not yet run.
 Issue 5: layout flow (Magic Tcl, KLayout full deck, netgen,
 guard-ring flood fill) with `store`, `ota`, `c12`, `slice`, `wta`, `wta_tail` and `wta8`
 DRC-clean and LVS-matched (the WTA common node opened in wta8 fails LVS), planted
@@ -53,13 +55,23 @@ The committed docs/datasheet.md (2026-12-16) is built from this session's runs, 
 header: the 45-corner grid for the cell rows (CACE + fallback), CI's three corners and MC40 for
 the WTA, search and Monte Carlo rows, the extracted cells at three corners, the word current at
 three corners (FAIL); no array layout, so no array LEF and no area figure yet.
-The area row is AT RISK: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
+The area row is on the open list: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the slice layout (~19,700 um2 per element) is far from that estimate.
 
 CI (`.ci/run` on a clean clone, `taskset -c 0,1`, the other cores loaded): 3b6eaad (CACE trap
 retry, views-ci in make test): 531 passed, 0 failed in 1841 s including the installs;
 6be4128: 515 passed in 2237 s. Earlier: 7387b9d 2465 s on two cores,
 81e9fb3 1617 s on 6 cores.
+
+## What is not met: the open list
+Every figure not yet met stands in one file, `spec/open.tcl` (row or acceptance criterion,
+figure, view, corners, runs, measured value, limit, what closes it); `make open-list` prints
+it and CI prints it as its last block. Every gate that judges a figure reads it: a listed miss
+prints OPEN and does not fail the run, any other miss fails it, and a listed figure that now
+passes fails the run until its row is taken off. The coverage step of `make test` fails on any
+spec row and figure not judged in its views at the CI corners unless the list holds it.
+`make release VERSION=x.y` refuses while the list holds a row. DRC, LVS, the guard ring and the
+LEF check never read the list.
 
 ## Two commands (fresh machine, Debian with the EDA tools and $PDK_ROOT/ihp-sg13g2)
     make setup datasheet      # main job: sizing, spec table, CACE datasheets over the 45-corner grid, MC
@@ -82,8 +94,8 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `sim` | ngspice fallback runner: every cell bench over the full corner grid, then the spec check |
 | `sim-test` | CI short form: 3 corners, 40-sample MC (CI point sets), spec check, planted faults (C1 +30 % at a corner and in MC, C3 halved, switch x4) |
 | `mc` | Monte Carlo (`N=40` default, fixed seed) of the differencing cell and the WTA, full point sets |
-| `array-test` | CI: WTA resolution at 3 corners and MC40 (short margin set), the 8x4 array on one pattern at typical (all seven losers at the margin: winner, address, decision time), planted WTA fault |
-| `array` | WTA over the full grid, every pattern through the 8x4 array at 3 corners, the write-and-read test (long) |
+| `array-test` | CI: WTA resolution inside its 20 ns budget (margin swept down) at 3 corners and MC40 yield, the 8x4 array on the CI patterns (two at typical, one at each extreme: winner, address, valid, decision time), the word current at 3 corners (phase drivers and the WTA's share counted, idle current beside it) with its independent check against the whole array's own current, planted WTA fault |
+| `array` | WTA over the full grid, every pattern through the 8x4 array at 3 corners, the write-and-read test, the word current; spec check and the array's criteria (long) |
 | `cace` | CACE datasheets of store and absdiff (`CACE_CORNERS` = full, short or corner labels) -> results/cace, spec check |
 | `cace-check` | committed cace/*.yaml and CACE benches are what scripts/gen_cace.tcl writes |
 | `cace-smoke` | CI: the CACE path end to end (store droop at typical) |
@@ -91,13 +103,15 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `layout` | Magic Tcl generators layout/*.tcl -> build/layout (GDS never committed) |
 | `drc` / `lvs` | kit's full KLayout deck + Magic drc(full); netgen LVS against the xschem netlist |
 | `lef` | Magic LEF abstract of every laid-out cell -> build/lef/<cell>.lef (not committed; DIRECTION/USE from `xschem/cells.tcl`, SIZE = GDS bbox), checked against the GDS by KLayout (every pin, its label layer and position, direction, size) with planted LEF faults (pin deleted, pin on another layer, wrong direction, wrong SIZE); `array8x4` is not laid out yet, the target covers it once it is in `LAYOUT_CELLS` |
-| `pex` / `pex-sim` | Magic extraction (devices + parasitic C) of the laid-out cells -> build/pex; CI: store droop and absdiff transfer on the extracted netlist at 3 corners (3 x 3 grid), spec check, planted parasitic must fail droop (`PEX_GRID=5 PEX_SCH=1`: schematic beside extracted) |
+| `pex` / `pex-sim` | Magic extraction (devices + parasitic C) of the laid-out cells -> build/pex; CI: store droop and absdiff transfer on the extracted netlist and the WTA on its extracted tiles at 3 corners (5 x 5 grid, as sim-test), spec check through the open list, planted parasitic must fail droop (`PEX_SCH=1`: schematic beside extracted) |
 | `layout-faults` | planted MiM spacing (DRC), shorted nets (LVS), WTA common node vc opened in wta8 (LVS), OTA guard ring deleted or cut (guard-ring check) must fail |
 | `guardring` | Magic flood-fill check that the OTA's p+ guard ring is present and closed |
 | `va` / `fit` | Verilog-A behavioural view (OpenVAF -> build/va/*.osdi); fit of its parameters from the transistor benches -> va/params*.inc, docs/fit.md |
 | `va-check` | behavioural vs transistor absdiff on the bench grid (mV, input-referred), store droop, planted gain fault; `va-check-ci` on the CI rows |
 | `views` / `views-ci` | behavioural vs transistor 8x4 array on tests/cases (all / the Makefile's ARRAY_CI_CASES, transistor rows reused from array-test): same winner, L1 per word within 5 mV, WTA resolution, planted model faults |
-| `test` | CI: all of the checks above in short form; ends with `test: N passed, M failed` |
+| `coverage` | CI's last step: every spec row and figure judged in its views at the CI corners in this run, or on the open list |
+| `open-list` / `release` | print `spec/open.tcl`; tag a release (refused while the open list holds a row) |
+| `test` | CI: all of the checks above in short form; ends with the open list and `test: N passed, M failed` |
 | `datasheet` | main job: sizing, spec table, CACE over the 45-corner grid, Monte Carlo, `array` (long: ~2-3 h on 8 cores) |
 
 ## Circuits and benches

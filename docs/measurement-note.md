@@ -48,11 +48,25 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
 - **WTA resolution** (`wta_resolution`, xschem/tb/wta.tcl): eight `wta` cells and the tail on
   ideal word-output sources in_i = Vref + L1_i (the WTA alone); the winner at each position
   0..7, L1w 0..1.2 V, all seven losers at L1w + margin (the worst near tie). Which word wins is
-  read from the DC solution (the WTA has no hysteresis; one nested DC sweep per position); the
-  figure is the smallest margin from which every case is right, and it only counts if the 20 mV
-  transients (winner at both ends, L1w 0/0.6/1.2 V, inputs applied in reset, reset released at
-  100 ns) end right. CI short form (`-points ci`): margins 10..25 mV, L1w 0/0.6/1.2 V.
-  Monte Carlo: % of samples whose every case at 20 mV is right (8 decks, seeds 11..18).
+  read from the DC solution (the WTA has no hysteresis; one nested DC sweep per position)
+  (`wta_margin_dc_mV`). The row's figure `wta_margin_mV` is the margin resolved inside the WTA's
+  decision budget t_wta (20 ns, sizing/sizes.tcl): the margin is swept DOWN from the largest;
+  a level counts when its DC cases are right and its transients (winner at both ends of the row,
+  L1w 0/0.6/1.2 V, inputs applied in reset, reset released at 100 ns; decision = the last VDD/2
+  crossing of any win line after the release) end right within the budget; the figure is the
+  last level reached before the first that misses. `t_wta_ns` is the worst decision at 20 mV,
+  `t_wta_res_ns` at the resolved margin. CI short form (`-points ci`): margins 10..50 mV in 5 mV
+  steps, L1w 0/0.6/1.2 V in DC, transients winner 0 at L1w 0 and winner 7 at 1.2 V.
+  Measured (schematic, CI set, after the output-stage fix): right in DC down to 10 mV; 20 mV
+  decides in 20.7 / 22.5 / 21.2 ns at tt / ss-wcs-85 / ff-bcs--40 against 20 ns, 25 mV in
+  15.4 / 17.2 / 15.9 ns: wta_margin_mV = 25 at all three (open list). Extracted tiles: 34.8 ns at
+  20 mV at tt, 30 mV resolved.
+  Monte Carlo: % of samples whose every case at 20 mV is right (DC; 8 decks, seeds 11..18).
+- **WTA output stage** (fixed this session): the winner's restore node wb only falls to vc plus
+  the restore NMOS's Vds, and at ff/bcs/-40 that NMOS is subthreshold: wb stopped at 1.06 V and
+  the output NOR drew 38 uA of crowbar in the winner (65.5 uA for the WTA, 25.4 in reset).
+  With the restore PMOS at minimum W (0.3 um) and the NOR's wb input a 0.6/1.35 NMOS (cell
+  `nor2_wta`): wb 0.71 V, crowbar 0.92 / 0.38 / 0.25 uA at ff-40 / tt / ss85, decision faster.
 - **Search decision and patterns** (`search_timing`, `array_write`, xschem/tb/array.tcl): the
   whole `array8x4` at transistor level. Bench-only: supplies, bias references, write drivers,
   address and wen, and the search phases. `search_timing` presets the stored values as the
@@ -68,11 +82,38 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
   ngspice's stepping does not converge); a case whose transient stops is rerun tighter, then
   with trap. Cost: ~1 min operating point, ~6-7 min per case per core (tt; all 43 patterns
   4140 s on 4 cores), ~23 min per written case.
-- **Word current** (`word_current`, xschem/tb/word.tcl): two back-to-back search cycles of the
-  word's L1 cell; -i(vdd) - i(vpre) averaged over the second cycle (vpre stands for a regulator
-  from VDD), the bench's bias references replaced by an eighth share; worst of four operand
-  patterns (mid, all at 0.3 V, far, all at 1.5 V). The WTA's share (2 uA tail + sink) is not in
-  this bench: the row's figure is low by ~2.3 uA.
+- **Word current** (`word_current`, xschem/tb/word.tcl): two back-to-back search cycles of 190 ns
+  (the phases of one search, 168.5 ns, plus the WTA's 20 ns budget, rounded up to 5 ns: 5.26 M
+  searches/s) of the word's L1 cell, averaged over the second cycle. Counted per word: -i(vdd)
+  - i(vpre) of the word (vpre stands for a regulator from VDD); the phase drivers: every phase
+  net (rst, preb, p1, p1b, clk, stb, p2, p2b) driven by a two-inverter logic-size buffer from its
+  own supply vddd, the ideal PWL at the buffer's input (the word's share of an array's phase
+  buffers); the WTA's share: a wta8 deck (eight wta cells and the tail) over the same cycles,
+  inputs Vref + L1 ramped in during integrate, winner at 0 or 1.2 V with seven losers 20 mV
+  above, wrst from a buffer, its current (minus the bias references) / 8, worst of the two; the
+  bench's bias references (ibp, ibn) at 1/8. Worst of four operand patterns (mid, all at 0.3 V,
+  far, all at 1.5 V). Idle (`i_idle_uA`): one search, then the phases parked (rst, preb, p1, p2b
+  high; the rest low), averaged over 50-100 ns after; a DC operating point would leave the SR
+  latches metastable (a 777 uA crowbar, not a state the circuit reaches).
+  Measured (schematic, worst pattern all operands at 0.3 V), tt / ss-wcs-85 / ff-bcs--40:
+  | part | tt | ss/85 | ff/-40 |
+  |---|---|---|---|
+  | L1 cell from VDD (followers, OTA, preamps, logic) | 26.1 | 25.9 | 26.4 |
+  | precharge supply | 31.8 | 24.1 | 43.0 |
+  | phase drivers | 4.7 | 4.3 | 5.3 |
+  | WTA share | 2.7 | 2.6 | 3.0 |
+  | bias references / 8 | 1.0 | 1.0 | 1.0 |
+  | **i_word_uA** | **66.4** | **58.0** | **78.8** |
+  | idle (no search) | 21.6 | 21.8 | 21.6 |
+  Against the limit of 40 uA: on the open list (element v2).
+  Independent check (CI, typical): the whole array's own supply current in the search_timing
+  deck (VDD + vpre over T0 .. T0 + 190 ns, plus the ideal phase sources' rising-edge charge per
+  cycle, / 8) on near20all_03 against the word bench on the same eight (search, stored) pairs
+  (`word_current_case`). The array bench runs one search from its operating point, so it is
+  held against the word bench's first cycle: 64.0 against 59.4 uA (4.4 %; limit 15 %). The
+  first cycle draws ~7 uA more than the second (52.4 uA). The two driver counts differ: 1.95 uA
+  per word by the sources' charge (load only), 4.8 uA through the buffers (their own gate and
+  crossover charge included).
 - **Datasheet** (`scripts/datasheet.tcl`, `make datasheet-doc`): every results file in the
   named folders (planted-fault runs excluded); per spec row and figure min / typical / max over
   the corners that were run, with their count and PASS/FAIL against the limit; Monte Carlo per
@@ -158,6 +199,17 @@ from the write enable to the stored node in a copy of the extraction) must fail 
 with no margin (0.993 against 1 % FS): a layout or model change that adds load on the bottom
 plates or follower outputs will trip it.
 
+## The open list and the coverage step
+`spec/open.tcl` holds every figure not yet met (format in its header; scripts/open_list.tcl).
+spec_check, the hand analysis (its requirement checks that belong to a spec row), the array's
+criteria (array_winner, write_read: scripts/array_check.tcl and ci_array.tcl) and the views'
+criteria (compare_views.tcl) judge through it: PASS, FAIL, OPEN (listed, not met) or FAIL "take
+it off spec/open.tcl" (listed, now met). Each judged figure goes to a ledger (build/ledger.txt)
+that the last CI step, `coverage`, reads: every spec row's figure must be judged in each of its
+views (spec/spec.tcl `views`, default schematic and extracted) at the CI corners its scope asks
+for (corner: tt, ss-wcs-85, ff-bcs--40; nominal: tt; mc: mc40 at tt) or be listed as not
+measured. A check outside a run's -scopes is "not run", a FAIL unless listed.
+
 ## Cross-view check (behavioural vs transistor array, issue 6)
 `scripts/compare_views.tcl` (`make views` all patterns, CI `views-ci`): the same search_timing
 deck (preset form, typical) through the behavioural array (va/array_va.spice: km_store, km_word,
@@ -231,8 +283,7 @@ against the lower VDD: open.
 
 ## Not covered yet
 Resolution, MC and cell current in CACE (fallback only); the 45-corner grid in CI (`make sim`,
-`make cace`); the word current in CI (it fails: 56 uA at tt, the `word_current` bench in
-xschem/tb/word.tcl); wire resistance in the extracted netlists; the resolution bench and Monte
+`make cace`); wire resistance in the extracted netlists; the resolution bench and Monte
 Carlo on the extracted netlist; the WTA, search and array benches in CACE (fallback only);
 the array at transistor level beyond one CI pattern (`make array`; at typical 39 of 43 right,
 docs/design.md "near ties"); Monte Carlo of the whole array (only the WTA

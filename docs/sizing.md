@@ -109,9 +109,9 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | 4x switch beside the W/2 dummy: smallest residual over corners (mV) | 7.05 | >= 5 | 2.05 | yes | planted fault caught at every corner (3/4 of the wide switch's charge is left) |
 | WTA yield at 20 mV, 8 words all at the margin (%) | 99.15 | >= 95 | 4.154 | yes | spec 95 %, sized for 99 % |
 | search time sample + integrate + WTA (ns) | 185 | <= 200 | 15 | yes | decision row |
-| supply current per word, mid-range operands (uA) | 48.29 | <= 50 | 1.712 | yes | OTA + 8 followers + WTA + comparators + precharge |
-| supply current per word, all operands at the range bottom (uA) | 61.37 | <= 50 | -11.37 | AT RISK | precharge from F(range_lo) to Vpre: the open item of the current row |
-| array area estimate (mm2) | 0.07621 | <= 0.065 | -0.01121 | AT RISK | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
+| supply current per word, mid-range operands (uA) | 48.29 | <= 40 | -8.288 | OPEN | OTA + 8 followers + WTA + comparators + precharge |
+| supply current per word, all operands at the range bottom (uA) | 61.37 | <= 40 | -21.37 | OPEN | precharge from F(range_lo) to Vpre |
+| array area estimate (mm2) | 0.07621 | <= 0.065 | -0.01121 | OPEN | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1095 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.219 mV rms
