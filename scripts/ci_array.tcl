@@ -8,7 +8,8 @@
 #  - the word current (word_current: drivers and the WTA's share counted, idle beside it)
 #    at the three corners; its independent check: the whole array's own supply current on
 #    the first typical CI pattern against the word bench on the same operands
-#    (word_current_case, first cycle), within -i_tol (relative);
+#    (word_current_case, first cycle), within -i_tol (relative); the idle current against
+#    the array's operating point (phases parked) at each corner, within -i_tol;
 #  - the planted WTA fault, which must FAIL its row.
 # Every verdict goes through the open list (spec/open.tcl): a listed miss is OPEN.
 #   tclsh scripts/ci_array.tcl ?-results results/ci_array? ?-jobs N? ?-cases_tt "a b"? ?-cases_x "c"?
@@ -54,9 +55,23 @@ foreach args [list [list -corners $corners -points ci] [list -corners $mc -point
     if {$rc} { incr fail } else { incr pass }
 }
 check "WTA, 3 corners and $mc" -netlist schematic -corners $corners -mc $mc -rows wta_margin
-# the array: the CI patterns at typical and at the extremes
+# the array: the CI patterns at typical, then the two extremes at once (a corner's
+# operating point starts from typical's; each corner's decks on their own cores)
 lassign [bench search_timing -corners $tt -points $o(-cases_tt)] rc1
-lassign [bench search_timing -corners [lrange $corners 1 end] -points $o(-cases_x)] rc2
+set half [expr {$o(-jobs) eq "" ? "" : [list -jobs [expr {max(1, $o(-jobs)/2)}]]}]
+set sx {}
+foreach c [lrange $corners 1 end] {
+    # its own work dir (the DUT netlist is written per process), seeded with typical's point
+    set w [file join $root build sim_[string map {. _ - m} $c]]
+    set wd [file join $w search_timing schematic]
+    file delete -force $w; file mkdir $wd
+    set op [file join $root build sim search_timing schematic arr_op_[string map {. _ - m} $tt].inc]
+    if {[file exists $op]} { file copy $op $wd }
+    lappend sx "search_timing -corners $c -points $o(-cases_x)" [list tclsh $root/scripts/run_bench.tcl -bench search_timing \
+        -results $o(-results) -work $w {*}$half -corners $c -points $o(-cases_x)]
+}
+set rc2 0
+foreach r [steps {*}$sx] { if {[lindex $r 0]} { set rc2 1 } }
 if {$rc1 || $rc2} { incr fail }
 foreach c $corners {
     set f [results::path $o(-results) search_timing schematic $c]
@@ -67,7 +82,7 @@ foreach c $corners {
 }
 check "search decision, worst CI pattern, 3 corners" -netlist schematic -corners $corners -rows decision
 # the word current at the three corners, then its independent check at typical
-lassign [bench word_current -corners $corners] rc
+lassign [bench word_current -corners $corners -points ci] rc
 if {$rc} { incr fail }
 check "word current, 3 corners" -netlist schematic -corners $corners -rows current
 set cs [lindex $o(-cases_tt) 0]
@@ -84,6 +99,21 @@ if {!$rc && [file exists $fa] && [file exists $fw] && ![catch {
     if {$ok} { incr pass } else { incr fail }
 } else {
     puts "word current, independent check: FAIL (no figures: array [file exists $fa], word bench [file exists $fw])"; incr fail
+}
+# the idle current, independently: the array's operating point (phases parked, WTA in
+# reset) / 8 against the word bench's idle figure, at every corner both ran
+foreach c $corners {
+    set fa [results::path $o(-results) search_timing schematic $c]
+    set fw [results::path $o(-results) word_current schematic $c]
+    if {[file exists $fa] && [file exists $fw] && ![catch {
+            set ia [dict get [results::read $fa] i_idle_arr_word_uA]
+            set iw [dict get [results::read $fw] i_idle_uA] }]} {
+        set d [expr {abs($iw - $ia)/$ia}]
+        set ok [expr {$d <= $o(-i_tol)}]
+        puts [format "idle current, independent check at %s: array operating point %.2f uA per word, word bench %.2f uA, difference %.1f %% (limit %.0f %%): %s" \
+            $c $ia $iw [expr {100*$d}] [expr {100*$o(-i_tol)}] [expr {$ok ? "PASS" : "FAIL"}]]
+        if {$ok} { incr pass } else { incr fail }
+    } else { puts "idle current, independent check at $c: FAIL (no figures)"; incr fail }
 }
 # planted fault: MP1 of word 0 at 0.3 x W must fail the WTA row on a measured figure
 lassign [bench wta_resolution -corners $tt -fault wta_p1_x0p3 -points ci] rc

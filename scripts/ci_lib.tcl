@@ -19,3 +19,19 @@ proc caught {out fig} {
     }
     return 0
 }
+# several sub-steps at once (each its own process, e.g. one array corner per core); prints
+# each one's output and "-- what" line as step does; returns {rc output} per step, in order
+proc steps {args} {
+    set t0 [clock seconds]; set chans {}
+    foreach {what cmd} $args { lappend chans $what [open "|$cmd 2>@1" r] }
+    set res {}
+    foreach {what ch} $chans {
+        set out [read $ch]
+        set rc [catch {close $ch}]
+        set rc [expr {$rc ? [lindex $::errorCode 2] : 0}]
+        puts [regsub -all -line {^} [string trimright $out] "    "]
+        puts "-- $what: [expr {$rc ? "exit $rc" : "ok"}] ([expr {[clock seconds]-$t0}] s)"
+        lappend res [list $rc $out]
+    }
+    return $res
+}

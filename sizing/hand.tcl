@@ -498,9 +498,10 @@ note "store" "leakage at 85 C ff with park 0.9 V: [fmt $ileak] A -> [fmt $dleak]
 # plus its Vds, and at ff/-40 C it is subthreshold (body effect): with the PMOS
 # at Isk x 1.25 (W 0.5) wb stopped at 1.06 V (0.70 at tt) and the logic NOR's
 # wb-input NMOS (0.6/0.45) drew 38 uA of crowbar (2.5 at tt). Hence (6b) the
-# restore PMOS at minimum W and the NOR's wb input a longer NMOS; a weaker PMOS
-# (W 0.3, L 16) left the winner's win low at ss/85 C, a long wb input (L >= 4)
-# loads wb and slows the decision.
+# restore PMOS at minimum W and the NOR's wb input a narrow, longer NMOS with a
+# small PMOS; a weaker restore PMOS (W 0.3, L 16) left the winner's win low at
+# ss/85 C, a long wb input (L >= 4) or a large one loads wb and slows the
+# decision.
 size wta_ik_A $Ik A "word current near a tie (tail / 8)"
 set WP [expr {sqrt($WLw*$rWL)}]; set LP [expr {$WP/$rWL}]
 set WP [ceilto $WP 0.1]; set LP [ceilto $LP 0.1]
@@ -607,10 +608,18 @@ size logic_n_w_um 0.6 um "logic nmos W (L 0.45)"
 size logic_p_w_um 1.2 um "logic pmos W (L 0.40)"
 # the WTA's NOR (nor2_wta): its wb input sees the winner's wb (0.71 V at
 # ff/-40 C with the minimum-W restore pmos, section 6), above its threshold
-# (devdata vthn(ff,-40) 0.57 V): W/L of that NMOS bounds the crowbar
-# through the NOR's PMOS; at L 0.9 ~1.4 uA, at L >= 4 it loads wb (slower)
-size wta_nor_a_w_um $S(logic_n_w_um) um "WTA NOR wb-input nmos W (logic W)"
-size wta_nor_a_l_um [expr {3*0.45}] um "WTA NOR wb-input nmos L = 3 x logic L: crowbar at the winner's wb level bounded to ~1 uA at ff/-40 (0.92 uA at wb 0.71 V; 38 uA at L 0.45 with the W 0.5 restore pmos)"
+# (devdata vthn(ff,-40) 0.57 V): W/L of that NMOS bounds the crowbar through
+# the NOR's PMOS. Both wb-input devices are also wb's load, which the weak
+# restore pmos charges when a near-tie loser recovers (its win falls then):
+# the logic-size pair (0.6/0.45 + 2.4/0.4) with the 0.5 um restore pmos let a
+# 10 mV loser fall 38 ns after release; a 0.6/1.35 nmos with the 0.3 um pmos,
+# 77 ns (a two-winner near tie in the array). A narrow nmos and a small pmos
+# on wb: 0.71 uA crowbar at ff/-40. The pmos W sets the winner's win rise
+# against the loser's recovery: 0.6 um 20 mV in 20.05 ns at ss/85 (budget 20),
+# 10 mV loser 33 ns at tt; 0.75 um 19.1 ns and 36 ns; 0.9 um 18.4 and 39 ns.
+size wta_nor_a_w_um 0.3 um "WTA NOR wb-input nmos W (minimum): bounds the crowbar at the winner's wb"
+size wta_nor_a_l_um [expr {2*0.45}] um "WTA NOR wb-input nmos L = 2 x logic L: crowbar at the winner's wb 0.71 V bounded to ~0.7 uA at ff/-40 (38 uA with the logic NOR and the W 0.5 restore pmos)"
+size wta_nor_p_w_um 0.75 um "WTA NOR wb-input pmos W (L 0.40): small load on wb, strong enough for the winner's rise (20 mV: 19.1 ns at ss/85; a 10 mV loser's win falls 36 ns after release at tt, 38 ns with the logic NOR)"
 
 # =============================================================================
 # 7. Word current and array area

@@ -82,5 +82,6 @@ set size(cmp_latch_p_w_um) 2 ;# um, latch pmos W: pulls the winner to VDD
 set size(cmp_latch_p_l_um) 0.5 ;# um, latch pmos L
 set size(logic_n_w_um) 0.6 ;# um, logic nmos W (L 0.45)
 set size(logic_p_w_um) 1.2 ;# um, logic pmos W (L 0.40)
-set size(wta_nor_a_w_um) 0.6 ;# um, WTA NOR wb-input nmos W (logic W)
-set size(wta_nor_a_l_um) 1.35 ;# um, WTA NOR wb-input nmos L = 3 x logic L: crowbar at the winner's wb level bounded to ~1 uA at ff/-40 (0.92 uA at wb 0.71 V; 38 uA at L 0.45 with the W 0.5 restore pmos)
+set size(wta_nor_a_w_um) 0.3 ;# um, WTA NOR wb-input nmos W (minimum): bounds the crowbar at the winner's wb
+set size(wta_nor_a_l_um) 0.9 ;# um, WTA NOR wb-input nmos L = 2 x logic L: crowbar at the winner's wb 0.71 V bounded to ~0.7 uA at ff/-40 (38 uA with the logic NOR and the W 0.5 restore pmos)
+set size(wta_nor_p_w_um) 0.75 ;# um, WTA NOR wb-input pmos W (L 0.40): small load on wb, strong enough for the winner's rise (20 mV: 19.1 ns at ss/85; a 10 mV loser's win falls 36 ns after release at tt, 38 ns with the logic NOR)

@@ -49,9 +49,6 @@
   limit "<= 0.065 mm2"
   closes "the array laid out by one generator (issue 18): the bounding box from the GDS"
 }
-{
-  row wta_margin  figure wta_margin_mV  view schematic
-  corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}  runs {test}
   measured "25 / 25 / 25 mV at tt / ss-wcs-85 / ff-bcs--40 (wta_resolution, schematic, CI set): right in DC down to 10 mV, but at 20 mV the WTA alone decides in 20.7 / 22.5 / 21.2 ns against its 20 ns budget"
   limit "<= 20 mV inside t_wta = 20 ns"
   closes "a faster decision at 20 mV: gain ahead of the WTA (element v2's word amplifier, issue 15) or more WTA current within the current row"
@@ -121,8 +118,8 @@
 }
 {
   row views_l1  figure max_dl1_mV  view schematic
-  corners {mos_tt.cap_typ.27}  runs {views}
-  measured "33.5 mV on six patterns (exact_01 26.5 mV read against 9.1 behavioural; near25_02, near20all_05 8.2 mV) where other words sit beyond the word's range: word-to-word coupling in the transistor array (compare_views, schematic, tt); the CI patterns agree"
+  corners {mos_tt.cap_typ.27}  runs {test views}
+  measured "VIEWS_CI in CI (views-ci, patterns near20all_03 and exact_01: exact_01's exact match reads ~25 mV in the transistor array against ~9 mV behavioural); 33.5 mV on six patterns (exact_01, near25_02, near20all_05 8.2 mV, ...) where other words sit beyond the word's range: word-to-word coupling in the transistor array (compare_views, schematic, tt); near20all_03 agrees (2.75 mV)"
   limit "<= 5 mV per word"
   closes "the coupling path in the transistor array found and removed, or modelled in the behavioural word (issue 6 follow-up)"
 }

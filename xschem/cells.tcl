@@ -147,14 +147,16 @@ cell word_l1 {va0 in va1 in va2 in va3 in vs0 in vs1 in vs2 in vs3 in out out vr
     xc3 cap {top vg bot out} {w $size(c3_side_um) l $size(c3_side_um)}
     xr nmos {d vg g rst s out b vss} {w $size(top_sw_w_um) l $size(top_sw_l_um)}
 }
-# the WTA cell's output NOR (wta): nor2 with a longer input NMOS on a (the
-# ratioed wb, which in the winner stays at ~0.7 V at ff/-40 C): its crowbar
-# current there is bounded by W/L (sizing/hand.tcl 6b); input b (rst) and the
-# PMOS as in nor2. Same device and pin names as nor2 (layout/wta.tcl).
+# the WTA cell's output NOR (wta): nor2 with a narrow, longer NMOS and a small
+# PMOS on input a (the ratioed wb, which in the winner stays at ~0.7 V at
+# ff/-40 C): the NMOS bounds the crowbar there, and the pair is a small load
+# on wb, which the weak restore PMOS charges in a recovering loser
+# (sizing/hand.tcl 6b); input b (rst) as in nor2. Same device and pin names as
+# nor2 (layout/wta.tcl).
 cell nor2_wta {a in b in y out vdd io vss io} {
     xn1 nmos {d y g a s vss b vss} {w $size(wta_nor_a_w_um) l $size(wta_nor_a_l_um)}
     xn2 nmos {d y g b s vss b vss} {w $size(logic_n_w_um) l 0.45}
-    xp1 pmos {d m g a s vdd b vdd} {w 2*$size(logic_p_w_um) l 0.40}
+    xp1 pmos {d m g a s vdd b vdd} {w $size(wta_nor_p_w_um) l 0.40}
     xp2 pmos {d y g b s m b vdd} {w 2*$size(logic_p_w_um) l 0.40}
 }
 # winner-take-all, one per word (Lazzaro, input through a shared source line):
@@ -174,8 +176,9 @@ cell nor2_wta {a in b in y out vdd io vss io} {
 # winner, low for the losers and in reset. The winner's wb only falls to vc
 # plus xtn's Vds (xtn's source sits on vc, body effect; subthreshold at
 # ff/-40 C): 0.71 V there with the minimum-W xtp (1.06 V at W 0.5), above the
-# NOR's NMOS threshold, so the NOR's wb input is a longer NMOS
-# (sizing/hand.tcl 6b) that bounds the crowbar it draws in the winner.
+# NOR's NMOS threshold, so the NOR's wb input is a narrow, longer NMOS that
+# bounds the crowbar it draws in the winner, and a small PMOS, so that wb stays
+# a small load for xtp in a recovering near-tie loser (sizing/hand.tcl 6b).
 cell wta {in in vs io vc io vr io vbn in vbp in rst in win out vdd io vss io} {
     xp1 pmos {d vk g in s vs b vs} {w $size(wta_p1_w_um) l $size(wta_p1_l_um)}
     xn1 nmos {d vk g vc s vss b vss} {w $size(wta_n1_w_um) l $size(wta_n1_l_um)}

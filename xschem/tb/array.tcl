@@ -30,7 +30,8 @@
 # i_arr_word_uA: the array's supply current per word over one search cycle
 # (VDD + precharge supply over T0 .. T0 + the word bench's period, the phase
 # sources' rising-edge charge per cycle added, / 8), worst case; per case
-# t_dec_<case>_ns and i_arr_word_<case>_uA.
+# t_dec_<case>_ns and i_arr_word_<case>_uA; i_idle_arr_word_uA: the
+# operating point's static current (phases parked as between searches) / 8.
 # Cost: ~1 min for the operating point, ~0.7 s per simulated ns (tt, one
 # core): ~4 min per preset case, ~15 min for a written case.
 source [file join $::root scripts cases.tcl]
@@ -115,7 +116,9 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
         set p [bench::phases $Sl]
         append d "vrst rst 0 $V\nvwrst wrst 0 $V\nvpreb preb 0 $V\nvp1 p1 0 $V\nvp1b p1b 0 0\nvclk clk 0 0\nvstb stb 0 0\nvp2 p2 0 0\nvp2b p2b 0 $V\n"
         append d "xa s0 s1 s2 s3 wl0 wl1 wl2 wl3 a0 a1 a2 wen win0 win1 win2 win3 win4 win5 win6 win7 y0 y1 y2 valid vref p1 p1b p2 p2b preb clk stb rst wrst vbp vpre vbn vcn vcp vdd 0 array8x4\n"
-        append d ".control\nset noaskquit\nop\nwrnodev $resfile\nquit\n.endc\n.end\n"
+        # the array's static supply current with the phases parked (no search running):
+        # the independent check of the word bench's idle current
+        append d ".control\nset noaskquit\nop\nwrnodev $resfile\nlet iop = -vdd#branch - vpre#branch\necho \"\$&iop\" > [file rootname $resfile].iop\nquit\n.endc\n.end\n"
         return $d
     }
     # write and refresh: per word an address slot; wl carries the word's
@@ -243,6 +246,10 @@ proc tb::arr_bench {bname form Sl clabel netlist fault dir resdir opts} {
     }
     lassign [tb::arr_times $Sl $form] - - T0 tend
     set ns [tb::arr_nodeset $Sl $clabel $c $dut $dir]
+    # idle: the operating point's static current (phases parked, WTA in reset) / 8
+    set iopf [file join $dir arr_op_[string map {. _ - m} $clabel].iop]
+    set iidle ""
+    if {[file exists $iopf]} { set ch [open $iopf]; set iidle [string trim [read $ch]]; close $ch }
     set decks {}; set css {}
     set base arr_[string map {. _ - m} $clabel]
     foreach f $files {
@@ -299,6 +306,7 @@ proc tb::arr_bench {bname form Sl clabel netlist fault dir resdir opts} {
     set f [open [file join $dir search_[string map {. _ - m} $clabel].txt] w]; puts $f [join $lines \n]; close $f
     foreach l $lines { puts "  $l" }
     set figs [dict merge [dict create t_decision_ns $worst cases [dict size $css] wrong [llength $wrong] i_arr_word_uA $imax] $pcf]
+    if {[string is double -strict $iidle]} { dict set figs i_idle_arr_word_uA [expr {$iidle/8.0*1e6}] }
     if {[llength $wrong]} { puts "$bname $clabel: wrong or unfinished: [join $wrong {, }]" }
     results::write [results::path $resdir $bname $tag $clabel] $bname $tag $clabel $figs
     return $figs

@@ -24,9 +24,10 @@
 #   the integrate phase, one winner and seven losers 20 mV above, wrst from a
 #   buffer, current / 8); the bench's two bias references (ibp, ibn, shared
 #   by the 8 words) at 1/8. Figure i_word_uA = the worst of the operand
-#   patterns (with the WTA's worst case); i_idle_uA = the same word and WTA
-#   with no search running (phases parked: rst, p1, preb, wrst high; p2, clk,
-#   stb low; DC operating point).
+#   patterns (with the WTA's worst case; -points ci: mid-range and all at
+#   0.3 V, the worst); i_idle_uA = the same word and WTA with no search
+#   running (one search, then the phases parked: rst, p1, preb, p2b, wrst
+#   high; p1b, p2, clk, stb low), on the first pattern.
 # word_current_case: the same deck on the eight (search, stored) pairs of a
 #   case of tests/cases, figure i_case_uA = their mean (the per-word current
 #   of the whole array on that search, back-to-back), i_case_first_uA = the
@@ -335,7 +336,8 @@ proc tb::word_current_points {Sl clabel dut pts dir {idle 1}} {
     array set S $Sl
     set c [bench::corner $clabel]
     set rows [tb::word_run $Sl $clabel $dut $pts current $dir]
-    set irows [expr {$idle ? [tb::word_run $Sl $clabel $dut $pts idle $dir] : [lrepeat [llength $pts] {0 0}]}]
+    # idle (static): on the first point only, the same figure for every point
+    set irows [expr {$idle ? [lrepeat [llength $pts] [lindex [tb::word_run $Sl $clabel $dut [lrange $pts 0 0] idle $dir] 0]] : [lrepeat [llength $pts] {0 0}]}]
     lassign [tb::wta_share $Sl $c $dut $dir $clabel] iwta iwta_idle
     # bias references: shared by the array's words, 1/8 counted per word
     set iref [expr {$S(fol_i_A) + $S(ota_itail_A)}]
@@ -355,8 +357,13 @@ proc tb::word_current {Sl clabel netlist fault dir resdir opts} {
     array set S $Sl
     lassign [bench::prep $clabel $netlist $fault $dir] c dut tag
     if {[dict get $c mc] > 0} { error "word_current: no Monte Carlo form" }
+    # -points ci: the CI short form, mid-range and all operands at the bottom of the range
+    # (the worst: the largest precharge swing); otherwise all four patterns
     set names {}; set pts {}
-    foreach {n p} $tb::word_ipatterns { lappend names $n; lappend pts $p }
+    foreach {n p} $tb::word_ipatterns {
+        if {[dict get $opts points] eq "ci" && $n ni {mid low}} continue
+        lappend names $n; lappend pts $p
+    }
     set res [tb::word_current_points $Sl $clabel $dut $pts $dir]
     set figs [dict create]; set worst ""; set widle 0
     foreach n $names r $res {

@@ -87,7 +87,18 @@ largest share whatever its level. MN1 (gate = shared vc) is Lazzaro's T1, MN2 (d
 vc) the common-drain max selector, MN3 the word's 0.25 uA share of the sink. Reset ties every vk
 to a node vr shared by the eight words, so all start at vc + Vgs(MN2) (balanced); the output is
 restored by an NMOS whose source sits on vc (it conducts only where vk - vc reaches MN2's Vgs,
-i.e. in the winner) against a small PMOS mirror, then a NOR with the reset. MP1/MN1 areas come
+i.e. in the winner) against a small PMOS mirror, then a NOR with the reset. That NMOS pulls the
+winner's wb only to vc (~0.67 V) plus its Vds, and at ff/bcs/-40 it is subthreshold (body
+effect): with the PMOS at Isk x 1.25 wb stopped at 1.06 V and the logic NOR's wb input drew
+38 uA of crowbar. The PMOS is now at minimum W (0.3 um, ~0.75 Isk) and the NOR is the cell's
+own `nor2_wta`, whose wb input is a 0.3/0.9 NMOS and a 0.75/0.4 PMOS: wb 0.71 V, crowbar 0.71 /
+0.32 / 0.25 uA at ff-40 / tt / ss85 (DC, decided state minus reset; 40.1 / 2.6 / 1.2 before).
+wb is also the node the weak restore PMOS charges when a near-tie loser recovers (both win
+lines rise at release, the loser's falls later): a first fix (0.6/1.35 NMOS, logic PMOS) let a
+10 mV loser fall 77 ns after release instead of 38, and exact_01 (a 20 mV margin the array
+reads as 9.7 mV) ended with two winners; with the small input pair it falls at 36 / 38 / 33
+ns (tt / ss85 / ff-40). The PMOS W trades the winner's rise (20 mV at ss/85: 20.05 ns at 0.6
+um, 19.1 at 0.75, 18.4 at 0.9) against that recovery (33 / 36 / 39 ns at tt). MP1/MN1 areas come
 from the joint offset budget with the word OTA (sizing section 3, >= 99 % at 20 mV by the hand
 model). The first design (MP1 from VDD) oscillated and resolved only ~40 mV in MC: its current
 fell from ~2 uA at L1 = 0 to ~70 nA at 1.2 V. Measured (xschem/tb/wta.tcl, inputs from ideal
@@ -116,7 +127,10 @@ row-merged layout of the element's logic.
 
 ## Search timing
 reset + sample (75 ns, comparator decides) | integrate (swap, 90 ns) | WTA decide (20 ns budget);
-phase lengths in docs/sizing.md. The WTA's reset is released 15 ns before the integrate phase
+phase lengths in docs/sizing.md; one search cycle 190 ns (5.26 M searches/s: the current row's
+rate). The WTA alone resolves 20 mV inside its 20 ns budget in schematic (16.9 / 19.1 / 14.6 ns
+at tt / ss85 / ff-40, CI set), 30 mV on its extracted tiles (20 mV in ~35 ns): the extracted row
+stands on spec/open.tcl. The WTA's reset is released 15 ns before the integrate phase
 ends: it tracks the settling tail of the word outputs. The WTA word current is 2 uA (tail
 16 uA): at 1 uA the near-tie pattern near20all_02 decided at 200.6 ns at tt once the element
 offset was fixed (smaller read margins), at 2 uA 189.9 ns. Measured on the whole array

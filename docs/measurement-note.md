@@ -58,15 +58,18 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
   `t_wta_res_ns` at the resolved margin. CI short form (`-points ci`): margins 10..50 mV in 5 mV
   steps, L1w 0/0.6/1.2 V in DC, transients winner 0 at L1w 0 and winner 7 at 1.2 V.
   Measured (schematic, CI set, after the output-stage fix): right in DC down to 10 mV; 20 mV
-  decides in 20.7 / 22.5 / 21.2 ns at tt / ss-wcs-85 / ff-bcs--40 against 20 ns, 25 mV in
-  15.4 / 17.2 / 15.9 ns: wta_margin_mV = 25 at all three (open list). Extracted tiles: 34.8 ns at
-  20 mV at tt, 30 mV resolved.
+  decides in 16.9 / 19.1 / 14.6 ns at tt / ss-wcs-85 / ff-bcs--40 against 20 ns, 15 mV misses
+  the budget: wta_margin_mV = 20 at all three. MC40 at tt: 100 % at 20 mV. Extracted tiles:
+  20 mV in ~35 ns, 25 mV in ~25 ns: 30 mV resolved (open list).
   Monte Carlo: % of samples whose every case at 20 mV is right (DC; 8 decks, seeds 11..18).
 - **WTA output stage** (fixed this session): the winner's restore node wb only falls to vc plus
   the restore NMOS's Vds, and at ff/bcs/-40 that NMOS is subthreshold: wb stopped at 1.06 V and
   the output NOR drew 38 uA of crowbar in the winner (65.5 uA for the WTA, 25.4 in reset).
-  With the restore PMOS at minimum W (0.3 um) and the NOR's wb input a 0.6/1.35 NMOS (cell
-  `nor2_wta`): wb 0.71 V, crowbar 0.92 / 0.38 / 0.25 uA at ff-40 / tt / ss85, decision faster.
+  With the restore PMOS at minimum W (0.3 um) and the cell's own NOR (cell
+  `nor2_wta`, its wb input a 0.3/0.9 NMOS and a 0.75/0.4 PMOS, small loads on wb so that a
+  near-tie loser's wb recovers as fast as before): wb 0.71 V, crowbar 0.71 / 0.32 / 0.25 uA at
+  ff-40 / tt / ss85 (DC, decided minus reset; 40.1 / 2.6 / 1.2 before), 20 mV decided faster,
+  a 10 mV loser's win falls 36 / 38 / 33 ns after release (38 / 39 / 35 before).
 - **Search decision and patterns** (`search_timing`, `array_write`, xschem/tb/array.tcl): the
   whole `array8x4` at transistor level. Bench-only: supplies, bias references, write drivers,
   address and wen, and the search phases. `search_timing` presets the stored values as the

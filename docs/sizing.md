@@ -87,8 +87,9 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | cmp_latch_p_l_um | 0.5 | um | latch pmos L |
 | logic_n_w_um | 0.6 | um | logic nmos W (L 0.45) |
 | logic_p_w_um | 1.2 | um | logic pmos W (L 0.40) |
-| wta_nor_a_w_um | 0.6 | um | WTA NOR wb-input nmos W (logic W) |
-| wta_nor_a_l_um | 1.35 | um | WTA NOR wb-input nmos L = 3 x logic L: crowbar at the winner's wb level bounded to ~1 uA at ff/-40 (0.92 uA at wb 0.71 V; 38 uA at L 0.45 with the W 0.5 restore pmos) |
+| wta_nor_a_w_um | 0.3 | um | WTA NOR wb-input nmos W (minimum): bounds the crowbar at the winner's wb |
+| wta_nor_a_l_um | 0.9 | um | WTA NOR wb-input nmos L = 2 x logic L: crowbar at the winner's wb 0.71 V bounded to ~0.7 uA at ff/-40 (38 uA with the logic NOR and the W 0.5 restore pmos) |
+| wta_nor_p_w_um | 0.75 | um | WTA NOR wb-input pmos W (L 0.40): small load on wb, strong enough for the winner's rise (20 mV: 19.1 ns at ss/85; a 10 mV loser's win falls 36 ns after release at tt, 38 ns with the logic NOR) |
 
 | requirement | value | need | margin | ok | why |
 |---|---|---|---|---|---|
@@ -111,7 +112,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | search time sample + integrate + WTA (ns) | 185 | <= 200 | 15 | yes | decision row |
 | supply current per word, mid-range operands (uA) | 48.29 | <= 40 | -8.288 | OPEN | OTA + 8 followers + WTA + comparators + precharge |
 | supply current per word, all operands at the range bottom (uA) | 61.37 | <= 40 | -21.37 | OPEN | precharge from F(range_lo) to Vpre |
-| array area estimate (mm2) | 0.07621 | <= 0.065 | -0.01121 | OPEN | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
+| array area estimate (mm2) | 0.07614 | <= 0.065 | -0.01114 | OPEN | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1095 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.219 mV rms
@@ -125,4 +126,4 @@ Notes:
 - store: leakage at 85 C ff with park 0.9 V: 7.922e-15 A -> 0.006649 mV/ms; subthreshold slope 99.79 mV/dec
 - wta: tail line vs ~ winner's input + Vsg(MP1): the tail keeps ~0.3 V up to a winner L1 of ~1.2 V at 3.3 V; larger winners run the tail into triode (slower, same ranking)
 - current: per word: OTA 7, followers 10, WTA 2.273, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
-- area: element 2126 um2 (devices 1772, caps 1667), word overhead 1023 um2
+- area: element 2126 um2 (devices 1772, caps 1667), word overhead 1014 um2
