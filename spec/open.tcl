@@ -92,6 +92,13 @@
   closes "element v2 laid out compactly (issue 17): less parasitic load on the bottom plates and follower outputs"
 }
 {
+  row range  figure range_lo  view extracted
+  corners {mos_ss.cap_wcs.85}  runs {test}
+  measured "0.4 V at ss-wcs-85 (absdiff_range from absdiff_transfer, extracted, 5 x 5 grid: the widest window whose points meet the NL limit; with NL at 1.08 % the 0.3 V row drops out); 0.3 V at tt and ff-bcs--40"
+  limit "<= 0.3 V"
+  closes "the extracted NL at ss-wcs-85 (row above)"
+}
+{
   row array_winner  figure wrong  view schematic
   corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85}  runs {array}
   measured "tt: 4 of 43 patterns wrong (allequal_01..03 no winner: eight identical distances; near20_07 address 7, outputs not settled at winner L1 1.03 V); ss-wcs-85: near20all_02 no winner (a 20 mV margin read as 4.6 mV near 1.5 V); search_timing, schematic, 2026-12-16 before the WTA output fix"
@@ -115,7 +122,7 @@
 {
   row views_l1  figure max_dl1_mV  view schematic
   corners {mos_tt.cap_typ.27}  runs {test views}
-  measured "VIEWS_CI in CI (views-ci, patterns near20all_03 and exact_01: exact_01's exact match reads ~25 mV in the transistor array against ~9 mV behavioural); 33.5 mV on six patterns (exact_01, near25_02, near20all_05 8.2 mV, ...) where other words sit beyond the word's range: word-to-word coupling in the transistor array (compare_views, schematic, tt); near20all_03 agrees (2.75 mV)"
+  measured "20.6 mV in CI (views-ci, compare_views, schematic, tt: exact_01's words at L1 716 mV and 0 read 704.0 / 27.3 mV in the transistor array against 724.6 / 9.1 behavioural; near20all_03 2.4 mV); 33.5 mV on six patterns (exact_01, near25_02, near20all_05 8.2 mV, ...) where other words sit beyond the word's range: word-to-word coupling in the transistor array (compare_views, schematic, tt); near20all_03 agrees"
   limit "<= 5 mV per word"
   closes "the coupling path in the transistor array found and removed, or modelled in the behavioural word (issue 6 follow-up)"
 }

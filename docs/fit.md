@@ -129,15 +129,15 @@ winner's win crosses VDD/2 (interpolated) per winner position and L1w; res = mea
 
 | winner position | L1w (V) | crossing margin (mV) | slope (V/mV) |
 |---|---|---|---|
-| 0 | 0.0 | 0.440 | 22.4 |
-| 0 | 0.6 | 0.435 | 22.1 |
-| 0 | 1.2 | 0.323 | 22.2 |
-| 7 | 0.0 | 0.440 | 22.4 |
-| 7 | 0.6 | 0.435 | 22.1 |
-| 7 | 1.2 | 0.323 | 22.2 |
+| 0 | 0.0 | 0.311 | 23.7 |
+| 0 | 0.6 | 0.307 | 23.0 |
+| 0 | 1.2 | 0.198 | 22.7 |
+| 7 | 0.0 | 0.311 | 23.7 |
+| 7 | 0.6 | 0.307 | 23.0 |
+| 7 | 1.2 | 0.198 | 22.7 |
 
-km_wta_res = 0.3994 mV (worst deviation of a crossing from it 0.076 mV), km_wta_wres = 0.9273 mV.
-Decision times at 20 mV (ns): 19.79, 19.53, 19.53, 24.98, 24.98, 19.79; km_wta_tau = 30.92 ns (model decision tau ln2 = 21.43 ns, worst deviation 3.55 ns).
+km_wta_res = 0.2718 mV (worst deviation of a crossing from it 0.074 mV), km_wta_wres = 0.8916 mV.
+Decision times at 20 mV (ns): 12.74, 12.65, 16.86, 12.74, 12.65, 16.86; km_wta_tau = 20.32 ns (model decision tau ln2 = 14.08 ns, worst deviation 2.77 ns).
 
 Not reproduced: the resolution's and decision time's dependence on the input level and margin (one value each),
 a tie between identical inputs (the model gives no winner; so does the transistor array in allequal_01),
