@@ -34,7 +34,7 @@ dict set bench::faults wta_p1_x0p3 {{wta xp1 w 0.3}}
 
 set tb::wta_margins {5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80}
 # the CI short form: fewer levels (uniform: one DC sweep covers them)
-set tb::wta_margins_ci {10 15 20 25 30 35 40 45 50}
+set tb::wta_margins_ci {10 15 20 25 30 35}
 # winner positions of the decision-time transients
 set tb::wta_tpos {0 7}
 set tb::wta_l1w {0 0.3 0.6 0.9 1.2}

@@ -55,8 +55,9 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
   L1w 0/0.6/1.2 V, inputs applied in reset, reset released at 100 ns; decision = the last VDD/2
   crossing of any win line after the release) end right within the budget; the figure is the
   last level reached before the first that misses. `t_wta_ns` is the worst decision at 20 mV,
-  `t_wta_res_ns` at the resolved margin. CI short form (`-points ci`): margins 10..50 mV in 5 mV
-  steps, L1w 0/0.6/1.2 V in DC, transients winner 0 at L1w 0 and winner 7 at 1.2 V.
+  `t_wta_res_ns` at the resolved margin. CI short form (`-points ci`): margins 10..35 mV in 5 mV
+  steps (up to 35 mV: the extracted tiles resolve 30), L1w 0/0.6/1.2 V in DC, transients winner 0
+  at L1w 0 and winner 7 at 1.2 V.
   Measured (schematic, CI set, after the output-stage fix): right in DC down to 10 mV; 20 mV
   decides in 16.9 / 19.1 / 14.6 ns at tt / ss-wcs-85 / ff-bcs--40 against 20 ns, 15 mV misses
   the budget: wta_margin_mV = 20 at all three. MC40 at tt: 100 % at 20 mV. Extracted tiles:
