@@ -50,6 +50,13 @@
   closes "the array laid out by one generator (issue 18): the bounding box from the GDS"
 }
 {
+  row wta_margin  figure wta_margin_mV  view schematic
+  corners {mos_tt.cap_*.-40 mos_ss.cap_*.-40 mos_ss.cap_*.27}  runs {array}
+  measured "25 mV at tt/-40, ss/-40 and ss/27 (any cap corner: the WTA holds no capacitor): right in DC down to 5 mV, but 20 mV decides in 20.98 / 25.6 / 22.48 ns against the 20 ns budget (wta_resolution, schematic, full point set, 2026-12-17); 20 mV inside the budget at every other MOS corner and temperature (ss/85 19.09, fs/27 19.55 ns)"
+  limit "<= 20 mV inside t_wta = 20 ns"
+  closes "a faster WTA decision at 20 mV when cold and at ss: gain ahead of the WTA (element v2's word amplifier, issue 15)"
+}
+{
   row wta_margin  figure wta_margin_mV  view extracted
   corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}  runs {test}
   measured "30 / 30 / 30 mV at tt / ss-wcs-85 / ff-bcs--40 (wta_resolution, extracted wta/wta_tail/wta8 tiles, CI set): right in DC down to 10 mV; 25 mV decides in ~25 ns, 20 mV in 34.8 / 35.6 / 34.8 ns against the 20 ns budget"

@@ -114,10 +114,18 @@ results file (`docs/results-format.md`) that `scripts/spec_check.tcl` holds agai
   deck (VDD + vpre over T0 .. T0 + 190 ns, plus the ideal phase sources' rising-edge charge per
   cycle, / 8) on near20all_03 against the word bench on the same eight (search, stored) pairs
   (`word_current_case`). The array bench runs one search from its operating point, so it is
-  held against the word bench's first cycle: 64.0 against 59.4 uA (4.4 %; limit 15 %). The
-  first cycle draws ~7 uA more than the second (52.4 uA). The two driver counts differ: 1.95 uA
+  held against the word bench's first cycle: 63.8 against 59.1 uA (7.4 %; limit 15 %). The
+  first cycle draws ~7 uA more than the second (52.1 uA). The two driver counts differ: 1.95 uA
   per word by the sources' charge (load only), 4.8 uA through the buffers (their own gate and
-  crossover charge included).
+  crossover charge included). The idle current likewise: the array's operating point (phases
+  parked, WTA in reset) / 8 is 21.01 / 21.08 / 20.91 uA at tt / ss-wcs-85 / ff-bcs--40 against
+  the word bench's 21.64 / 21.65 / 21.59 (3 %; limit 15 %). CI's word current runs the mid-range
+  and the all-at-0.3 V patterns (the worst): 66.1 / 57.8 / 78.3 uA.
+- **Search decision in CI** (`search_timing`, array-test): near20all_03 and exact_01 at typical,
+  near20all_03 at ss-wcs-85 and ff-bcs--40 (the two extremes run at once, each from typical's
+  operating point): 176.3 and 189.2 ns at tt (exact_01: a 20 mV margin the array reads as 9.7
+  mV), 183.0 at ss, 171.8 at ff (its first transient stops at 78.7 ns on node vbp and the bench's
+  tighter retry finishes it); all winners, addresses and valid right.
 - **Datasheet** (`scripts/datasheet.tcl`, `make datasheet-doc`): every results file in the
   named folders (planted-fault runs excluded); per spec row and figure min / typical / max over
   the corners that were run, with their count and PASS/FAIL against the limit; Monte Carlo per
