@@ -51,15 +51,16 @@ are beyond the range (word-to-word coupling in the transistor array): `make view
 Issue 7: LEF done for the laid-out cells; `make datasheet` ends with `datasheet-doc`, which
 writes docs/datasheet.md from the results files (every spec row: min / typ / max over the
 corners run, MC, extracted beside schematic; "not measured" where a view or run is missing).
-The committed docs/datasheet.md (2026-12-16) is built from this session's runs, named in its
-header: the 45-corner grid for the cell rows (CACE + fallback), CI's three corners and MC40 for
-the WTA, search and Monte Carlo rows, the extracted cells at three corners, the word current at
-three corners (FAIL); no array layout, so no array LEF and no area figure yet.
+The committed docs/datasheet.md (2026-12-17) is built from a CI run's results (named in its
+header: the three CI corners, MC40, the extracted cells, CACE's droop at typical) and ends with
+the open list; `make datasheet` rebuilds it over the 45-corner grid. No array layout, so no
+array LEF and no area figure yet.
 The area row is on the open list: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the slice layout (~19,700 um2 per element) is far from that estimate.
 
-CI (`.ci/run` on a clean clone, `taskset -c 0,1`, the other cores loaded): 3b6eaad (CACE trap
-retry, views-ci in make test): 531 passed, 0 failed in 1841 s including the installs;
+CI (`.ci/run` on a clean clone, `taskset -c 0,1`, the other cores loaded): 2026-12-17 (open
+list, word current and array at three corners): 628 passed, 0 failed, 19 judged OPEN, in 2809 s
+(array-test 1267 s, sim-test 961 s, pex-sim 339 s); 3b6eaad: 531 passed, 0 failed in 1841 s;
 6be4128: 515 passed in 2237 s. Earlier: 7387b9d 2465 s on two cores,
 81e9fb3 1617 s on 6 cores.
 
