@@ -46,8 +46,10 @@ foreach c $cells {
         set rd [file join $dir drc_$c]
         file delete -force $rd; file mkdir $rd
         set klog [file join $rd run.log]
-        # a hung deck (seen once: the maximal deck at 100 % CPU for 16 min) is killed and rerun
-        catch {exec timeout -k 10 600 $python [file join $kit klayout tech drc run_drc.py] --path=$gds --topcell=$c --run_dir=$rd --no_density >$klog 2>@1}
+        # one thread (--density_thr sets KLayout's thread count; its default, every core, is
+        # where the maximal deck once hung at 100 % CPU): deterministic, no time limit; a crash
+        # (no *_full.lyrdb, a signal) is rerun, counted
+        catch {exec $python [file join $kit klayout tech drc run_drc.py] --path=$gds --topcell=$c --run_dir=$rd --no_density --mp=1 --density_thr=1 >$klog 2>@1}
         set f [open $klog]; set ktext [read $f]; close $f
         set full [glob -nocomplain -directory $rd *_full.lyrdb]
         if {[llength $full] == 1 && ![regexp {Signal number} $ktext]} {

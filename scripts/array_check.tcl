@@ -7,7 +7,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts open_list.tcl]
 source [file join $root scripts results.tcl]
-array set o [list -results results/sim -run [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "array"}]]
+array set o [list -results results/sim -run [openlist::run array]]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "array_check: unknown option $k"; exit 2 }; set o($k) $v }
 set rows [openlist::load]
 set pass 0; set fail 0; set nopen 0

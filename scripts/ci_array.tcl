@@ -29,7 +29,7 @@ source [file join $root scripts ci_lib.tcl]
 source [file join $root scripts open_list.tcl]
 source [file join $root scripts results.tcl]
 set OPEN [openlist::load]
-set RUN [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "test"}]
+set RUN [openlist::run]
 proc bench {name args} {
     global root o jobs
     step "$name $args" [list tclsh $root/scripts/run_bench.tcl -bench $name -results $o(-results) {*}$jobs {*}$args]
@@ -87,33 +87,16 @@ if {$rc} { incr fail }
 check "word current, 3 corners" -netlist schematic -corners $corners -rows current
 set cs [lindex $o(-cases_tt) 0]
 lassign [bench word_current_case -corners $tt -points $cs] rc
-set fa [results::path $o(-results) search_timing schematic $tt]
-set fw [results::path $o(-results) word_current_case_$cs schematic $tt]
-if {!$rc && [file exists $fa] && [file exists $fw] && ![catch {
-        set ia [dict get [results::read $fa] i_arr_word_${cs}_uA]
-        set iw [dict get [results::read $fw] i_case_first_uA] }]} {
-    set d [expr {abs($iw - $ia)/$ia}]
-    set ok [expr {$d <= $o(-i_tol)}]
-    puts [format "word current, independent check at %s on %s: array bench %.2f uA per word (one search, phase sources' charge), word bench %.2f uA (first cycle, phase buffers), difference %.1f %% (limit %.0f %%): %s" \
-        $tt $cs $ia $iw [expr {100*$d}] [expr {100*$o(-i_tol)}] [expr {$ok ? "PASS" : "FAIL"}]]
-    if {$ok} { incr pass } else { incr fail }
-} else {
-    puts "word current, independent check: FAIL (no figures: array [file exists $fa], word bench [file exists $fw])"; incr fail
-}
+if {$rc} { incr fail }
+tally [expr {[indep "word current, independent check at $tt on $cs (array: one search, phase sources' charge; word bench: first cycle, phase buffers)" \
+    [results::path $o(-results) search_timing schematic $tt] i_arr_word_${cs}_uA \
+    [results::path $o(-results) word_current_case_$cs schematic $tt] i_case_first_uA $o(-i_tol)] ? "PASS" : "FAIL"}]
 # the idle current, independently: the array's operating point (phases parked, WTA in
 # reset) / 8 against the word bench's idle figure, at every corner both ran
 foreach c $corners {
-    set fa [results::path $o(-results) search_timing schematic $c]
-    set fw [results::path $o(-results) word_current schematic $c]
-    if {[file exists $fa] && [file exists $fw] && ![catch {
-            set ia [dict get [results::read $fa] i_idle_arr_word_uA]
-            set iw [dict get [results::read $fw] i_idle_uA] }]} {
-        set d [expr {abs($iw - $ia)/$ia}]
-        set ok [expr {$d <= $o(-i_tol)}]
-        puts [format "idle current, independent check at %s: array operating point %.2f uA per word, word bench %.2f uA, difference %.1f %% (limit %.0f %%): %s" \
-            $c $ia $iw [expr {100*$d}] [expr {100*$o(-i_tol)}] [expr {$ok ? "PASS" : "FAIL"}]]
-        if {$ok} { incr pass } else { incr fail }
-    } else { puts "idle current, independent check at $c: FAIL (no figures)"; incr fail }
+    tally [expr {[indep "idle current, independent check at $c (array: operating point)" \
+        [results::path $o(-results) search_timing schematic $c] i_idle_arr_word_uA \
+        [results::path $o(-results) word_current schematic $c] i_idle_uA $o(-i_tol)] ? "PASS" : "FAIL"}]
 }
 # planted fault: MP1 of word 0 at 0.3 x W must fail the WTA row on a measured figure
 lassign [bench wta_resolution -corners $tt -fault wta_p1_x0p3 -points ci] rc

@@ -35,3 +35,16 @@ proc steps {args} {
     }
     return $res
 }
+# an independent check of a current: figure fa of results file ra (the array bench) against
+# fw of rw (the word bench); 1 when both exist and differ by at most tol (relative)
+proc indep {what ra fa rw fw tol} {
+    if {[file exists $ra] && [file exists $rw] && ![catch {
+            set ia [dict get [results::read $ra] $fa]; set iw [dict get [results::read $rw] $fw] }]} {
+        set ok [expr {abs($iw - $ia)/$ia <= $tol}]
+        puts [format "%s: array bench %.2f uA per word, word bench %.2f uA, difference %.1f %% (limit %.0f %%): %s" \
+            $what $ia $iw [expr {100*abs($iw - $ia)/$ia}] [expr {100*$tol}] [expr {$ok ? "PASS" : "FAIL"}]]
+        return $ok
+    }
+    puts "$what: FAIL (no figures in $ra, $rw)"
+    return 0
+}

@@ -22,15 +22,15 @@
 #
 #   tclsh scripts/compare_views.tcl ?-points all|"case ..."? ?-corner mos_tt.cap_typ.27?
 #       ?-params va/params.inc? ?-jobs 2? ?-tol_mV 5? ?-fault {{km_wd_gain 1.1} {km_wta_res 2}}|{}?
-#       ?-reuse "build/sim ..."? ?-reuse_age 7200? ?-run 1? ?-work build/views? ?-report FILE?
+#       ?-reuse "build/sim ..."? ?-run 1? ?-work build/views? ?-report FILE?
 # -points all: every case of tests/cases; or case names (CI: the Makefile's ARRAY_CI_CASES,
 #   the patterns the array-test step simulates).
 # -reuse DIR: transistor results of bench search_timing already in DIR/search_timing/schematic
 #   (the array-test step's work dir) are used instead of re-simulating a pattern only when
 #   that directory's DUT netlist equals the schematic netlist written now, its operating-point
 #   deck and the pattern's deck equal the decks this script would write (same text, same
-#   netlist, same nodeset file), the results are newer than the deck and younger than
-#   -reuse_age seconds (several directories: the first that passes, per pattern). Their wall
+#   netlist, same nodeset file) and the results are newer than the deck: reuse by content,
+#   never by age (several directories: the first that passes, per pattern). Their wall
 #   times are the same decks' run times in that step (deck written -> log written, see
 #   bench::run). Anything else runs here, under -work (-run 0: an error instead).
 # Ends with "views: N passed, M failed, K open" (exit 1 on any failure; K: misses listed in spec/open.tcl).
@@ -43,7 +43,7 @@ source [file join $::root xschem tb word.tcl]
 source [file join $::root xschem tb wta.tcl]
 
 array set o [list -points all -corner mos_tt.cap_typ.27 -params "" -jobs 2 -tol_mV 5 \
-    -fault {{km_wd_gain 1.1} {km_wta_res 2}} -reuse build/sim -reuse_age 7200 -work build/views -report "" -netlist schematic -run 1 -wta_tol_mV 0.125]
+    -fault {{km_wd_gain 1.1} {km_wta_res 2}} -reuse build/sim -work build/views -report "" -netlist schematic -run 1 -wta_tol_mV 0.125]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "compare_views: unknown option $k"; exit 2 }; set o($k) $v }
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
@@ -71,7 +71,7 @@ proc check {name ok msg} {
 # an acceptance criterion of the brief, judged through the open list (transistor view, corner, run)
 source [file join $::root scripts open_list.tcl]
 set OPEN [openlist::load]
-set RUN [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "test"}]
+set RUN [openlist::run]
 set nopen 0
 proc judged {id fig ok value msg} {
     set v [openlist::judge $::OPEN $id $fig $::o(-netlist) $::o(-corner) $::RUN $ok $value]
@@ -151,8 +151,8 @@ proc reusable {rdir names} {
             if {![file exists $cir] || ![file exists $res]} { set why "no $bl results in $rdir"; continue }
             set want [tb::arr_deck $Sl $c [file normalize $dut] [dict get $CS $n] $bl.res preset [file normalize $ns] $lvl]
             if {[slurp $cir] ne "$want\n"} { set why "deck $bl.cir in $rdir differs from this script's"; break }
-            if {[mtime $res] < [mtime $cir] || $now - [mtime $res] > $o(-reuse_age)} {
-                set why "$bl results in $rdir are older than their deck or than $o(-reuse_age) s"; break
+            if {[mtime $res] < [mtime $cir]} {
+                set why "$bl results in $rdir are older than their deck"; break
             }
             if {[parse_row [lindex [bench::rows $res] 0]] ne ""} { set ok 1; break }
             set why "$bl in $rdir: no valid row"

@@ -28,6 +28,10 @@ namespace eval openlist {
 if {![namespace exists ::spec_check]} { source [file join $openlist::dir spec_check.tcl] }
 
 proc openlist::default_path {} { file join [file dirname $::openlist::dir] spec open.tcl }
+# the run (make target) a gate judges for: KENMATCH_RUN, set by the Makefile's targets
+proc openlist::run {{default test}} {
+    expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : $default}
+}
 
 proc openlist::Bad {path msg} {
     return -level 2 -code error -errorcode {OPEN MALFORMED} "$path: $msg"

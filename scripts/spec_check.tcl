@@ -81,7 +81,7 @@ proc spec_check::load_spec {path} {
 proc spec_check::run {opts} {
     # -scopes: the check scopes this run covers (a run without Monte Carlo
     # says -scopes {corner nominal all}; its mc checks are listed as not run)
-    set o [dict merge [list -mc {} -rows {} -figures {} -scopes {corner mc nominal all} -run [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "test"}] -open ""] $opts]
+    set o [dict merge [list -mc {} -rows {} -figures {} -scopes {corner mc nominal all} -run [openlist::run] -open ""] $opts]
     foreach k {-spec -results -netlist -corners} {
         if {![dict exists $o $k] || [dict get $o $k] eq ""} {
             return -code error -errorcode {SPEC USAGE} "spec_check: $k is required"

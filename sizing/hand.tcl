@@ -699,7 +699,7 @@ check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "every device of c
 source [file join $here .. scripts open_list.tcl]
 if {$opt(-open) eq ""} { set opt(-open) [file join [file dirname $opt(-spec)] open.tcl] }
 set OPENROWS [expr {[file exists $opt(-open)] ? [openlist::load $opt(-open) $opt(-spec)] : {}}]
-set RUN [expr {[info exists ::env(KENMATCH_RUN)] && $::env(KENMATCH_RUN) ne "" ? $::env(KENMATCH_RUN) : "test"}]
+set RUN [openlist::run]
 set bad 0; set nopen 0
 set lines {}
 lappend lines "| size | value | unit | equation |" "|---|---|---|---|"
