@@ -39,6 +39,7 @@ sizing-check: ## re-measure devices and redo the hand analysis; committed files 
 	$(TCLSH) scripts/cmp_tcldata.tcl sizing/devdata.tcl $(BUILD)/devdata.tcl 0.02
 	$(TCLSH) sizing/hand.tcl -dev $(BUILD)/devdata.tcl -sizes $(BUILD)/sizes.tcl -doc $(BUILD)/sizing.md -quiet
 	$(TCLSH) scripts/cmp_tcldata.tcl sizing/sizes.tcl $(BUILD)/sizes.tcl 0.02
+	$(TCLSH) scripts/cmp_tcldata.tcl sizing/v2_estimates.tcl $(BUILD)/v2_estimates.tcl 0.02
 
 schematics: ## xschem schematics and symbols from xschem/cells.tcl and sizes.tcl
 	$(TCLSH) scripts/gen_cells.tcl
@@ -82,9 +83,9 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA 
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
 	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/mc -netlist schematic -run mc -corners mc$(N).mos_tt.cap_typ.27 -mc mc$(N).mos_tt.cap_typ.27 -figures "asym_mV resolved_mV wta_yield_pct"
 
-test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell, WTA, array and current benches + MC, cross-view check, coverage of every spec row; ends with the open list
+test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, element v2 prototype (typical, planted C1 fault), layout packing data, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell, WTA, array and current benches + MC, cross-view check, coverage of every spec row; ends with the open list
 	@mkdir -p $(BUILD)
-	@KENMATCH_RUN=test $(TCLSH) scripts/run_steps.tcl unit sizing-check cells-check cace-check cace-smoke layout drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci coverage
+	@KENMATCH_RUN=test $(TCLSH) scripts/run_steps.tcl unit sizing-check proto-ci cells-check cace-check cace-smoke layout packing-check drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci coverage
 
 coverage: ## every spec row and figure judged in this `make test` run (build/ledger.txt) in its views at the CI corners, or on the open list
 	@$(TCLSH) scripts/open_list.tcl coverage -ledger $(BUILD)/ledger.txt -run test
@@ -280,3 +281,25 @@ views: va ## every pattern of tests/cases through the behavioural and the transi
 # without them the step fails instead of simulating ~8-14 min on 2 cores (CI budget 6 min).
 views-ci: va ## CI: the array-test patterns (ARRAY_CI_CASES) through both views (transistor rows reused from array-test), planted faults
 	$(TCLSH) scripts/compare_views.tcl -points "$(ARRAY_CI_CASES)" -jobs $(JOBS) -reuse "$(VIEWS_REUSE)" -run 0 -report $(BUILD)/views/report_ci.txt
+
+# ---- Element v2 (issue 15): candidates prototyped at transistor level (sizing/proto, ideal
+# clocks and bias sources only), the floor plan's packing measured on the drawn cells, the
+# comparison table of docs/architecture.md. sizing/hand.tcl section 8 sizes the chosen element.
+PROTO_CORNERS ?= mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40
+PROTO_CANDS   ?= C C0 B
+
+.PHONY: packing packing-check proto proto-ci
+packing: layout ## packing of the drawn cells (GDS bbox, device rows) -> sizing/packing_data.tcl
+	$(TCLSH) sizing/packing.tcl
+
+packing-check: ## CI (after layout): the committed packing data is what the drawn cells give now (2 %)
+	@$(TCLSH) sizing/packing.tcl -out $(BUILD)/packing_data.tcl -quiet > /dev/null
+	$(TCLSH) scripts/cmp_tcldata.tcl sizing/packing_data.tcl $(BUILD)/packing_data.tcl 0.02
+
+proto: ## candidates A (main's benches), B, C, C0 at 3 corners + MC N (fixed seed) -> the table of docs/architecture.md (hours on 8 cores)
+	$(TCLSH) sizing/proto/cand_a.tcl -results results/protoA -jobs $(JOBS) -corners "$(PROTO_CORNERS)" -mc $(N)
+	$(TCLSH) sizing/proto/run.tcl -cands "$(PROTO_CANDS)" -corners "$(PROTO_CORNERS)" -mc $(N) -jobs $(JOBS) -results results/proto
+	$(TCLSH) sizing/proto/table.tcl -results results/proto -a results/protoA/cand_A.tcl -mc $(N) -doc docs/architecture.md
+
+proto-ci: ## CI: element v2 (C) at typical on the transfer subset, its gain against the hand analysis; planted C1 +30 % must break the asymmetry row
+	KENMATCH_RUN=test $(TCLSH) sizing/proto/ci.tcl -jobs $(JOBS)

@@ -692,6 +692,225 @@ note "area" "element [fmt $a_el] um2 (devices [fmt $a_el_dev], caps [fmt $a_el_c
 check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring" {area area_mm2}
 
 # =============================================================================
+# 8. Element v2 (issue 15; docs/architecture.md): decide first, two small
+#    followers, their offset stored by a closed-loop write
+# =============================================================================
+# Candidates were prototyped at transistor level (sizing/proto, `make proto`);
+# this section sizes the chosen one (C). The element on main (sections 1-7)
+# stays until v2 passes its benches. Sizes are written as size(v2_*); the
+# prototype netlists (sizing/proto/lib.tcl) read them, so the measured table
+# is the circuit sized here.
+proc v2 {key value unit eq} { size v2_$key $value $unit $eq; dict set ::V2 $key $value }
+set V2 {}
+# C1 = C2 from the asymmetry row: with a decision first, C1 serves Va > Vb and
+# C2 the other sign, so their mismatch is asymmetry (the brief's C1 +30 % fault
+# must break it); the followers' offset is stored with the value and leaves
+# it. Give the capacitors 80 % of the variance at 3.5 sigma, the rest to the
+# write loop, pedestal and settling: sigma(dC/C) FS <= 0.89 asym/3.5.
+set s_c [expr {sqrt(0.8)*$LIM(asym_mV)/$zmc}]
+set rel [expr {100.0*$s_c/($FSIN*1000)}]
+set A12 [expr {2*([D acmim]/$rel)**2}]
+set c2side [ceilto [expr {sqrt($A12)}] 0.5]
+v2 c12_side_um $c2side um "C1 = C2 side: area 2 (Acmim/s)^2 = [fmt $A12] um2, s = sqrt(0.8) asym/$zmc over FS = [fmt $rel] %"
+set C2u [cmim $c2side]
+# follower: weak inversion for a pull-down that settles (<= 0.05 uA per
+# square: W/L >= 20 at 1 uA; the prototype at W/L 4 sat in moderate inversion
+# and settled ~3x slower); L 0.5 (its gate sees <= 1.5 V, its Vds <= vpre)
+set If2 1e-6
+v2 fol_i_A $If2 A "follower bias (two per element, gated off between searches)"
+v2 fol_l_um 0.5 um "follower L"
+v2 fol_w_um [expr {ceil($If2/0.025e-6*0.5)}] um "follower W: W/L >= If/0.025 uA (weak inversion; at W/L 20 the prototype's p1 residual was ~4x that of W/L 40)"
+v2 src_w_um 1 um "follower current source W (mirror of the vbp diode, 1:1)"
+v2 src_l_um 4 um "follower current source L: its mismatch is stored with the value"
+# C3 = Af C: gain 1 from operand to output (Af: measured follower gain)
+set c3t [expr {$Af*$C2u}]
+set c3s [expr {(-4*[D cmim_perim(typ)] + sqrt(16*[D cmim_perim(typ)]**2 + 4*[D cmim_area(typ)]*$c3t))/(2*[D cmim_area(typ)])*1e6}]
+v2 c3_side_um [expr {round($c3s*20)/20.0}] um "C3 side: C3 = Af C = [fmt $c3t] F (gain 1)"
+# bottom-plate switches: two series pmos (phase, decision) per path; their
+# resistance must stay well below the follower's 1/gm or the plate lags the
+# follower (3 um left 30 mV after 35 ns in the prototype, 5-6 um 5 mV):
+# R_each <= 1/(3 gm_F) at the lowest plate level (F(range_lo) at ss -40 C)
+set gmF [expr {[D gmid_pfol]*$If2}]
+set tss [list 0 [D vthp_vbs(ss,-40,0)] 0.5 [D vthp_vbs(ss,-40,0.5)] 1.0 [D vthp_vbs(ss,-40,1.0)] 1.5 [D vthp_vbs(ss,-40,1.5)]]
+set Flo_ss [folout $tss 0 $VLO]
+set vovb [expr {$Flo_ss - [vthbs $tss [expr {$VDD - $Flo_ss}]]}]
+# (by the square law at ss -40 C the overdrive is only [fmt $vovb] V there: the
+# law gives [fmt [expr {0.5*3*$gmF/($kpP*max($vovb,0.05))}]] um; the width is the prototype's, where the
+# p1 residual was measured: 3 um 30 mV, 5 um 5 mV at 35 ns, tt)
+set wb 6.5
+v2 bot_w_um $wb um "bottom switch W: measured on the prototype (p1 residual 30 mV at 3 um, 5 mV at 5 um); square law at ss -40 C: L 3 gm_F/(kp Vov), Vov = [fmt $vovb] V"
+v2 bot_l_um 0.5 um "bottom switch L (rated: gate swings 0..3.3 V)"
+v2 top_w_um 1.5 um "top switches W (vref and vg sides): hold the top while the plate is precharged"
+v2 top_l_um 0.6 um "top switches L (rated)"
+v2 rst_w_um 0.6 um "amplifier reset switch W: small, its charge lands on C3 as a word constant"
+v2 boost_w_um 0.3 um "follower-node lift at the search start: a weak pmos from vpre (gate preb), 3-8 uA: ~40 fF by 1 V in 8 ns; a wide precharge switch drove the follower in strong inversion (a crowbar: 80 uA per word measured)"
+v2 boost_l_um 4 um "follower-node lift L"
+v2 prep_w_um 3.0 um "plate precharge W: 250 fF by 1.5 V in 8 ns"
+v2 pre_l_um 0.5 um "precharge L (rated)"
+v2 sen_w_um 0.6 um "sense switch W (follower outputs onto the column's sense lines while writing)"
+v2 sen_l_um 0.5 um "sense switch L (rated)"
+# storage: switch at the rated L (its gate swings 0..3.3 V), half-width dummy
+v2 sw_w_um 0.6 um "storage switch W"
+v2 sw_l_um 0.6 um "storage switch L: rated for VGS 3.3 V (process spec 2.4: L >= 0.6 um)"
+v2 sd_w_um 0.4 um "storage dummy W: 2/3 of the switch (prototype, Cs 296 fF: W 0.3 left -0.6..-3.1 mV, 0.45 +0.5..+1.5 mV after the write; the write amplifier's high output impedance takes less than half the channel charge)"
+v2 cs_side_um 14 um "Cs side: 296 fF: the pedestal measured 3-5 mV on 151 fF with the half-width dummy; follower gate share k = Cg/(Cg + Cs) ~ 0.04"
+# comparator: its offset only matters below it (a wrong sign reads -|d|); the
+# 10 mV step needs 4 sigma at the followers below Af x 10 mV
+v2 cmp_in_w_um 10 um "preamp pair W"
+v2 cmp_in_l_um 2 um "preamp pair L: sigma [fmt [expr {sqrt(2)*$avtn/sqrt(20.0)}]] mV (pair) against Af 10 mV / 4 = [fmt [expr {$Af*2.5}]] mV"
+v2 cmp_tail_w_um 0.65 um "preamp tail W (mirror of the vbc diode)"
+v2 cmp_tail_l_um 8 um "preamp tail L"
+v2 cmp_i_A 0.25e-6 A "preamp tail current (static)"
+v2 cmp_ld_w_um 0.6 um "preamp diode load W"
+v2 cmp_ld_l_um 8 um "preamp load L"
+v2 cmp_lc_w_um 0.3 um "preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype)"
+v2 cmp_latch_w_um 2 um "latch nmos W"
+v2 cmp_latch_l_um 1 um "latch nmos L"
+# word amplifier: feedback factor beta = C3/(C3 + 4 C + Cin); slews a winner's
+# 1.2 V in a third of the integrate phase, settles in 4 tau in the rest (ss 85 C)
+set beta2 [expr {$c3t/($c3t + 4*$C2u + 30e-15)}]
+set Tint2 90e-9
+set CL2 [expr {$c3t*(1-$beta2) + 50e-15}]
+set gm2 [expr {4*$CL2/($beta2*$Tint2*2.0/3.0)}]
+set Isr2 [expr {3*$CL2*$FSIN/$Tint2}]
+set Iota2 [expr {2*$gm2/([gmid n 0.5]*[D gmid_n(ss,85,0.5)]/[D gmid_n(0.5)])}]
+set Iota2r $Iota2
+set Iota2 [ceilto [expr {max($Iota2, $Isr2)}] 1e-6]
+v2 ota_i_A $Iota2 A "word amplifier tail: max(2 gm/(gm/Id) = [fmt $Iota2r], slew 3 CL FS/t_int = [fmt $Isr2]), gm = 4 CL/(beta 2/3 t_int), beta = [fmt $beta2], CL = [fmt $CL2] F"
+v2 ota_tail_w_um [expr {$S(ota_tail_w_um)*$Iota2/$Iota}] um "tail W (the main OTA's density)"
+v2 ota_tail_l_um $S(ota_tail_l_um) um "tail L"
+v2 ota_in_w_um 16 um "input pair W (its offset is stored on the capacitors: no area for matching)"
+v2 ota_in_l_um 1 um "input pair L"
+foreach k {ncas pcas pmir} {
+    v2 ota_${k}_w_um [ceilto [expr {$S(ota_${k}_w_um)*$Iota2/$Iota}] 0.1] um "OTA $k W at the main OTA's density"
+    v2 ota_${k}_l_um $S(ota_${k}_l_um) um "OTA $k L"
+}
+# column write amplifier (one per column, eight words): folded cascode, one
+# stage, input offset stored on caz; auto-zero through replica followers
+v2 wa_i_A 2e-6 A "write amplifier tail (writes only)"
+foreach {k v u e} {wa_tail_w_um 2 um "tail W (mirror of its diode)" wa_tail_l_um 2 um "tail L" wa_in_w_um 4 um "pair W" wa_in_l_um 1 um "pair L"
+    wa_fold_x 2 - "folding sources, x the follower source (2 uA each: a mirror of vbp)" wa_cas_w_um 4 um "pmos cascode W (L 1, gate vcp)"
+    wa_ld_w_um 2 um "nmos mirror W (the write line reaches 0.2 V)" wa_ld_l_um 2 um "nmos mirror L"
+    wa_caz_um 16 um "auto-zero cap side" wa_sense_x 4 - "auto-zero replica followers: x the follower's W and current (same density)"
+    wa_sw_w_um 0.3 um "auto-zero switch W (its charge lands on caz)"} { v2 $k $v $u "write amplifier: $e" }
+# candidate B's column follower (the search operand buffered once per column)
+v2 col_fol_w_um [expr {8*20}] um "B: column replica follower W (eight words' plates)"
+v2 col_fol_l_um 0.5 um "B: column follower L"
+v2 col_bias_x 8 - "B: column follower bias, x follower bias"
+# levels and phases
+set Fmax2 [folout [list 0 [D vthp_vbs(ss,-40,0)] 0.5 [D vthp_vbs(ss,-40,0.5)] 1.0 [D vthp_vbs(ss,-40,1.0)] 1.5 [D vthp_vbs(ss,-40,1.5)]] 0 $VHI]
+v2 vpre_V [expr {ceil(($Fmax2 + 0.2)*20)/20.0}] V "precharge level: the highest follower output ([fmt $Fmax2] V, 1.5 V in, ss -40, table model) + 0.2 V"
+v2 park_V $S(park_V) V "write line between writes"
+v2 vbw_V $VDD V "write amplifier enable level"
+foreach {k v e} {t_dec_ns 20 "precharge (11.5 ns) and follower settling before the decision"
+    t_bot_ns 25 "p1: plate on the larger follower, top on vref" t_vg_ns 10 "p1 with the top on vg (amplifier in reset: its offset stored)"
+    t_int_ns 90 "p2: plate on the smaller follower (integrate)" t_search_ns 200 "search period of the benches"
+    t_az_ns 400 "write: auto-zero" t_wr_ns 600 "write: loop on"} { v2 $k $v ns $e }
+set tsearch2 [expr {[dict get $V2 t_dec_ns] + 1.5 + [dict get $V2 t_bot_ns] + [dict get $V2 t_vg_ns] + 3.5 + [dict get $V2 t_int_ns]}]
+
+# --- budget checks of element v2 (a miss is a row of spec/open.tcl, view hand,
+# corner element_v2) ---
+# search: sample + integrate + the WTA's decision on its extracted netlist
+# (46-50 ns measured in CI, pex-sim, issue 18's text; its reset released 15 ns
+# before the integrate phase ends, as on main)
+set twta_x 50.0
+set tsx [expr {$tsearch2 + $twta_x - 15.0}]
+check "v2 search time at ss 85 C: phases [fmt $tsearch2] + extracted WTA $twta_x - 15 overlap (ns)" $tsx <= $LIM(t_decision_ns) ns "decision row" {decision t_decision_ns element_v2}
+# device ratings: every device whose gate swings 0..3.3 V (logic and phase
+# nets) at L >= 0.6 (nmos) / 0.5 (pmos), process spec sections 2.4, 2.5
+namespace eval ::proto {}
+source [file join $here proto lib.tcl]
+set P2 [dict merge $V2 [dict create cand C loop 1 c1_scale 1.0 vdd_V $VDD vref_V $Vref bias_vcn_V $S(bias_vcn_V) bias_vcp_V $S(bias_vcp_V) logic_n_w_um $S(logic_n_w_um) logic_p_w_um $S(logic_p_w_um)]]
+set net2 [proto::netlist $P2]
+set digital {we web seb preb clk clkb p1b p2b tz tzb rst en enb az azb wen wenb q qb ln lp outp outn y a}
+set bad_l {}
+foreach line [split $net2 \n] {
+    if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) sg13_hv_(nmos|pmos) w=([0-9.e+-]+)u l=([0-9.e+-]+)u} $line -> nm d g s b ty w l]} continue
+    if {$g in $digital && $l < ($ty eq "nmos" ? 0.6 : 0.5) - 1e-9} { lappend bad_l "$nm ($ty, gate $g, L $l)" }
+}
+check "v2 devices with a 0..3.3 V gate below the rated L" [llength $bad_l] <= 0 - "[join $bad_l {, }]"
+# floor plan, packing calibrated on the drawn cells (sizing/packing_data.tcl,
+# sizing/packing.tcl): device rows with their rings at the mean packing of
+# the drawn rows (ota, slice, wta), the MiM at c12's packing (dummy ring), the
+# capacitors over the rows (MiM sits above Metal5; not yet drawn anywhere, so
+# the larger of the two, not the sum, is the floor plan's assumption)
+namespace eval ::pk { source [file join [file dirname [info script]] packing_data.tcl] }
+set rp [expr {([set ::pk::pack(ota,rowpack_ring_all)] + [set ::pk::pack(slice,rowpack_ring_all)] + [set ::pk::pack(wta,rowpack_ring_all)])/3.0}]
+set mp [set ::pk::pack(c12,packing_mim)]
+set devfp {}
+foreach x {n p} { foreach k {x0 px hy} { dict set devfp fp_${x}_$k [D fp_${x}_$k] } }
+proc outl2 {net cell} { proto::outline $net $cell $::devfp }
+proc mim2 {net cell} { proto::mim $net $cell }
+set el_dev [outl2 $net2 pel]; set el_mim [mim2 $net2 pel]
+set el_area [proto::floorplan $el_dev $el_mim $rp $mp]
+note "v2 area" "element: device outlines [fmt $el_dev] um2 / row packing [fmt $rp] = [fmt [expr {$el_dev/$rp}]] um2; MiM [fmt $el_mim] um2 / [fmt $mp] = [fmt [expr {$el_mim/$mp}]] um2; the larger: [fmt $el_area] um2"
+check "v2 element area, calibrated floor plan (um2)" $el_area <= 1200.0 um2 "1,200 um2 per element (0.05 mm2 for 8 x 4 with the periphery)" {area area_mm2 element_v2}
+# the word: amplifier, C3, reset, bias gate (pword minus its four elements);
+# the columns: write amplifier, park and sense pull-ups (four, shared by 8
+# words); WTA, decoder and encoder: their cells' outlines at the same packing
+set wd_dev [expr {[outl2 $net2 pword] - 4*$el_dev}]
+set wd_area [expr {max($wd_dev/$rp, ([mim2 $net2 pword])/$mp)}]
+set col_area [expr {([outl2 $net2 pcol])/$rp + [mim2 $net2 pwamp]/$mp}]
+proc cellout {c} {
+    set sum 0
+    foreach i [dict get $::cells $c insts] {
+        lassign $i - type - p
+        switch $type {
+            nmos - pmos {
+                set x [string index $type 0]
+                set nf [expr {[dict exists $p ng] ? int([dict get $p ng]) : max(1, int(ceil([dict get $p w]/10.0 - 1e-9)))}]
+                set sum [expr {$sum + ($nf*[dict get $p l] + [D fp_${x}_x0] + ($nf-1)*[D fp_${x}_px])*([dict get $p w]/$nf + [D fp_${x}_hy])}]
+            }
+            cap {}
+            default { set sum [expr {$sum + [cellout $type]}] }
+        }
+    }
+    return $sum
+}
+set per_area [expr {([cellout wta8] + [cellout dec3to8] + [cellout enc8to3])/$rp}]
+set arr2 [expr {(32*$el_area + 8*$wd_area + 4*$col_area + $per_area)*1e-6}]
+note "v2 area" "array: 32 elements [fmt [expr {32*$el_area}]], 8 words [fmt [expr {8*$wd_area}]], 4 columns [fmt [expr {4*$col_area}]], WTA + decoder + encoder [fmt $per_area] um2 = [fmt $arr2] mm2 (wta8 as drawn: [set ::pk::pack(wta8,bbox_um2)] um2)"
+check "v2 8 x 4 array area, calibrated floor plan (mm2)" $arr2 <= 0.05 mm2 "the brief's 0.05 mm2" {area area_mm2 element_v2}
+# current per word, back-to-back at one search per t_search: followers, word
+# amplifier, preamps, precharge (the used plate from the smaller follower's
+# level, all operands at the range bottom: the worst pattern; the follower
+# nodes from their level), phase drivers (gate charge of the word's phase
+# nets), the WTA's share (word_current on main: 2.7 / 2.6 / 3.0 uA) and the
+# bias references' share
+set f2 [expr {1.0/([dict get $V2 t_search_ns]*1e-9)}]
+set Flo2 [folout [list 0 [D vthp_vbs(tt,27,0)] 0.5 [D vthp_vbs(tt,27,0.5)] 1.0 [D vthp_vbs(tt,27,1.0)] 1.5 [D vthp_vbs(tt,27,1.5)]] 0 $VLO]
+set Ipre2 [expr {4*$C2u*([dict get $V2 vpre_V] - $Flo2)*$f2}]
+set cg [expr {[D cgg_n]*1e-12}]
+set Cph [expr {4*(4*$wb*0.5 + 4*1.5*0.6 + 2*[dict get $V2 prep_w_um]*0.5 + 2.5)*$cg}]
+set Idrv2 [expr {1.3*$Cph*$VDD*$f2}]
+set Iboost2 [expr {8*5e-6*11.5/[dict get $V2 t_search_ns]}]
+set Iw2 [expr {8*$If2 + $Iboost2 + $Iota2 + 4*[dict get $V2 cmp_i_A] + $Ipre2 + $Idrv2 + 3.0e-6 + ($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8}]
+note "v2 current" "per word: followers [fmt [expr {8*$If2*1e6}]] (+ boost [fmt [expr {$Iboost2*1e6}]]), amplifier [fmt [expr {$Iota2*1e6}]], preamps [fmt [expr {4*[dict get $V2 cmp_i_A]*1e6}]], precharge [fmt [expr {$Ipre2*1e6}]] (operands at [fmt $VLO] V), drivers [fmt [expr {$Idrv2*1e6}]] (phase nets [fmt $Cph] F), WTA 3.0, bias share [fmt [expr {($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8*1e6}]] uA; limit $LIM(i_word_uA) uA"
+check "v2 supply current per word, back-to-back, worst pattern (uA)" [expr {$Iw2*1e6}] <= 20.0 uA "the brief's 20 uA (the row's limit is $LIM(i_word_uA))" {current i_word_uA element_v2}
+# word L1 error sigma: per element the capacitors' gain mismatch at |d|
+# (sigma(dC/C) x |d|, |d| = 0.3 V typical of a near tie's elements), the
+# stored-value error the loop leaves (write amplifier after auto-zero, ~0.5 mV),
+# the pedestal spread (10 % of 1 mV); four elements
+set s_el [expr {sqrt(([D acmim]/100.0/sqrt($c2side**2)*300.0)**2 + 0.5**2 + 0.1**2)}]
+set s_w2 [expr {2*$s_el}]
+check "v2 word L1 error sigma (mV)" $s_w2 <= 3.0 mV "four elements: C gain mismatch at 0.3 V, write residual, pedestal spread" {wta_margin wta_yield_pct element_v2}
+# sizes.tcl again, now with the v2_* sizes (section 7 wrote it for cells_db)
+write_sizes $opt(-sizes)
+# the estimates the prototype's measurements are held against (sizing/proto/table.tcl),
+# beside sizes.tcl
+set est [open [file join [file dirname $opt(-sizes)] v2_estimates.tcl] w]
+puts $est "# v2_estimates.tcl - GENERATED by sizing/hand.tcl section 8; do not edit."
+puts $est "# Hand estimates of element v2, the independent check of the prototype's figures."
+foreach {k v c} [list gain [expr {$Af*$C2u/[cmim [dict get $V2 c3_side_um]]}] "operand to output: Af C/C3" \
+        i_word_uA [fmt [expr {$Iw2*1e6}]] "back-to-back, operands at range_lo, tt" \
+        l1_sigma_mV [fmt $s_w2] "word L1 error sigma" el_area_um2 [fmt $el_area] "element floor plan" \
+        arr_area_mm2 [fmt $arr2] "8 x 4 floor plan" t_search_ns [fmt $tsx] "search with the extracted WTA" \
+        rowpack [fmt $rp] "row packing (drawn rows with rings)" mimpack [fmt $mp] "MiM packing (c12)"] {
+    puts $est [format "set est(%s) %s ;# %s" $k [fmt $v] $c]
+}
+close $est
+
+# =============================================================================
 # output
 # =============================================================================
 
@@ -710,7 +929,9 @@ foreach c $CHECKS {
     if {$key eq ""} {
         set verdict [expr {$ok ? "yes" : "NO"}]
     } else {
-        set verdict [openlist::judge $OPENROWS {*}$key hand nominal $RUN $ok [fmt $v]]
+        lassign $key kid kfig kcorner
+        if {$kcorner eq ""} { set kcorner nominal }
+        set verdict [openlist::judge $OPENROWS $kid $kfig hand $kcorner $RUN $ok [fmt $v]]
         if {$verdict eq "PASS"} { set verdict yes } elseif {$verdict eq "FAIL"} { set verdict NO }
     }
     if {$verdict eq "OPEN"} { incr nopen } elseif {$verdict ne "yes"} { incr bad }

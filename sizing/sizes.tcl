@@ -85,3 +85,71 @@ set size(logic_p_w_um) 1.2 ;# um, logic pmos W (L 0.40)
 set size(wta_nor_a_w_um) 0.3 ;# um, WTA NOR wb-input nmos W (minimum): bounds the crowbar at the winner's wb
 set size(wta_nor_a_l_um) 0.9 ;# um, WTA NOR wb-input nmos L = 2 x logic L: crowbar at the winner's wb 0.71 V bounded to ~0.7 uA at ff/-40 (38 uA with the logic NOR and the W 0.5 restore pmos)
 set size(wta_nor_p_w_um) 0.75 ;# um, WTA NOR wb-input pmos W (L 0.40): small load on wb, strong enough for the winner's rise (20 mV: 19.1 ns at ss/85; a 10 mV loser's win falls 36 ns after release at tt, 38 ns with the logic NOR)
+set size(v2_c12_side_um) 13 ;# um, C1 = C2 side: area 2 (Acmim/s)^2 = 165.8 um2, s = sqrt(0.8) asym/3.5 over FS = 0.1065 %
+set size(v2_fol_i_A) 1e-06 ;# A, follower bias (two per element, gated off between searches)
+set size(v2_fol_l_um) 0.5 ;# um, follower L
+set size(v2_fol_w_um) 20 ;# um, follower W: W/L >= If/0.025 uA (weak inversion; at W/L 20 the prototype's p1 residual was ~4x that of W/L 40)
+set size(v2_src_w_um) 1 ;# um, follower current source W (mirror of the vbp diode, 1:1)
+set size(v2_src_l_um) 4 ;# um, follower current source L: its mismatch is stored with the value
+set size(v2_c3_side_um) 11.25 ;# um, C3 side: C3 = Af C = 1.911e-13 F (gain 1)
+set size(v2_bot_w_um) 6.5 ;# um, bottom switch W: measured on the prototype (p1 residual 30 mV at 3 um, 5 mV at 5 um); square law at ss -40 C: L 3 gm_F/(kp Vov), Vov = 0.1528 V
+set size(v2_bot_l_um) 0.5 ;# um, bottom switch L (rated: gate swings 0..3.3 V)
+set size(v2_top_w_um) 1.5 ;# um, top switches W (vref and vg sides): hold the top while the plate is precharged
+set size(v2_top_l_um) 0.6 ;# um, top switches L (rated)
+set size(v2_rst_w_um) 0.6 ;# um, amplifier reset switch W: small, its charge lands on C3 as a word constant
+set size(v2_boost_w_um) 0.3 ;# um, follower-node lift at the search start: a weak pmos from vpre (gate preb), 3-8 uA: ~40 fF by 1 V in 8 ns; a wide precharge switch drove the follower in strong inversion (a crowbar: 80 uA per word measured)
+set size(v2_boost_l_um) 4 ;# um, follower-node lift L
+set size(v2_prep_w_um) 3 ;# um, plate precharge W: 250 fF by 1.5 V in 8 ns
+set size(v2_pre_l_um) 0.5 ;# um, precharge L (rated)
+set size(v2_sen_w_um) 0.6 ;# um, sense switch W (follower outputs onto the column's sense lines while writing)
+set size(v2_sen_l_um) 0.5 ;# um, sense switch L (rated)
+set size(v2_sw_w_um) 0.6 ;# um, storage switch W
+set size(v2_sw_l_um) 0.6 ;# um, storage switch L: rated for VGS 3.3 V (process spec 2.4: L >= 0.6 um)
+set size(v2_sd_w_um) 0.4 ;# um, storage dummy W: 2/3 of the switch (prototype, Cs 296 fF: W 0.3 left -0.6..-3.1 mV, 0.45 +0.5..+1.5 mV after the write; the write amplifier's high output impedance takes less than half the channel charge)
+set size(v2_cs_side_um) 14 ;# um, Cs side: 296 fF: the pedestal measured 3-5 mV on 151 fF with the half-width dummy; follower gate share k = Cg/(Cg + Cs) ~ 0.04
+set size(v2_cmp_in_w_um) 10 ;# um, preamp pair W
+set size(v2_cmp_in_l_um) 2 ;# um, preamp pair L: sigma 2.316 mV (pair) against Af 10 mV / 4 = 1.869 mV
+set size(v2_cmp_tail_w_um) 0.65 ;# um, preamp tail W (mirror of the vbc diode)
+set size(v2_cmp_tail_l_um) 8 ;# um, preamp tail L
+set size(v2_cmp_i_A) 2.5e-07 ;# A, preamp tail current (static)
+set size(v2_cmp_ld_w_um) 0.6 ;# um, preamp diode load W
+set size(v2_cmp_ld_l_um) 8 ;# um, preamp load L
+set size(v2_cmp_lc_w_um) 0.3 ;# um, preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype)
+set size(v2_cmp_latch_w_um) 2 ;# um, latch nmos W
+set size(v2_cmp_latch_l_um) 1 ;# um, latch nmos L
+set size(v2_ota_i_A) 1.1e-05 ;# A, word amplifier tail: max(2 gm/(gm/Id) = 1.017e-05, slew 3 CL FS/t_int = 8.469e-06), gm = 4 CL/(beta 2/3 t_int), beta = 0.1537, CL = 2.117e-13 F
+set size(v2_ota_tail_w_um) 7.071 ;# um, tail W (the main OTA's density)
+set size(v2_ota_tail_l_um) 2 ;# um, tail L
+set size(v2_ota_in_w_um) 16 ;# um, input pair W (its offset is stored on the capacitors: no area for matching)
+set size(v2_ota_in_l_um) 1 ;# um, input pair L
+set size(v2_ota_ncas_w_um) 2.4 ;# um, OTA ncas W at the main OTA's density
+set size(v2_ota_ncas_l_um) 1 ;# um, OTA ncas L
+set size(v2_ota_pcas_w_um) 7.1 ;# um, OTA pcas W at the main OTA's density
+set size(v2_ota_pcas_l_um) 1 ;# um, OTA pcas L
+set size(v2_ota_pmir_w_um) 12.6 ;# um, OTA pmir W at the main OTA's density
+set size(v2_ota_pmir_l_um) 4 ;# um, OTA pmir L
+set size(v2_wa_i_A) 2e-06 ;# A, write amplifier tail (writes only)
+set size(v2_wa_tail_w_um) 2 ;# um, write amplifier: tail W (mirror of its diode)
+set size(v2_wa_tail_l_um) 2 ;# um, write amplifier: tail L
+set size(v2_wa_in_w_um) 4 ;# um, write amplifier: pair W
+set size(v2_wa_in_l_um) 1 ;# um, write amplifier: pair L
+set size(v2_wa_fold_x) 2 ;# -, write amplifier: folding sources, x the follower source (2 uA each: a mirror of vbp)
+set size(v2_wa_cas_w_um) 4 ;# um, write amplifier: pmos cascode W (L 1, gate vcp)
+set size(v2_wa_ld_w_um) 2 ;# um, write amplifier: nmos mirror W (the write line reaches 0.2 V)
+set size(v2_wa_ld_l_um) 2 ;# um, write amplifier: nmos mirror L
+set size(v2_wa_caz_um) 16 ;# um, write amplifier: auto-zero cap side
+set size(v2_wa_sense_x) 4 ;# -, write amplifier: auto-zero replica followers: x the follower's W and current (same density)
+set size(v2_wa_sw_w_um) 0.3 ;# um, write amplifier: auto-zero switch W (its charge lands on caz)
+set size(v2_col_fol_w_um) 160 ;# um, B: column replica follower W (eight words' plates)
+set size(v2_col_fol_l_um) 0.5 ;# um, B: column follower L
+set size(v2_col_bias_x) 8 ;# -, B: column follower bias, x follower bias
+set size(v2_vpre_V) 2.65 ;# V, precharge level: the highest follower output (2.439 V, 1.5 V in, ss -40, table model) + 0.2 V
+set size(v2_park_V) 0.9 ;# V, write line between writes
+set size(v2_vbw_V) 3.3 ;# V, write amplifier enable level
+set size(v2_t_dec_ns) 20 ;# ns, precharge (11.5 ns) and follower settling before the decision
+set size(v2_t_bot_ns) 25 ;# ns, p1: plate on the larger follower, top on vref
+set size(v2_t_vg_ns) 10 ;# ns, p1 with the top on vg (amplifier in reset: its offset stored)
+set size(v2_t_int_ns) 90 ;# ns, p2: plate on the smaller follower (integrate)
+set size(v2_t_search_ns) 200 ;# ns, search period of the benches
+set size(v2_t_az_ns) 400 ;# ns, write: auto-zero
+set size(v2_t_wr_ns) 600 ;# ns, write: loop on

@@ -90,6 +90,74 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | wta_nor_a_w_um | 0.3 | um | WTA NOR wb-input nmos W (minimum): bounds the crowbar at the winner's wb |
 | wta_nor_a_l_um | 0.9 | um | WTA NOR wb-input nmos L = 2 x logic L: crowbar at the winner's wb 0.71 V bounded to ~0.7 uA at ff/-40 (38 uA with the logic NOR and the W 0.5 restore pmos) |
 | wta_nor_p_w_um | 0.75 | um | WTA NOR wb-input pmos W (L 0.40): small load on wb, strong enough for the winner's rise (20 mV: 19.1 ns at ss/85; a 10 mV loser's win falls 36 ns after release at tt, 38 ns with the logic NOR) |
+| v2_c12_side_um | 13 | um | C1 = C2 side: area 2 (Acmim/s)^2 = 165.8 um2, s = sqrt(0.8) asym/3.5 over FS = 0.1065 % |
+| v2_fol_i_A | 1e-06 | A | follower bias (two per element, gated off between searches) |
+| v2_fol_l_um | 0.5 | um | follower L |
+| v2_fol_w_um | 20 | um | follower W: W/L >= If/0.025 uA (weak inversion; at W/L 20 the prototype's p1 residual was ~4x that of W/L 40) |
+| v2_src_w_um | 1 | um | follower current source W (mirror of the vbp diode, 1:1) |
+| v2_src_l_um | 4 | um | follower current source L: its mismatch is stored with the value |
+| v2_c3_side_um | 11.25 | um | C3 side: C3 = Af C = 1.911e-13 F (gain 1) |
+| v2_bot_w_um | 6.5 | um | bottom switch W: measured on the prototype (p1 residual 30 mV at 3 um, 5 mV at 5 um); square law at ss -40 C: L 3 gm_F/(kp Vov), Vov = 0.1528 V |
+| v2_bot_l_um | 0.5 | um | bottom switch L (rated: gate swings 0..3.3 V) |
+| v2_top_w_um | 1.5 | um | top switches W (vref and vg sides): hold the top while the plate is precharged |
+| v2_top_l_um | 0.6 | um | top switches L (rated) |
+| v2_rst_w_um | 0.6 | um | amplifier reset switch W: small, its charge lands on C3 as a word constant |
+| v2_boost_w_um | 0.3 | um | follower-node lift at the search start: a weak pmos from vpre (gate preb), 3-8 uA: ~40 fF by 1 V in 8 ns; a wide precharge switch drove the follower in strong inversion (a crowbar: 80 uA per word measured) |
+| v2_boost_l_um | 4 | um | follower-node lift L |
+| v2_prep_w_um | 3 | um | plate precharge W: 250 fF by 1.5 V in 8 ns |
+| v2_pre_l_um | 0.5 | um | precharge L (rated) |
+| v2_sen_w_um | 0.6 | um | sense switch W (follower outputs onto the column's sense lines while writing) |
+| v2_sen_l_um | 0.5 | um | sense switch L (rated) |
+| v2_sw_w_um | 0.6 | um | storage switch W |
+| v2_sw_l_um | 0.6 | um | storage switch L: rated for VGS 3.3 V (process spec 2.4: L >= 0.6 um) |
+| v2_sd_w_um | 0.4 | um | storage dummy W: 2/3 of the switch (prototype, Cs 296 fF: W 0.3 left -0.6..-3.1 mV, 0.45 +0.5..+1.5 mV after the write; the write amplifier's high output impedance takes less than half the channel charge) |
+| v2_cs_side_um | 14 | um | Cs side: 296 fF: the pedestal measured 3-5 mV on 151 fF with the half-width dummy; follower gate share k = Cg/(Cg + Cs) ~ 0.04 |
+| v2_cmp_in_w_um | 10 | um | preamp pair W |
+| v2_cmp_in_l_um | 2 | um | preamp pair L: sigma 2.316 mV (pair) against Af 10 mV / 4 = 1.869 mV |
+| v2_cmp_tail_w_um | 0.65 | um | preamp tail W (mirror of the vbc diode) |
+| v2_cmp_tail_l_um | 8 | um | preamp tail L |
+| v2_cmp_i_A | 2.5e-07 | A | preamp tail current (static) |
+| v2_cmp_ld_w_um | 0.6 | um | preamp diode load W |
+| v2_cmp_ld_l_um | 8 | um | preamp load L |
+| v2_cmp_lc_w_um | 0.3 | um | preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype) |
+| v2_cmp_latch_w_um | 2 | um | latch nmos W |
+| v2_cmp_latch_l_um | 1 | um | latch nmos L |
+| v2_ota_i_A | 1.1e-05 | A | word amplifier tail: max(2 gm/(gm/Id) = 1.017e-05, slew 3 CL FS/t_int = 8.469e-06), gm = 4 CL/(beta 2/3 t_int), beta = 0.1537, CL = 2.117e-13 F |
+| v2_ota_tail_w_um | 7.071 | um | tail W (the main OTA's density) |
+| v2_ota_tail_l_um | 2 | um | tail L |
+| v2_ota_in_w_um | 16 | um | input pair W (its offset is stored on the capacitors: no area for matching) |
+| v2_ota_in_l_um | 1 | um | input pair L |
+| v2_ota_ncas_w_um | 2.4 | um | OTA ncas W at the main OTA's density |
+| v2_ota_ncas_l_um | 1 | um | OTA ncas L |
+| v2_ota_pcas_w_um | 7.1 | um | OTA pcas W at the main OTA's density |
+| v2_ota_pcas_l_um | 1 | um | OTA pcas L |
+| v2_ota_pmir_w_um | 12.6 | um | OTA pmir W at the main OTA's density |
+| v2_ota_pmir_l_um | 4 | um | OTA pmir L |
+| v2_wa_i_A | 2e-06 | A | write amplifier tail (writes only) |
+| v2_wa_tail_w_um | 2 | um | write amplifier: tail W (mirror of its diode) |
+| v2_wa_tail_l_um | 2 | um | write amplifier: tail L |
+| v2_wa_in_w_um | 4 | um | write amplifier: pair W |
+| v2_wa_in_l_um | 1 | um | write amplifier: pair L |
+| v2_wa_fold_x | 2 | - | write amplifier: folding sources, x the follower source (2 uA each: a mirror of vbp) |
+| v2_wa_cas_w_um | 4 | um | write amplifier: pmos cascode W (L 1, gate vcp) |
+| v2_wa_ld_w_um | 2 | um | write amplifier: nmos mirror W (the write line reaches 0.2 V) |
+| v2_wa_ld_l_um | 2 | um | write amplifier: nmos mirror L |
+| v2_wa_caz_um | 16 | um | write amplifier: auto-zero cap side |
+| v2_wa_sense_x | 4 | - | write amplifier: auto-zero replica followers: x the follower's W and current (same density) |
+| v2_wa_sw_w_um | 0.3 | um | write amplifier: auto-zero switch W (its charge lands on caz) |
+| v2_col_fol_w_um | 160 | um | B: column replica follower W (eight words' plates) |
+| v2_col_fol_l_um | 0.5 | um | B: column follower L |
+| v2_col_bias_x | 8 | - | B: column follower bias, x follower bias |
+| v2_vpre_V | 2.65 | V | precharge level: the highest follower output (2.439 V, 1.5 V in, ss -40, table model) + 0.2 V |
+| v2_park_V | 0.9 | V | write line between writes |
+| v2_vbw_V | 3.3 | V | write amplifier enable level |
+| v2_t_dec_ns | 20 | ns | precharge (11.5 ns) and follower settling before the decision |
+| v2_t_bot_ns | 25 | ns | p1: plate on the larger follower, top on vref |
+| v2_t_vg_ns | 10 | ns | p1 with the top on vg (amplifier in reset: its offset stored) |
+| v2_t_int_ns | 90 | ns | p2: plate on the smaller follower (integrate) |
+| v2_t_search_ns | 200 | ns | search period of the benches |
+| v2_t_az_ns | 400 | ns | write: auto-zero |
+| v2_t_wr_ns | 600 | ns | write: loop on |
 
 | requirement | value | need | margin | ok | why |
 |---|---|---|---|---|---|
@@ -113,6 +181,12 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | supply current per word, mid-range operands (uA) | 48.29 | <= 40 | -8.288 | OPEN | OTA + 8 followers + WTA + comparators + precharge |
 | supply current per word, all operands at the range bottom (uA) | 61.37 | <= 40 | -21.37 | OPEN | precharge from F(range_lo) to Vpre |
 | array area estimate (mm2) | 0.07614 | <= 0.065 | -0.01114 | OPEN | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
+| v2 search time at ss 85 C: phases 150 + extracted WTA 50.0 - 15 overlap (ns) | 185 | <= 200 | 15 | yes | decision row |
+| v2 devices with a 0..3.3 V gate below the rated L | 0 | <= 0 | 0 | yes |  |
+| v2 element area, calibrated floor plan (um2) | 1596 | <= 1200 | -395.6 | OPEN | 1,200 um2 per element (0.05 mm2 for 8 x 4 with the periphery) |
+| v2 8 x 4 array area, calibrated floor plan (mm2) | 0.07091 | <= 0.05 | -0.02091 | OPEN | the brief's 0.05 mm2 |
+| v2 supply current per word, back-to-back, worst pattern (uA) | 40.24 | <= 20 | -20.24 | OPEN | the brief's 20 uA (the row's limit is 40.0) |
+| v2 word L1 error sigma (mV) | 1.114 | <= 3 | 1.886 | yes | four elements: C gain mismatch at 0.3 V, write residual, pedestal spread |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1095 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.219 mV rms
@@ -127,3 +201,6 @@ Notes:
 - wta: tail line vs ~ winner's input + Vsg(MP1): the tail keeps ~0.3 V up to a winner L1 of ~1.2 V at 3.3 V; larger winners run the tail into triode (slower, same ranking)
 - current: per word: OTA 7, followers 10, WTA 2.273, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
 - area: element 2126 um2 (devices 1772, caps 1667), word overhead 1014 um2
+- v2 area: element: device outlines 526.4 um2 / row packing 0.3299 = 1596 um2; MiM 534 um2 / 0.4566 = 1170 um2; the larger: 1596 um2
+- v2 area: array: 32 elements 5.106e+04, 8 words 7289, 4 columns 7096, WTA + decoder + encoder 5462 um2 = 0.07091 mm2 (wta8 as drawn: 1.445e+04 um2)
+- v2 current: per word: followers 8 (+ boost 2.3), amplifier 11, preamps 1, precharge 6.271 (operands at 0.3 V), drivers 7.142 (phase nets 3.329e-13 F), WTA 3.0, bias share 1.531 uA; limit 40.0 uA
