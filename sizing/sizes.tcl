@@ -97,7 +97,7 @@ set size(v2_bot_l_um) 0.5 ;# um, bottom switch L (rated: gate swings 0..3.3 V)
 set size(v2_top_w_um) 1.5 ;# um, top switches W (vref and vg sides): hold the top while the plate is precharged
 set size(v2_top_l_um) 0.6 ;# um, top switches L (rated)
 set size(v2_rst_w_um) 0.6 ;# um, amplifier reset switch W: small, its charge lands on C3 as a word constant
-set size(v2_boost_w_um) 0.3 ;# um, follower-node lift at the search start: a weak pmos from vpre (gate preb), 3-8 uA: ~40 fF by 1 V in 8 ns; a wide precharge switch drove the follower in strong inversion (a crowbar: 80 uA per word measured)
+set size(v2_boost_w_um) 0.3 ;# um, follower-node lift at the search start: a weak pmos from VDD (gate preb), ~5 uA in saturation: ~50 fF by 1 V in 10 ns; a wide precharge switch drove the follower in strong inversion (a crowbar: 80 uA per word measured); from vpre it lacked headroom at the top of the range
 set size(v2_boost_l_um) 4 ;# um, follower-node lift L
 set size(v2_prep_w_um) 3 ;# um, plate precharge W: 250 fF by 1.5 V in 8 ns
 set size(v2_pre_l_um) 0.5 ;# um, precharge L (rated)
@@ -137,9 +137,9 @@ set size(v2_wa_fold_x) 2 ;# -, write amplifier: folding sources, x the follower 
 set size(v2_wa_cas_w_um) 4 ;# um, write amplifier: pmos cascode W (L 1, gate vcp)
 set size(v2_wa_ld_w_um) 2 ;# um, write amplifier: nmos mirror W (the write line reaches 0.2 V)
 set size(v2_wa_ld_l_um) 2 ;# um, write amplifier: nmos mirror L
-set size(v2_wa_caz_um) 16 ;# um, write amplifier: auto-zero cap side
+set size(v2_wa_caz_um) 12 ;# um, write amplifier: auto-zero caps side (one per input)
 set size(v2_wa_sense_x) 4 ;# -, write amplifier: auto-zero replica followers: x the follower's W and current (same density)
-set size(v2_wa_sw_w_um) 0.3 ;# um, write amplifier: auto-zero switch W (its charge lands on caz)
+set size(v2_wa_sw_w_um) 0.6 ;# um, write amplifier: auto-zero switches W (twins: their charge cancels between the inputs)
 set size(v2_col_fol_w_um) 160 ;# um, B: column replica follower W (eight words' plates)
 set size(v2_col_fol_l_um) 0.5 ;# um, B: column follower L
 set size(v2_col_bias_x) 8 ;# -, B: column follower bias, x follower bias

@@ -4,7 +4,7 @@ set est(gain) 0.9971 ;# operand to output: Af C/C3
 set est(i_word_uA) 40.24 ;# back-to-back, operands at range_lo, tt
 set est(l1_sigma_mV) 1.114 ;# word L1 error sigma
 set est(el_area_um2) 1596 ;# element floor plan
-set est(arr_area_mm2) 0.07091 ;# 8 x 4 floor plan
+set est(arr_area_mm2) 0.07125 ;# 8 x 4 floor plan
 set est(t_search_ns) 185 ;# search with the extracted WTA
 set est(rowpack) 0.3299 ;# row packing (drawn rows with rings)
 set est(mimpack) 0.4566 ;# MiM packing (c12)

@@ -90,13 +90,16 @@ proc proto::subckts {P} {
     append s [proto::m s1 f1 vbp vdd vdd pmos [expr {$src_w_um*$wa_fold_x}] $src_l_um] [proto::m s2 f2 vbp vdd vdd pmos [expr {$src_w_um*$wa_fold_x}] $src_l_um]
     append s [proto::m c1 g1 vcp f1 vdd pmos $wa_cas_w_um 1] [proto::m c2 o2 vcp f2 vdd pmos $wa_cas_w_um 1]
     append s [proto::m n1 g1 g1 vss vss nmos $wa_ld_w_um $wa_ld_l_um] [proto::m n2 o2 g1 vss vss nmos $wa_ld_w_um $wa_ld_l_um]
-    append s [proto::c caz m k $wa_caz_um]
+    # both inputs through a capacitor (caz, caz2) released by twin switches:
+    # their charge, and the charge shared when k and r move, cancel between
+    # the two (one-sided, 2-5 mV were stored with the value, level-dependent)
+    append s [proto::c caz m k $wa_caz_um] [proto::c caz2 n2 r $wa_caz_um]
     # inputs: xz in auto-zero, xr / xs while writing (pmos: follower levels)
     append s [proto::m kz k azb xz vdd pmos 1.0 0.5] [proto::m ks k az xs vdd pmos 1.0 0.5]
-    append s [proto::m nz n2 azb xz vdd pmos 1.0 0.5] [proto::m nr n2 az xr vdd pmos 1.0 0.5]
-    # auto-zero feedback: replica storage follower (gate o2), onto m
+    append s [proto::m rz r azb xz vdd pmos 1.0 0.5] [proto::m rr r az xr vdd pmos 1.0 0.5]
+    # auto-zero: n2 on xz, the loop closed through a replica storage follower (gate o2) onto m
     append s [proto::m ff vss o2 xf vdd pmos [expr {$fol_w_um*$wa_sense_x}] $fol_l_um] [proto::m if xf vbx vdd vdd pmos [expr {$src_w_um*$wa_sense_x}] $src_l_um]
-    append s [proto::m fm m azb xf vdd pmos $wa_sw_w_um 0.5]
+    append s [proto::m fm m azb xf vdd pmos $wa_sw_w_um 0.5] [proto::m fn n2 azb xz vdd pmos $wa_sw_w_um 0.5]
     # output onto the write line only while writing (wen), else released
     append s [proto::m on out wen o2 vss nmos 2.0 0.6] [proto::m op out wenb o2 vdd pmos 2.0 0.5]
     append s ".ends\n"
@@ -113,15 +116,16 @@ proc proto::element {P} {
     append s [proto::c cs vs vss $cs_side_um]
     # followers (n-well at VDD), bias sources gated by vbpw, precharge
     # the follower nodes are lifted at the start of a search by a weak pmos
-    # from vpre (a few uA, W/L = boost): a wide precharge switch drove the
+    # from VDD (a few uA in saturation; from vpre it lacked headroom near the
+    # top of the range and a rising operand was decided late): a wide precharge switch drove the
     # follower itself (gate at the operand) in strong inversion, a crowbar (~60 %
     # of the word's current); a boost source gated through the shared bias line
     # kicked that line and every follower's bias with it
     append s [proto::m fb vss vs fb vdd pmos $fol_w_um $fol_l_um] [proto::m ib fb vbpw vdd vdd pmos $src_w_um $src_l_um]
-    append s [proto::m pfb fb preb vpre vdd pmos $boost_w_um $boost_l_um]
+    append s [proto::m pfb fb preb vdd vdd pmos $boost_w_um $boost_l_um]
     if {$cand eq "C"} {
         append s [proto::m fa vss sa fa vdd pmos $fol_w_um $fol_l_um] [proto::m ia fa vbpw vdd vdd pmos $src_w_um $src_l_um]
-        append s [proto::m pfa fa preb vpre vdd pmos $boost_w_um $boost_l_um]
+        append s [proto::m pfa fa preb vdd vdd pmos $boost_w_um $boost_l_um]
         set A fa
         # sense: both follower outputs onto the column's sense lines
         append s [proto::m xa xa seb fa vdd pmos $sen_w_um $sen_l_um]
@@ -171,7 +175,7 @@ proc proto::column {P} {
     if {$cand eq "B"} {
         append s [proto::m r vss sa sl vdd pmos $col_fol_w_um $col_fol_l_um] [proto::m ir sl vbp vdd vdd pmos [expr {$src_w_um*$col_bias_x}] $src_l_um]
         # lifted at the search start by a weak pmos (as the element's followers)
-        append s [proto::m pr sl preb vpre vdd pmos [expr {$boost_w_um*$col_bias_x}] $boost_l_um]
+        append s [proto::m pr sl preb vdd vdd pmos [expr {$boost_w_um*$col_bias_x}] $boost_l_um]
         set xr sl; set xz sl
     } else {
         append s "Rsl sa sl 1\n"

@@ -102,7 +102,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | v2_top_w_um | 1.5 | um | top switches W (vref and vg sides): hold the top while the plate is precharged |
 | v2_top_l_um | 0.6 | um | top switches L (rated) |
 | v2_rst_w_um | 0.6 | um | amplifier reset switch W: small, its charge lands on C3 as a word constant |
-| v2_boost_w_um | 0.3 | um | follower-node lift at the search start: a weak pmos from vpre (gate preb), 3-8 uA: ~40 fF by 1 V in 8 ns; a wide precharge switch drove the follower in strong inversion (a crowbar: 80 uA per word measured) |
+| v2_boost_w_um | 0.3 | um | follower-node lift at the search start: a weak pmos from VDD (gate preb), ~5 uA in saturation: ~50 fF by 1 V in 10 ns; a wide precharge switch drove the follower in strong inversion (a crowbar: 80 uA per word measured); from vpre it lacked headroom at the top of the range |
 | v2_boost_l_um | 4 | um | follower-node lift L |
 | v2_prep_w_um | 3 | um | plate precharge W: 250 fF by 1.5 V in 8 ns |
 | v2_pre_l_um | 0.5 | um | precharge L (rated) |
@@ -142,9 +142,9 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | v2_wa_cas_w_um | 4 | um | write amplifier: pmos cascode W (L 1, gate vcp) |
 | v2_wa_ld_w_um | 2 | um | write amplifier: nmos mirror W (the write line reaches 0.2 V) |
 | v2_wa_ld_l_um | 2 | um | write amplifier: nmos mirror L |
-| v2_wa_caz_um | 16 | um | write amplifier: auto-zero cap side |
+| v2_wa_caz_um | 12 | um | write amplifier: auto-zero caps side (one per input) |
 | v2_wa_sense_x | 4 | - | write amplifier: auto-zero replica followers: x the follower's W and current (same density) |
-| v2_wa_sw_w_um | 0.3 | um | write amplifier: auto-zero switch W (its charge lands on caz) |
+| v2_wa_sw_w_um | 0.6 | um | write amplifier: auto-zero switches W (twins: their charge cancels between the inputs) |
 | v2_col_fol_w_um | 160 | um | B: column replica follower W (eight words' plates) |
 | v2_col_fol_l_um | 0.5 | um | B: column follower L |
 | v2_col_bias_x | 8 | - | B: column follower bias, x follower bias |
@@ -184,7 +184,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | v2 search time at ss 85 C: phases 150 + extracted WTA 50.0 - 15 overlap (ns) | 185 | <= 200 | 15 | yes | decision row |
 | v2 devices with a 0..3.3 V gate below the rated L | 0 | <= 0 | 0 | yes |  |
 | v2 element area, calibrated floor plan (um2) | 1596 | <= 1200 | -395.6 | OPEN | 1,200 um2 per element (0.05 mm2 for 8 x 4 with the periphery) |
-| v2 8 x 4 array area, calibrated floor plan (mm2) | 0.07091 | <= 0.05 | -0.02091 | OPEN | the brief's 0.05 mm2 |
+| v2 8 x 4 array area, calibrated floor plan (mm2) | 0.07125 | <= 0.05 | -0.02125 | OPEN | the brief's 0.05 mm2 |
 | v2 supply current per word, back-to-back, worst pattern (uA) | 40.24 | <= 20 | -20.24 | OPEN | the brief's 20 uA (the row's limit is 40.0) |
 | v2 word L1 error sigma (mV) | 1.114 | <= 3 | 1.886 | yes | four elements: C gain mismatch at 0.3 V, write residual, pedestal spread |
 
@@ -202,5 +202,5 @@ Notes:
 - current: per word: OTA 7, followers 10, WTA 2.273, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
 - area: element 2126 um2 (devices 1772, caps 1667), word overhead 1014 um2
 - v2 area: element: device outlines 526.4 um2 / row packing 0.3299 = 1596 um2; MiM 534 um2 / 0.4566 = 1170 um2; the larger: 1596 um2
-- v2 area: array: 32 elements 5.106e+04, 8 words 7289, 4 columns 7096, WTA + decoder + encoder 5462 um2 = 0.07091 mm2 (wta8 as drawn: 1.445e+04 um2)
+- v2 area: array: 32 elements 5.106e+04, 8 words 7289, 4 columns 7440, WTA + decoder + encoder 5462 um2 = 0.07125 mm2 (wta8 as drawn: 1.445e+04 um2)
 - v2 current: per word: followers 8 (+ boost 2.3), amplifier 11, preamps 1, precharge 6.271 (operands at 0.3 V), drivers 7.142 (phase nets 3.329e-13 F), WTA 3.0, bias share 1.531 uA; limit 40.0 uA

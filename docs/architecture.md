@@ -1,0 +1,115 @@
+# Element v2: candidates measured side by side, and the decision (issue 15)
+
+The element on main (candidate A) meets the cell rows but cannot meet the table as an array:
+tiled at its drawn density the 8 x 4 array is ~0.72 mm2, a word draws 66-79 uA back-to-back
+(precharge 24-43 uA of it) and ~21 uA idle, and in the transistor array an exact match reads
+26-50 mV when the other words carry large distances (docs/design.md, docs/measurement-note.md).
+One choice drives all of it: two matched weak-inversion PMOS followers per element (14 x 10/2
+um each), sized for the asymmetry row, with C1/C2 (412 fF), Cs (832 fF), the precharged node
+and the settling that follow from them.
+
+This note compares candidates measured at transistor level with the kit's models, and records
+the decision. The sizes of the chosen element are written by `sizing/hand.tcl` section 8 into
+`sizing/sizes.tcl` (keys `v2_*`); the prototype netlists read them, so the table below is the
+sized circuit. The element on main stays until element v2 passes its own benches (issue 16).
+
+## Candidates
+
+All keep the brief's structure: values on cap_cmim behind an sg13_hv_nmos switch with a
+refresh path, an amplifier, two sampling capacitors C1 and C2, a feedback C3, an operand swap,
+output proportional to |Va - Vb|.
+
+- **A (main).** Two matched followers per element (Fa on the search line, Fb on the stored
+  value), precharged bottom plates, a comparator that decides between the phases and steers the
+  capacitor whose charge is +C|Va - Vb| to the word's virtual ground; always-on biases.
+- **B: one follower per element, the search operand buffered once per column.** The stored value
+  is read through one small follower F; the search operand reaches the bottom plates from the
+  column line, driven by a replica follower R per column (shared by the eight words). F's offset
+  against R is stored with the value: the write is a closed loop through a column write
+  amplifier (auto-zeroed) that compares R(target) with F(stored).
+- **C: two small followers, their offset stored with the value.** Fa (search line) and Fb
+  (stored value), 20/0.5 um each in weak inversion, 1 uA. The write is a closed loop: a column
+  write amplifier compares Fa(target) with Fb(stored) through two sense lines and drives the
+  write line until they agree, so the pair's offset, its current sources' and its body
+  effect's leave the comparison. No matched area.
+- **C0: C written open loop** (the write line carries the value; nothing stored): what matching
+  by area would have to deliver instead.
+
+Common to B, C and C0 (the element's new working, found on the prototype):
+- **Decide first.** A clocked comparator on the two follower outputs decides before sampling;
+  C1 serves Va > Vb and C2 the other sign. Only the selected capacitor moves: it samples the
+  larger operand in p1 and the smaller in p2 (the operand swap is the decision's order). C1/C2
+  mismatch is therefore the asymmetry (the brief's planted fault, C1 +30 %, breaks the row).
+- **The amplifier's offset is stored.** The selected capacitor's top goes to the virtual ground
+  while the amplifier is still in reset (p1's last part), so the word's offset is not
+  4 g Vos, and the amplifier's input pair needs no matching area.
+- **Symmetric switch charge.** The bottom switches open at the end of both phases (p1, then p2
+  at the end of the integrate phase; the output is read after), so their level-dependent
+  charge enters with both signs: a gain error, not an offset per level.
+- **No crowbar at the start of a search.** The plates are precharged to vpre while disconnected;
+  the follower nodes are lifted by a weak pmos (a few uA). A wide precharge switch on the
+  follower node drove the follower in strong inversion (80 uA per word measured); a boost
+  source gated through the shared bias line kicked every follower's bias.
+- **Biases gated** between searches (followers; the write amplifier only while writing).
+
+Considered and not prototyped:
+- *Both capacitors from the larger operand to the smaller* (feasibility study 4): C1/C2 mismatch
+  becomes a gain error common to both signs, so C can be small. Rejected: the brief's planted
+  fault (C1 +30 % against C2 must break the asymmetry row) would no longer be caught.
+- *One follower time-shared between the operands:* its gate would share charge with Cs at every
+  search, k (Va - Vb) each time, accumulating over the ~5,000 searches between refreshes. A
+  buffered storage read is a second follower: candidate C.
+- *The sampled write through the element's own comparator* (study 3, scheme B) stores the
+  comparator's offset with the value: 2 x offset of asymmetry.
+- *An NMOS follower* needs the storage node up to 2.2 V, where the NMOS switch no longer writes
+  at ss/85 C.
+
+## Prototype benches (sizing/proto, `make proto`)
+
+Transistor level with the kit's models: every device of the element, the word amplifier
+(telescopic), C3, the comparator, the column write amplifier (folded cascode with its
+auto-zero replicas), B's column follower. Ideal: clocks (PWL), bias references (currents into
+diodes, vref, vpre, vcn, vcp, the write line's park level), the search operands (sources).
+- transfer: one element active (the word's other three at |Va - Vb| = 0), each stored value
+  written through the candidate's write path, then searched: gain (line over the 5 x 5 grid),
+  NL, asymmetry (the grid and pairs 10 mV apart, both orders), the 10 mV step, the reading at
+  |d| = 0, the output's movement over the integrate phase's last 20 ns.
+- current: stored values preset, phases through logic buffers from their own supply, three
+  back-to-back searches of 200 ns (5 M searches/s), the last averaged, four operand patterns;
+  idle with the biases gated. Counted per word: VDD, the precharge supply, the drivers, the
+  columns' share (/8), the bias references' share (/8); plus the WTA's share measured on main
+  (word_current: 2.7 / 2.6 / 3.0 uA).
+- coupling: eight words on shared search, write and sense lines and bias nodes; the
+  exact-match word beside seven words at L1 = 1.4 V, and beside seven exact words.
+- Monte Carlo (40 samples, fixed seeds 21..28, tt): per sample the element written and searched
+  at full scale and 10 mV apart in both orders, then a word vector written and searched (L1 0,
+  80 mV, 0.4 V, 0.8 V): asymmetry, the smallest 10 mV step, the word L1 error (reading minus the
+  exact-match reading minus the expected L1, input-referred by the typical gain).
+- search time: the phase budget (precharge and settle 20, p1 36.5, p2 90 ns) plus the WTA's
+  decision on its extracted netlist (50 ns, released 15 ns before the integrate phase ends);
+  the table shows the output's movement in the last 20 ns beside it.
+- floor plan: device outlines (kit generator) at the row packing of the drawn cells with their
+  rings (ota, slice, wta: 0.33, sizing/packing_data.tcl, `make packing`), MiM at c12's packing
+  (0.457), the capacitors over the device rows (the larger of the two; no drawn cell has MiM
+  over devices yet, so that part is the floor plan's assumption).
+
+## Measured
+
+<!-- proto-table begin: generated by sizing/proto/table.tcl (make proto) -->
+<!-- proto-table end -->
+
+## Decision
+
+To be written from the measured table.
+
+## Budget (sizing/hand.tcl section 8; misses stand on spec/open.tcl, view hand, element_v2)
+
+## Device ratings
+
+The process specification (SG13G2_os_process_spec.pdf 2.4, 2.5) rates VGS 3.3 V for
+sg13_hv_nmos at L >= 0.6 um and sg13_hv_pmos at L >= 0.5 um. Every device of element v2, its
+word and its column whose gate swings 0..3.3 V (switches, logic, latch, precharge, the
+comparator's clocked devices) is drawn at those lengths; sizing/hand.tcl checks it on the
+prototype netlist (a device below fails `make sizing`). The followers, pairs and sources see
+at most 2.6 V between gate and source. The element on main keeps L 0.45 / 0.40 in its
+switches and logic until it is replaced.
