@@ -3,9 +3,10 @@
 # writes the one source of sizes (sizing/sizes.tcl) and docs/sizing.md, and
 # prints every size with its equation and margin.
 #   tclsh sizing/hand.tcl -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md ?-quiet?
+#       ?-v2set {key value ...} (element v2 sizes forced: the tests' planted faults)?
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spec_check.tcl]
-array set opt {-spec "" -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md -quiet 0 -open ""}
+array set opt {-spec "" -dev sizing/devdata.tcl -sizes sizing/sizes.tcl -doc docs/sizing.md -quiet 0 -open "" -v2set ""}
 foreach {k v} $argv { if {$k eq "-quiet"} { set opt(-quiet) 1 } else { set opt($k) $v } }
 if {[lsearch $argv -quiet] >= 0} { set opt(-quiet) 1 }
 source $opt(-dev)
@@ -700,7 +701,11 @@ check "array area estimate (mm2)" $area <= $LIM(area_mm2) mm2 "every device of c
 # stays until v2 passes its benches. Sizes are written as size(v2_*); the
 # prototype netlists (sizing/proto/lib.tcl) read them, so the measured table
 # is the circuit sized here.
-proc v2 {key value unit eq} { size v2_$key $value $unit $eq; dict set ::V2 $key $value }
+# -v2set {key value ...}: planted faults of the tests (a size forced, whatever the equation)
+proc v2 {key value unit eq} {
+    if {[dict exists $::opt(-v2set) $key]} { set value [dict get $::opt(-v2set) $key]; set eq "FORCED by -v2set: $eq" }
+    size v2_$key $value $unit $eq; dict set ::V2 $key $value
+}
 set V2 {}
 # C1 = C2 from the asymmetry row: with a decision first, C1 serves Va > Vb and
 # C2 the other sign, so their mismatch is asymmetry (the brief's C1 +30 % fault
@@ -767,16 +772,18 @@ v2 cmp_lc_w_um 0.3 um "preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.
 v2 cmp_latch_w_um 2 um "latch nmos W"
 v2 cmp_latch_l_um 1 um "latch nmos L"
 # word amplifier: feedback factor beta = C3/(C3 + 4 C + Cin); slews a winner's
-# 1.2 V in a third of the integrate phase, settles in 4 tau in the rest (ss 85 C)
+# 1.2 V in a quarter of the integrate phase, settles in 5 tau in the rest (ss
+# 85 C): at 11 uA (a third, 4 tau) the prototype's output still moved 21 mV
+# (tt) and 40 mV (ss 85) in the last 20 ns at full scale
 set beta2 [expr {$c3t/($c3t + 4*$C2u + 30e-15)}]
-set Tint2 90e-9
+set Tint2 85e-9
 set CL2 [expr {$c3t*(1-$beta2) + 50e-15}]
-set gm2 [expr {4*$CL2/($beta2*$Tint2*2.0/3.0)}]
-set Isr2 [expr {3*$CL2*$FSIN/$Tint2}]
+set gm2 [expr {5*$CL2/($beta2*$Tint2*0.75)}]
+set Isr2 [expr {4*$CL2*$FSIN/$Tint2}]
 set Iota2 [expr {2*$gm2/([gmid n 0.5]*[D gmid_n(ss,85,0.5)]/[D gmid_n(0.5)])}]
 set Iota2r $Iota2
 set Iota2 [ceilto [expr {max($Iota2, $Isr2)}] 1e-6]
-v2 ota_i_A $Iota2 A "word amplifier tail: max(2 gm/(gm/Id) = [fmt $Iota2r], slew 3 CL FS/t_int = [fmt $Isr2]), gm = 4 CL/(beta 2/3 t_int), beta = [fmt $beta2], CL = [fmt $CL2] F"
+v2 ota_i_A $Iota2 A "word amplifier tail: max(2 gm/(gm/Id) = [fmt $Iota2r], slew 4 CL FS/t_int = [fmt $Isr2]), gm = 5 CL/(beta 3/4 t_int), beta = [fmt $beta2], CL = [fmt $CL2] F"
 v2 ota_tail_w_um [expr {$S(ota_tail_w_um)*$Iota2/$Iota}] um "tail W (the main OTA's density)"
 v2 ota_tail_l_um $S(ota_tail_l_um) um "tail L"
 v2 ota_in_w_um 16 um "input pair W (its offset is stored on the capacitors: no area for matching)"
@@ -803,10 +810,11 @@ v2 vpre_V [expr {ceil(($Fmax2 + 0.2)*20)/20.0}] V "precharge level: the highest 
 v2 park_V $S(park_V) V "write line between writes"
 v2 vbw_V $VDD V "write amplifier enable level"
 foreach {k v e} {t_dec_ns 20 "precharge (11.5 ns) and follower settling before the decision"
-    t_bot_ns 25 "p1: plate on the larger follower, top on vref" t_vg_ns 10 "p1 with the top on vg (amplifier in reset: its offset stored)"
-    t_int_ns 90 "p2: plate on the smaller follower (integrate)" t_search_ns 200 "search period of the benches"
-    t_az_ns 400 "write: auto-zero" t_wr_ns 600 "write: loop on"} { v2 $k $v ns $e }
-set tsearch2 [expr {[dict get $V2 t_dec_ns] + 1.5 + [dict get $V2 t_bot_ns] + [dict get $V2 t_vg_ns] + 3.5 + [dict get $V2 t_int_ns]}]
+    t_bot_ns 40 "p1: plate on the larger follower, top on vref (at 25 ns the plate's residual from the precharge left a level-dependent reading of 25 mV per element, at 40 ns 7 mV)" t_vg_ns 10 "p1 with the top on vg (amplifier in reset: its offset stored); the reset's release is the sample, p1 opens 5 ns later"
+    t_int_ns 85 "p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens" t_search_ns 200 "search period of the benches"
+    t_az_ns 400 "write: auto-zero" t_wr_ns 600 "write: loop on"
+    t_bst_ns 0 "a second lift of the follower nodes as p2 closes: with 3 and 6 ns the output drifted more, off"} { v2 $k $v ns $e }
+set tsearch2 [expr {[dict get $V2 t_dec_ns] + 1.5 + [dict get $V2 t_bot_ns] + [dict get $V2 t_vg_ns] + 5.0 + 1.0 + [dict get $V2 t_int_ns]}]
 
 # --- budget checks of element v2 (a miss is a row of spec/open.tcl, view hand,
 # corner element_v2) ---

@@ -117,16 +117,16 @@ set size(v2_cmp_ld_l_um) 8 ;# um, preamp load L
 set size(v2_cmp_lc_w_um) 0.3 ;# um, preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype)
 set size(v2_cmp_latch_w_um) 2 ;# um, latch nmos W
 set size(v2_cmp_latch_l_um) 1 ;# um, latch nmos L
-set size(v2_ota_i_A) 1.1e-05 ;# A, word amplifier tail: max(2 gm/(gm/Id) = 1.017e-05, slew 3 CL FS/t_int = 8.469e-06), gm = 4 CL/(beta 2/3 t_int), beta = 0.1537, CL = 2.117e-13 F
-set size(v2_ota_tail_w_um) 7.071 ;# um, tail W (the main OTA's density)
+set size(v2_ota_i_A) 1.2e-05 ;# A, word amplifier tail: max(2 gm/(gm/Id) = 1.197e-05, slew 4 CL FS/t_int = 1.196e-05), gm = 5 CL/(beta 3/4 t_int), beta = 0.1537, CL = 2.117e-13 F
+set size(v2_ota_tail_w_um) 7.714 ;# um, tail W (the main OTA's density)
 set size(v2_ota_tail_l_um) 2 ;# um, tail L
 set size(v2_ota_in_w_um) 16 ;# um, input pair W (its offset is stored on the capacitors: no area for matching)
 set size(v2_ota_in_l_um) 1 ;# um, input pair L
-set size(v2_ota_ncas_w_um) 2.4 ;# um, OTA ncas W at the main OTA's density
+set size(v2_ota_ncas_w_um) 2.6 ;# um, OTA ncas W at the main OTA's density
 set size(v2_ota_ncas_l_um) 1 ;# um, OTA ncas L
-set size(v2_ota_pcas_w_um) 7.1 ;# um, OTA pcas W at the main OTA's density
+set size(v2_ota_pcas_w_um) 7.8 ;# um, OTA pcas W at the main OTA's density
 set size(v2_ota_pcas_l_um) 1 ;# um, OTA pcas L
-set size(v2_ota_pmir_w_um) 12.6 ;# um, OTA pmir W at the main OTA's density
+set size(v2_ota_pmir_w_um) 13.8 ;# um, OTA pmir W at the main OTA's density
 set size(v2_ota_pmir_l_um) 4 ;# um, OTA pmir L
 set size(v2_wa_i_A) 2e-06 ;# A, write amplifier tail (writes only)
 set size(v2_wa_tail_w_um) 2 ;# um, write amplifier: tail W (mirror of its diode)
@@ -147,9 +147,10 @@ set size(v2_vpre_V) 2.65 ;# V, precharge level: the highest follower output (2.4
 set size(v2_park_V) 0.9 ;# V, write line between writes
 set size(v2_vbw_V) 3.3 ;# V, write amplifier enable level
 set size(v2_t_dec_ns) 20 ;# ns, precharge (11.5 ns) and follower settling before the decision
-set size(v2_t_bot_ns) 25 ;# ns, p1: plate on the larger follower, top on vref
-set size(v2_t_vg_ns) 10 ;# ns, p1 with the top on vg (amplifier in reset: its offset stored)
-set size(v2_t_int_ns) 90 ;# ns, p2: plate on the smaller follower (integrate)
+set size(v2_t_bot_ns) 40 ;# ns, p1: plate on the larger follower, top on vref (at 25 ns the plate's residual from the precharge left a level-dependent reading of 25 mV per element, at 40 ns 7 mV)
+set size(v2_t_vg_ns) 10 ;# ns, p1 with the top on vg (amplifier in reset: its offset stored); the reset's release is the sample, p1 opens 5 ns later
+set size(v2_t_int_ns) 85 ;# ns, p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens
 set size(v2_t_search_ns) 200 ;# ns, search period of the benches
 set size(v2_t_az_ns) 400 ;# ns, write: auto-zero
 set size(v2_t_wr_ns) 600 ;# ns, write: loop on
+set size(v2_t_bst_ns) 0 ;# ns, a second lift of the follower nodes as p2 closes: with 3 and 6 ns the output drifted more, off

@@ -2,9 +2,9 @@
 # (sizing/proto/lib.tcl proto::deck). Pure procs, no simulation: run.tcl and
 # tests/unit/proto.test use them.
 #   row  W: s W k {fa fb vs_end vs_after} x 4 elements (a write)
-#        S: s S k i_avg i_drv {before_reset held end_minus_20ns end} x words (a search):
-#           before the reset's release, the output held after p2 opens, and the
-#           integrate phase's last 20 ns (settling)
+#        S: s S k i_avg i_drv {before_reset read end_minus_20ns end} x words (a search):
+#           before the reset's release, the read at the integrate phase's end,
+#           and its last 20 ns (settling)
 #        I: s I k i_avg i_drv (idle)
 namespace eval proto {
     # operand grid of the transfer (V), pairs 10 mV apart (both orders)

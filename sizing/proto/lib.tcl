@@ -110,7 +110,7 @@ proc proto::subckts {P} {
 # ground vg, vref, phases preb clk p1b p2b tz tzb, biases vbpw vbn vpre.
 proc proto::element {P} {
     dict with P {}
-    set s ".subckt pel sa wl xa xb we web seb vg vref preb clk clkb p1b p2b tz tzb vbpw vbn vpre vdd vss\n"
+    set s ".subckt pel sa wl xa xb we web seb vg vref preb bstb clk clkb p1b p2b tz tzb vbpw vbn vpre vdd vss\n"
     # storage: switch, half-width dummy (gate web), Cs
     append s [proto::m sw wl we vs vss nmos $sw_w_um $sw_l_um] [proto::m sd vs web vs vss nmos $sd_w_um $sw_l_um]
     append s [proto::c cs vs vss $cs_side_um]
@@ -122,10 +122,10 @@ proc proto::element {P} {
     # of the word's current); a boost source gated through the shared bias line
     # kicked that line and every follower's bias with it
     append s [proto::m fb vss vs fb vdd pmos $fol_w_um $fol_l_um] [proto::m ib fb vbpw vdd vdd pmos $src_w_um $src_l_um]
-    append s [proto::m pfb fb preb vdd vdd pmos $boost_w_um $boost_l_um]
+    append s [proto::m pfb fb bstb vdd vdd pmos $boost_w_um $boost_l_um]
     if {$cand eq "C"} {
         append s [proto::m fa vss sa fa vdd pmos $fol_w_um $fol_l_um] [proto::m ia fa vbpw vdd vdd pmos $src_w_um $src_l_um]
-        append s [proto::m pfa fa preb vdd vdd pmos $boost_w_um $boost_l_um]
+        append s [proto::m pfa fa bstb vdd vdd pmos $boost_w_um $boost_l_um]
         set A fa
         # sense: both follower outputs onto the column's sense lines
         append s [proto::m xa xa seb fa vdd pmos $sen_w_um $sen_l_um]
@@ -156,10 +156,10 @@ proc proto::element {P} {
 # follower bias gated per word (vbpw = vbp while en, VDD otherwise)
 proc proto::word {P} {
     dict with P {}
-    set s ".subckt pword sa0 sa1 sa2 sa3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we web seb out vref preb clk clkb p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd vss\n"
+    set s ".subckt pword sa0 sa1 sa2 sa3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we web seb out vref preb bstb clk clkb p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd vss\n"
     append s [proto::m bgp vbpw enb vbp vdd pmos 1.0 0.5] [proto::m bgu vbpw en vdd vdd pmos 0.6 0.5]
     for {set i 0} {$i < 4} {incr i} {
-        append s "Xe$i sa$i wl$i xa$i xb$i we web seb vg vref preb clk clkb p1b p2b tz tzb vbpw vbc vpre vdd vss pel\n"
+        append s "Xe$i sa$i wl$i xa$i xb$i we web seb vg vref preb bstb clk clkb p1b p2b tz tzb vbpw vbc vpre vdd vss pel\n"
     }
     append s "Xo vg vref out vbn vcn vcp vdd vss pota\n"
     append s [proto::c c3 vg out $c3_side_um] [proto::m r vg rst out vss nmos $rst_w_um $top_l_um]
@@ -210,11 +210,16 @@ proc proto::timing {P} {
     set t [dict create pre0 0.5 pre1 11.5 dec $t_dec_ns]
     dict set t p1 [expr {$t_dec_ns + 1.5}]
     dict set t tz [expr {[dict get $t p1] + $t_bot_ns}]
-    # p1 opens first (the plate floats), then the reset: its charge lands on
-    # C3 as a constant of the word, not on a follower-held plate
-    dict set t p1e [expr {[dict get $t tz] + $t_vg_ns}]
-    dict set t rr [expr {[dict get $t p1e] + 2.5}]
-    dict set t p2 [expr {[dict get $t rr] + 1.0}]
+    # the sample is the reset's release: from then on the output follows the
+    # selected plate, whose moves between the phases (the switches' charge as
+    # p1 opens and p2 closes) are intermediate; only its level at the release
+    # (the larger follower, still connected) and at the read (the smaller)
+    # count. p1 stays 5 ns after the release, so the plate is back on the
+    # follower after the release's own charge; the output is read before p2
+    # opens.
+    dict set t rr [expr {[dict get $t tz] + $t_vg_ns}]
+    dict set t p1e [expr {[dict get $t rr] + 5.0}]
+    dict set t p2 [expr {[dict get $t p1e] + 1.0}]
     dict set t end [expr {[dict get $t p2] + $t_int_ns}]
     dict set t T $t_search_ns
     return $t
@@ -239,7 +244,7 @@ proc proto::program {P prog} {
     set V $vdd_V
     set tm [proto::timing $P]
     # start levels: between searches, not writing
-    array set lvl [list preb $V clk 0 clkb $V p1b $V p2b $V tz 0 tzb $V rst $V en $V enb 0 \
+    array set lvl [list preb $V bstb $V clk 0 clkb $V p1b $V p2b $V tz 0 tzb $V rst $V en $V enb 0 \
         az 0 azb $V wen 0 wenb $V we 0 web $V seb $V vbw 0]
     foreach n [array names lvl] { set sig($n) {} }
     for {set i 0} {$i < 4} {incr i} { set lvl(sa$i) 0.9; set sig(sa$i) {}; set lvl(wlv$i) $park_V; set sig(wlv$i) {} }
@@ -285,25 +290,31 @@ proc proto::program {P prog} {
                 _set en $ts $V; _set enb $ts 0
                 set g(pre0) [expr {$ts + [dict get $tm pre0]}]; set g(pre1) [expr {$ts + [dict get $tm pre1]}]
                 _set preb $g(pre0) 0 2.0; _set preb $g(pre1) $V 2.0
+                # the follower nodes' lift: with the precharge, and t_bst_ns as p2
+                # closes (its switch's gate pulls the plate and the smaller
+                # follower down, which the bias current alone restores slowly)
+                _set bstb $g(pre0) 0 2.0; _set bstb $g(pre1) $V 2.0
+                if {$t_bst_ns > 0} {
+                    _set bstb [expr {$ts + [dict get $tm p2]}] 0; _set bstb [expr {$ts + [dict get $tm p2] + $t_bst_ns}] $V
+                }
                 set td [expr {$ts + [dict get $tm dec]}]
                 _set clk $td $V; _set clkb $td 0
                 _set p1b [expr {$ts + [dict get $tm p1]}] 0
                 set tz [expr {$ts + [dict get $tm tz]}]
                 _set tzb [expr {$tz - 0.3}] 0; _set tz [expr {$tz + 0.3}] $V
                 set trr [expr {$ts + [dict get $tm rr]}]
-                _set p1b [expr {$ts + [dict get $tm p1e]}] $V 2.0
                 _set rst $trr 0
+                _set p1b [expr {$ts + [dict get $tm p1e]}] $V 2.0
                 _set p2b [expr {$ts + [dict get $tm p2]}] 0 2.0
                 set te [expr {$ts + [dict get $tm end]}]
                 set tn [expr {$ts + [dict get $tm T]}]
-                # p2 opens at the end of the integrate phase: its switch's charge
-                # then mirrors p1's (both leave the plate), and the output holds
-                _set p2b $te $V 2.0
+                # p2 opens after the read (the WTA's window): the output holds
+                _set p2b [expr {$te + 0.5}] $V 2.0
                 # the next search's reset: tops back to vref, rst, clk low
                 _set tz [expr {$tn - 3.5}] 0; _set tzb [expr {$tn - 3}] $V
                 _set rst [expr {$tn - 3}] $V
                 _set clk [expr {$tn - 2.5}] 0; _set clkb [expr {$tn - 2.5}] $V
-                lappend marks [list search [expr {$trr - 0.5}] [expr {$te + 3.0}] [expr {$te - 20.3}] $ts $tn [expr {$te - 0.3}]]
+                lappend marks [list search [expr {$trr - 0.5}] [expr {$te - 0.3}] [expr {$te - 20.3}] $ts $tn [expr {$te - 0.3}]]
                 set t $tn
             }
             default { error "program: unknown op $kind" }
@@ -314,7 +325,7 @@ proc proto::program {P prog} {
     return [dict create signals $out marks $marks tend [expr {$t + 5}]]
 }
 # word-level phase nets (driven through logic buffers in the current benches)
-set proto::phases {preb clk clkb p1b p2b tz tzb rst en enb}
+set proto::phases {preb bstb clk clkb p1b p2b tz tzb rst en enb}
 # one deck: the word, its four columns, ideal biases; corner dict c (bench_lib);
 # nsamp > 0: Monte Carlo samples (mismatch libraries), fixed seed
 proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tmax 0.5n} {preset {}}} {
@@ -358,7 +369,7 @@ proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tm
     for {set w 0} {$w < $nwords} {incr w} {
         set o [expr {$w == 0 ? "out" : "out$w"}]
         set wn [expr {$w == 0 ? "" : $w}]
-        append d "xw$wn sl0 sl1 sl2 sl3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we$wn web$wn seb$wn $o vref preb clk clkb p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd 0 pword\n"
+        append d "xw$wn sl0 sl1 sl2 sl3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we$wn web$wn seb$wn $o vref preb bstb clk clkb p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd 0 pword\n"
     }
     for {set w 1} {$w < $nwords} {incr w} { append d "vwe$w we$w 0 0\nvweb$w web$w 0 $V\nvseb$w seb$w 0 $V\n" }
     # preset stored values (decks without a write): {word {v0 v1 v2 v3} ...}

@@ -106,11 +106,42 @@ proc figs_mc {dir decks g} {
     set rows {}; foreach n [dict keys $decks] { lappend rows {*}[rows_of $dir $n] }
     proto::mc_calc $rows $g
 }
+# a deck whose rows are incomplete (ngspice gave up: "timestep too small" once
+# on the bias node of the eight-word deck) is rerun, at most twice: trapezoidal
+# integration with a tighter reltol, then also gmin stepping's start at 1e-10.
+# The retries are counted and printed, never silent.
+set retries {"" ".option method=trap reltol=5e-5\n" ".option method=trap reltol=5e-5 gmin=1e-10\n"}
+proc complete {dir n} {
+    set f [file join $dir $n.res]
+    if {![file exists $f]} { return 0 }
+    set ch [open $f]; set t [read $ch]; close $ch
+    set rows [lmap l [split $t \n] { if {[llength $l]} { set l } else continue }]
+    if {![llength $rows]} { return 0 }
+    foreach r $rows { foreach x [lrange $r 3 end] { if {![string is double -strict $x]} { return 0 } } }
+    # the same number of fields in every row of a kind
+    foreach kind {S W} { set ls [lsort -unique [lmap r [lsearch -all -inline -index 1 $rows $kind] {llength $r}]]; if {[llength $ls] > 1} { return 0 } }
+    return 1
+}
 proc runparts {dir all} {
     if {!$::o(-sim)} return
-    dict for {n d} $all { file delete [file join $dir $n.res] }
-    bench::run $dir $all
+    set todo $all
+    for {set try 0} {$try < [llength $::retries] && [dict size $todo]} {incr try} {
+        set decks {}
+        dict for {n d} $todo {
+            file delete [file join $dir $n.res]
+            if {$try > 0} {
+                set i [string first "\n.option rshunt" $d]
+                set d "[string range $d 0 $i][lindex $::retries $try][string range $d [expr {$i+1}] end]"
+                puts "proto: retry $try of $n"
+                incr ::nretry
+            }
+            dict set decks $n $d
+        }
+        bench::run $dir $decks
+        set todo [dict filter $decks script {n d} { expr {![complete $dir $n]} }]
+    }
 }
+set nretry 0
 
 file mkdir $o(-results)
 set rc 0
@@ -161,4 +192,5 @@ foreach cand $o(-cands) {
         puts "$line ([expr {[clock seconds]-$t0}] s)"
     }
 }
+puts "proto: $nretry deck(s) retried"
 exit $rc

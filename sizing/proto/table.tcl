@@ -77,7 +77,9 @@ lappend rows [list "asymmetry, mV ($mc, worst sample)" "<= 5" [f [amc asym_mV]] 
 lappend rows [list "10 mV step, mV out (smallest, corners / MC)" ">= 10 resolved" "[f [afig step10_mV min]] / [f [amc step10_mV]]" \
     "[f [worst B step10_mV min]] / [f [fig B $mc step10_min_mV]]" "[f [worst C step10_mV min]] / [f [fig C $mc step10_min_mV]]" "[f [worst C0 step10_mV min]] / [f [fig C0 $mc step10_min_mV]]"]
 lappend rows [list "word reading at L1 = 0, mV (largest, corners)" "-" [f [afig offset_mV max]] [f [worst B offset_mV max]] [f [worst C offset_mV max]] [f [worst C0 offset_mV max]]]
-lappend rows [list "word L1 error sigma / worst, mV ($mc)" "sigma <= 3" "[f [amc l1_sigma_mV]] / [f [amc l1_err_mV]]" \
+# A: word_l1 has no Monte Carlo form; its worst error over the CI patterns at the corners instead
+set acell [expr {[amc l1_sigma_mV] ne "" ? "[f [amc l1_sigma_mV]] / [f [amc l1_err_mV]]" : "- / [f [afig l1_err_mV max]] (corners, no mismatch)"}]
+lappend rows [list "word L1 error sigma / worst, mV ($mc)" "sigma <= 3" $acell \
     "[f [fig B $mc l1_sigma_mV]] / [f [fig B $mc l1_err_mV]]" "[f [fig C $mc l1_sigma_mV]] / [f [fig C $mc l1_err_mV]]" "[f [fig C0 $mc l1_sigma_mV]] / [f [fig C0 $mc l1_err_mV]]"]
 lappend rows [list "current per word, back-to-back, uA (worst corner and pattern)" "<= 20 (limit 40)" [f [afig i_word_uA max] %.1f] [f [worst B i_word_uA max] %.1f] [f [worst C i_word_uA max] %.1f] [f [worst C0 i_word_uA max] %.1f]]
 lappend rows [list "current per word, idle, uA (worst corner)" "<= 20" [f [afig i_idle_uA max] %.1f] [f [worst B i_idle_uA max] %.1f] [f [worst C i_idle_uA max] %.1f] [f [worst C0 i_idle_uA max] %.1f]]

@@ -57,6 +57,37 @@ test hand-unlisted {the same miss with no open list fails the sizing (no "at ris
     set rc [catch {exec tclsh $::root/sizing/hand.tcl -dev $::root/sizing/devdata.tcl -spec $tmp/bare/spec.tcl -sizes $::tmp/s.tcl -doc $::tmp/s.md -quiet} out]
     list $rc [regexp {sizing: \d+ passed, [1-9]\d* failed, 0 open} $out]
 } -result {1 1}
+proc hand2 {args} {
+    set rc [catch {exec tclsh $::root/sizing/hand.tcl -dev $::root/sizing/devdata.tcl -sizes $::tmp/s2.tcl -doc $::tmp/s2.md {*}$args -quiet} out]
+    list $rc $out
+}
+proc v2line {md what} {
+    set f [open $md]; set t [read $f]; close $f
+    regexp "\\| $what \\| (\\S+) \\|\[^\n\]*\\| (\\S+) \\| \[^|\]*\\|\n" $t -> v verdict
+    list $v $verdict
+}
+test hand-v2-clean {element v2: every budget check passes or is OPEN (listed), the rated lengths hold} -body {
+    lassign [hand2] rc out
+    list $rc [lindex [v2line $::tmp/s2.md {v2 devices with a 0..3.3 V gate below the rated L}] 1]
+} -result {0 yes}
+test hand-v2-rating {element v2: the storage switch at L 0.55 (just below the rated 0.6) fails the sizing: the switch and its dummy} -body {
+    lassign [hand2 -v2set {sw_l_um 0.55}] rc out
+    list $rc [v2line $::tmp/s2.md {v2 devices with a 0..3.3 V gate below the rated L}]
+} -result {1 {2 NO}}
+test hand-v2-rating-pmos {element v2: bottom pmos at L 0.45 (just below 0.5) fails too} -body {
+    lassign [hand2 -v2set {bot_l_um 0.45}] rc out
+    list $rc [lindex [v2line $::tmp/s2.md {v2 devices with a 0..3.3 V gate below the rated L}] 0]
+} -result {1 8}
+test hand-v2-unlisted {element v2's area miss fails the sizing when spec/open.tcl does not list it} -body {
+    set f [open $::tmp/open_v2.tcl w]; puts $f "# empty"; close $f
+    lassign [hand2 -open $::tmp/open_v2.tcl] rc out
+    list $rc [lindex [v2line $::tmp/s2.md {v2 element area, calibrated floor plan \(um2\)}] 1]
+} -result {1 NO}
+test hand-v2-estimates {element v2's estimates are written beside sizes.tcl: gain within 10 % of 1} -body {
+    hand2
+    namespace eval ::e2 [list source $::tmp/v2_estimates.tcl]
+    expr {abs($::e2::est(gain) - 1.0) < 0.1}
+} -result 1
 test cmp-same {drift check passes on identical data} -body {
     catch {exec tclsh $root/scripts/cmp_tcldata.tcl $root/sizing/devdata.tcl $root/sizing/devdata.tcl 0.02}
 } -result 0

@@ -86,7 +86,10 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | target | what it does |
 |---|---|
 | `devchar` | ngspice measurements of the kit's devices -> `sizing/devdata.tcl` |
-| `sizing` | hand analysis `sizing/hand.tcl` -> `sizing/sizes.tcl` (the one source of sizes), `docs/sizing.md` |
+| `sizing` | hand analysis `sizing/hand.tcl` -> `sizing/sizes.tcl` (the one source of sizes), `docs/sizing.md`; section 8 sizes element v2 (`v2_*` sizes, `sizing/v2_estimates.tcl`) with its budget checks |
+| `packing` / `packing-check` | packing of the drawn cells (GDS boxes, device rows with their rings, channels) -> `sizing/packing_data.tcl`, which the floor plans of `sizing/hand.tcl` read; CI: the committed data is what the layouts give now |
+| `proto` | element v2 candidates prototyped at transistor level (`sizing/proto`, ideal clocks and bias sources only): A (main's benches), B, C, C0 at 3 corners + MC `N`, -> the table of `docs/architecture.md` (hours) |
+| `proto-ci` | CI: element v2 (candidate C) at typical on a transfer subset, its gain against the hand analysis; the brief's planted C1 +30 % must break the asymmetry row |
 | `spec` | prints `spec/spec.tcl`, the specification table (single source of every limit) |
 | `unit` | tcltest unit tests (spec checker, results parser, sizing faults) |
 | `sizing-check` | re-measures the devices and redoes the sizing; committed data must agree within 2 % |
