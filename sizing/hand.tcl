@@ -859,22 +859,10 @@ check "v2 element area, calibrated floor plan (um2)" $el_area <= 1200.0 um2 "1,2
 set wd_dev [expr {[outl2 $net2 pword] - 4*$el_dev}]
 set wd_area [expr {max($wd_dev/$rp, ([mim2 $net2 pword])/$mp)}]
 set col_area [expr {([outl2 $net2 pcol])/$rp + [mim2 $net2 pwamp]/$mp}]
-proc cellout {c} {
-    set sum 0
-    foreach i [dict get $::cells $c insts] {
-        lassign $i - type - p
-        switch $type {
-            nmos - pmos {
-                set x [string index $type 0]
-                set nf [expr {[dict exists $p ng] ? int([dict get $p ng]) : max(1, int(ceil([dict get $p w]/10.0 - 1e-9)))}]
-                set sum [expr {$sum + ($nf*[dict get $p l] + [D fp_${x}_x0] + ($nf-1)*[D fp_${x}_px])*([dict get $p w]/$nf + [D fp_${x}_hy])}]
-            }
-            cap {}
-            default { set sum [expr {$sum + [cellout $type]}] }
-        }
-    }
-    return $sum
-}
+# outlines of the drawn cells' devices (xschem/cells.tcl): sizing/packing.tcl's model
+source [file join $here packing.tcl]
+foreach x {n p} { foreach k {x0 px hy} { set packing::dev(fp_${x}_$k) [D fp_${x}_$k] } }
+proc cellout {c} { dict get [packing::cellsum $::cells $c] outline }
 set per_area [expr {([cellout wta8] + [cellout dec3to8] + [cellout enc8to3])/$rp}]
 set arr2 [expr {(32*$el_area + 8*$wd_area + 4*$col_area + $per_area)*1e-6}]
 note "v2 area" "array: 32 elements [fmt [expr {32*$el_area}]], 8 words [fmt [expr {8*$wd_area}]], 4 columns [fmt [expr {4*$col_area}]], WTA + decoder + encoder [fmt $per_area] um2 = [fmt $arr2] mm2 (wta8 as drawn: [set ::pk::pack(wta8,bbox_um2)] um2)"

@@ -110,8 +110,9 @@ proc proto::current_calc {rowsets ibias} {
     dict create i_word_uA [expr {$worst*1e6}] i_idle_uA [expr {$idle*1e6}] i_drv_uA [expr {$drv*1e6}]
 }
 # coupling: the exact-match word (word 0) beside seven far words and beside
-# seven exact words, last search of each; g = gain. couple_mV = the larger of
-# its reading beside the far words and the difference
+# seven exact words, last search of each; g = gain. exact_far_mV = its reading
+# beside the far words (the issue's criterion: below 5 mV), couple_mV = what
+# the far words move it by (the difference)
 proc proto::coupling_calc {far same g} {
     foreach kind {far same} {
         set rows [lsearch -all -inline -index 1 [set $kind] S]
@@ -119,7 +120,7 @@ proc proto::coupling_calc {far same g} {
         lassign [lindex $rows end] - - k i dd a b m
         set r($kind) [expr {([num $b S]-[num $a S])/$g}]
     }
-    dict create couple_mV [expr {max(abs($r(far)), abs($r(far)-$r(same)))*1e3}] exact_far_mV [expr {$r(far)*1e3}] exact_same_mV [expr {$r(same)*1e3}]
+    dict create couple_mV [expr {abs($r(far)-$r(same))*1e3}] exact_far_mV [expr {$r(far)*1e3}] exact_same_mV [expr {$r(same)*1e3}]
 }
 # Monte Carlo program (see run.tcl): per sample four writes of element 0 with
 # a search each way (full scale 0.3/1.5 and 0.9/0.91, each against its own

@@ -341,9 +341,12 @@ proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tm
     # the columns' supplies apart: shared by eight words
     append d "vddc vddc 0 $V\nvprec vprec 0 $vpre_V\n"
     append d "vdd vdd 0 $V\nvref vref 0 $vref_V\nvcn vcn 0 $bias_vcn_V\nvcp vcp 0 $bias_vcp_V\nvpre vpre 0 $vpre_V\nvpark vpark 0 $park_V\n"
-    append d "ibp vbp 0 $fol_i_A\n" [proto::m dbp vbp vbp vdd vdd pmos $src_w_um $src_l_um]
-    append d "ibn vdd vbn $ota_i_A\n" [proto::m dbn vbn vbn 0 0 nmos $ota_tail_w_um $ota_tail_l_um]
-    append d "ibc vdd vbc $cmp_i_A\n" [proto::m dbc vbc vbc 0 0 nmos $cmp_tail_w_um $cmp_tail_l_um]
+    # the bias references from their own supply (shared by eight words: the
+    # current figures add their share, /8, not the whole)
+    append d "vddb vddb 0 $V\n"
+    append d "ibp vbp 0 $fol_i_A\n" [proto::m dbp vbp vbp vddb vdd pmos $src_w_um $src_l_um]
+    append d "ibn vddb vbn $ota_i_A\n" [proto::m dbn vbn vbn 0 0 nmos $ota_tail_w_um $ota_tail_l_um]
+    append d "ibc vddb vbc $cmp_i_A\n" [proto::m dbc vbc vbc 0 0 nmos $cmp_tail_w_um $cmp_tail_l_um]
     append d "bwb vdd vbw i = $wa_i_A*v(wg)/$V\nbvbx vbx 0 v = v(wg)/$V*v(vbp) + (1-v(wg)/$V)*$V\n" [proto::m dbw vbw vbw 0 0 nmos $wa_tail_w_um $wa_tail_l_um]
     set sigs [dict get $pr signals]
     foreach n [dict keys $sigs] {
@@ -420,14 +423,22 @@ proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tm
 }
 
 # ---- floor plan ---------------------------------------------------------------
-# device outlines (kit generator outline, no gap: devdata fp_*) of a subckt of a
-# netlist text, recursing into its p* subcircuits; MiM w*l of its caps
-proc proto::outline {net cell dev} {
-    set in 0; set sum 0
+# the lines of a subckt of a netlist text
+proc proto::sublines {net cell} {
+    set in 0; set out {}
     foreach line [split $net \n] {
         if {[regexp "^\\.subckt $cell " $line]} { set in 1; continue }
         if {!$in} continue
         if {[string match .ends* $line]} break
+        lappend out $line
+    }
+    return $out
+}
+# device outlines (kit generator outline, no gap: devdata fp_* in dev) of a
+# subckt, recursing into its p* subcircuits; MiM w*l of its caps; MOS count
+proc proto::outline {net cell dev} {
+    set sum 0
+    foreach line [proto::sublines $net $cell] {
         if {[regexp {sg13_hv_(n|p)mos w=([0-9.e+-]+)u l=([0-9.e+-]+)u ng=([0-9]+)} $line -> x w l ng]} {
             set nf [expr {max($ng, int(ceil($w/10.0 - 1e-9)))}]
             set sum [expr {$sum + ($nf*$l + [dict get $dev fp_${x}_x0] + ($nf-1)*[dict get $dev fp_${x}_px])*($w/$nf + [dict get $dev fp_${x}_hy])}]
@@ -436,21 +447,15 @@ proc proto::outline {net cell dev} {
     return $sum
 }
 proc proto::mim {net cell} {
-    set in 0; set sum 0
-    foreach line [split $net \n] {
-        if {[regexp "^\\.subckt $cell " $line]} { set in 1; continue }
-        if {!$in} continue
-        if {[string match .ends* $line]} break
+    set sum 0
+    foreach line [proto::sublines $net $cell] {
         if {[regexp {cap_cmim w=([0-9.e+-]+)u l=([0-9.e+-]+)u} $line -> w l]} { set sum [expr {$sum + $w*$l}] }
     }
     return $sum
 }
 proc proto::ndev {net cell} {
-    set in 0; set n 0
-    foreach line [split $net \n] {
-        if {[regexp "^\\.subckt $cell " $line]} { set in 1; continue }
-        if {!$in} continue
-        if {[string match .ends* $line]} break
+    set n 0
+    foreach line [proto::sublines $net $cell] {
         if {[regexp {sg13_hv_} $line]} { incr n } elseif {[regexp {^X\S+ .* (p[a-z]+)$} $line -> sub]} { incr n [proto::ndev $net $sub] }
     }
     return $n

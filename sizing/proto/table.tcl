@@ -85,7 +85,9 @@ lappend rows [list "current per word, back-to-back, uA (worst corner and pattern
 lappend rows [list "current per word, idle, uA (worst corner)" "<= 20" [f [afig i_idle_uA max] %.1f] [f [worst B i_idle_uA max] %.1f] [f [worst C i_idle_uA max] %.1f] [f [worst C0 i_idle_uA max] %.1f]]
 lappend rows [list "output still moving in the last 20 ns, mV (worst)" "-" "-" [f [worst B settle_mV max]] [f [worst C settle_mV max]] [f [worst C0 settle_mV max]]]
 lappend rows [list "search with the extracted WTA (50 ns, 15 ns overlap), ns" "<= 200" [f [afig t_search_ns max] %.0f] [f $::est::est(t_search_ns) %.0f] [f $::est::est(t_search_ns) %.0f] [f $::est::est(t_search_ns) %.0f]]
-lappend rows [list "coupling: exact word beside 7 words at L1 1.4 V, mV (worst corner)" "< 5" [f [afig couple_mV max]] [f [worst B couple_mV max]] [f [worst C couple_mV max]] [f [worst C0 couple_mV max]]]
+proc absworst {cand name} { set v ""; foreach c $::o(-corners) { set x [fig $cand $c $name]; if {$x ne ""} { set v [expr {$v eq "" ? abs($x) : max($v, abs($x))}] } }; return $v }
+lappend rows [list "exact-match word beside 7 words at L1 1.4 V: its reading, mV (largest magnitude, corners)" "< 5" "-" [f [absworst B exact_far_mV]] [f [absworst C exact_far_mV]] [f [absworst C0 exact_far_mV]]]
+lappend rows [list "coupling: that reading minus the same word's beside 7 exact words, mV (worst corner)" "-" "-" [f [worst B couple_mV max]] [f [worst C couple_mV max]] [f [worst C0 couple_mV max]]]
 lappend rows [list "devices per element" "-" $nd(A) $nd(B) $nd(C) $nd(C0)]
 lappend rows [list "element, floor plan (row packing [format %.2f $rp], MiM [format %.2f $mp]), um2" "<= 1,200" [f $fp(A) %.0f] [f $fp(B) %.0f] [f $fp(C) %.0f] [f $fp(C0) %.0f]]
 

@@ -80,12 +80,12 @@ test current-no-idle {no idle row is an error} -body {
 } -returnCodes error -match glob -result {*no idle*}
 
 # coupling
-test coupling {the exact word reads 4 mV beside far words, 1 mV beside exact ones: 4 mV (gain 0.5 -> input-referred)} -body {
-    set far [list [list 0 S 0 0 0 1.2 1.202 1.2]]
-    set same [list [list 0 S 0 0 0 1.2 1.2005 1.2]]
+test coupling {the exact word reads 4 mV beside far words, 1 mV beside exact ones (gain 0.5 -> input-referred): reading 4, coupling 3} -body {
+    set far [list [list 0 S 0 0 0 1.2 1.202 1.2 1.202]]
+    set same [list [list 0 S 0 0 0 1.2 1.2005 1.2 1.2005]]
     set f [proto::coupling_calc $far $same 0.5]
-    format %.2f [dict get $f couple_mV]
-} -result 4.00
+    list [format %.2f [dict get $f exact_far_mV]] [format %.2f [dict get $f couple_mV]]
+} -result {4.00 3.00}
 
 # Monte Carlo: rows of 2 samples, L1 errors known
 proc mcrows {g errs} {
