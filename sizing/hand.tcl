@@ -761,13 +761,18 @@ v2 sd_w_um 0.4 um "storage dummy W: 2/3 of the switch (prototype, Cs 296 fF: W 0
 v2 cs_side_um 14 um "Cs side: 296 fF: the pedestal measured 3-5 mV on 151 fF with the half-width dummy; follower gate share k = Cg/(Cg + Cs) ~ 0.04"
 # comparator: its offset only matters below it (a wrong sign reads -|d|); the
 # 10 mV step needs 4 sigma at the followers below Af x 10 mV
-v2 cmp_in_w_um 10 um "preamp pair W"
-v2 cmp_in_l_um 2 um "preamp pair L: sigma [fmt [expr {sqrt(2)*$avtn/sqrt(20.0)}]] mV (pair) against Af 10 mV / 4 = [fmt [expr {$Af*2.5}]] mV"
+set sig_c2max [expr {$Af*$LIM(resolved_mV)/$Zcmp}]
+set Lc2 2.0
+set Wc2 [ceilto [expr {2*$avtn**2/($sig_c2max**2*0.8)/$Lc2}] 2.0]
+v2 cmp_in_w_um $Wc2 um "preamp pair W: 2 Avt_n^2/(0.8 sigma^2) / L, sigma = Af resolved/$Zcmp = [fmt $sig_c2max] mV at the followers (the pair takes 80 % of the variance; at 10/2, 2.3 mV)"
+v2 cmp_in_l_um $Lc2 um "preamp pair L"
+check "v2 comparator pair offset sigma at the followers (mV)" [expr {sqrt(2)*$avtn/sqrt($Wc2*$Lc2)}] <= [expr {sqrt(0.8)*$sig_c2max}] mV "the 10 mV step decided right at $Zcmp sigma"
 v2 cmp_tail_w_um 0.65 um "preamp tail W (mirror of the vbc diode)"
 v2 cmp_tail_l_um 8 um "preamp tail L"
-v2 cmp_i_A 0.25e-6 A "preamp tail current (static)"
+v2 cmp_i_A 0.25e-6 A "preamp tail reference current"
+v2 cmp_on_x 8 - "preamp tail while enabled (search start to 3 ns after the decision), x the reference: 2 uA, 0.25 uA averaged at 5 M searches/s"
 v2 cmp_ld_w_um 0.6 um "preamp diode load W"
-v2 cmp_ld_l_um 8 um "preamp load L"
+v2 cmp_ld_l_um 2 um "preamp load L: fast enough to settle in the decision's window (at L 8, main's, the preamp's outputs moved 4.6 mV for 14 mV in after 8 ns in the prototype: the latch decided on its own offset); its Vt mismatch x gm_d/gm_in ~ 0.13 at the input"
 v2 cmp_lc_w_um 0.3 um "preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype)"
 v2 cmp_latch_w_um 2 um "latch nmos W"
 v2 cmp_latch_l_um 1 um "latch nmos L"
@@ -776,7 +781,7 @@ v2 cmp_latch_l_um 1 um "latch nmos L"
 # 85 C): at 11 uA (a third, 4 tau) the prototype's output still moved 21 mV
 # (tt) and 40 mV (ss 85) in the last 20 ns at full scale
 set beta2 [expr {$c3t/($c3t + 4*$C2u + 30e-15)}]
-set Tint2 85e-9
+set Tint2 77e-9
 set CL2 [expr {$c3t*(1-$beta2) + 50e-15}]
 set gm2 [expr {5*$CL2/($beta2*$Tint2*0.75)}]
 set Isr2 [expr {4*$CL2*$FSIN/$Tint2}]
@@ -809,9 +814,10 @@ set Fmax2 [folout [list 0 [D vthp_vbs(ss,-40,0)] 0.5 [D vthp_vbs(ss,-40,0.5)] 1.
 v2 vpre_V [expr {ceil(($Fmax2 + 0.2)*20)/20.0}] V "precharge level: the highest follower output ([fmt $Fmax2] V, 1.5 V in, ss -40, table model) + 0.2 V"
 v2 park_V $S(park_V) V "write line between writes"
 v2 vbw_V $VDD V "write amplifier enable level"
-foreach {k v e} {t_dec_ns 20 "precharge (11.5 ns) and follower settling before the decision"
+foreach {k v e} {t_dec_ns 28 "precharge (11.5 ns), follower settling and the comparator's preamp (enabled from the search start) before the decision: at 20 ns the preamp had built ~0.5 x its input on the latch and the latch's offset decided ~half the 10 and 20 mV steps of a Monte Carlo"
     t_bot_ns 40 "p1: plate on the larger follower, top on vref (at 25 ns the plate's residual from the precharge left a level-dependent reading of 25 mV per element, at 40 ns 7 mV)" t_vg_ns 10 "p1 with the top on vg (amplifier in reset: its offset stored); the reset's release is the sample, p1 opens 5 ns later"
-    t_int_ns 85 "p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens" t_search_ns 200 "search period of the benches"
+    t_int_ns 77 "p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens" t_search_ns 200 "search period of the benches"
+    t_eq_ns 14 "the comparator's latch released from its equalizer this long before the decision (8 ns: the preamp's difference had not built up)"
     t_az_ns 400 "write: auto-zero" t_wr_ns 600 "write: loop on"
     t_bst_ns 0 "a second lift of the follower nodes as p2 closes: with 3 and 6 ns the output drifted more, off"} { v2 $k $v ns $e }
 set tsearch2 [expr {[dict get $V2 t_dec_ns] + 1.5 + [dict get $V2 t_bot_ns] + [dict get $V2 t_vg_ns] + 5.0 + 1.0 + [dict get $V2 t_int_ns]}]
@@ -880,7 +886,7 @@ set cg [expr {[D cgg_n]*1e-12}]
 set Cph [expr {4*(4*$wb*0.5 + 4*1.5*0.6 + 2*[dict get $V2 prep_w_um]*0.5 + 2.5)*$cg}]
 set Idrv2 [expr {1.3*$Cph*$VDD*$f2}]
 set Iboost2 [expr {8*5e-6*11.5/[dict get $V2 t_search_ns]}]
-set Iw2 [expr {8*$If2 + $Iboost2 + $Iota2 + 4*[dict get $V2 cmp_i_A] + $Ipre2 + $Idrv2 + 3.0e-6 + ($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8}]
+set Iw2 [expr {8*$If2 + $Iboost2 + $Iota2 + 4*[dict get $V2 cmp_i_A]*[dict get $V2 cmp_on_x]*(23.0/[dict get $V2 t_search_ns]) + $Ipre2 + $Idrv2 + 3.0e-6 + ($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8}]
 note "v2 current" "per word: followers [fmt [expr {8*$If2*1e6}]] (+ boost [fmt [expr {$Iboost2*1e6}]]), amplifier [fmt [expr {$Iota2*1e6}]], preamps [fmt [expr {4*[dict get $V2 cmp_i_A]*1e6}]], precharge [fmt [expr {$Ipre2*1e6}]] (operands at [fmt $VLO] V), drivers [fmt [expr {$Idrv2*1e6}]] (phase nets [fmt $Cph] F), WTA 3.0, bias share [fmt [expr {($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8*1e6}]] uA; limit $LIM(i_word_uA) uA"
 check "v2 supply current per word, back-to-back, worst pattern (uA)" [expr {$Iw2*1e6}] <= 20.0 uA "the brief's 20 uA (the row's limit is $LIM(i_word_uA))" {current i_word_uA element_v2}
 # word L1 error sigma: per element the capacitors' gain mismatch at |d|

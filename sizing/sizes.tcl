@@ -107,26 +107,27 @@ set size(v2_sw_w_um) 0.6 ;# um, storage switch W
 set size(v2_sw_l_um) 0.6 ;# um, storage switch L: rated for VGS 3.3 V (process spec 2.4: L >= 0.6 um)
 set size(v2_sd_w_um) 0.4 ;# um, storage dummy W: 2/3 of the switch (prototype, Cs 296 fF: W 0.3 left -0.6..-3.1 mV, 0.45 +0.5..+1.5 mV after the write; the write amplifier's high output impedance takes less than half the channel charge)
 set size(v2_cs_side_um) 14 ;# um, Cs side: 296 fF: the pedestal measured 3-5 mV on 151 fF with the half-width dummy; follower gate share k = Cg/(Cg + Cs) ~ 0.04
-set size(v2_cmp_in_w_um) 10 ;# um, preamp pair W
-set size(v2_cmp_in_l_um) 2 ;# um, preamp pair L: sigma 2.316 mV (pair) against Af 10 mV / 4 = 1.869 mV
+set size(v2_cmp_in_w_um) 20 ;# um, preamp pair W: 2 Avt_n^2/(0.8 sigma^2) / L, sigma = Af resolved/4.0 = 1.869 mV at the followers (the pair takes 80 % of the variance; at 10/2, 2.3 mV)
+set size(v2_cmp_in_l_um) 2 ;# um, preamp pair L
 set size(v2_cmp_tail_w_um) 0.65 ;# um, preamp tail W (mirror of the vbc diode)
 set size(v2_cmp_tail_l_um) 8 ;# um, preamp tail L
-set size(v2_cmp_i_A) 2.5e-07 ;# A, preamp tail current (static)
+set size(v2_cmp_i_A) 2.5e-07 ;# A, preamp tail reference current
+set size(v2_cmp_on_x) 8 ;# -, preamp tail while enabled (search start to 3 ns after the decision), x the reference: 2 uA, 0.25 uA averaged at 5 M searches/s
 set size(v2_cmp_ld_w_um) 0.6 ;# um, preamp diode load W
-set size(v2_cmp_ld_l_um) 8 ;# um, preamp load L
+set size(v2_cmp_ld_l_um) 2 ;# um, preamp load L: fast enough to settle in the decision's window (at L 8, main's, the preamp's outputs moved 4.6 mV for 14 mV in after 8 ns in the prototype: the latch decided on its own offset); its Vt mismatch x gm_d/gm_in ~ 0.13 at the input
 set size(v2_cmp_lc_w_um) 0.3 ;# um, preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype)
 set size(v2_cmp_latch_w_um) 2 ;# um, latch nmos W
 set size(v2_cmp_latch_l_um) 1 ;# um, latch nmos L
-set size(v2_ota_i_A) 1.2e-05 ;# A, word amplifier tail: max(2 gm/(gm/Id) = 1.197e-05, slew 4 CL FS/t_int = 1.196e-05), gm = 5 CL/(beta 3/4 t_int), beta = 0.1537, CL = 2.117e-13 F
-set size(v2_ota_tail_w_um) 7.714 ;# um, tail W (the main OTA's density)
+set size(v2_ota_i_A) 1.4e-05 ;# A, word amplifier tail: max(2 gm/(gm/Id) = 1.321e-05, slew 4 CL FS/t_int = 1.32e-05), gm = 5 CL/(beta 3/4 t_int), beta = 0.1537, CL = 2.117e-13 F
+set size(v2_ota_tail_w_um) 9 ;# um, tail W (the main OTA's density)
 set size(v2_ota_tail_l_um) 2 ;# um, tail L
 set size(v2_ota_in_w_um) 16 ;# um, input pair W (its offset is stored on the capacitors: no area for matching)
 set size(v2_ota_in_l_um) 1 ;# um, input pair L
-set size(v2_ota_ncas_w_um) 2.6 ;# um, OTA ncas W at the main OTA's density
+set size(v2_ota_ncas_w_um) 3 ;# um, OTA ncas W at the main OTA's density
 set size(v2_ota_ncas_l_um) 1 ;# um, OTA ncas L
-set size(v2_ota_pcas_w_um) 7.8 ;# um, OTA pcas W at the main OTA's density
+set size(v2_ota_pcas_w_um) 9 ;# um, OTA pcas W at the main OTA's density
 set size(v2_ota_pcas_l_um) 1 ;# um, OTA pcas L
-set size(v2_ota_pmir_w_um) 13.8 ;# um, OTA pmir W at the main OTA's density
+set size(v2_ota_pmir_w_um) 16 ;# um, OTA pmir W at the main OTA's density
 set size(v2_ota_pmir_l_um) 4 ;# um, OTA pmir L
 set size(v2_wa_i_A) 2e-06 ;# A, write amplifier tail (writes only)
 set size(v2_wa_tail_w_um) 2 ;# um, write amplifier: tail W (mirror of its diode)
@@ -146,11 +147,12 @@ set size(v2_col_bias_x) 8 ;# -, B: column follower bias, x follower bias
 set size(v2_vpre_V) 2.65 ;# V, precharge level: the highest follower output (2.439 V, 1.5 V in, ss -40, table model) + 0.2 V
 set size(v2_park_V) 0.9 ;# V, write line between writes
 set size(v2_vbw_V) 3.3 ;# V, write amplifier enable level
-set size(v2_t_dec_ns) 20 ;# ns, precharge (11.5 ns) and follower settling before the decision
+set size(v2_t_dec_ns) 28 ;# ns, precharge (11.5 ns), follower settling and the comparator's preamp (enabled from the search start) before the decision: at 20 ns the preamp had built ~0.5 x its input on the latch and the latch's offset decided ~half the 10 and 20 mV steps of a Monte Carlo
 set size(v2_t_bot_ns) 40 ;# ns, p1: plate on the larger follower, top on vref (at 25 ns the plate's residual from the precharge left a level-dependent reading of 25 mV per element, at 40 ns 7 mV)
 set size(v2_t_vg_ns) 10 ;# ns, p1 with the top on vg (amplifier in reset: its offset stored); the reset's release is the sample, p1 opens 5 ns later
-set size(v2_t_int_ns) 85 ;# ns, p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens
+set size(v2_t_int_ns) 77 ;# ns, p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens
 set size(v2_t_search_ns) 200 ;# ns, search period of the benches
+set size(v2_t_eq_ns) 14 ;# ns, the comparator's latch released from its equalizer this long before the decision (8 ns: the preamp's difference had not built up)
 set size(v2_t_az_ns) 400 ;# ns, write: auto-zero
 set size(v2_t_wr_ns) 600 ;# ns, write: loop on
 set size(v2_t_bst_ns) 0 ;# ns, a second lift of the follower nodes as p2 closes: with 3 and 6 ns the output drifted more, off

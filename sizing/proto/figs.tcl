@@ -136,7 +136,7 @@ proc proto::mc_prog {} {
     return $p
 }
 # Monte Carlo figures from the rows of all chunks: asym_mV (worst over the
-# samples), step10_min_mV, l1_sigma_mV / l1_mean_mV / l1_err_mV (word L1
+# samples), step10_min_mV (against the |d| = 0 reading at the same level), l1_sigma_mV / l1_mean_mV / l1_err_mV (word L1
 # reading minus its exact-match reading minus the expected L1), n samples
 proc proto::mc_calc {rows g} {
     variable mcword; variable mcsearch
@@ -151,7 +151,10 @@ proc proto::mc_calc {rows g} {
         if {[llength $os] != $want} { error "mc sample $s: [llength $os] of $want searches" }
         lassign $os fs1 z1 fs2 z2 n1 z3 n2 z4
         set ws [lrange $os 8 end]
-        set asym [expr {max($asym, abs(($fs1-$z1)-($fs2-$z2)), abs(($n1-$z3)-($n2-$z4)))}]
+        # asymmetry as the spec row defines it: |out(Va,Vb) - out(Vb,Va)|, the
+        # word's other elements the same in both (each against its own |d| = 0
+        # would add the zero's level dependence, which is not asymmetry)
+        set asym [expr {max($asym, abs($fs1-$fs2), abs($n1-$n2))}]
         foreach st [list [expr {$n1-$z3}] [expr {$n2-$z4}]] { set stepmin [expr {$stepmin eq "" ? $st : min($stepmin, $st)}] }
         foreach w [lrange $ws 1 end] v [lrange $mcsearch 1 end] {
             lappend errs [expr {$w - [lindex $ws 0] - [l1 $v $mcword]}]

@@ -103,7 +103,9 @@ proc figs_coupling {dir decks g} {
     proto::coupling_calc [rows_of $dir $far] [rows_of $dir $same] $g
 }
 proc figs_mc {dir decks g} {
-    set rows {}; foreach n [dict keys $decks] { lappend rows {*}[rows_of $dir $n] }
+    # samples are numbered within each deck: name them deck/sample
+    set rows {}
+    foreach n [dict keys $decks] { foreach r [rows_of $dir $n] { lset r 0 "$n/[lindex $r 0]"; lappend rows $r } }
     proto::mc_calc $rows $g
 }
 # a deck whose rows are incomplete (ngspice gave up: "timestep too small" once

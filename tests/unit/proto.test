@@ -107,6 +107,11 @@ test mc-l1 {L1 error +1 mV in one sample, -1 mV in the other: mean 0, sigma sqrt
     list [format %.3f [expr {abs([dict get $f l1_mean_mV])}]] [format %.4f [dict get $f l1_sigma_mV]] [format %.3f [dict get $f l1_err_mV]] \
         [format %.3f [dict get $f asym_mV]] [format %.3f [dict get $f step10_min_mV]] [dict get $f samples]
 } -result [list 0.000 [format %.4f [expr {sqrt(6.0/5.0)}]] 1.000 0.000 10.000 2]
+test mc-asym-zero-level {a zero reading that differs with the level is not asymmetry: 3 mV more at |d| = 0 one way, asym 0} -body {
+    set rows [mcrows 1.0 {0 0}]
+    lset rows 1 6 [expr {[lindex $rows 1 6] + 0.003}]
+    format %.2f [dict get [proto::mc_calc $rows 1.0] asym_mV]
+} -result 0.00
 test mc-asym-just-past {one sample's full-scale reading 5.01 mV high one way: asym 5.01 mV} -body {
     set rows [mcrows 1.0 {0 0}]
     lset rows 0 6 [expr {[lindex $rows 0 6] + 0.00501}]
