@@ -770,7 +770,7 @@ check "v2 comparator pair offset sigma at the followers (mV)" [expr {sqrt(2)*$av
 v2 cmp_tail_w_um 0.65 um "preamp tail W (mirror of the vbc diode)"
 v2 cmp_tail_l_um 8 um "preamp tail L"
 v2 cmp_i_A 0.25e-6 A "preamp tail reference current"
-v2 cmp_on_x 8 - "preamp tail while enabled (search start to 3 ns after the decision), x the reference: 2 uA, 0.25 uA averaged at 5 M searches/s"
+v2 cmp_on_x 2 - "preamp tail, static, x the reference: 0.5 uA (fast enough with L 2 loads; gated on at 2 uA for the decision it kicked the shared bias line and decided by the previous search)"
 v2 cmp_ld_w_um 0.6 um "preamp diode load W"
 v2 cmp_ld_l_um 2 um "preamp load L: fast enough to settle in the decision's window (at L 8, main's, the preamp's outputs moved 4.6 mV for 14 mV in after 8 ns in the prototype: the latch decided on its own offset); its Vt mismatch x gm_d/gm_in ~ 0.13 at the input"
 v2 cmp_lc_w_um 0.3 um "preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype)"
@@ -886,8 +886,8 @@ set cg [expr {[D cgg_n]*1e-12}]
 set Cph [expr {4*(4*$wb*0.5 + 4*1.5*0.6 + 2*[dict get $V2 prep_w_um]*0.5 + 2.5)*$cg}]
 set Idrv2 [expr {1.3*$Cph*$VDD*$f2}]
 set Iboost2 [expr {8*5e-6*11.5/[dict get $V2 t_search_ns]}]
-set Iw2 [expr {8*$If2 + $Iboost2 + $Iota2 + 4*[dict get $V2 cmp_i_A]*[dict get $V2 cmp_on_x]*(23.0/[dict get $V2 t_search_ns]) + $Ipre2 + $Idrv2 + 3.0e-6 + ($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8}]
-note "v2 current" "per word: followers [fmt [expr {8*$If2*1e6}]] (+ boost [fmt [expr {$Iboost2*1e6}]]), amplifier [fmt [expr {$Iota2*1e6}]], preamps [fmt [expr {4*[dict get $V2 cmp_i_A]*1e6}]], precharge [fmt [expr {$Ipre2*1e6}]] (operands at [fmt $VLO] V), drivers [fmt [expr {$Idrv2*1e6}]] (phase nets [fmt $Cph] F), WTA 3.0, bias share [fmt [expr {($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8*1e6}]] uA; limit $LIM(i_word_uA) uA"
+set Iw2 [expr {8*$If2 + $Iboost2 + $Iota2 + 4*[dict get $V2 cmp_i_A]*[dict get $V2 cmp_on_x] + $Ipre2 + $Idrv2 + 3.0e-6 + ($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8}]
+note "v2 current" "per word: followers [fmt [expr {8*$If2*1e6}]] (+ boost [fmt [expr {$Iboost2*1e6}]]), amplifier [fmt [expr {$Iota2*1e6}]], preamps [fmt [expr {4*[dict get $V2 cmp_i_A]*[dict get $V2 cmp_on_x]*1e6}]], precharge [fmt [expr {$Ipre2*1e6}]] (operands at [fmt $VLO] V), drivers [fmt [expr {$Idrv2*1e6}]] (phase nets [fmt $Cph] F), WTA 3.0, bias share [fmt [expr {($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8*1e6}]] uA; limit $LIM(i_word_uA) uA"
 check "v2 supply current per word, back-to-back, worst pattern (uA)" [expr {$Iw2*1e6}] <= 20.0 uA "the brief's 20 uA (the row's limit is $LIM(i_word_uA))" {current i_word_uA element_v2}
 # word L1 error sigma: per element the capacitors' gain mismatch at |d|
 # (sigma(dC/C) x |d|, |d| = 0.3 V typical of a near tie's elements), the

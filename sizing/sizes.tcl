@@ -112,7 +112,7 @@ set size(v2_cmp_in_l_um) 2 ;# um, preamp pair L
 set size(v2_cmp_tail_w_um) 0.65 ;# um, preamp tail W (mirror of the vbc diode)
 set size(v2_cmp_tail_l_um) 8 ;# um, preamp tail L
 set size(v2_cmp_i_A) 2.5e-07 ;# A, preamp tail reference current
-set size(v2_cmp_on_x) 8 ;# -, preamp tail while enabled (search start to 3 ns after the decision), x the reference: 2 uA, 0.25 uA averaged at 5 M searches/s
+set size(v2_cmp_on_x) 2 ;# -, preamp tail, static, x the reference: 0.5 uA (fast enough with L 2 loads; gated on at 2 uA for the decision it kicked the shared bias line and decided by the previous search)
 set size(v2_cmp_ld_w_um) 0.6 ;# um, preamp diode load W
 set size(v2_cmp_ld_l_um) 2 ;# um, preamp load L: fast enough to settle in the decision's window (at L 8, main's, the preamp's outputs moved 4.6 mV for 14 mV in after 8 ns in the prototype: the latch decided on its own offset); its Vt mismatch x gm_d/gm_in ~ 0.13 at the input
 set size(v2_cmp_lc_w_um) 0.3 ;# um, preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype)

@@ -64,10 +64,16 @@ proc proto::transfer_calc {decks} {
     lassign [proto::fit $xs $ys] g ic dev
     if {$g <= 0} { error "transfer: gain $g <= 0 (a sign inverted?)" }
     set nl [expr {100.0*$dev/($g*1.2)}]
-    set asym 0; set npair 0
+    # asymmetry over every pair present in both orders; apart: on the grid
+    # (C1/C2 and the stored value's errors) and 10 mV apart (the decision's)
+    set asym 0; set npair 0; set afs 0; set anear 0
     foreach p $pts { lassign $p va vb o
         foreach q $pts { lassign $q va2 vb2 o2
-            if {$va2 == $vb && $vb2 == $va && $va != $vb} { set asym [expr {max($asym, abs($o-$o2)/$g)}]; incr npair } } }
+            if {$va2 == $vb && $vb2 == $va && $va != $vb} {
+                set x [expr {abs($o-$o2)/$g}]
+                set asym [expr {max($asym, $x)}]; incr npair
+                if {abs(abs($va-$vb)-0.01) < 1e-6} { set anear [expr {max($anear, $x)}] } else { set afs [expr {max($afs, $x)}] }
+            } } }
     if {!$npair} { error "transfer: no pair in both orders" }
     set step ""; set off 0
     foreach p $pts { lassign $p va vb o
@@ -80,7 +86,8 @@ proc proto::transfer_calc {decks} {
         }
     }
     if {$step eq ""} { error "transfer: no 10 mV step" }
-    dict create gain $g nl_pct $nl asym_mV [expr {$asym*1e3}] step10_mV [expr {$step*1e3}] offset_mV [expr {$off*1e3}] \
+    dict create gain $g nl_pct $nl asym_mV [expr {$asym*1e3}] asym_grid_mV [expr {$afs*1e3}] asym_10mV_mV [expr {$anear*1e3}] \
+        step10_mV [expr {$step*1e3}] offset_mV [expr {$off*1e3}] \
         settle_mV [expr {$settle*1e3}] pedestal_mV [expr {$ped*1e3}] wloop_mV [expr {$wl*1e3}]
 }
 # least squares {slope intercept maxdev}
@@ -140,7 +147,7 @@ proc proto::mc_prog {} {
 # reading minus its exact-match reading minus the expected L1), n samples
 proc proto::mc_calc {rows g} {
     variable mcword; variable mcsearch
-    set asym 0; set stepmin ""; set errs {}
+    set asym 0; set afs 0; set anear 0; set stepmin ""; set errs {}
     set bys {}
     foreach r [lsearch -all -inline -index 1 $rows S] {
         lassign $r s - k i dd a b m
@@ -155,6 +162,7 @@ proc proto::mc_calc {rows g} {
         # word's other elements the same in both (each against its own |d| = 0
         # would add the zero's level dependence, which is not asymmetry)
         set asym [expr {max($asym, abs($fs1-$fs2), abs($n1-$n2))}]
+        set afs [expr {max($afs, abs($fs1-$fs2))}]; set anear [expr {max($anear, abs($n1-$n2))}]
         foreach st [list [expr {$n1-$z3}] [expr {$n2-$z4}]] { set stepmin [expr {$stepmin eq "" ? $st : min($stepmin, $st)}] }
         foreach w [lrange $ws 1 end] v [lrange $mcsearch 1 end] {
             lappend errs [expr {$w - [lindex $ws 0] - [l1 $v $mcword]}]
@@ -165,7 +173,7 @@ proc proto::mc_calc {rows g} {
     set mu [expr {[tcl::mathop::+ {*}$errs]/$n}]
     set var 0; foreach e $errs { set var [expr {$var + ($e-$mu)**2}] }
     set worst 0; foreach e $errs { set worst [expr {max($worst, abs($e))}] }
-    dict create asym_mV [expr {$asym*1e3}] step10_min_mV [expr {$stepmin*1e3}] \
+    dict create asym_mV [expr {$asym*1e3}] asym_fs_mV [expr {$afs*1e3}] asym_10mV_mV [expr {$anear*1e3}] step10_min_mV [expr {$stepmin*1e3}] \
         l1_sigma_mV [expr {sqrt($var/($n-1))*1e3}] l1_mean_mV [expr {$mu*1e3}] l1_err_mV [expr {$worst*1e3}] \
         samples [dict size $bys]
 }

@@ -51,12 +51,11 @@ proc proto::subckts {P} {
     # cross-coupled share) and a clocked latch behind pmos switches (the
     # project's cmp, devices whose gate swings 0..3.3 V at rated L).
     # clk high: evaluate and hold; outp high when inp > inn; both low in reset.
-    append s ".subckt pcmp inp inn clk clkb eqb pce vbn outp outn vdd vss\n"
-    # the preamp runs only around the decision (pce), at cmp_on_x times the
-    # reference: fast enough to build its difference on the equalized latch
-    # in 8 ns (at 0.25 uA, 20 ns: the latch decided on its own offset); its
-    # gate charge lands on the follower nodes while they still settle
-    append s [proto::m pt ps vbn pst vss nmos [expr {$cmp_tail_w_um*$cmp_on_x}] $cmp_tail_l_um] [proto::m pe pst pce vss vss nmos 1.0 0.6]
+    append s ".subckt pcmp inp inn clk clkb eqb vbn outp outn vdd vss\n"
+    # static preamp at cmp_on_x times the reference (gating its tail on for the
+    # decision kicked the shared bias line: its current then depended on the
+    # previous search and decided 8 mV wrong)
+    append s [proto::m pt ps vbn vss vss nmos [expr {$cmp_tail_w_um*$cmp_on_x}] $cmp_tail_l_um]
     append s [proto::m p1 xn inp ps vss nmos $cmp_in_w_um $cmp_in_l_um] [proto::m p2 xp inn ps vss nmos $cmp_in_w_um $cmp_in_l_um]
     append s [proto::m d1 xn xn vdd vdd pmos $cmp_ld_w_um $cmp_ld_l_um] [proto::m d2 xp xp vdd vdd pmos $cmp_ld_w_um $cmp_ld_l_um]
     append s [proto::m c1 xn xp vdd vdd pmos $cmp_lc_w_um $cmp_ld_l_um] [proto::m c2 xp xn vdd vdd pmos $cmp_lc_w_um $cmp_ld_l_um]
@@ -118,7 +117,7 @@ proc proto::subckts {P} {
 # ground vg, vref, phases preb clk p1b p2b tz tzb, biases vbpw vbn vpre.
 proc proto::element {P} {
     dict with P {}
-    set s ".subckt pel sa wl xa xb we web seb vg vref preb bstb clk clkb eqb pce p1b p2b tz tzb vbpw vbn vpre vdd vss\n"
+    set s ".subckt pel sa wl xa xb we web seb vg vref preb bstb clk clkb eqb p1b p2b tz tzb vbpw vbn vpre vdd vss\n"
     # storage: switch, half-width dummy (gate web), Cs
     append s [proto::m sw wl we vs vss nmos $sw_w_um $sw_l_um] [proto::m sd vs web vs vss nmos $sd_w_um $sw_l_um]
     append s [proto::c cs vs vss $cs_side_um]
@@ -142,7 +141,7 @@ proc proto::element {P} {
     }
     append s [proto::m xb xb seb fb vdd pmos $sen_w_um $sen_l_um]
     # decision: q high when the search operand is the larger
-    append s "Xcmp $A fb clk clkb eqb pce vbn q qb vdd vss pcmp\n"
+    append s "Xcmp $A fb clk clkb eqb vbn q qb vdd vss pcmp\n"
     # bottom plates: precharged high (the followers only pull down), then two
     # series pmos per path (phase, decision)
     foreach b {b1 b2} { append s [proto::m p$b $b preb vpre vdd pmos $prep_w_um $pre_l_um] }
@@ -164,10 +163,10 @@ proc proto::element {P} {
 # follower bias gated per word (vbpw = vbp while en, VDD otherwise)
 proc proto::word {P} {
     dict with P {}
-    set s ".subckt pword sa0 sa1 sa2 sa3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we web seb out vref preb bstb clk clkb eqb pce p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd vss\n"
+    set s ".subckt pword sa0 sa1 sa2 sa3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we web seb out vref preb bstb clk clkb eqb p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd vss\n"
     append s [proto::m bgp vbpw enb vbp vdd pmos 1.0 0.5] [proto::m bgu vbpw en vdd vdd pmos 0.6 0.5]
     for {set i 0} {$i < 4} {incr i} {
-        append s "Xe$i sa$i wl$i xa$i xb$i we web seb vg vref preb bstb clk clkb eqb pce p1b p2b tz tzb vbpw vbc vpre vdd vss pel\n"
+        append s "Xe$i sa$i wl$i xa$i xb$i we web seb vg vref preb bstb clk clkb eqb p1b p2b tz tzb vbpw vbc vpre vdd vss pel\n"
     }
     append s "Xo vg vref out vbn vcn vcp vdd vss pota\n"
     append s [proto::c c3 vg out $c3_side_um] [proto::m r vg rst out vss nmos $rst_w_um $top_l_um]
@@ -252,7 +251,7 @@ proc proto::program {P prog} {
     set V $vdd_V
     set tm [proto::timing $P]
     # start levels: between searches, not writing
-    array set lvl [list preb $V bstb $V clk 0 clkb $V eqb 0 pce 0 p1b $V p2b $V tz 0 tzb $V rst $V en $V enb 0 \
+    array set lvl [list preb $V bstb $V clk 0 clkb $V eqb 0 p1b $V p2b $V tz 0 tzb $V rst $V en $V enb 0 \
         az 0 azb $V wen 0 wenb $V we 0 web $V seb $V vbw 0]
     foreach n [array names lvl] { set sig($n) {} }
     for {set i 0} {$i < 4} {incr i} { set lvl(sa$i) 0.9; set sig(sa$i) {}; set lvl(wlv$i) $park_V; set sig(wlv$i) {} }
@@ -306,7 +305,6 @@ proc proto::program {P prog} {
                     _set bstb [expr {$ts + [dict get $tm p2]}] 0; _set bstb [expr {$ts + [dict get $tm p2] + $t_bst_ns}] $V
                 }
                 set td [expr {$ts + [dict get $tm dec]}]
-                _set pce [expr {$ts + 0.5}] $V; _set pce [expr {$td + 3}] 0
                 _set eqb [expr {$td - $t_eq_ns}] $V
                 _set clk $td $V; _set clkb $td 0
                 _set p1b [expr {$ts + [dict get $tm p1]}] 0
@@ -335,7 +333,7 @@ proc proto::program {P prog} {
     return [dict create signals $out marks $marks tend [expr {$t + 5}]]
 }
 # word-level phase nets (driven through logic buffers in the current benches)
-set proto::phases {preb bstb clk clkb eqb pce p1b p2b tz tzb rst en enb}
+set proto::phases {preb bstb clk clkb eqb p1b p2b tz tzb rst en enb}
 # one deck: the word, its four columns, ideal biases; corner dict c (bench_lib);
 # nsamp > 0: Monte Carlo samples (mismatch libraries), fixed seed
 proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tmax 0.5n} {preset {}}} {
@@ -382,7 +380,7 @@ proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tm
     for {set w 0} {$w < $nwords} {incr w} {
         set o [expr {$w == 0 ? "out" : "out$w"}]
         set wn [expr {$w == 0 ? "" : $w}]
-        append d "xw$wn sl0 sl1 sl2 sl3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we$wn web$wn seb$wn $o vref preb bstb clk clkb eqb pce p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd 0 pword\n"
+        append d "xw$wn sl0 sl1 sl2 sl3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we$wn web$wn seb$wn $o vref preb bstb clk clkb eqb p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd 0 pword\n"
     }
     for {set w 1} {$w < $nwords} {incr w} { append d "vwe$w we$w 0 0\nvweb$w web$w 0 $V\nvseb$w seb$w 0 $V\n" }
     # preset stored values (decks without a write): {word {v0 v1 v2 v3} ...}

@@ -72,8 +72,10 @@ foreach c {B C C0} {
 set mc mc$o(-mc).[lindex $o(-corners) 0]
 set rows {}
 lappend rows [list "NL, % FS (worst of 3 corners)" "<= 1" [f [afig nl_pct max]] [f [worst B nl_pct max]] [f [worst C nl_pct max]] [f [worst C0 nl_pct max]]]
-lappend rows [list "asymmetry, mV (worst of 3 corners)" "<= 5" [f [afig asym_mV max]] [f [worst B asym_mV max]] [f [worst C asym_mV max]] [f [worst C0 asym_mV max]]]
-lappend rows [list "asymmetry, mV ($mc, worst sample)" "<= 5" [f [amc asym_mV]] [f [fig B $mc asym_mV]] [f [fig C $mc asym_mV]] [f [fig C0 $mc asym_mV]]]
+lappend rows [list "asymmetry, mV (worst of 3 corners): all pairs / on the grid / 10 mV apart" "<= 5" [f [afig asym_mV max]] \
+    "[f [worst B asym_mV max]] / [f [worst B asym_grid_mV max]] / [f [worst B asym_10mV_mV max]]" "[f [worst C asym_mV max]] / [f [worst C asym_grid_mV max]] / [f [worst C asym_10mV_mV max]]" "[f [worst C0 asym_mV max]] / [f [worst C0 asym_grid_mV max]] / [f [worst C0 asym_10mV_mV max]]"]
+lappend rows [list "asymmetry, mV ($mc, worst sample): both / full scale / 10 mV apart" "<= 5" [f [amc asym_mV]] \
+    "[f [fig B $mc asym_mV]] / [f [fig B $mc asym_fs_mV]] / [f [fig B $mc asym_10mV_mV]]" "[f [fig C $mc asym_mV]] / [f [fig C $mc asym_fs_mV]] / [f [fig C $mc asym_10mV_mV]]" "[f [fig C0 $mc asym_mV]] / [f [fig C0 $mc asym_fs_mV]] / [f [fig C0 $mc asym_10mV_mV]]"]
 lappend rows [list "10 mV step, mV out (smallest, corners / MC)" ">= 10 resolved" "[f [afig step10_mV min]] / [f [amc step10_mV]]" \
     "[f [worst B step10_mV min]] / [f [fig B $mc step10_min_mV]]" "[f [worst C step10_mV min]] / [f [fig C $mc step10_min_mV]]" "[f [worst C0 step10_mV min]] / [f [fig C0 $mc step10_min_mV]]"]
 lappend rows [list "word reading at L1 = 0, mV (largest, corners)" "-" [f [afig offset_mV max]] [f [worst B offset_mV max]] [f [worst C offset_mV max]] [f [worst C0 offset_mV max]]]
