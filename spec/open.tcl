@@ -143,14 +143,14 @@
 {
   row area  figure area_mm2  view hand
   corners {element_v2}  runs {test sizing}
-  measured "element v2: 1,754 um2 per element, 0.0776 mm2 for 8 x 4 (sizing/hand.tcl section 8, floor plan: device outlines 579 um2 at the drawn cells' row packing 0.33, MiM 534 um2 at c12's 0.457 stacked over the rows; words, columns, WTA, decoder and encoder at the same packing)"
+  measured "element v2: 1,645 um2 per element, 0.0741 mm2 for 8 x 4 (sizing/hand.tcl section 8, floor plan: device outlines 543 um2 at the drawn cells' row packing 0.33, MiM 534 um2 at c12's 0.457 stacked over the rows; words, columns, WTA, decoder and encoder at the same packing)"
   limit "<= 1,200 um2 per element, <= 0.05 mm2 for 8 x 4 (the brief's figure; the row's limit is 0.065)"
   closes "element v2 laid out denser than the drawn cells (issue 17: routing over the devices, shared diffusion, MiM over the rows), or fewer devices per element: the eight bottom-plate switches and the comparator are ~60 % of the outline"
 }
 {
   row current  figure i_word_uA  view hand
   corners {element_v2}  runs {test sizing}
-  measured "element v2: 43.5 uA per word back-to-back, operands at 0.3 V (sizing/hand.tcl section 8: followers 8 + lift 2.3, word amplifier 14, precharge 6.3, drivers 7.1, WTA 3.0, preamps 1.0, bias share 1.9 uA)"
+  measured "element v2: 44.6 uA per word back-to-back, operands at 0.3 V (sizing/hand.tcl section 8: followers 8 + lift 2.3, word amplifier 14, precharge 6.3, drivers 7.1, WTA 3.0, preamps 2.0, bias share 1.9 uA)"
   limit "<= 20 uA (the brief's figure; the row's limit is 40)"
   closes "a word amplifier that does not have to slew 255 fF capacitors in 77 ns (its 14 uA is a third of the word), the amplifier biased only while a search runs, fewer phase nets to drive"
 }

@@ -70,6 +70,23 @@ foreach c {B C C0} {
     set nd($c) [proto::ndev $net pel]
 }
 set mc mc$o(-mc).[lindex $o(-corners) 0]
+# the WTA's share of a word's current, measured on main (word_current, the same WTA for
+# every candidate): added to B, C and C0's current, which the prototype measures without it
+proc wta {corner} {
+    set f [results::path [file dirname $::o(-a)] word_current schematic $corner]
+    if {![file exists $f]} { return "" }
+    set d [results::read $f]
+    expr {[dict exists $d i_wta_uA] ? [dict get $d i_wta_uA] : ""}
+}
+proc iword {cand} {
+    set v ""
+    foreach c $::o(-corners) {
+        set x [fig $cand $c i_word_uA]; set w [wta $c]
+        if {$x eq "" || $w eq ""} continue
+        set v [expr {$v eq "" ? $x + $w : max($v, $x + $w)}]
+    }
+    return $v
+}
 set rows {}
 lappend rows [list "NL, % FS (worst of 3 corners)" "<= 1" [f [afig nl_pct max]] [f [worst B nl_pct max]] [f [worst C nl_pct max]] [f [worst C0 nl_pct max]]]
 lappend rows [list "asymmetry, mV (worst of 3 corners): all pairs / on the grid / 10 mV apart" "<= 5" [f [afig asym_mV max]] \
@@ -83,10 +100,12 @@ lappend rows [list "word reading at L1 = 0, mV (largest, corners)" "-" [f [afig 
 set acell [expr {[amc l1_sigma_mV] ne "" ? "[f [amc l1_sigma_mV]] / [f [amc l1_err_mV]]" : "- / [f [afig l1_err_mV max]] (corners, no mismatch)"}]
 lappend rows [list "word L1 error sigma / worst, mV ($mc)" "sigma <= 3" $acell \
     "[f [fig B $mc l1_sigma_mV]] / [f [fig B $mc l1_err_mV]]" "[f [fig C $mc l1_sigma_mV]] / [f [fig C $mc l1_err_mV]]" "[f [fig C0 $mc l1_sigma_mV]] / [f [fig C0 $mc l1_err_mV]]"]
-lappend rows [list "current per word, back-to-back, uA (worst corner and pattern)" "<= 20 (limit 40)" [f [afig i_word_uA max] %.1f] [f [worst B i_word_uA max] %.1f] [f [worst C i_word_uA max] %.1f] [f [worst C0 i_word_uA max] %.1f]]
-lappend rows [list "current per word, idle, uA (worst corner)" "<= 20" [f [afig i_idle_uA max] %.1f] [f [worst B i_idle_uA max] %.1f] [f [worst C i_idle_uA max] %.1f] [f [worst C0 i_idle_uA max] %.1f]]
+lappend rows [list "current per word, back-to-back, uA (worst corner and pattern; B, C, C0 with main's measured WTA share)" "<= 20 (limit 40)" [f [afig i_word_uA max] %.1f] [f [iword B] %.1f] [f [iword C] %.1f] [f [iword C0] %.1f]]
+lappend rows [list "current per word, idle, uA (worst corner; B, C, C0 without the WTA)" "<= 20" [f [afig i_idle_uA max] %.1f] [f [worst B i_idle_uA max] %.1f] [f [worst C i_idle_uA max] %.1f] [f [worst C0 i_idle_uA max] %.1f]]
 lappend rows [list "output still moving in the last 20 ns, mV (worst)" "-" "-" [f [worst B settle_mV max]] [f [worst C settle_mV max]] [f [worst C0 settle_mV max]]]
-lappend rows [list "search with the extracted WTA (50 ns, 15 ns overlap), ns" "<= 200" [f [afig t_search_ns max] %.0f] [f $::est::est(t_search_ns) %.0f] [f $::est::est(t_search_ns) %.0f] [f $::est::est(t_search_ns) %.0f]]
+# A: its phases (sizes.tcl) with the same extracted WTA and overlap as element v2's budget
+set tA [expr {($S(t_sample_s) + $S(t_int_s))*1e9 + 3.5 + 50.0 - 15.0}]
+lappend rows [list "search: phases + the WTA's extracted 50 ns released 15 ns before the integrate phase ends, ns" "<= 200" [f $tA %.1f] [f $::est::est(t_search_ns) %.1f] [f $::est::est(t_search_ns) %.1f] [f $::est::est(t_search_ns) %.1f]]
 proc absworst {cand name} { set v ""; foreach c $::o(-corners) { set x [fig $cand $c $name]; if {$x ne ""} { set v [expr {$v eq "" ? abs($x) : max($v, abs($x))}] } }; return $v }
 lappend rows [list "exact-match word beside 7 words at L1 1.4 V: its reading, mV (largest magnitude, corners)" "< 5" "-" [f [absworst B exact_far_mV]] [f [absworst C exact_far_mV]] [f [absworst C0 exact_far_mV]]]
 lappend rows [list "coupling: that reading minus the same word's beside 7 exact words, mV (worst corner)" "-" "-" [f [worst B couple_mV max]] [f [worst C couple_mV max]] [f [worst C0 couple_mV max]]]
@@ -103,7 +122,8 @@ proc indep {what meas ref lo hi} {
 }
 set ch $o(-chosen)
 indep "gain at typical (transfer fit vs Af C/C3)" [fig $ch [lindex $o(-corners) 0] gain] $::est::est(gain) 0.9 1.1
-indep "current per word at typical, uA (supply average vs charge count)" [fig $ch [lindex $o(-corners) 0] i_word_uA] $::est::est(i_word_uA) 0.7 1.4
+set c0 [lindex $o(-corners) 0]
+indep "current per word at typical, uA (supply average + WTA share vs charge count)" [expr {[fig $ch $c0 i_word_uA] eq "" || [wta $c0] eq "" ? "" : [fig $ch $c0 i_word_uA] + [wta $c0]}] $::est::est(i_word_uA) 0.7 1.4
 indep "word L1 error sigma, mV ($mc vs mismatch budget)" [fig $ch $mc l1_sigma_mV] $::est::est(l1_sigma_mV) 0.5 2.0
 
 set out "| figure | limit / budget | A (main) | B | C | C0 |\n|---|---|---|---|---|---|\n"

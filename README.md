@@ -55,6 +55,14 @@ The committed docs/datasheet.md (2026-12-17) is built from a CI run's results (n
 header: the three CI corners, MC40, the extracted cells, CACE's droop at typical) and ends with
 the open list; `make datasheet` rebuilds it over the 45-corner grid. No array layout, so no
 array LEF and no area figure yet.
+Issue 15 (element v2): candidates measured side by side at transistor level (`make proto`,
+`sizing/proto`, the table in docs/architecture.md): A (main), B (one follower, the search operand
+buffered per column), C (two small followers whose offset the closed-loop write stores), C0 (C
+written open loop). C is chosen; `sizing/hand.tcl` section 8 sizes it (`v2_*`) with budget checks:
+search 197.5 ns, rated gate lengths and the comparator met; area (1,645 um2 per element, 0.074
+mm2 for 8 x 4 at the drawn cells' packing, `sizing/packing_data.tcl`) and current (44.6 uA per
+word by hand, ~50 measured at typical) stand on the open list. CI runs the prototype's typical
+transfer subset and its planted C1 +30 % fault (`proto-ci`) and checks the packing data.
 The area row is on the open list: the hand estimate counting every device is ~0.076 mm2 > 0.065, and
 the slice layout (~19,700 um2 per element) is far from that estimate.
 

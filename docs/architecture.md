@@ -35,21 +35,26 @@ output proportional to |Va - Vb|.
 - **C0: C written open loop** (the write line carries the value; nothing stored): what matching
   by area would have to deliver instead.
 
-Common to B, C and C0 (the element's new working, found on the prototype):
+Common to B, C and C0 (the element's new working, each point found on the prototype):
 - **Decide first.** A clocked comparator on the two follower outputs decides before sampling;
   C1 serves Va > Vb and C2 the other sign. Only the selected capacitor moves: it samples the
   larger operand in p1 and the smaller in p2 (the operand swap is the decision's order). C1/C2
   mismatch is therefore the asymmetry (the brief's planted fault, C1 +30 %, breaks the row).
 - **The amplifier's offset is stored.** The selected capacitor's top goes to the virtual ground
-  while the amplifier is still in reset (p1's last part), so the word's offset is not
-  4 g Vos, and the amplifier's input pair needs no matching area.
-- **Symmetric switch charge.** The bottom switches open at the end of both phases (p1, then p2
-  at the end of the integrate phase; the output is read after), so their level-dependent
-  charge enters with both signs: a gain error, not an offset per level.
-- **No crowbar at the start of a search.** The plates are precharged to vpre while disconnected;
-  the follower nodes are lifted by a weak pmos (a few uA). A wide precharge switch on the
-  follower node drove the follower in strong inversion (80 uA per word measured); a boost
-  source gated through the shared bias line kicked every follower's bias.
+  while the amplifier is still in reset (p1's last 10 ns), so a word's output carries no
+  4 g Vos and the amplifier's input pair needs no matching area.
+- **The reset's release is the sample.** From then on the output follows the selected plate;
+  its moves between the phases (the switches' charge as p1 opens and p2 closes) are
+  intermediate, only its level at the release (the larger follower, still connected for 5 ns)
+  and at the read (the smaller, before p2 opens) count.
+- **No crowbar, no kicked bias line.** The plates are precharged to vpre while disconnected;
+  the follower nodes are lifted by a weak pmos from VDD (a few uA). A wide precharge switch on
+  a follower node drove the follower in strong inversion (80 uA per word measured); a boost
+  source, or a comparator tail, gated through a shared bias line kicked that line, and every
+  follower or preamp on it then depended on the previous search.
+- **The comparator holds its decision through the search** (no SR latch): its latch is
+  equalized at the search start and released 14 ns before the decision, with a static preamp
+  (0.5 uA, L 2 loads) fast enough to build its difference on the latch in that time.
 - **Biases gated** between searches (followers; the write amplifier only while writing).
 
 Considered and not prototyped:
@@ -67,9 +72,16 @@ Considered and not prototyped:
 ## Prototype benches (sizing/proto, `make proto`)
 
 Transistor level with the kit's models: every device of the element, the word amplifier
-(telescopic), C3, the comparator, the column write amplifier (folded cascode with its
-auto-zero replicas), B's column follower. Ideal: clocks (PWL), bias references (currents into
-diodes, vref, vpre, vcn, vcp, the write line's park level), the search operands (sources).
+(telescopic), C3, the comparator, the column write amplifier, B's column follower. Ideal:
+clocks (PWL), bias references (currents into diodes, vref, vpre, vcn, vcp, the write line's
+park level), the search operands (sources). The column write amplifier (one per column) is a
+folded cascode driving the write line: one stage, so the loop through the storage follower is
+stable without compensation (a two-stage Miller amplifier slewed and rang). Its offset is stored
+on two capacitors, one per input, released by twin switches (one-sided, 2-5 mV stayed with the
+value, level-dependent); it auto-zeroes on a column replica of the search follower, with the
+loop closed through a replica of the storage follower, so its output starts the write where
+the value belongs (the selected element's weak sense lines, loaded by the moving capacitor,
+had left 9-19 mV). Written values agree with the target within 0.4 mV at the followers.
 - transfer: one element active (the word's other three at |Va - Vb| = 0), each stored value
   written through the candidate's write path, then searched: gain (line over the 5 x 5 grid),
   NL, asymmetry (the grid and pairs 10 mV apart, both orders), the 10 mV step, the reading at
@@ -85,9 +97,10 @@ diodes, vref, vpre, vcn, vcp, the write line's park level), the search operands 
   at full scale and 10 mV apart in both orders, then a word vector written and searched (L1 0,
   80 mV, 0.4 V, 0.8 V): asymmetry, the smallest 10 mV step, the word L1 error (reading minus the
   exact-match reading minus the expected L1, input-referred by the typical gain).
-- search time: the phase budget (precharge and settle 20, p1 36.5, p2 90 ns) plus the WTA's
-  decision on its extracted netlist (50 ns, released 15 ns before the integrate phase ends);
-  the table shows the output's movement in the last 20 ns beside it.
+- search time: the phase budget (precharge, lift and decision 28 ns, p1 56.5 ns to its opening,
+  p2 77 ns: 162.5 ns) plus the WTA's decision on its extracted netlist (50 ns, released 15 ns
+  before the integrate phase ends): 197.5 ns; the table shows the output's movement in the
+  integrate phase's last 20 ns beside it.
 - floor plan: device outlines (kit generator) at the row packing of the drawn cells with their
   rings (ota, slice, wta: 0.33, sizing/packing_data.tcl, `make packing`), MiM at c12's packing
   (0.457), the capacitors over the device rows (the larger of the two; no drawn cell has MiM
@@ -100,9 +113,57 @@ diodes, vref, vpre, vcn, vcp, the write line's park level), the search operands 
 
 ## Decision
 
-To be written from the measured table.
+**Candidate C** is element v2: two small followers per element (20/0.5 um, 1 uA, gated
+between searches) whose offset the closed-loop write stores with the value, a decision before
+sampling with C1 for Va > Vb and C2 for Vb > Va, the amplifier's offset stored on the selected
+capacitor, a column write amplifier with auto-zero shared by the eight words. Its sizes are
+`sizing/hand.tcl` section 8 (`v2_*` in sizing/sizes.tcl); the measured table above is that
+circuit. Why, from the table:
+
+- **Against A (main).** At the same floor-plan packing C's element is less than half of A's (A:
+  70 devices and 1,450 um2 of MiM; C: 49 devices, 534 um2 of MiM), and its word current is
+  ~30 % lower (no matched 140/2 followers, no full-swing precharge of two 412 fF plates, no
+  crowbar). The followers' offset leaves through the write instead of through area: C's
+  full-scale asymmetry over a 40-sample Monte Carlo stays at the C1/C2 mismatch.
+- **Against C0 (the same circuit written open loop).** Without the stored offset the small
+  followers' mismatch (4.5 mV um / sqrt(10 um2) each) enters every element: the Monte Carlo
+  asymmetry and word L1 error in the table are what matching by area would have to buy back,
+  i.e. A's 276 um2 followers.
+- **Against B (one follower, the search operand buffered once per column).** B saves one small
+  follower per element (~4 % of the element's outline) and ~4 uA per word, but the column
+  line carries eight words' plates: the column follower has to settle them after every
+  precharge (its 8x bias is shared by the eight words) and any word's plate moves the others'
+  samples. The table's coupling and L1 rows are the measured price; C's search line is a gate
+  line only.
+
+What C does not meet yet, each measured and each carried into the next issues:
+- **Current.** ~48 uA per word back-to-back at typical (limit 40, the brief's 20): the word
+  amplifier (14 uA) has to slew the 255 fF capacitors that the asymmetry row asks for, the
+  phase drivers take ~8 uA (eight 6.5 um bottom switches per element), the followers 8 uA.
+  Idle (biases gated, amplifier on) ~18 uA. Levers: the amplifier biased only in p1/p2, fewer
+  and smaller switched gates, a lower precharge level.
+- **Area.** 1,645 um2 per element and 0.074 mm2 for 8 x 4 at the drawn cells' packing (0.33
+  of the device rows with their rings): the layout of issue 17 has to be denser than anything
+  drawn so far (routing over the devices, MiM over the rows) to reach 1,200 um2 and 0.05 mm2.
+- **Settling.** The word amplifier's output still moves in the integrate phase's last 20 ns
+  at full scale (table): a gain compression at large L1, within the NL row at typical, to be
+  held against the rows at the corners in issue 16.
 
 ## Budget (sizing/hand.tcl section 8; misses stand on spec/open.tcl, view hand, element_v2)
+
+`make sizing` prints each check; the floor plan, current and search time are the hand's, held
+against the prototype's measurements by `sizing/proto/table.tcl` (the independent checks below
+the table):
+
+| budget | hand (sizing/hand.tcl) | limit | verdict |
+|---|---|---|---|
+| element area, calibrated floor plan | 1,645 um2 | <= 1,200 um2 | OPEN |
+| 8 x 4 array with WTA, word amplifiers, columns, decoder, encoder | 0.0741 mm2 | <= 0.05 mm2 | OPEN |
+| current per word, back-to-back, all operands at 0.3 V (WTA share included) | 44.6 uA | <= 20 uA (limit 40) | OPEN |
+| search at ss 85 C with the WTA's extracted 50 ns | 197.5 ns | <= 200 ns | met |
+| word L1 error sigma | 1.1 mV | <= 3 mV | met |
+| comparator pair offset at the followers | 1.64 mV | <= 1.67 mV (4 sigma below Af 10 mV) | met |
+| devices with a 0..3.3 V gate below the rated L | 0 | 0 | met |
 
 ## Device ratings
 

@@ -112,26 +112,27 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | v2_sw_l_um | 0.6 | um | storage switch L: rated for VGS 3.3 V (process spec 2.4: L >= 0.6 um) |
 | v2_sd_w_um | 0.4 | um | storage dummy W: 2/3 of the switch (prototype, Cs 296 fF: W 0.3 left -0.6..-3.1 mV, 0.45 +0.5..+1.5 mV after the write; the write amplifier's high output impedance takes less than half the channel charge) |
 | v2_cs_side_um | 14 | um | Cs side: 296 fF: the pedestal measured 3-5 mV on 151 fF with the half-width dummy; follower gate share k = Cg/(Cg + Cs) ~ 0.04 |
-| v2_cmp_in_w_um | 10 | um | preamp pair W |
-| v2_cmp_in_l_um | 2 | um | preamp pair L: sigma 2.316 mV (pair) against Af 10 mV / 4 = 1.869 mV |
+| v2_cmp_in_w_um | 20 | um | preamp pair W: 2 Avt_n^2/(0.8 sigma^2) / L, sigma = Af resolved/4.0 = 1.869 mV at the followers (the pair takes 80 % of the variance; at 10/2, 2.3 mV) |
+| v2_cmp_in_l_um | 2 | um | preamp pair L |
 | v2_cmp_tail_w_um | 0.65 | um | preamp tail W (mirror of the vbc diode) |
 | v2_cmp_tail_l_um | 8 | um | preamp tail L |
-| v2_cmp_i_A | 2.5e-07 | A | preamp tail current (static) |
+| v2_cmp_i_A | 2.5e-07 | A | preamp tail reference current |
+| v2_cmp_on_x | 2 | - | preamp tail, static, x the reference: 0.5 uA (fast enough with L 2 loads; gated on at 2 uA for the decision it kicked the shared bias line and decided by the previous search) |
 | v2_cmp_ld_w_um | 0.6 | um | preamp diode load W |
-| v2_cmp_ld_l_um | 8 | um | preamp load L |
+| v2_cmp_ld_l_um | 2 | um | preamp load L: fast enough to settle in the decision's window (at L 8, main's, the preamp's outputs moved 4.6 mV for 14 mV in after 8 ns in the prototype: the latch decided on its own offset); its Vt mismatch x gm_d/gm_in ~ 0.13 at the input |
 | v2_cmp_lc_w_um | 0.3 | um | preamp cross-coupled load W: r = 0.5 of the diode (0.6/0.3 at the minimum W; r = 0.6 latched the preamp in the prototype) |
 | v2_cmp_latch_w_um | 2 | um | latch nmos W |
 | v2_cmp_latch_l_um | 1 | um | latch nmos L |
-| v2_ota_i_A | 1.2e-05 | A | word amplifier tail: max(2 gm/(gm/Id) = 1.197e-05, slew 4 CL FS/t_int = 1.196e-05), gm = 5 CL/(beta 3/4 t_int), beta = 0.1537, CL = 2.117e-13 F |
-| v2_ota_tail_w_um | 7.714 | um | tail W (the main OTA's density) |
+| v2_ota_i_A | 1.4e-05 | A | word amplifier tail: max(2 gm/(gm/Id) = 1.321e-05, slew 4 CL FS/t_int = 1.32e-05), gm = 5 CL/(beta 3/4 t_int), beta = 0.1537, CL = 2.117e-13 F |
+| v2_ota_tail_w_um | 9 | um | tail W (the main OTA's density) |
 | v2_ota_tail_l_um | 2 | um | tail L |
 | v2_ota_in_w_um | 16 | um | input pair W (its offset is stored on the capacitors: no area for matching) |
 | v2_ota_in_l_um | 1 | um | input pair L |
-| v2_ota_ncas_w_um | 2.6 | um | OTA ncas W at the main OTA's density |
+| v2_ota_ncas_w_um | 3 | um | OTA ncas W at the main OTA's density |
 | v2_ota_ncas_l_um | 1 | um | OTA ncas L |
-| v2_ota_pcas_w_um | 7.8 | um | OTA pcas W at the main OTA's density |
+| v2_ota_pcas_w_um | 9 | um | OTA pcas W at the main OTA's density |
 | v2_ota_pcas_l_um | 1 | um | OTA pcas L |
-| v2_ota_pmir_w_um | 13.8 | um | OTA pmir W at the main OTA's density |
+| v2_ota_pmir_w_um | 16 | um | OTA pmir W at the main OTA's density |
 | v2_ota_pmir_l_um | 4 | um | OTA pmir L |
 | v2_wa_i_A | 2e-06 | A | write amplifier tail (writes only) |
 | v2_wa_tail_w_um | 2 | um | write amplifier: tail W (mirror of its diode) |
@@ -151,11 +152,12 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | v2_vpre_V | 2.65 | V | precharge level: the highest follower output (2.439 V, 1.5 V in, ss -40, table model) + 0.2 V |
 | v2_park_V | 0.9 | V | write line between writes |
 | v2_vbw_V | 3.3 | V | write amplifier enable level |
-| v2_t_dec_ns | 20 | ns | precharge (11.5 ns) and follower settling before the decision |
+| v2_t_dec_ns | 28 | ns | precharge (11.5 ns), follower settling and the comparator's preamp (enabled from the search start) before the decision: at 20 ns the preamp had built ~0.5 x its input on the latch and the latch's offset decided ~half the 10 and 20 mV steps of a Monte Carlo |
 | v2_t_bot_ns | 40 | ns | p1: plate on the larger follower, top on vref (at 25 ns the plate's residual from the precharge left a level-dependent reading of 25 mV per element, at 40 ns 7 mV) |
 | v2_t_vg_ns | 10 | ns | p1 with the top on vg (amplifier in reset: its offset stored); the reset's release is the sample, p1 opens 5 ns later |
-| v2_t_int_ns | 85 | ns | p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens |
+| v2_t_int_ns | 77 | ns | p2: plate on the smaller follower (integrate); the output is read at its end, before p2 opens |
 | v2_t_search_ns | 200 | ns | search period of the benches |
+| v2_t_eq_ns | 14 | ns | the comparator's latch released from its equalizer this long before the decision (8 ns: the preamp's difference had not built up) |
 | v2_t_az_ns | 400 | ns | write: auto-zero |
 | v2_t_wr_ns | 600 | ns | write: loop on |
 | v2_t_bst_ns | 0 | ns | a second lift of the follower nodes as p2 closes: with 3 and 6 ns the output drifted more, off |
@@ -182,11 +184,12 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | supply current per word, mid-range operands (uA) | 48.29 | <= 40 | -8.288 | OPEN | OTA + 8 followers + WTA + comparators + precharge |
 | supply current per word, all operands at the range bottom (uA) | 61.37 | <= 40 | -21.37 | OPEN | precharge from F(range_lo) to Vpre |
 | array area estimate (mm2) | 0.07614 | <= 0.065 | -0.01114 | OPEN | every device of cells.tcl: generator outline + 1 um gap; caps over devices; 20 % wiring |
+| v2 comparator pair offset sigma at the followers (mV) | 1.637 | <= 1.672 | 0.03444 | yes | the 10 mV step decided right at 4.0 sigma |
 | v2 search time at ss 85 C: phases 162.5 + extracted WTA 50.0 - 15 overlap (ns) | 197.5 | <= 200 | 2.5 | yes | decision row |
 | v2 devices with a 0..3.3 V gate below the rated L | 0 | <= 0 | 0 | yes |  |
-| v2 element area, calibrated floor plan (um2) | 1596 | <= 1200 | -395.6 | OPEN | 1,200 um2 per element (0.05 mm2 for 8 x 4 with the periphery) |
-| v2 8 x 4 array area, calibrated floor plan (mm2) | 0.07171 | <= 0.05 | -0.02171 | OPEN | the brief's 0.05 mm2 |
-| v2 supply current per word, back-to-back, worst pattern (uA) | 41.37 | <= 20 | -21.37 | OPEN | the brief's 20 uA (the row's limit is 40.0) |
+| v2 element area, calibrated floor plan (um2) | 1645 | <= 1200 | -444.7 | OPEN | 1,200 um2 per element (0.05 mm2 for 8 x 4 with the periphery) |
+| v2 8 x 4 array area, calibrated floor plan (mm2) | 0.07411 | <= 0.05 | -0.02411 | OPEN | the brief's 0.05 mm2 |
+| v2 supply current per word, back-to-back, worst pattern (uA) | 44.62 | <= 20 | -24.62 | OPEN | the brief's 20 uA (the row's limit is 40.0) |
 | v2 word L1 error sigma (mV) | 1.114 | <= 3 | 1.886 | yes | four elements: C gain mismatch at 0.3 V, write residual, pedestal spread |
 
 Notes:
@@ -202,6 +205,6 @@ Notes:
 - wta: tail line vs ~ winner's input + Vsg(MP1): the tail keeps ~0.3 V up to a winner L1 of ~1.2 V at 3.3 V; larger winners run the tail into triode (slower, same ranking)
 - current: per word: OTA 7, followers 10, WTA 2.273, comparators 7.065, precharge 21.95 uA mid-range, 35.03 uA all operands at 0.3 V (C_node 6.604e-13 F, Vpre - F(0.9 V) = 0.7686 V)
 - area: element 2126 um2 (devices 1772, caps 1667), word overhead 1014 um2
-- v2 area: element: device outlines 526.4 um2 / row packing 0.3299 = 1596 um2; MiM 534 um2 / 0.4566 = 1170 um2; the larger: 1596 um2
-- v2 area: array: 32 elements 5.106e+04, 8 words 7746, 4 columns 7440, WTA + decoder + encoder 5462 um2 = 0.07171 mm2 (wta8 as drawn: 1.445e+04 um2)
-- v2 current: per word: followers 8 (+ boost 2.3), amplifier 12, preamps 1, precharge 6.271 (operands at 0.3 V), drivers 7.142 (phase nets 3.329e-13 F), WTA 3.0, bias share 1.656 uA; limit 40.0 uA
+- v2 area: element: device outlines 542.6 um2 / row packing 0.3299 = 1645 um2; MiM 534 um2 / 0.4566 = 1170 um2; the larger: 1645 um2
+- v2 area: array: 32 elements 5.263e+04, 8 words 8582, 4 columns 7440, WTA + decoder + encoder 5462 um2 = 0.07411 mm2 (wta8 as drawn: 1.445e+04 um2)
+- v2 current: per word: followers 8 (+ boost 2.3), amplifier 14, preamps 2, precharge 6.271 (operands at 0.3 V), drivers 7.142 (phase nets 3.329e-13 F), WTA 3.0, bias share 1.906 uA; limit 40.0 uA
