@@ -745,6 +745,13 @@ set vovb [expr {$Flo_ss - [vthbs $tss [expr {$VDD - $Flo_ss}]]}]
 set wb 6.5
 v2 bot_w_um $wb um "bottom switch W: measured on the prototype (p1 residual 30 mV at 3 um, 5 mV at 5 um); square law at ss -40 C: L 3 gm_F/(kp Vov), Vov = [fmt $vovb] V"
 v2 bot_l_um 0.5 um "bottom switch L (rated: gate swings 0..3.3 V)"
+v2 rated_ln_um 0.6 um "nmos L wherever the gate swings 0..3.3 V (process spec 2.4: VGS 3.3 V for L >= 0.6 um)"
+v2 rated_lp_um 0.5 um "pmos L wherever the gate swings 0..3.3 V (process spec 2.5: L >= 0.5 um)"
+v2 sw_w_small_um 1.0 um "small switches W: the comparator's latch switches, tails and equalizer, the write amplifier's input switches, the bias gate"
+v2 sw_w_pull_um 0.6 um "pull-up of the gated bias line and park switch of the write line W"
+v2 cmp_hold_w_um 0.3 um "comparator pmos-tail hold-down W (minimum)"
+v2 cmp_latch_p_w_um 2.0 um "comparator latch pmos W"
+v2 wa_out_w_um 2.0 um "write amplifier output transmission gate W"
 v2 top_w_um 1.5 um "top switches W (vref and vg sides): hold the top while the plate is precharged"
 v2 top_l_um 0.6 um "top switches L (rated)"
 v2 rst_w_um 0.6 um "amplifier reset switch W: small, its charge lands on C3 as a word constant"
@@ -841,6 +848,7 @@ set bad_l {}
 foreach line [split $net2 \n] {
     if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) sg13_hv_(nmos|pmos) w=([0-9.e+-]+)u l=([0-9.e+-]+)u} $line -> nm d g s b ty w l]} continue
     if {$g in $digital && $l < ($ty eq "nmos" ? 0.6 : 0.5) - 1e-9} { lappend bad_l "$nm ($ty, gate $g, L $l)" }
+    # (0.6 / 0.5 here are the process specification's figures, the check's limit; the sizes are rated_ln/lp)
 }
 check "v2 devices with a 0..3.3 V gate below the rated L" [llength $bad_l] <= 0 - "[join $bad_l {, }]"
 # floor plan, packing calibrated on the drawn cells (sizing/packing_data.tcl,

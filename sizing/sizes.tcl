@@ -94,6 +94,13 @@ set size(v2_src_l_um) 4 ;# um, follower current source L: its mismatch is stored
 set size(v2_c3_side_um) 11.25 ;# um, C3 side: C3 = Af C = 1.911e-13 F (gain 1)
 set size(v2_bot_w_um) 6.5 ;# um, bottom switch W: measured on the prototype (p1 residual 30 mV at 3 um, 5 mV at 5 um); square law at ss -40 C: L 3 gm_F/(kp Vov), Vov = 0.1528 V
 set size(v2_bot_l_um) 0.5 ;# um, bottom switch L (rated: gate swings 0..3.3 V)
+set size(v2_rated_ln_um) 0.6 ;# um, nmos L wherever the gate swings 0..3.3 V (process spec 2.4: VGS 3.3 V for L >= 0.6 um)
+set size(v2_rated_lp_um) 0.5 ;# um, pmos L wherever the gate swings 0..3.3 V (process spec 2.5: L >= 0.5 um)
+set size(v2_sw_w_small_um) 1 ;# um, small switches W: the comparator's latch switches, tails and equalizer, the write amplifier's input switches, the bias gate
+set size(v2_sw_w_pull_um) 0.6 ;# um, pull-up of the gated bias line and park switch of the write line W
+set size(v2_cmp_hold_w_um) 0.3 ;# um, comparator pmos-tail hold-down W (minimum)
+set size(v2_cmp_latch_p_w_um) 2 ;# um, comparator latch pmos W
+set size(v2_wa_out_w_um) 2 ;# um, write amplifier output transmission gate W
 set size(v2_top_w_um) 1.5 ;# um, top switches W (vref and vg sides): hold the top while the plate is precharged
 set size(v2_top_l_um) 0.6 ;# um, top switches L (rated)
 set size(v2_rst_w_um) 0.6 ;# um, amplifier reset switch W: small, its charge lands on C3 as a word constant

@@ -46,7 +46,7 @@ proc proto::subckts {P} {
     dict with P {}
     set s ""
     # logic inverter at rated lengths (gate driven 0..3.3 V)
-    append s ".subckt pinv a y vdd vss\n" [proto::m n y a vss vss nmos $logic_n_w_um 0.6] [proto::m p y a vdd vdd pmos $logic_p_w_um 0.5] ".ends\n"
+    append s ".subckt pinv a y vdd vss\n" [proto::m n y a vss vss nmos $logic_n_w_um $rated_ln_um] [proto::m p y a vdd vdd pmos $logic_p_w_um $rated_lp_um] ".ends\n"
     # comparator: static preamp (weak-inversion nmos pair, diode loads with a
     # cross-coupled share) and a clocked latch behind pmos switches (the
     # project's cmp, devices whose gate swings 0..3.3 V at rated L).
@@ -59,20 +59,20 @@ proc proto::subckts {P} {
     append s [proto::m p1 xn inp ps vss nmos $cmp_in_w_um $cmp_in_l_um] [proto::m p2 xp inn ps vss nmos $cmp_in_w_um $cmp_in_l_um]
     append s [proto::m d1 xn xn vdd vdd pmos $cmp_ld_w_um $cmp_ld_l_um] [proto::m d2 xp xp vdd vdd pmos $cmp_ld_w_um $cmp_ld_l_um]
     append s [proto::m c1 xn xp vdd vdd pmos $cmp_lc_w_um $cmp_ld_l_um] [proto::m c2 xp xn vdd vdd pmos $cmp_lc_w_um $cmp_ld_l_um]
-    append s [proto::m s1 ln clk xn vdd pmos 1.0 0.5] [proto::m s2 lp clk xp vdd pmos 1.0 0.5]
+    append s [proto::m s1 ln clk xn vdd pmos $sw_w_small_um $rated_lp_um] [proto::m s2 lp clk xp vdd pmos $sw_w_small_um $rated_lp_um]
     # the latch holds its decision through the search (clk high): in the short
     # reset the weak preamp could not overwrite it, so its nodes are equalized
     # first (eqb low), then released 8 ns before clk rises so the preamp's
     # difference builds on them (equalized up to clk, the preamp's outputs were
     # shorted through s1, eq, s2 and the latch decided on its own mismatch:
     # wrong signs at full scale in half the Monte Carlo samples)
-    append s [proto::m eq ln eqb lp vdd pmos 1.0 0.5]
-    append s [proto::m t1 t1 clk vss vss nmos 1.0 0.6]
+    append s [proto::m eq ln eqb lp vdd pmos $sw_w_small_um $rated_lp_um]
+    append s [proto::m t1 t1 clk vss vss nmos $sw_w_small_um $rated_ln_um]
     append s [proto::m n1 ln lp t1 vss nmos $cmp_latch_w_um $cmp_latch_l_um] [proto::m n2 lp ln t1 vss nmos $cmp_latch_w_um $cmp_latch_l_um]
-    append s [proto::m h t2 clkb vss vss nmos 0.3 0.6] [proto::m t2 t2 clkb vdd vdd pmos 1.0 0.5]
-    append s [proto::m l1 ln lp t2 vdd pmos 2.0 0.5] [proto::m l2 lp ln t2 vdd pmos 2.0 0.5]
-    append s [proto::m o1p outp ln t2 vdd pmos $logic_p_w_um 0.5] [proto::m o1n outp ln vss vss nmos $logic_n_w_um 0.6]
-    append s [proto::m o2p outn lp t2 vdd pmos $logic_p_w_um 0.5] [proto::m o2n outn lp vss vss nmos $logic_n_w_um 0.6]
+    append s [proto::m h t2 clkb vss vss nmos $cmp_hold_w_um $rated_ln_um] [proto::m t2 t2 clkb vdd vdd pmos $sw_w_small_um $rated_lp_um]
+    append s [proto::m l1 ln lp t2 vdd pmos $cmp_latch_p_w_um $rated_lp_um] [proto::m l2 lp ln t2 vdd pmos $cmp_latch_p_w_um $rated_lp_um]
+    append s [proto::m o1p outp ln t2 vdd pmos $logic_p_w_um $rated_lp_um] [proto::m o1n outp ln vss vss nmos $logic_n_w_um $rated_ln_um]
+    append s [proto::m o2p outn lp t2 vdd pmos $logic_p_w_um $rated_lp_um] [proto::m o2n outn lp vss vss nmos $logic_n_w_um $rated_ln_um]
     append s ".ends\n"
     # word amplifier: telescopic OTA (inverting input vg, reference vr)
     append s ".subckt pota vg vr out vbn vcn vcp vdd vss\n"
@@ -102,13 +102,13 @@ proc proto::subckts {P} {
     # the two (one-sided, 2-5 mV were stored with the value, level-dependent)
     append s [proto::c caz m k $wa_caz_um] [proto::c caz2 n2 r $wa_caz_um]
     # inputs: xz in auto-zero, xr / xs while writing (pmos: follower levels)
-    append s [proto::m kz k azb xz vdd pmos 1.0 0.5] [proto::m ks k az xs vdd pmos 1.0 0.5]
-    append s [proto::m rz r azb xz vdd pmos 1.0 0.5] [proto::m rr r az xr vdd pmos 1.0 0.5]
+    append s [proto::m kz k azb xz vdd pmos $sw_w_small_um $rated_lp_um] [proto::m ks k az xs vdd pmos $sw_w_small_um $rated_lp_um]
+    append s [proto::m rz r azb xz vdd pmos $sw_w_small_um $rated_lp_um] [proto::m rr r az xr vdd pmos $sw_w_small_um $rated_lp_um]
     # auto-zero: n2 on xz, the loop closed through a replica storage follower (gate o2) onto m
     append s [proto::m ff vss o2 xf vdd pmos [expr {$fol_w_um*$wa_sense_x}] $fol_l_um] [proto::m if xf vbx vdd vdd pmos [expr {$src_w_um*$wa_sense_x}] $src_l_um]
-    append s [proto::m fm m azb xf vdd pmos $wa_sw_w_um 0.5] [proto::m fn n2 azb xz vdd pmos $wa_sw_w_um 0.5]
+    append s [proto::m fm m azb xf vdd pmos $wa_sw_w_um $rated_lp_um] [proto::m fn n2 azb xz vdd pmos $wa_sw_w_um $rated_lp_um]
     # output onto the write line only while writing (wen), else released
-    append s [proto::m on out wen o2 vss nmos 2.0 0.6] [proto::m op out wenb o2 vdd pmos 2.0 0.5]
+    append s [proto::m on out wen o2 vss nmos $wa_out_w_um $rated_ln_um] [proto::m op out wenb o2 vdd pmos $wa_out_w_um $rated_lp_um]
     append s ".ends\n"
     return $s
 }
@@ -164,7 +164,7 @@ proc proto::element {P} {
 proc proto::word {P} {
     dict with P {}
     set s ".subckt pword sa0 sa1 sa2 sa3 wl0 wl1 wl2 wl3 xa0 xa1 xa2 xa3 xb0 xb1 xb2 xb3 we web seb out vref preb bstb clk clkb eqb p1b p2b tz tzb rst en enb vbp vbn vbc vcn vcp vpre vdd vss\n"
-    append s [proto::m bgp vbpw enb vbp vdd pmos 1.0 0.5] [proto::m bgu vbpw en vdd vdd pmos 0.6 0.5]
+    append s [proto::m bgp vbpw enb vbp vdd pmos $sw_w_small_um $rated_lp_um] [proto::m bgu vbpw en vdd vdd pmos $sw_w_pull_um $rated_lp_um]
     for {set i 0} {$i < 4} {incr i} {
         append s "Xe$i sa$i wl$i xa$i xb$i we web seb vg vref preb bstb clk clkb eqb p1b p2b tz tzb vbpw vbc vpre vdd vss pel\n"
     }
@@ -200,7 +200,7 @@ proc proto::column {P} {
         # the folding sources' bias: vbp while writing, VDD otherwise (gated like vbx)
         append s "Rbxp vbx vbxp 1\n"
         # the write line parked between writes (switch Vgs <= -0.6 V in hold)
-        append s [proto::m pk wl wenb vpark vss nmos 0.6 0.6]
+        append s [proto::m pk wl wenb vpark vss nmos $sw_w_pull_um $rated_ln_um]
     }
     append s ".ends\n"
     return $s
@@ -370,8 +370,8 @@ proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tm
     }
     if {$drivers} {
         append d "vddd vddd 0 $V\n.subckt phdrv in out vdd vss\n"
-        append d [proto::m n1 m in vss vss nmos $logic_n_w_um 0.6] [proto::m p1 m in vdd vdd pmos $logic_p_w_um 0.5]
-        append d [proto::m n2 out m vss vss nmos $logic_n_w_um 0.6] [proto::m p2 out m vdd vdd pmos $logic_p_w_um 0.5] ".ends\n"
+        append d [proto::m n1 m in vss vss nmos $logic_n_w_um $rated_ln_um] [proto::m p1 m in vdd vdd pmos $logic_p_w_um $rated_lp_um]
+        append d [proto::m n2 out m vss vss nmos $logic_n_w_um $rated_ln_um] [proto::m p2 out m vdd vdd pmos $logic_p_w_um $rated_lp_um] ".ends\n"
         foreach n $proto::phases { append d "xdrv_$n ${n}_i $n vddd 0 phdrv\n" }
     }
     for {set i 0} {$i < 4} {incr i} {

@@ -99,6 +99,13 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | v2_c3_side_um | 11.25 | um | C3 side: C3 = Af C = 1.911e-13 F (gain 1) |
 | v2_bot_w_um | 6.5 | um | bottom switch W: measured on the prototype (p1 residual 30 mV at 3 um, 5 mV at 5 um); square law at ss -40 C: L 3 gm_F/(kp Vov), Vov = 0.1528 V |
 | v2_bot_l_um | 0.5 | um | bottom switch L (rated: gate swings 0..3.3 V) |
+| v2_rated_ln_um | 0.6 | um | nmos L wherever the gate swings 0..3.3 V (process spec 2.4: VGS 3.3 V for L >= 0.6 um) |
+| v2_rated_lp_um | 0.5 | um | pmos L wherever the gate swings 0..3.3 V (process spec 2.5: L >= 0.5 um) |
+| v2_sw_w_small_um | 1 | um | small switches W: the comparator's latch switches, tails and equalizer, the write amplifier's input switches, the bias gate |
+| v2_sw_w_pull_um | 0.6 | um | pull-up of the gated bias line and park switch of the write line W |
+| v2_cmp_hold_w_um | 0.3 | um | comparator pmos-tail hold-down W (minimum) |
+| v2_cmp_latch_p_w_um | 2 | um | comparator latch pmos W |
+| v2_wa_out_w_um | 2 | um | write amplifier output transmission gate W |
 | v2_top_w_um | 1.5 | um | top switches W (vref and vg sides): hold the top while the plate is precharged |
 | v2_top_l_um | 0.6 | um | top switches L (rated) |
 | v2_rst_w_um | 0.6 | um | amplifier reset switch W: small, its charge lands on C3 as a word constant |
