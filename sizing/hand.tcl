@@ -897,13 +897,17 @@ set Iboost2 [expr {8*5e-6*11.5/[dict get $V2 t_search_ns]}]
 set Iw2 [expr {8*$If2 + $Iboost2 + $Iota2 + 4*[dict get $V2 cmp_i_A]*[dict get $V2 cmp_on_x] + $Ipre2 + $Idrv2 + 3.0e-6 + ($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8}]
 note "v2 current" "per word: followers [fmt [expr {8*$If2*1e6}]] (+ boost [fmt [expr {$Iboost2*1e6}]]), amplifier [fmt [expr {$Iota2*1e6}]], preamps [fmt [expr {4*[dict get $V2 cmp_i_A]*[dict get $V2 cmp_on_x]*1e6}]], precharge [fmt [expr {$Ipre2*1e6}]] (operands at [fmt $VLO] V), drivers [fmt [expr {$Idrv2*1e6}]] (phase nets [fmt $Cph] F), WTA 3.0, bias share [fmt [expr {($If2 + $Iota2 + [dict get $V2 cmp_i_A])/8*1e6}]] uA; limit $LIM(i_word_uA) uA"
 check "v2 supply current per word, back-to-back, worst pattern (uA)" [expr {$Iw2*1e6}] <= 20.0 uA "the brief's 20 uA (the row's limit is $LIM(i_word_uA))" {current i_word_uA element_v2}
-# word L1 error sigma: per element the capacitors' gain mismatch at |d|
-# (sigma(dC/C) x |d|, |d| = 0.3 V typical of a near tie's elements), the
-# stored-value error the loop leaves (write amplifier after auto-zero, ~0.5 mV),
-# the pedestal spread (10 % of 1 mV); four elements
-set s_el [expr {sqrt(([D acmim]/100.0/sqrt($c2side**2)*300.0)**2 + 0.5**2 + 0.1**2)}]
-set s_w2 [expr {2*$s_el}]
-check "v2 word L1 error sigma (mV)" $s_w2 <= 3.0 mV "four elements: C gain mismatch at 0.3 V, write residual, pedestal spread" {wta_margin wta_yield_pct element_v2}
+# word L1 error sigma (the spread over mismatch, at the Monte Carlo's largest
+# vector: L1 1.2 V, 0.3 V per element): per element the selected capacitor's
+# mismatch against C3 (sigma(dC/C) x |d|) and the stored value's error (the
+# write loop's residual and the pedestal's spread: ~0.6 mV, the prototype's
+# written values), four elements; and C3's own mismatch, a word gain x L1
+set sC [expr {[D acmim]/100.0/$c2side}]
+set sC3 [expr {[D acmim]/100.0/[dict get $V2 c3_side_um]}]
+set s_st 0.6
+set s_el [expr {sqrt(($sC*300.0)**2 + $s_st**2)}]
+set s_w2 [expr {sqrt(4*$s_el**2 + ($sC3*1200.0)**2)}]
+check "v2 word L1 error sigma at L1 1.2 V (mV)" $s_w2 <= 3.0 mV "four elements (C mismatch at 0.3 V, stored value 0.6 mV) and C3's mismatch x L1" {wta_margin wta_yield_pct element_v2}
 # sizes.tcl again, now with the v2_* sizes (section 7 wrote it for cells_db)
 write_sizes $opt(-sizes)
 # the estimates the prototype's measurements are held against (sizing/proto/table.tcl),

@@ -2,7 +2,7 @@
 # Hand estimates of element v2, the independent check of the prototype's figures.
 set est(gain) 0.9971 ;# operand to output: Af C/C3
 set est(i_word_uA) 44.62 ;# back-to-back, operands at range_lo, tt
-set est(l1_sigma_mV) 1.114 ;# word L1 error sigma
+set est(l1_sigma_mV) 1.646 ;# word L1 error sigma
 set est(el_area_um2) 1645 ;# element floor plan
 set est(arr_area_mm2) 0.07411 ;# 8 x 4 floor plan
 set est(t_search_ns) 197.5 ;# search with the extracted WTA

@@ -143,7 +143,9 @@ proc proto::mc_prog {} {
     return $p
 }
 # Monte Carlo figures from the rows of all chunks: asym_mV (worst over the
-# samples), step10_min_mV (against the |d| = 0 reading at the same level), l1_sigma_mV / l1_mean_mV / l1_err_mV (word L1
+# samples), step10_min_mV (against the |d| = 0 reading at the same level), per
+# search vector of the word the spread over the samples and the mean, the
+# worst vector's: l1_sigma_mV (mismatch), l1_mean_mV (systematic), l1_sigma_mV / l1_mean_mV / l1_err_mV (word L1
 # reading minus its exact-match reading minus the expected L1), n samples
 proc proto::mc_calc {rows g} {
     variable mcword; variable mcsearch
@@ -164,16 +166,24 @@ proc proto::mc_calc {rows g} {
         set asym [expr {max($asym, abs($fs1-$fs2), abs($n1-$n2))}]
         set afs [expr {max($afs, abs($fs1-$fs2))}]; set anear [expr {max($anear, abs($n1-$n2))}]
         foreach st [list [expr {$n1-$z3}] [expr {$n2-$z4}]] { set stepmin [expr {$stepmin eq "" ? $st : min($stepmin, $st)}] }
+        set j 0
         foreach w [lrange $ws 1 end] v [lrange $mcsearch 1 end] {
-            lappend errs [expr {$w - [lindex $ws 0] - [l1 $v $mcword]}]
+            dict lappend errs $j [expr {$w - [lindex $ws 0] - [l1 $v $mcword]}]
+            incr j
         }
     }
-    set n [llength $errs]
-    if {$n < 2} { error "mc: $n L1 errors" }
-    set mu [expr {[tcl::mathop::+ {*}$errs]/$n}]
-    set var 0; foreach e $errs { set var [expr {$var + ($e-$mu)**2}] }
-    set worst 0; foreach e $errs { set worst [expr {max($worst, abs($e))}] }
+    # per search vector: the spread over the samples (mismatch) and the mean
+    # (systematic: gain, compression); the figures are the worst vector's
+    set sig 0; set mean 0; set worst 0
+    dict for {j es} $errs {
+        set n [llength $es]
+        if {$n < 2} { error "mc: $n samples of vector $j" }
+        set mu [expr {[tcl::mathop::+ {*}$es]/$n}]
+        set var 0; foreach e $es { set var [expr {$var + ($e-$mu)**2}]; set worst [expr {max($worst, abs($e))}] }
+        set sig [expr {max($sig, sqrt($var/($n-1)))}]
+        if {abs($mu) > abs($mean)} { set mean $mu }
+    }
     dict create asym_mV [expr {$asym*1e3}] asym_fs_mV [expr {$afs*1e3}] asym_10mV_mV [expr {$anear*1e3}] step10_min_mV [expr {$stepmin*1e3}] \
-        l1_sigma_mV [expr {sqrt($var/($n-1))*1e3}] l1_mean_mV [expr {$mu*1e3}] l1_err_mV [expr {$worst*1e3}] \
+        l1_sigma_mV [expr {$sig*1e3}] l1_mean_mV [expr {$mean*1e3}] l1_err_mV [expr {$worst*1e3}] \
         samples [dict size $bys]
 }

@@ -97,9 +97,9 @@ lappend rows [list "10 mV step, mV out (smallest, corners / MC)" ">= 10 resolved
     "[f [worst B step10_mV min]] / [f [fig B $mc step10_min_mV]]" "[f [worst C step10_mV min]] / [f [fig C $mc step10_min_mV]]" "[f [worst C0 step10_mV min]] / [f [fig C0 $mc step10_min_mV]]"]
 lappend rows [list "word reading at L1 = 0, mV (largest, corners)" "-" [f [afig offset_mV max]] [f [worst B offset_mV max]] [f [worst C offset_mV max]] [f [worst C0 offset_mV max]]]
 # A: word_l1 has no Monte Carlo form; its worst error over the CI patterns at the corners instead
-set acell [expr {[amc l1_sigma_mV] ne "" ? "[f [amc l1_sigma_mV]] / [f [amc l1_err_mV]]" : "- / [f [afig l1_err_mV max]] (corners, no mismatch)"}]
-lappend rows [list "word L1 error sigma / worst, mV ($mc)" "sigma <= 3" $acell \
-    "[f [fig B $mc l1_sigma_mV]] / [f [fig B $mc l1_err_mV]]" "[f [fig C $mc l1_sigma_mV]] / [f [fig C $mc l1_err_mV]]" "[f [fig C0 $mc l1_sigma_mV]] / [f [fig C0 $mc l1_err_mV]]"]
+set acell [expr {[amc l1_sigma_mV] ne "" ? "[f [amc l1_sigma_mV]] / - / [f [amc l1_err_mV]]" : "- / - / [f [afig l1_err_mV max]] (corners, no mismatch)"}]
+lappend rows [list "word L1 error, mV ($mc; L1 0.08, 0.4, 1.2 V): sigma over the samples / mean / worst, the worst vector's" "sigma <= 3" $acell \
+    "[f [fig B $mc l1_sigma_mV]] / [f [fig B $mc l1_mean_mV]] / [f [fig B $mc l1_err_mV]]" "[f [fig C $mc l1_sigma_mV]] / [f [fig C $mc l1_mean_mV]] / [f [fig C $mc l1_err_mV]]" "[f [fig C0 $mc l1_sigma_mV]] / [f [fig C0 $mc l1_mean_mV]] / [f [fig C0 $mc l1_err_mV]]"]
 lappend rows [list "current per word, back-to-back, uA (worst corner and pattern; B, C, C0 with main's measured WTA share)" "<= 20 (limit 40)" [f [afig i_word_uA max] %.1f] [f [iword B] %.1f] [f [iword C] %.1f] [f [iword C0] %.1f]]
 lappend rows [list "current per word, idle, uA (worst corner; B, C, C0 without the WTA)" "<= 20" [f [afig i_idle_uA max] %.1f] [f [worst B i_idle_uA max] %.1f] [f [worst C i_idle_uA max] %.1f] [f [worst C0 i_idle_uA max] %.1f]]
 lappend rows [list "output still moving in the last 20 ns, mV (worst)" "-" "-" [f [worst B settle_mV max]] [f [worst C settle_mV max]] [f [worst C0 settle_mV max]]]

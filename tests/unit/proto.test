@@ -102,11 +102,15 @@ proc mcrows {g errs} {
     }
     return $rows
 }
-test mc-l1 {L1 error +1 mV in one sample, -1 mV in the other: mean 0, sigma sqrt(6/5) mV, worst 1 mV} -body {
+test mc-l1 {L1 error +1 mV in one sample, -1 mV in the other on every vector: mean 0, sigma sqrt(2) mV (per vector), worst 1 mV} -body {
     set f [proto::mc_calc [mcrows 0.9 {0.001 -0.001}] 0.9]
     list [format %.3f [expr {abs([dict get $f l1_mean_mV])}]] [format %.4f [dict get $f l1_sigma_mV]] [format %.3f [dict get $f l1_err_mV]] \
         [format %.3f [dict get $f asym_mV]] [format %.3f [dict get $f step10_min_mV]] [dict get $f samples]
-} -result [list 0.000 [format %.4f [expr {sqrt(6.0/5.0)}]] 1.000 0.000 10.000 2]
+} -result [list 0.000 [format %.4f [expr {sqrt(2.0)}]] 1.000 0.000 10.000 2]
+test mc-l1-systematic {an error the same in every sample (+2 mV) is the mean, not the sigma} -body {
+    set f [proto::mc_calc [mcrows 0.9 {0.002 0.002}] 0.9]
+    list [format %.3f [dict get $f l1_mean_mV]] [format %.3f [dict get $f l1_sigma_mV]]
+} -result {2.000 0.000}
 test mc-asym-zero-level {a zero reading that differs with the level is not asymmetry: 3 mV more at |d| = 0 one way, asym 0} -body {
     set rows [mcrows 1.0 {0 0}]
     lset rows 1 6 [expr {[lindex $rows 1 6] + 0.003}]

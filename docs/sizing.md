@@ -197,7 +197,7 @@ Limits: spec/spec.tcl. Architecture and reasoning: sizing/hand.tcl comments and 
 | v2 element area, calibrated floor plan (um2) | 1645 | <= 1200 | -444.7 | OPEN | 1,200 um2 per element (0.05 mm2 for 8 x 4 with the periphery) |
 | v2 8 x 4 array area, calibrated floor plan (mm2) | 0.07411 | <= 0.05 | -0.02411 | OPEN | the brief's 0.05 mm2 |
 | v2 supply current per word, back-to-back, worst pattern (uA) | 44.62 | <= 20 | -24.62 | OPEN | the brief's 20 uA (the row's limit is 40.0) |
-| v2 word L1 error sigma (mV) | 1.114 | <= 3 | 1.886 | yes | four elements: C gain mismatch at 0.3 V, write residual, pedestal spread |
+| v2 word L1 error sigma at L1 1.2 V (mV) | 1.646 | <= 3 | 1.354 | yes | four elements (C mismatch at 0.3 V, stored value 0.6 mV) and C3's mismatch x L1 |
 
 Notes:
 - kT/C: sqrt(kT/C) on C1 = 0.1095 mV at 85 C (100 fF would give 0.2224 mV); 4 events: 0.219 mV rms
