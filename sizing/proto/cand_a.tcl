@@ -26,7 +26,7 @@ foreach {k v} $argv {
     set o($k) $v
 }
 set ::env(PDK) ihp-sg13g2
-set ::env(PDK_ROOT) /opt/pdk
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 cd $root
 source [file join $root scripts results.tcl]
 file mkdir $o(-results) $o(-work)

@@ -23,7 +23,6 @@ source [file join $proto::root scripts results.tcl]
 proc proto::params {cand Sl} {
     array set S $Sl
     set P {}
-    set P {}
     foreach k [array names S v2_*] { dict set P [string range $k 3 end] $S($k) }
     if {![dict size $P]} { error "sizes.tcl has no v2_* sizes (make sizing)" }
     dict set P c1_scale 1.0

@@ -141,37 +141,44 @@ Independent checks of candidate C (measured against the hand analysis, sizing/v2
 between searches) whose offset the closed-loop write stores with the value, a decision before
 sampling with C1 for Va > Vb and C2 for Vb > Va, the amplifier's offset stored on the selected
 capacitor, a column write amplifier with auto-zero shared by the eight words. Its sizes are
-`sizing/hand.tcl` section 8 (`v2_*` in sizing/sizes.tcl); the measured table above is that
-circuit. Why, from the table:
+`sizing/hand.tcl` section 8 (`v2_*` in sizing/sizes.tcl); the table above is that circuit
+(schematic, prototype benches, the corners named). Why, from the table:
 
-- **Against A (main).** At the same floor-plan packing C's element is less than half of A's (A:
-  70 devices and 1,450 um2 of MiM; C: 49 devices, 534 um2 of MiM), and its word current is
-  ~30 % lower (no matched 140/2 followers, no full-swing precharge of two 412 fF plates, no
-  crowbar). The followers' offset leaves through the write instead of through area: C's
-  full-scale asymmetry over a 40-sample Monte Carlo stays at the C1/C2 mismatch.
-- **Against C0 (the same circuit written open loop).** Without the stored offset the small
-  followers' mismatch (4.5 mV um / sqrt(10 um2) each) enters every element: the Monte Carlo
-  asymmetry and word L1 error in the table are what matching by area would have to buy back,
-  i.e. A's 276 um2 followers.
-- **Against B (one follower, the search operand buffered once per column).** B saves one small
-  follower per element (~4 % of the element's outline) and ~4 uA per word, but the column
-  line carries eight words' plates: the column follower has to settle them after every
-  precharge (its 8x bias is shared by the eight words) and any word's plate moves the others'
-  samples. The table's coupling and L1 rows are the measured price; C's search line is a gate
-  line only.
+- **Against A (main).** At the same floor-plan packing C's element is 1,645 um2 against A's
+  3,842 (A: 70 devices and 1,450 um2 of MiM; C: 49 devices, 534 um2), its word current is
+  51.6 uA worst against 78.3 (both with the same WTA share), 17.7 uA idle against 21.7. The
+  followers' offset leaves through the write instead of through area. A's cell rows are better
+  today (NL 0.98 %, asymmetry 0.37 mV at the corners, 2.71 mV in Monte Carlo) because they were
+  tuned over five issues; A cannot meet the area and current rows at all.
+- **Against C0 (the same circuit written open loop).** Storing the offset is what the small
+  followers need: the word L1 error's spread over 40 samples is 2.3 mV with the loop and 8.8 mV
+  without (per vector, the largest of L1 0.08, 0.4, 1.2 V); matching by area would have to buy
+  that back with A's 276 um2 followers.
+- **Against B (one follower per element, the search operand buffered per column).** B saves four
+  devices per element, but its column line carries the eight words' plates: the exact-match word
+  moves by 26-56 mV when the other seven words carry large distances (C: 0.3 mV), its write loop
+  through the column follower missed by 16 mV at typical and 144 mV at ss/85, and its NL at
+  ss/85 is 17 %.
 
-What C does not meet yet, each measured and each carried into the next issues:
-- **Current.** ~48 uA per word back-to-back at typical (limit 40, the brief's 20): the word
-  amplifier (14 uA) has to slew the 255 fF capacitors that the asymmetry row asks for, the
-  phase drivers take ~8 uA (eight 6.5 um bottom switches per element), the followers 8 uA.
-  Idle (biases gated, amplifier on) ~18 uA. Levers: the amplifier biased only in p1/p2, fewer
-  and smaller switched gates, a lower precharge level.
-- **Area.** 1,645 um2 per element and 0.074 mm2 for 8 x 4 at the drawn cells' packing (0.33
-  of the device rows with their rings): the layout of issue 17 has to be denser than anything
-  drawn so far (routing over the devices, MiM over the rows) to reach 1,200 um2 and 0.05 mm2.
-- **Settling.** The word amplifier's output still moves in the integrate phase's last 20 ns
-  at full scale (table): a gain compression at large L1, within the NL row at typical, to be
-  held against the rows at the corners in issue 16.
+What C does not meet yet, each measured; they go to issue 16 (element v2 drawn and
+characterised) in this order:
+1. **The write's range.** In Monte Carlo, writes at 0.3 V sometimes end up to 8.5 mV off (the
+   write amplifier's output cannot go low enough when the follower pair's mismatch asks for a
+   storage level below ~0.25 V): full-scale asymmetry 12 mV in the worst of 40 samples. A lower
+   output floor (or a range offset of the storage node) is needed.
+2. **The comparator.** One 10 mV decision of 80 in Monte Carlo is wrong (-10 mV read for +10);
+   the preamp must build more on the latch before the decision.
+3. **Settling at ss/85 C.** The word amplifier's output still moves 42 mV in the integrate
+   phase's last 20 ns at full scale: NL 1.33 % there (0.72 % typical, 0.56 % ff), and the
+   word's reading at L1 = 0 grows to 45 mV (the plate's p1 residual). More amplifier current
+   costs current; a shorter word (smaller C3 + C load) needs smaller C1/C2, which the
+   asymmetry row forbids.
+4. **Current.** 51.6 uA worst per word (limit 40, the brief's 20): amplifier 14 uA, phase
+   drivers ~8, followers 8, precharge ~6. Levers: the amplifier biased only in p1/p2, fewer and
+   smaller switched gates, a lower precharge level.
+5. **Area.** 1,645 um2 per element and 0.074 mm2 for 8 x 4 at the drawn cells' packing (0.33
+   of the device rows with their rings): the layout of issue 17 has to be denser than anything
+   drawn so far (routing over the devices, MiM over the rows) to reach 1,200 um2 and 0.05 mm2.
 
 ## Budget (sizing/hand.tcl section 8; misses stand on spec/open.tcl, view hand, element_v2)
 
@@ -183,9 +190,9 @@ the table):
 |---|---|---|---|
 | element area, calibrated floor plan | 1,645 um2 | <= 1,200 um2 | OPEN |
 | 8 x 4 array with WTA, word amplifiers, columns, decoder, encoder | 0.0741 mm2 | <= 0.05 mm2 | OPEN |
-| current per word, back-to-back, all operands at 0.3 V (WTA share included) | 44.6 uA | <= 20 uA (limit 40) | OPEN |
+| current per word, back-to-back, all operands at 0.3 V (WTA share included) | 44.6 uA (measured 50.1 at typical, 51.6 worst corner) | <= 20 uA (limit 40) | OPEN |
 | search at ss 85 C with the WTA's extracted 50 ns | 197.5 ns | <= 200 ns | met |
-| word L1 error sigma | 1.1 mV | <= 3 mV | met |
+| word L1 error sigma at L1 1.2 V | 1.6 mV (measured 2.3) | <= 3 mV | met |
 | comparator pair offset at the followers | 1.64 mV | <= 1.67 mV (4 sigma below Af 10 mV) | met |
 | devices with a 0..3.3 V gate below the rated L | 0 | 0 | met |
 
