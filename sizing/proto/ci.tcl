@@ -9,6 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root scripts results.tcl]
 source [file join $root scripts spec_check.tcl]
+source [file join $here figs.tcl]
 array set o {-jobs 2 -work build/proto_ci -results results/proto_ci}
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "proto-ci: unknown option $k"; exit 2 }; set o($k) $v }
 foreach row [spec_check::load_spec [file join $root spec spec.tcl]] {
@@ -34,10 +35,10 @@ foreach fault {"" c1_plus30} {
     if {[catch {results::read $f} figs]} { verdict 0 "$tag: no results ($figs)"; continue }
     if {$fault eq ""} {
         set g [dict get $figs gain]; set r [expr {$g/$::est::est(gain)}]
-        verdict [expr {$r >= 0.9 && $r <= 1.1}] "gain [format %.4f $g] against the hand analysis's [format %.4f $::est::est(gain)] (ratio [format %.3f $r], 0.9..1.1)"
+        verdict [proto::ratio_ok $g $::est::est(gain) 0.9 1.1] "gain [format %.4f $g] against the hand analysis's [format %.4f $::est::est(gain)] (ratio [format %.3f $r], 0.9..1.1)"
     } else {
         set a [dict get $figs asym_mV]
-        verdict [expr {$a > $LIM(asym_mV)}] "planted C1 +30 %: asymmetry [format %.2f $a] mV must exceed the row's $LIM(asym_mV) mV"
+        verdict [proto::caught $a $LIM(asym_mV)] "planted C1 +30 %: asymmetry [format %.2f $a] mV must exceed the row's $LIM(asym_mV) mV"
     }
 }
 puts "proto_ci: $pass passed, $fail failed"

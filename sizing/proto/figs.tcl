@@ -187,3 +187,12 @@ proc proto::mc_calc {rows g} {
         l1_sigma_mV [expr {$sig*1e3}] l1_mean_mV [expr {$mean*1e3}] l1_err_mV [expr {$worst*1e3}] \
         samples [dict size $bys]
 }
+# the independent check's verdict: measured / reference within [lo, hi]
+# (a missing figure fails)
+proc proto::ratio_ok {meas ref lo hi} {
+    if {![string is double -strict $meas] || ![string is double -strict $ref] || $ref == 0} { return 0 }
+    set r [expr {double($meas)/$ref}]
+    expr {$r >= $lo && $r <= $hi}
+}
+# a planted fault is caught when its figure exceeds the row's limit (strictly)
+proc proto::caught {fig limit} { expr {[string is double -strict $fig] && $fig > $limit} }

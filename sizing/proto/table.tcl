@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root scripts results.tcl]
 source [file join $here lib.tcl]
+source [file join $here figs.tcl]
 array set o [list -results results/proto -a results/protoA/cand_A.tcl -mc 40 -out "" -doc "" -chosen C \
     -corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "table: unknown option $k"; exit 2 }; set o($k) $v }
@@ -116,7 +117,7 @@ lappend rows [list "element, floor plan (row packing [format %.2f $rp], MiM [for
 proc indep {what meas ref lo hi} {
     if {$meas eq "" || $ref eq ""} { lappend ::checks "| $what | [f $meas %.4g] | [f $ref %.4g] | $lo..$hi | FAIL (missing) |"; incr ::bad; return }
     set r [expr {$meas/$ref}]
-    set ok [expr {$r >= $lo && $r <= $hi}]
+    set ok [proto::ratio_ok $meas $ref $lo $hi]
     if {!$ok} { incr ::bad }
     lappend ::checks "| $what | [format %.4g $meas] | [format %.4g $ref] | $lo..$hi (ratio [format %.3f $r]) | [expr {$ok ? "PASS" : "FAIL"}] |"
 }

@@ -125,4 +125,13 @@ test mc-short {a sample with a missing search is an error} -body {
     proto::mc_calc [lrange [mcrows 1.0 {0 0}] 0 end-1] 1.0
 } -returnCodes error -match glob -result {*of 12 searches*}
 
+# the gates of proto-ci and the table's independent checks, just inside and just past
+test ratio-bounds {0.9..1.1: 0.9 and 1.1 pass, 0.8999 and 1.1001 fail, a factor 2 fails, missing fails} -body {
+    list [proto::ratio_ok 0.9 1.0 0.9 1.1] [proto::ratio_ok 1.1 1.0 0.9 1.1] [proto::ratio_ok 0.8999 1.0 0.9 1.1] \
+        [proto::ratio_ok 1.1001 1.0 0.9 1.1] [proto::ratio_ok 2.0 1.0 0.9 1.1] [proto::ratio_ok "" 1.0 0.9 1.1] [proto::ratio_ok 1.0 0 0.9 1.1]
+} -result {1 1 0 0 0 0 0}
+test fault-caught {a planted fault is caught only above the limit: 5.01 yes, 5.0 no, missing no} -body {
+    list [proto::caught 5.01 5.0] [proto::caught 5.0 5.0] [proto::caught 4.99 5.0] [proto::caught "" 5.0]
+} -result {1 0 0 0}
+
 cleanupTests
