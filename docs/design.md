@@ -1,5 +1,10 @@
 # Kenmatch architecture (milestone 1)
 
+The element described here (two matched followers, candidate A) is being replaced: element v2
+(decide first, two small followers whose offset the write stores) is chosen in
+docs/architecture.md from candidates measured side by side, and sized in sizing/hand.tcl
+section 8. This note stays the description of the cells on main until v2 passes its benches.
+
 What the hand analysis (sizing/hand.tcl) sizes, and why each choice. Figures are in
 docs/sizing.md, generated from measured device data; none is typed here.
 
