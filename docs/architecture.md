@@ -113,10 +113,10 @@ had left 9-19 mV). Written values agree with the target within 0.4 mV at the fol
 |---|---|---|---|---|---|
 | NL, % FS (worst of 3 corners) | <= 1 | 0.98 | 17.35 | 1.33 | 1.53 |
 | asymmetry, mV (worst of 3 corners): all pairs / on the grid / 10 mV apart | <= 5 | 0.37 | 240.29 / 240.29 / 30.83 | 3.72 / 3.14 / 3.72 | 7.47 / 7.47 / 7.24 |
-| asymmetry, mV (mc40.mos_tt.cap_typ.27, worst sample): both / full scale / 10 mV apart | <= 5 | 2.71 | - / - / - | 19.98 / 12.17 / 19.98 | 19.81 / 17.76 / 19.81 |
-| 10 mV step, mV out (smallest, corners / MC) | >= 10 resolved | 8.32 / 7.39 | -13.77 / - | 5.26 / -10.1 | 1.86 / -10.08 |
+| asymmetry, mV (mc40.mos_tt.cap_typ.27, worst sample): both / full scale / 10 mV apart | <= 5 | 2.71 | 26.11 / 26.11 / 20.36 | 19.98 / 12.17 / 19.98 | 19.81 / 17.76 / 19.81 |
+| 10 mV step, mV out (smallest, corners / MC) | >= 10 resolved | 8.32 / 7.39 | -13.77 / -10.29 | 5.26 / -10.1 | 1.86 / -10.08 |
 | word reading at L1 = 0, mV (largest, corners) | - | - | 223.82 | 45.02 | 50.96 |
-| word L1 error, mV (mc40.mos_tt.cap_typ.27; L1 0.08, 0.4, 1.2 V): sigma over the samples / mean / worst, the worst vector's | sigma <= 3 | - / - / 28.07 (corners, no mismatch) | - / - / - | 2.3 / -16.74 / 20.83 | 8.81 / -22.33 / 45.05 |
+| word L1 error, mV (mc40.mos_tt.cap_typ.27; L1 0.08, 0.4, 1.2 V): sigma over the samples / mean / worst, the worst vector's | sigma <= 3 | - / - / 28.07 (corners, no mismatch) | 11.21 / -34.23 / 80.69 | 2.3 / -16.74 / 20.83 | 8.81 / -22.33 / 45.05 |
 | current per word, back-to-back, uA (worst corner and pattern; B, C, C0 with main's measured WTA share) | <= 20 (limit 40) | 78.3 | 52.4 | 51.6 | 51.6 |
 | current per word, idle, uA (worst corner; B, C, C0 without the WTA) | <= 20 | 21.7 | 21.4 | 17.7 | 17.7 |
 | output still moving in the last 20 ns, mV (worst) | - | - | 43.31 | 42.11 | 42.36 |
@@ -157,8 +157,8 @@ capacitor, a column write amplifier with auto-zero shared by the eight words. It
 - **Against B (one follower per element, the search operand buffered per column).** B saves four
   devices per element, but its column line carries the eight words' plates: the exact-match word
   moves by 26-56 mV when the other seven words carry large distances (C: 0.3 mV), its write loop
-  through the column follower missed by 16 mV at typical and 144 mV at ss/85, and its NL at
-  ss/85 is 17 %.
+  through the column follower missed by 16 mV at typical and 144 mV at ss/85, its NL at ss/85
+  is 17 %, and its word L1 error spreads 11.2 mV over the Monte Carlo (C: 2.3).
 
 What C does not meet yet, each measured; they go to issue 16 (element v2 drawn and
 characterised) in this order:
