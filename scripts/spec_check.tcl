@@ -39,6 +39,8 @@ proc spec_check::load_spec {path} {
     foreach row $text {
         incr i
         if {![string is list $row] || [llength $row] % 2} {Bad $path "row $i is not a dict"}
+        # the conditions entry (spec_check::conditions) is not a row
+        if {[llength $row] == 2 && [lindex $row 0] eq "conditions"} continue
         set rid [expr {[dict exists $row id] ? [dict get $row id] : "?"}]
         set where "row $i ($rid)"
         foreach k $keys {
@@ -73,6 +75,67 @@ proc spec_check::load_spec {path} {
     }
     if {![llength $rows]} {Bad $path "no rows"}
     return $rows
+}
+
+# The conditions entry {conditions {key value ...}} of the spec, validated: every key
+# present, known and well formed. Every bench, CI script, datasheet and check reads these.
+namespace eval spec_check {
+    variable condkeys {kit supply_V mos_corners cap_corners temps_C typical ci_corners cap_pairing
+        mc_samples mc_corner mc_seed mc_fault_samples xview_l1_tol_mV xview_wta_tol_mV xview_winner
+        indep_tol extraction resolution nonnegative}
+}
+proc spec_check::conditions {{path ""}} {
+    variable condkeys
+    if {$path eq ""} { set path [file join [file dirname [file dirname [file normalize [info script]]]] spec spec.tcl] }
+    set f [open $path r]; set text [read $f]; close $f
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {lappend kept $line}
+    }
+    set text [join $kept \n]
+    if {![string is list $text]} {Bad $path "not a valid Tcl list (unbalanced braces or quotes?)"}
+    set found {}
+    foreach e $text {
+        if {[string is list $e] && [llength $e] == 2 && [lindex $e 0] eq "conditions"} { lappend found [lindex $e 1] }
+    }
+    if {[llength $found] != 1} {Bad $path "want one {conditions {...}} entry, found [llength $found]"}
+    set c [lindex $found 0]
+    if {![string is list $c] || [llength $c] % 2} {Bad $path "conditions: not a dict"}
+    foreach k $condkeys { if {![dict exists $c $k]} {Bad $path "conditions: missing key '$k'"} }
+    dict for {k v} $c { if {$k ni $condkeys} {Bad $path "conditions: unknown key '$k'"} }
+    foreach k {supply_V mc_samples mc_seed mc_fault_samples xview_l1_tol_mV xview_wta_tol_mV indep_tol} {
+        if {![results::finite [dict get $c $k]] || [dict get $c $k] <= 0} {Bad $path "conditions: $k '[dict get $c $k]' is not a positive number"}
+    }
+    foreach k {mc_samples mc_seed mc_fault_samples} {
+        if {![string is integer -strict [dict get $c $k]]} {Bad $path "conditions: $k is not an integer"}
+    }
+    foreach t [dict get $c temps_C] { if {![string is integer -strict $t]} {Bad $path "conditions: temperature '$t' is not an integer"} }
+    set pair [dict get $c cap_pairing]
+    if {[llength $pair] % 2} {Bad $path "conditions: cap_pairing is not a dict"}
+    dict for {m k} $pair {
+        if {$m ni [dict get $c mos_corners] || $k ni [dict get $c cap_corners]} {Bad $path "conditions: cap_pairing $m $k is not in the grid"}
+    }
+    foreach l [concat [list [dict get $c typical] [dict get $c mc_corner]] [dict get $c ci_corners]] {
+        set p [split $l .]
+        if {[llength $p] != 3 || [lindex $p 0] ni [dict get $c mos_corners] || [lindex $p 1] ni [dict get $c cap_corners] || [lindex $p 2] ni [dict get $c temps_C]} {
+            Bad $path "conditions: corner '$l' is not in the grid"
+        }
+        # every CI corner pairs its cornerMOShv with the CAP corner cap_pairing names
+        if {![dict exists $pair [lindex $p 0]] || [dict get $pair [lindex $p 0]] ne [lindex $p 1]} {
+            Bad $path "conditions: corner '$l' pairs [lindex $p 0] with [lindex $p 1], cap_pairing says [expr {[dict exists $pair [lindex $p 0]] ? [dict get $pair [lindex $p 0]] : "none"}]"
+        }
+    }
+    if {[lindex [dict get $c ci_corners] 0] ne [dict get $c typical]} {Bad $path "conditions: the first CI corner is not the typical one"}
+    set res [dict get $c resolution]
+    if {[llength $res] % 2} {Bad $path "conditions: resolution is not a dict"}
+    dict for {k v} $res { if {![results::finite $v] || $v <= 0} {Bad $path "conditions: resolution of $k '$v' is not a positive number"} }
+    return $c
+}
+# the corner grid of the conditions: cornerMOShv x cornerCAP x temperature
+proc spec_check::grid {c} {
+    set l {}
+    foreach m [dict get $c mos_corners] { foreach k [dict get $c cap_corners] { foreach t [dict get $c temps_C] { lappend l $m.$k.$t } } }
+    return $l
 }
 
 # Core. opts: -spec -results -netlist -corners ?-mc? ?-rows?

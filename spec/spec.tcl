@@ -11,6 +11,9 @@
 #   revised  "no", or the milestone-1 engineering reason for a revised limit
 #   views    (optional) the views the row is judged in: default schematic extracted
 # Figures not yet met stand on spec/open.tcl (scripts/open_list.tcl), never here.
+# One entry is not a row: {conditions {...}}, the conditions every bench, CI script, CACE
+# datasheet, cross-view check and extraction reads (spec_check::conditions); a unit test
+# (tests/unit/consistency.test, scripts/spec_consistency.tcl) compares every consumer with it.
 # Limits are fixed after milestone 1 (2026-12-16). See docs/sizing.md.
 {
   id range  brief "Input and stored range: 0.3 to 1.5 V"
@@ -75,4 +78,27 @@
   cond "bounding box of the 8 x 4 array layout (GDS); milestone 1 held the hand estimate"
   revised "0.05 -> 0.065 mm2. The kit has no floating gate: each stored value is read through a PMOS follower, and the follower pair's mismatch enters the asymmetry row as 2*dVth/Af. Holding asymmetry <= 5 mV at 3.5 sigma (A_VT,p = 4.47 mV*um, Af = 0.75, both measured) needs ~276 um2 per follower, two per element; milestone 1's estimate with C1/C2 over the devices was 0.056 mm2 and the limit added 15 % layout uncertainty. Since then (2026-12-16): the hand estimate counting every device of the cells with the kit generator's outlines is 0.076 mm2, and the element as laid out (slice 19,731 um2 + store 912 um2 drawn, capacitors beside the devices) would tile to ~0.72 mm2; no array layout exists, so the row is not measured and stands on spec/open.tcl until element v2 is laid out compactly."
   views layout
+}
+{
+  conditions {
+    kit             ihp-sg13g2
+    supply_V        3.3
+    mos_corners     {mos_tt mos_ss mos_ff mos_sf mos_fs}
+    cap_corners     {cap_typ cap_bcs cap_wcs}
+    temps_C         {-40 27 85}
+    typical         mos_tt.cap_typ.27
+    ci_corners      {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
+    cap_pairing     {mos_tt cap_typ mos_ss cap_wcs mos_ff cap_bcs}
+    mc_samples      40
+    mc_corner       mos_tt.cap_typ.27
+    mc_seed         11
+    mc_fault_samples 4
+    xview_l1_tol_mV 5.0
+    xview_wta_tol_mV 0.125
+    xview_winner    {win address valid}
+    indep_tol       0.15
+    extraction      {tool magic mode c cthresh_fF 0 coupling 1}
+    resolution      {range_lo 0.001 range_hi 0.001 nl_pct 0.01 asym_mV 0.01 resolved_mV 0.1 wta_margin_mV 0.1 wta_yield_pct 0.1 t_decision_ns 0.1 droop_mV 0.01 i_word_uA 0.1 area_mm2 0.001}
+    nonnegative     {nl_pct asym_mV resolved_mV wta_margin_mV wta_yield_pct droop_mV area_mm2 i_*_uA ipre_*_uA t_*_ns period_ns}
+  }
 }
