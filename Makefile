@@ -1,8 +1,14 @@
 # Kenmatch: analog CAM (nearest match, WTA) on IHP SG13G2, 3.3 V.
 # One Makefile; targets named after flow steps. `make help` lists them.
-export PDK      := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
 TCLSH  ?= tclsh
+# the kit (spec/spec.tcl conditions): PDK unset takes its name; another PDK, or a PDK_ROOT
+# without the kit, stops every target here with one line (scripts/kit.tcl)
+export PDK_ROOT ?= /opt/pdk
+KIT_CHECK := $(shell $(TCLSH) scripts/kit.tcl 2>&1)
+ifneq ($(word 1,$(KIT_CHECK)),ok)
+$(error $(KIT_CHECK))
+endif
+export PDK := $(word 2,$(KIT_CHECK))
 BUILD  := build
 VENV   := .venv
 

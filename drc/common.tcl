@@ -11,7 +11,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         default { lappend cells [lindex $argv $i] }
     }
 }
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts kit.tcl]
+kit::require [expr {[info exists ::argv0] ? [file tail [file dirname $::argv0]] : "flow"}]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech]
 set rc [file join $kit magic ihp-sg13g2.magicrc]

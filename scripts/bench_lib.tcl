@@ -4,6 +4,9 @@
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root scripts cells_db.tcl]
 source [file join $::root scripts results.tcl]
+if {![namespace exists ::spec_check]} { source [file join $::root scripts spec_check.tcl] }
+source [file join $::root scripts kit.tcl]
+kit::require [expr {[info exists ::argv0] ? [file rootname [file tail $::argv0]] : "bench"}]
 namespace eval bench {
     variable jobs 2
     # planted faults: cell instance parameter scalings; the sources stay untouched
@@ -17,14 +20,20 @@ proc bench::sizes {} {
     namespace eval ::bench::sz [list source [file join $::root sizing sizes.tcl]]
     return [array get ::bench::sz::size]
 }
-# "mos_tt.cap_typ.27" or "mc40.mos_tt.cap_typ.27" -> dict mos cap temp mc
+# "mos_tt.cap_typ.27" or "mc40.mos_tt.cap_typ.27" -> dict mos cap temp mc; the grid is the
+# spec's (spec/spec.tcl conditions); mc0 would run silently as nominal, so N >= 1
 proc bench::corner {label} {
+    set c [spec_check::conditions [file join $::root spec spec.tcl]]
+    set M [dict get $c mos_corners]; set K [dict get $c cap_corners]; set T [dict get $c temps_C]
     set parts [split $label .]
     set mc 0
-    if {[regexp {^mc(\d+)$} [lindex $parts 0] -> mc]} { set parts [lrange $parts 1 end] }
-    if {[llength $parts] != 3 || ![regexp {^mos_(tt|ss|ff|sf|fs)$} [lindex $parts 0]] ||
-        ![regexp {^cap_(typ|bcs|wcs)$} [lindex $parts 1]] || ![string is integer -strict [lindex $parts 2]]} {
-        error "bad corner label '$label' (want mos_XX.cap_YYY.T or mcN.mos_XX.cap_YYY.T)"
+    set ok 1
+    if {[string match mc* [lindex $parts 0]]} {
+        if {![regexp {^mc([1-9]\d*)$} [lindex $parts 0] -> mc]} { set ok 0 }
+        set parts [lrange $parts 1 end]
+    }
+    if {!$ok || [llength $parts] != 3 || [lindex $parts 0] ni $M || [lindex $parts 1] ni $K || [lindex $parts 2] ni $T} {
+        error "bad corner label '$label': want MOS.CAP.T or mcN.MOS.CAP.T with MOS one of [join $M {, }]; CAP one of [join $K {, }]; T one of [join $T {, }]; N >= 1 Monte Carlo samples"
     }
     dict create mos [lindex $parts 0] cap [lindex $parts 1] temp [lindex $parts 2] mc $mc
 }

@@ -24,10 +24,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         default { puts stderr "usage: tclsh scripts/check_cells.tcl ?-dir xschem? ?-sizes sizing/sizes.tcl? ?-out dir? ?-v?"; exit 2 }
     }
 }
-foreach v {PDK PDK_ROOT} {
-    if {![info exists env($v)]} { puts stderr "check_cells: $v not set (export PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk)"; exit 2 }
-}
-if {$env(PDK) ne "ihp-sg13g2"} { puts stderr "check_cells: PDK=$env(PDK), expected ihp-sg13g2"; exit 2 }
+source [file join $root scripts kit.tcl]
+kit::require check_cells
 
 source [file join $root scripts cells_db.tcl]
 cells_db::load $cellsfile $sizes

@@ -45,8 +45,6 @@ source [file join $::root xschem tb wta.tcl]
 array set o [list -points all -corner mos_tt.cap_typ.27 -params "" -jobs 2 -tol_mV 5 \
     -fault {{km_wd_gain 1.1} {km_wta_res 2}} -reuse build/sim -work build/views -report "" -netlist schematic -run 1 -wta_tol_mV 0.125]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "compare_views: unknown option $k"; exit 2 }; set o($k) $v }
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 if {$o(-netlist) ne "schematic"} {
     puts stderr "compare_views: only the schematic transistor view exists (no extracted array8x4 yet)"; exit 2
 }

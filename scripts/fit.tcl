@@ -32,8 +32,6 @@ foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "fit: unknown option $k"; exit 2 }
     set o($k) $v
 }
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set bench::jobs $o(-jobs)
 array set S [bench::sizes]
 foreach row [spec_check::load_spec [file join $::root spec spec.tcl]] {

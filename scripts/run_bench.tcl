@@ -16,8 +16,8 @@ foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "run_bench: unknown option $k"; exit 2 }
     set o($k) $v
 }
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# every corner label checked before anything runs (a bad one lists the valid values)
+foreach c $o(-corners) { if {[catch {bench::corner $c} e]} { puts stderr "run_bench: $e"; exit 2 } }
 if {$o(-jobs) eq ""} { set o(-jobs) [expr {min(8, [exec nproc])}] }
 set bench::jobs $o(-jobs)
 if {[info procs tb::$o(-bench)] eq ""} { puts stderr "run_bench: no bench '$o(-bench)'"; exit 2 }

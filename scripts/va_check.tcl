@@ -25,8 +25,6 @@ source [file join $::root xschem tb store.tcl]
 array set o [list -corner mos_tt.cap_typ.27 -params "" -rows build/simfit -xtor rows -tpoints 4 \
     -tol_mV 5 -store_tol_mV 0.1 -fault {km_ad_gain 1.1} -work build/vacheck -grid 7]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "va_check: unknown option $k"; exit 2 }; set o($k) $v }
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 if {$o(-params) eq ""} {
     set o(-params) [file join $::root va [expr {$o(-corner) eq "mos_tt.cap_typ.27" ? "params.inc" : "params_[va::base $o(-corner)].inc"}]]
 }

@@ -7,8 +7,6 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 source [file join $::root scripts va_lib.tcl]
 array set o [list -params [file join $::root va params.inc] -work [file join $::root build va smoke]]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "va_smoke: unknown option $k"; exit 2 }; set o($k) $v }
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set P [va::params $o(-params)]
 set pass 0; set fail 0
 proc check {name ok msg} {

@@ -5,10 +5,10 @@ package require Tcl 8.6
 package require cmdline
 package require math::statistics
 
-set ::env(PDK) ihp-sg13g2            ;# the shell says sky130A: the .spiceinit and .lib paths need this
-set ::env(PDK_ROOT) /opt/pdk
 set t0 [clock milliseconds]
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts kit.tcl]
+kit::require devchar
 array set opt [cmdline::getoptions argv {
     {out.arg  ""  "output Tcl file (default sizing/devdata.tcl)"}
     {work.arg ""  "work dir for decks and logs (default build/devchar)"}

@@ -602,7 +602,8 @@ proc packing::main {argv} {
         if {![info exists opt($a)]} { error "packing: unknown option $a" }
         set opt($a) [lindex $argv [incr i]]
     }
-    set ::env(PDK) ihp-sg13g2
+    uplevel #0 [list source [file join $root scripts kit.tcl]]
+    kit::require packing
     uplevel #0 [list source [file join $root scripts cells_db.tcl]]
     load_dev $opt(-dev)
     set cells [cells_db::load $opt(-cellsfile) $opt(-sizes)]

@@ -25,10 +25,10 @@ foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "cand_a: unknown option $k"; exit 2 }
     set o($k) $v
 }
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 cd $root
 source [file join $root scripts results.tcl]
+source [file join $root scripts kit.tcl]
+kit::require cand_a
 file mkdir $o(-results) $o(-work)
 set log [file join $o(-work) cand_a.log]
 set mclabel [expr {$o(-mc) > 0 ? "mc$o(-mc).mos_tt.cap_typ.27" : ""}]

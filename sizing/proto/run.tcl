@@ -24,9 +24,6 @@ source [file join $here figs.tcl]
 array set o {-cands "C" -corners "mos_tt.cap_typ.27" -mc 0 -jobs 4 -work build/proto -results results/proto
              -parts "transfer current coupling mc" -seed 21 -sim 1 -plan "" -fault ""}
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "run: unknown option $k"; exit 2 }; set o($k) $v }
-set ::env(PDK) ihp-sg13g2
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-if {![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} { puts stderr "run: no ihp-sg13g2 under PDK_ROOT=$::env(PDK_ROOT)"; exit 2 }
 set bench::jobs $o(-jobs)
 array set S [bench::sizes]
 # current patterns {search stored}, as the word_current bench
