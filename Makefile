@@ -16,7 +16,7 @@ JOBS   ?= $(shell nproc)
 N      ?= 40
 CORNERS_FULL := $(foreach m,tt ss ff sf fs,$(foreach c,typ bcs wcs,$(foreach t,-40 27 85,mos_$(m).cap_$(c).$(t))))
 
-.PHONY: help setup devchar sizing spec test unit coverage open-list release sizing-check schematics cells-check sim sim-test mc datasheet datasheet-doc clean
+.PHONY: help setup devchar sizing spec test unit edges coverage open-list release sizing-check schematics cells-check sim sim-test mc datasheet datasheet-doc clean
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-14s %s\n", $$1, $$2}'
@@ -38,6 +38,9 @@ spec: ## print the specification table
 
 unit: ## tcltest unit tests of the scripts
 	$(TCLSH) tests/unit/all.tcl
+
+edges: ## every figure gate just inside and just past its limit (spec rows by operator and scope, MC yield, malformed figures, open list, cross-view, independent check), each case by name
+	$(TCLSH) scripts/edges.tcl
 
 sizing-check: ## re-measure devices and redo the hand analysis; committed files must agree
 	@mkdir -p $(BUILD)
@@ -91,7 +94,7 @@ mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA 
 
 test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, element v2 prototype (typical, planted C1 fault), layout packing data, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell, WTA, array and current benches + MC, cross-view check, coverage of every spec row; ends with the open list
 	@mkdir -p $(BUILD)
-	@KENMATCH_RUN=test $(TCLSH) scripts/run_steps.tcl unit sizing-check proto-ci cells-check cace-check cace-smoke layout packing-check drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci coverage
+	@KENMATCH_RUN=test $(TCLSH) scripts/run_steps.tcl unit edges sizing-check proto-ci cells-check cace-check cace-smoke layout packing-check drc lvs lef pex-sim layout-faults guardring sim-test array-test views-ci va-check-ci coverage
 
 coverage: ## every spec row and figure judged in this `make test` run (build/ledger.txt) in its views at the CI corners, or on the open list
 	@$(TCLSH) scripts/open_list.tcl coverage -ledger $(BUILD)/ledger.txt -run test

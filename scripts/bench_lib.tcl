@@ -191,6 +191,14 @@ proc bench::clocks {Sl} {
     append s [bench::pulse vp2b p2b $V 0 [dict get $p p2a] [dict get $p p2b]]
     return $s
 }
+# identity of a deck's text; DIR/NAME.done holds it once ngspice has run that deck to its end
+proc bench::deck_id {text} { package require md5; string tolower [md5::md5 -hex $text] }
+proc bench::ran {dir n text} {
+    set f [file join $dir $n.done]
+    if {![file exists $f]} { return 0 }
+    set h [open $f]; set id [string trim [read $h]]; close $h
+    expr {$id eq [bench::deck_id $text]}
+}
 # run decks (dict name -> text) in dir, at most $jobs at a time; returns
 # dict name -> log text. ngspice exits 0 on failure: callers check values.
 proc bench::run {dir decks} {
@@ -203,6 +211,7 @@ proc bench::run {dir decks} {
     while {[llength $queue] || [llength $running]} {
         while {[dict size $running] < $bench::jobs && [llength $queue]} {
             set n [lindex $queue 0]; set queue [lrange $queue 1 end]
+            file delete [file join $dir $n.done]
             set f [open [file join $dir $n.cir] w]; puts $f [dict get $decks $n]; close $f
             set ch [open "|sh -c {cd [list $dir] && exec ngspice -b $n.cir 2>&1}" r]
             fconfigure $ch -blocking 0
@@ -215,6 +224,8 @@ proc bench::run {dir decks} {
             if {$n in $::bench::done} {
                 dict unset running $n; dict set logs $n $::bench::buf($n)
                 set f [open [file join $dir $n.log] w]; puts -nonewline $f $::bench::buf($n); close $f
+                # the run's identity: the deck it ran (reuse by content, never by file age)
+                set f [open [file join $dir $n.done] w]; puts $f [bench::deck_id [dict get $decks $n]]; close $f
             }
         }
     }

@@ -29,7 +29,7 @@
 #   (the array-test step's work dir) are used instead of re-simulating a pattern only when
 #   that directory's DUT netlist equals the schematic netlist written now, its operating-point
 #   deck and the pattern's deck equal the decks this script would write (same text, same
-#   netlist, same nodeset file) and the results are newer than the deck: reuse by content,
+#   netlist, same nodeset file) and its run finished (<deck>.done holds the deck's md5): reuse by content,
 #   never by age (several directories: the first that passes, per pattern). Their wall
 #   times are the same decks' run times in that step (deck written -> log written, see
 #   bench::run). Anything else runs here, under -work (-run 0: an error instead).
@@ -37,6 +37,7 @@
 package require math::statistics
 source [file join [file dirname [info script]] bench_lib.tcl]
 source [file join $::root scripts va_lib.tcl]
+source [file join $::root scripts views_lib.tcl]
 namespace eval tb {}
 source [file join $::root xschem tb array.tcl]
 source [file join $::root xschem tb word.tcl]
@@ -115,7 +116,6 @@ proc parse_row {r} {
 }
 proc bench::rows_or_empty {f} { expr {[file exists $f] ? [bench::rows $f] : {}} }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc mtime {f} { file mtime $f }
 # wall time of a deck run by bench::run: deck written at launch, log written at exit
 proc deck_wall {dir n} {
     set cir [file join $dir $n.cir]; set log [file join $dir $n.log]
@@ -138,7 +138,6 @@ proc reusable {rdir names} {
     if {[slurp [file join $rdir $opn.cir]] ne "[tb::arr_deck $Sl $c [file normalize $dut] {} $opn.ns op]\n"} {
         return [list 0 "operating-point deck in $rdir differs from this script's"]
     }
-    set now [clock seconds]
     foreach n $names {
         set b arr_${clab}_$n
         # the bench's own retries (tb::arr_bench: <deck>_r1, _r2 at tighter options) count
@@ -149,15 +148,15 @@ proc reusable {rdir names} {
             if {![file exists $cir] || ![file exists $res]} { set why "no $bl results in $rdir"; continue }
             set want [tb::arr_deck $Sl $c [file normalize $dut] [dict get $CS $n] $bl.res preset [file normalize $ns] $lvl]
             if {[slurp $cir] ne "$want\n"} { set why "deck $bl.cir in $rdir differs from this script's"; break }
-            if {[mtime $res] < [mtime $cir]} {
-                set why "$bl results in $rdir are older than their deck"; break
+            if {![bench::ran $rdir $bl $want]} {
+                set why "$bl results in $rdir are not from a finished run of this deck"; break
             }
             if {[parse_row [lindex [bench::rows $res] 0]] ne ""} { set ok 1; break }
             set why "$bl in $rdir: no valid row"
         }
         if {!$ok} { return [list 0 $why] }
     }
-    list 1 "same DUT netlist, same decks, results [expr {$now - [mtime $res]}] s old"
+    list 1 "same DUT netlist, same decks, results of their finished runs"
 }
 set names [dict keys $CS]
 # per pattern: the first reuse directory that passes, else simulated here
@@ -256,27 +255,7 @@ lassign [run_beh beh $bdut] BH TB
 # returns {nwinner_mismatch maxdiff_mV at nmissing lines maxdiff_beyond_mV nwords_in}
 proc compare {BH} {
     global names XT CS
-    set nw 0; set mx 0; set at ""; set miss 0; set lines {}; set mxo 0; set nin 0
-    foreach n $names {
-        set x [dict get $XT $n]; set b [dict get $BH $n]
-        if {$x eq "" || $b eq ""} { incr miss; lappend lines [list $n missing]; continue }
-        set same [expr {[dict get $x hi] eq [dict get $b hi] && [dict get $x adr] == [dict get $b adr] && [dict get $x valid] == [dict get $b valid]}]
-        if {!$same} { incr nw }
-        set dl {}; set pm 0
-        foreach lx [dict get $x l1] lb [dict get $b l1] e [dict get [dict get $CS $n] l1_mV] {
-            set d [expr {$lb - $lx}]
-            if {$e <= $tb::word_fit_max*1e3 + 1e-6} {
-                incr nin; lappend dl $d
-                if {abs($d) > $pm} { set pm [expr {abs($d)}] }
-            } else {
-                lappend dl "($d)"
-                set mxo [expr {max($mxo, abs($d))}]
-            }
-        }
-        if {$pm > $mx} { set mx $pm; set at $n }
-        lappend lines [list $n $same $pm $dl]
-    }
-    list $nw $mx $at $miss $lines $mxo $nin
+    views::compare $names $XT $BH $CS [expr {$tb::word_fit_max*1e3}]
 }
 lassign [compare $BH] nw mx at miss lines mxo nin
 rep "compare_views: $o(-corner), [llength $names] patterns, transistor view = schematic netlist (no extracted array yet), params [file tail $o(-params)]"
@@ -297,8 +276,9 @@ foreach n $names {
 }
 check results [expr {$miss == 0}] "both views produced every pattern's row ($miss missing)"
 # the acceptance criteria through the open list (a listed miss is OPEN, see judged)
-judged views_winner mismatches [expr {$miss == 0 && $nw == 0}] $nw "winner (one-hot win, address, valid) differs in $nw of [llength $names] patterns"
-judged views_l1 max_dl1_mV [expr {$miss == 0 && $mx <= $o(-tol_mV)}] [format %.2f $mx] [format "max |L1 beh - L1 xtor| = %.2f mV (pattern %s) over the %d words with expected L1 <= %g V, limit %g mV" $mx $at $nin $tb::word_fit_max $o(-tol_mV)]
+lassign [views::verdict $nw $mx $miss $o(-tol_mV)] win_ok l1_ok
+judged views_winner mismatches $win_ok $nw "winner (one-hot win, address, valid) differs in $nw of [llength $names] patterns"
+judged views_l1 max_dl1_mV $l1_ok [format %.2f $mx] [format "max |L1 beh - L1 xtor| = %.2f mV (pattern %s) over the %d words with expected L1 <= %g V, limit %g mV" $mx $at $nin $tb::word_fit_max $o(-tol_mV)]
 rep [format "words beyond the word's range (expected L1 > %g V, in parentheses above): max |L1 beh - L1 xtor| = %.1f mV (reported, not a criterion)" $tb::word_fit_max $mxo]
 rep [format "summary: %d patterns, winner mismatches %d, max |dL1| in range %.2f mV (limit %g), beyond range %.1f mV" [llength $names] $nw $mx $o(-tol_mV) $mxo]
 # ---- speed ------------------------------------------------------------------------------
@@ -381,7 +361,7 @@ proc wta_views {params fault tag} {
 }
 lassign [wta_views $o(-params) {} clean] wmx wbad wlines wres
 foreach l $wlines { rep "  WTA $l" }
-check wta_resolution [expr {$wbad == 0 && $wmx <= $o(-wta_tol_mV)}] [format "winner's crossing margin, behavioural vs transistor: max difference %.3f mV (%d cases without a crossing), limit %g mV (DC sweep, %.1f s / %.2f s)" \
+check wta_resolution [views::wta_ok $wmx $wbad $o(-wta_tol_mV)] [format "winner's crossing margin, behavioural vs transistor: max difference %.3f mV (%d cases without a crossing), limit %g mV (DC sweep, %.1f s / %.2f s)" \
     $wmx $wbad $o(-wta_tol_mV) [dict get $wres t_xtor] [dict get $wres t_beh]]
 
 # ---- planted model fault -----------------------------------------------------------------
@@ -394,7 +374,7 @@ foreach fault $o(-fault) {
     # more than the limit above the clean model's)
     set caught [expr {$fmiss == $miss && ($fnw > $nw || ($fmx > $o(-tol_mV) && $fmx > $mx + $o(-tol_mV)))}]
     lassign [wta_views $o(-params) $fault fault] fwmx fwbad
-    set wcaught [expr {$fwbad > 0 || $fwmx > $o(-wta_tol_mV)}]
+    set wcaught [expr {![views::wta_ok $fwmx $fwbad $o(-wta_tol_mV)]}]
     check "planted_fault [join $fault { x }]" [expr {$caught || $wcaught}] [format "model with %s: array: %d winner mismatch(es) (clean %d), max in-range |dL1| %.2f mV (clean %.2f) at %s%s; WTA crossing max difference %.3f mV (clean %.3f, limit %g)%s: must fail the check" \
         $fault $fnw $nw $fmx $mx $fat [expr {$caught ? " (caught)" : ""}] $fwmx $wmx $o(-wta_tol_mV) [expr {$wcaught ? " (caught)" : ""}]]
 }

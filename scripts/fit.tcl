@@ -282,11 +282,7 @@ if {$o(-rerun) || ![file exists $wfile]} {
             lassign [lindex $wpts $k] a b
             set d [wdeck $cc $dut $ph $a $b $k $retry]
             # a first-pass deck already run with this exact text keeps its row
-            set cf [file join $wwork w$k.cir]
-            if {$retry == 0 && [file exists $cf] && [wrow $wwork $k] ne "" && [file mtime [file join $wwork w$k.res]] >= [file mtime $cf]} {
-                set fh [open $cf]; set old [read $fh]; close $fh
-                if {$old eq "$d\n"} continue
-            }
+            if {$retry == 0 && [wrow $wwork $k] ne "" && [bench::ran $wwork w$k $d]} continue
             file delete [file join $wwork w$k.res]
             dict set decks w$k $d
         }

@@ -3,11 +3,23 @@
 # Errors carry -errorcode {RESULTS MALFORMED} so callers can tell a bad file
 # from a missing one (a missing file is a plain open error, code POSIX ...).
 
-namespace eval results {}
+namespace eval results { variable dir [file dirname [file normalize [info script]]] }
 
 # Finite number check: string is double accepts Inf/NaN, which no figure may be.
 proc results::finite {v} {
     expr {[string is double -strict $v] && ![catch {expr {abs($v) < Inf}} ok] && $ok}
+}
+
+# Figures that cannot be negative (droop, NL, current, time...): spec/spec.tcl conditions'
+# nonnegative globs; a negative one is malformed, not a pass
+proc results::nonneg {name} {
+    variable nonneg_pats
+    if {![info exists nonneg_pats]} {
+        if {![namespace exists ::spec_check]} { source [file join $::results::dir spec_check.tcl] }
+        set nonneg_pats [dict get [spec_check::conditions [file join [file dirname $::results::dir] spec spec.tcl]] nonnegative]
+    }
+    foreach p $nonneg_pats { if {[string match $p $name]} { return 1 } }
+    return 0
 }
 
 proc results::path {dir bench netlist corner} {
@@ -45,6 +57,7 @@ proc results::read {path} {
                 Bad $path $n "figure name '$name' is not an identifier"
             }
             if {![finite $value]} {Bad $path $n "figure value '$value' is not a number"}
+            if {$value < 0 && [nonneg $name]} {Bad $path $n "figure $name = $value is negative: physically impossible"}
             if {[dict exists $figs $name]} {Bad $path $n "duplicate figure '$name'"}
             dict set figs $name $value
         } elseif {[regexp {^(bench|netlist|corner)\s+(\S+)$} $line -> key value]} {
@@ -72,7 +85,7 @@ proc results::write {path bench netlist corner figdict} {
     set out "# written by results::write [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S]\n"
     append out "bench $bench\nnetlist $netlist\ncorner $corner\n"
     dict for {name value} $figdict {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name] || ![finite $value]} {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name] || ![finite $value] || ($value < 0 && [nonneg $name])} {
             return -code error "$path: bad figure '$name' = '$value'"
         }
         append out "figure $name $value\n"
