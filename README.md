@@ -87,8 +87,11 @@ LEF check never read the list.
     make setup test           # the tests (what CI runs through .ci/run)
 
 `make setup` checks the tools and creates a CACE venv in `.venv` (PyPI `cace`). tcllib is
-needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
-`PDK=ihp-sg13g2` itself (the machines' environment says sky130A).
+needed (`apt-get install tcllib`; `.ci/run` installs it). Export `PDK=ihp-sg13g2` (or leave
+PDK unset) and `PDK_ROOT`: the machines' environment says sky130A, and a PDK naming another
+kit, or a PDK_ROOT without `ihp-sg13g2`, stops every target and script at once with one line
+naming the kit and the path (`scripts/kit.tcl`; the kit's name is in spec/spec.tcl). `.ci/run`
+unsets PDK unless `KENMATCH_PDK` is given, and takes PDK_ROOT from `KENMATCH_PDK_ROOT`.
 
 ## Flow (`make help`)
 | target | what it does |
@@ -99,7 +102,8 @@ needed (`apt-get install tcllib`; `.ci/run` installs it). Every script exports
 | `proto` | element v2 candidates prototyped at transistor level (`sizing/proto`, ideal clocks and bias sources only): A (main's benches), B, C, C0 at 3 corners + MC `N`, -> the table of `docs/architecture.md` (hours) |
 | `proto-ci` | CI: element v2 (candidate C) at typical on a transfer subset, its gain against the hand analysis; the brief's planted C1 +30 % must break the asymmetry row |
 | `spec` | prints `spec/spec.tcl`, the specification table (single source of every limit) |
-| `unit` | tcltest unit tests (spec checker, results parser, sizing faults) |
+| `unit` | tcltest unit tests (spec checker, results parser, sizing faults, kit guard, corner labels, edge cases' planted faults) |
+| `edges` | every figure gate just inside and just past its limit, each case by name: each check of spec/spec.tcl by operator and scope (limit +- one unit of the figure's resolution, spec conditions), MC yield 94.9 %, negative figures rejected as malformed, the open list, the cross-view criteria, the independent check |
 | `sizing-check` | re-measures the devices and redoes the sizing; committed data must agree within 2 % |
 | `schematics` | xschem schematics and symbols generated from `xschem/cells.tcl` + `sizes.tcl` |
 | `cells-check` | committed `.sch`/`.sym` are current; xschem netlists equal the cell descriptions |
