@@ -13,8 +13,15 @@ BUILD  := build
 VENV   := .venv
 
 JOBS   ?= $(shell nproc)
-N      ?= 40
-CORNERS_FULL := $(foreach m,tt ss ff sf fs,$(foreach c,typ bcs wcs,$(foreach t,-40 27 85,mos_$(m).cap_$(c).$(t))))
+# the corner grid, the CI corners and the Monte Carlo count/corner: spec/spec.tcl's conditions
+CORNERS_FULL := $(shell $(TCLSH) scripts/spec_cond.tcl grid)
+CORNERS_CI   := $(shell $(TCLSH) scripts/spec_cond.tcl ci_corners)
+MC_CORNER    := $(shell $(TCLSH) scripts/spec_cond.tcl mc_corner)
+MC_SAMPLES   := $(shell $(TCLSH) scripts/spec_cond.tcl mc_samples)
+ifeq ($(CORNERS_FULL),)
+$(error no corner grid from spec/spec.tcl's conditions (tclsh scripts/spec_cond.tcl grid))
+endif
+N      ?= $(MC_SAMPLES)
 
 .PHONY: help setup devchar sizing spec test unit edges coverage open-list release sizing-check schematics cells-check sim sim-test mc datasheet datasheet-doc clean
 
@@ -79,18 +86,18 @@ array-test: ## CI: WTA resolution inside its budget (3 corners) + MC40, the 8x4 
 
 array: ## every pattern of tests/cases through the 8x4 array at the three CI corners, the write-and-read test, the word current, WTA over the full grid -> results/sim; spec check and the array's criteria
 	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners "$(CORNERS_FULL)" -results results/sim -jobs $(JOBS)
-	$(TCLSH) scripts/run_bench.tcl -bench search_timing -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -points all -results results/sim -jobs $(JOBS)
-	$(TCLSH) scripts/run_bench.tcl -bench array_write -corners mos_tt.cap_typ.27 -points "$(ARRAY_WRITE_CASES)" -results results/sim -jobs $(JOBS)
-	$(TCLSH) scripts/run_bench.tcl -bench word_current -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -results results/sim -jobs $(JOBS)
-	@err=0; $(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -run array -corners "mos_tt.cap_typ.27 $(CORNERS_FULL)" -figures wta_margin_mV || err=1; \
-	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -run array -corners "mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40" -rows "decision current" || err=1; \
+	$(TCLSH) scripts/run_bench.tcl -bench search_timing -corners "$(CORNERS_CI)" -points all -results results/sim -jobs $(JOBS)
+	$(TCLSH) scripts/run_bench.tcl -bench array_write -corners $(firstword $(CORNERS_CI)) -points "$(ARRAY_WRITE_CASES)" -results results/sim -jobs $(JOBS)
+	$(TCLSH) scripts/run_bench.tcl -bench word_current -corners "$(CORNERS_CI)" -results results/sim -jobs $(JOBS)
+	@err=0; $(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -run array -corners "$(firstword $(CORNERS_CI)) $(CORNERS_FULL)" -figures wta_margin_mV || err=1; \
+	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/sim -netlist schematic -run array -corners "$(CORNERS_CI)" -rows "decision current" || err=1; \
 	KENMATCH_RUN=array $(TCLSH) scripts/array_check.tcl -results results/sim || err=1; exit $$err
 
 mc: ## Monte Carlo (N samples, fixed seed) of the differencing cell and the WTA at tt
-	$(TCLSH) scripts/run_bench.tcl -bench absdiff_transfer -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
-	$(TCLSH) scripts/run_bench.tcl -bench absdiff_resolution -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
-	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners mc$(N).mos_tt.cap_typ.27 -results results/mc -jobs $(JOBS)
-	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/mc -netlist schematic -run mc -corners mc$(N).mos_tt.cap_typ.27 -mc mc$(N).mos_tt.cap_typ.27 -figures "asym_mV resolved_mV wta_yield_pct"
+	$(TCLSH) scripts/run_bench.tcl -bench absdiff_transfer -corners mc$(N).$(MC_CORNER) -results results/mc -jobs $(JOBS)
+	$(TCLSH) scripts/run_bench.tcl -bench absdiff_resolution -corners mc$(N).$(MC_CORNER) -results results/mc -jobs $(JOBS)
+	$(TCLSH) scripts/run_bench.tcl -bench wta_resolution -corners mc$(N).$(MC_CORNER) -results results/mc -jobs $(JOBS)
+	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/mc -netlist schematic -run mc -corners mc$(N).$(MC_CORNER) -mc mc$(N).$(MC_CORNER) -figures "asym_mV resolved_mV wta_yield_pct"
 
 test: ## CI: unit tests, device re-measurement, sizing/schematic/datasheet drift, element v2 prototype (typical, planted C1 fault), layout packing data, CACE smoke, layout DRC/LVS, LEF check, extracted re-simulation, layout faults, cell, WTA, array and current benches + MC, cross-view check, coverage of every spec row; ends with the open list
 	@mkdir -p $(BUILD)
@@ -122,12 +129,15 @@ clean: ## remove generated products
 # CACE_CORNERS=full runs the datasheets over their 45-corner grid; CACE_CORNERS=short (typical
 # and the two extremes) or a list of corner labels runs one generated datasheet per corner
 # (build/cace/q/<corner>). Results -> results/cace, then the spec check.
+# One folder per worker: a quick run's corner has all of its own under build/cace/q/<corner>
+# (datasheets, netlists, CACE runs, xschem libraries lib_<cell>, spiceinit: CACE_RUN's 5th
+# argument); CACE runs each of its parallel simulations (-j) in its own run_<n> folder.
 CACE_CORNERS ?= full
-CACE_SHORT   := mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40
+CACE_SHORT   := $(CORNERS_CI)
 CACE_LIST    := $(if $(filter full,$(CACE_CORNERS)),,$(if $(filter short,$(CACE_CORNERS)),$(CACE_SHORT),$(CACE_CORNERS)))
 CACE_CELLS   ?= store absdiff
 CACE_ROWS    ?= nonlinearity asymmetry droop
-CACE_RUN      = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(BUILD)/cace/lib_$(1) $(VENV)/bin/cace $(2) -s schematic --no-progress-bar -j $(JOBS) > $(3) 2>&1; \
+CACE_RUN      = XSCHEM_USER_LIBRARY_PATH=$(5)/lib_$(1) $(VENV)/bin/cace $(2) -s schematic --no-progress-bar -j $(JOBS) > $(3) 2>&1; \
 	r=$$?; echo "cace: $(1) $(4): exit $$r ($$(($$(date +%s)-t0)) s, log $(3))"; [ $$r -le 2 ] || err=1
 
 .PHONY: cace cace-check cace-smoke patterns
@@ -137,7 +147,7 @@ cace: ## CACE datasheets of store and absdiff (CACE_CORNERS=full|short|labels) -
 	@rm -rf results/cace; mkdir -p results/cace
 ifeq ($(CACE_LIST),)
 	@err=0; for c in $(CACE_CELLS); do t0=$$(date +%s); \
-	  $(call CACE_RUN,$$c,cace/$$c.yaml,$(BUILD)/cace/$$c.log,full grid); done; \
+	  $(call CACE_RUN,$$c,cace/$$c.yaml,$(BUILD)/cace/$$c.log,full grid,$(CURDIR)/$(BUILD)/cace); done; \
 	$(TCLSH) scripts/cace_results.tcl -runs "$(foreach c,$(CACE_CELLS),$(BUILD)/cace/runs/$(c))" -results results/cace || err=1; \
 	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/cace -netlist schematic -run $${KENMATCH_RUN:-cace} \
 	  -corners "mos_tt.cap_typ.27 $(CORNERS_FULL)" -rows "$(CACE_ROWS)"; exit $$err
@@ -145,7 +155,7 @@ else
 	@err=0; for k in $(CACE_LIST); do q=$(BUILD)/cace/q/$$k; rm -rf $$q; \
 	  $(TCLSH) scripts/gen_cace.tcl -corner $$k -out $$q > /dev/null || exit 1; \
 	  for c in $(CACE_CELLS); do t0=$$(date +%s); \
-	    $(call CACE_RUN,$$c,$$q/$$c.yaml,$$q/$$c.log,$$k); done; done; \
+	    $(call CACE_RUN,$$c,$$q/$$c.yaml,$$q/$$c.log,$$k,$(CURDIR)/$$q); done; done; \
 	$(TCLSH) scripts/cace_results.tcl -results results/cace \
 	  -runs "$(foreach k,$(CACE_LIST),$(foreach c,$(CACE_CELLS),$(BUILD)/cace/q/$(k)/runs/$(c)))" || err=1; \
 	$(TCLSH) scripts/spec_check.tcl -spec spec/spec.tcl -results results/cace -netlist schematic -run $${KENMATCH_RUN:-cace} \
@@ -189,16 +199,22 @@ drc: ## Magic drc(full) and the kit's KLayout deck on every cell: zero violation
 lvs: ## netgen LVS of every cell (Magic extraction) against its xschem netlist
 	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) $(LVS_CELLS)
 
-layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shorted nets (LVS), WTA common node vc opened (LVS), OTA guard ring deleted or cut
+layout-faults: ## planted layout faults must fail: MiM spacing (DRC MIM.b), shorted nets (LVS), WTA common node vc opened (LVS), OTA guard ring deleted or cut; edge twins one 5 nm step past (must fail) and at the limit (must pass): MiM 0.59/0.60 um, switch W +5 nm (LVS property), ring gap 5 nm
 	@mkdir -p $(LAYOUT_DIR)
 	@$(call MAGIC_GEN,store,-fault mim_space,_f_mim_space); $(call MAGIC_GEN,store,-fault short,_f_short); \
 	 $(call MAGIC_GEN,ota,-fault short,_f_short); $(call MAGIC_GEN,ota,-fault noring,_f_noring); \
 	 $(call MAGIC_GEN,ota,-fault ringgap,_f_ringgap)
+	@# edge twins: one 5 nm grid step past a limit must fail, the twin at the limit must pass
+	@$(call MAGIC_GEN,store,-fault mim_059,_f_mim_059); $(call MAGIC_GEN,store,-fault mim_060,_f_mim_060); \
+	 $(call MAGIC_GEN,store,-fault sw_w,_f_sw_w); $(call MAGIC_GEN,store,,); $(call MAGIC_GEN,ota,-fault ringgap1,_f_ringgap1)
 	@for c in wta wta_tail wta8; do $(call MAGIC_GEN,$$c,,); done; $(call MAGIC_GEN,wta8,-fault vc_open,_f_vc_open)
 	@$(TCLSH) drc/run.tcl -dir $(LAYOUT_DIR) -expect fail:MIM.b store_f_mim_space
-	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) wta8
+	@$(TCLSH) drc/run.tcl -dir $(LAYOUT_DIR) -expect only:MIM.b store_f_mim_059
+	@$(TCLSH) drc/run.tcl -dir $(LAYOUT_DIR) store_f_mim_060
+	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) wta8 store
 	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) -expect fail store_f_short=store ota_f_short=ota wta8_f_vc_open=wta8
-	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) -expect fail ota_f_noring ota_f_ringgap
+	@$(TCLSH) lvs/run.tcl -dir $(LAYOUT_DIR) -expect prop store_f_sw_w=store
+	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) -expect fail ota_f_noring ota_f_ringgap ota_f_ringgap1
 
 guardring: ## Magic flood-fill check: the OTA's p+ guard ring is present and closed
 	@$(TCLSH) drc/guardring.tcl -dir $(LAYOUT_DIR) ota

@@ -1,8 +1,10 @@
 # drc/run.tcl - sign-off DRC of layout cells (issue 5): Magic drc(full) and the kit's full
 # KLayout deck (run_drc.py, maximal deck included; --no_density: density only on the finished
 # array tile). A cell passes with zero violations in both.
-#   tclsh drc/run.tcl ?-dir build/layout? ?-expect clean|fail:RULE? CELL ...
+#   tclsh drc/run.tcl ?-dir build/layout? ?-expect clean|fail:RULE|only:RULE? CELL ...
 # -expect fail:RULE  planted-fault mode: the check passes when KLayout reports RULE (e.g. MIM.b).
+# -expect only:RULE  edge-case mode: RULE is KLayout's only rule and Magic's only one, if any
+#                    (a twin just past a limit must fail on that limit, not on a side effect).
 # A crash or a hang (killed after 600 s) of the KLayout runner (no *_full.lyrdb, or a "Signal number" line) is a tool failure:
 # rerun (up to 3 tries), never a pass. Prints one line per cell and "drc: N passed, M failed".
 source [file join [file dirname [file normalize [info script]]] .. drc common.tcl]
@@ -70,9 +72,22 @@ foreach c $cells {
     if {$expect eq "clean"} {
         if {$ok} { incr pass; puts "ok   $c: Magic 0, KLayout 0 ($s s)" } else { incr fail; puts "FAIL $c: [join $msgs {; }] ($s s)" }
     } else {
-        set rule [lindex [split $expect :] 1]
-        if {$kran && [dict exists $kcounts $rule]} {
-            incr pass; puts "ok   $c: planted fault caught, KLayout $rule=[dict get $kcounts $rule] (Magic $mcount) ($s s)"
+        lassign [split $expect :] mode rule
+        # only: every other KLayout rule, and every Magic rule not named (RULE), is a failure
+        set other {}
+        if {$mode eq "only" && $kran} {
+            set other [lsearch -all -inline -not -exact [dict keys $kcounts] $rule]
+            if {$mcount ne "?"} {
+                foreach {- why} [regexp -all -inline -line {^\d+ (.*)$} $mtext] {
+                    if {[string first "($rule)" $why] < 0} { lappend other "Magic: $why" }
+                }
+            }
+        }
+        if {$kran && [dict exists $kcounts $rule] && ![llength $other]} {
+            set only [expr {$mode eq "only" ? ", the only rule in both decks" : ""}]
+            incr pass; puts "ok   $c: planted fault caught, KLayout $rule=[dict get $kcounts $rule] (Magic $mcount)$only ($s s)"
+        } elseif {$kran && [dict exists $kcounts $rule]} {
+            incr fail; puts "FAIL $c: $rule found, but other rules too: [join $other {, }] ($s s)"
         } else {
             incr fail; puts "FAIL $c: planted fault NOT caught by $rule: [join $msgs {; }] ($s s)"
         }

@@ -9,7 +9,8 @@
 # The input pair: 2 x ng single-finger devices of W/ng each (sum = W; netgen merges parallel
 # devices), interleaved A B B A A B B A ... (common centroid along the row).
 # A closed p+ substrate guard ring (vss) surrounds the whole amplifier.
-# Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota.tcl [-out build/layout] [-fault short|noring|ringgap]
+# Run: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota.tcl [-out build/layout] [-fault short|noring|ringgap|ringgap1]
+#   ringgap1: the edge twin of ringgap, a gap of one 5 nm grid step (Magic's internal unit here)
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cell [lay::init ota]
 
@@ -161,18 +162,21 @@ lay::pin vdd metal1 [expr {$nw_x0-0.08}] [expr {$ymn-0.5}] [expr {$nw_x0+0.08}] 
 
 switch -- $lay::fault {
     "" - noring {}
-    ringgap {
-        # a 1.5 um section of the ring's bottom side removed (taps and metal1): open ring
+    ringgap - ringgap1 {
+        # a 1.5 um (ringgap1: 0.005 um) section of the ring's bottom side removed (taps and
+        # metal1): open ring
         set xg [expr {($gr_x0+$gr_x1)/2.0}]
+        set ga [expr {$xg-0.75}]; set gb [expr {$xg+0.75}]
+        if {$lay::fault eq "ringgap1"} { set ga [lay::g $xg]; set gb [expr {$ga+0.005}] }
         foreach lt {hvpsd hvpsc metal1} {
-            lay::erase_rect $lt [expr {$xg-0.75}] [expr {$gr_y0-0.6}] [expr {$xg+0.75}] [expr {$gr_y0+0.6}]
+            lay::erase_rect $lt $ga [expr {$gr_y0-0.6}] $gb [expr {$gr_y0+0.6}]
         }
     }
     short {
         # out shorted to x1 (adjacent channel buses) on metal3
         lay::vwire metal3 [expr {$xv - 1.0}] $ybus(x1) $ybus(out) 0.4
     }
-    default { error "ota.tcl: unknown fault $lay::fault (short noring ringgap)" }
+    default { error "ota.tcl: unknown fault $lay::fault (short noring ringgap ringgap1)" }
 }
 lay::finish
 quit -noprompt

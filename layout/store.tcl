@@ -9,9 +9,12 @@
 # TopMetal2 over the cap top), vss (metal1 tap ring). A p+ substrate tap ring around the cell
 # (latch-up rules).
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#        layout/store.tcl [-out build/layout] [-fault mim_space|short]
+#        layout/store.tcl [-out build/layout] [-fault mim_space|mim_059|mim_060|short|sw_w]
 #   -fault mim_space: a second cap_cmim 0.5 um (< MIM.b 0.6 um) from Cs  -> DRC must fail
+#   -fault mim_059  : edge twin: that cap 0.59 um from Cs (5 nm past MIM.b) -> MIM.b its only error
+#   -fault mim_060  : edge twin: 0.60 um (at MIM.b)                          -> DRC clean
 #   -fault short    : wl shorted to vs on metal2                        -> LVS must fail
+#   -fault sw_w     : switch W one 5 nm step wider    -> LVS property error (W), not topology
 # The faulty cells are named store_f_<fault> (own GDS), never the clean one.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set cell [lay::init store]
@@ -92,11 +95,38 @@ switch -- $lay::fault {
         # a second MiM cap whose MiM edge is 0.5 um from Cs's (MIM.b is 0.6 um)
         lay::dev xbad cap_cmim [expr {$mx1 + 0.5 + $side/2.0}] $cy [list w $side l $side]
     }
+    mim_059 - mim_060 {
+        # edge twins of mim_space: MiM edges 0.59 / 0.60 um apart. Its Vmim/TopMetal1 (0.2 um
+        # inside the MiM) pulled back 1 um from the facing edge, so TopMetal1 keeps TM1.b
+        # (1.64 um) to Cs's and MIM.b is the one rule in play
+        set gap [expr {$lay::fault eq "mim_059" ? 0.59 : 0.60}]
+        set bx [expr {$mx1 + $gap + $side/2.0}]
+        set b [lay::dev xbad cap_cmim $bx $cy [list w $side l $side]]
+        lay::flatten_inst xbad
+        lassign [dict get $b top] tx0 ty0 tx1 ty1
+        lay::erase_rect mimcapcontact $tx0 $ty0 [expr {$tx0 + 1.0}] $ty1
+        lay::rect mimcap $tx0 $ty0 [expr {$tx0 + 1.0}] $ty1
+        puts [format "store: fault %s: MiM edges %.3f um apart" $lay::fault [expr {[lindex [dict get $b mim] 0] - $mx1}]]
+    }
+    sw_w {
+        # the generator centres W, so W + 5 nm comes out as + 10 nm: paint the step instead,
+        # a 5 nm strip of gate and S/D diffusion along the gate's bottom edge (and of the poly
+        # end cap below it, so W is the only change)
+        lassign [lay::parse_mag [file join $lay::scratch [dict get $sw cell].mag]] r
+        lassign [lindex [dict get $r hvnmos] 0] gx0 gy0 gx1
+        lassign [lay::cellbbox [dict create d [dict get $r hvndiff]]] dx0 - dx1
+        lassign [lay::cellbbox [dict create d [dict get $r poly]]] - py0
+        lay::flatten_inst xsw
+        lay::rect poly $gx0 [expr {$py0-0.005}] $gx1 $py0
+        lay::rect hvnmos $gx0 [expr {$gy0-0.005}] $gx1 $gy0
+        lay::rect hvndiff $dx0 [expr {$gy0-0.005}] $gx0 $gy0
+        lay::rect hvndiff $gx1 [expr {$gy0-0.005}] $dx1 $gy0
+    }
     short {
         # wl shorted to vs on metal2 below the switch
         lay::hwire metal2 [expr {$yst+0.3}] $xd $xs 0.2
     }
-    default { error "store.tcl: unknown fault $lay::fault (mim_space short)" }
+    default { error "store.tcl: unknown fault $lay::fault (mim_space mim_059 mim_060 short sw_w)" }
 }
 lay::flatten_inst xcs
 if {$lay::fault eq "mim_space"} { lay::flatten_inst xbad }

@@ -7,6 +7,7 @@
 #   - the pin's layers in the LEF are exactly the layers of its labels in the GDS top cell
 #     (text on datatype 25, named with the kit's klayout/tech/sg13g2.map), and each label lies in
 #     a LEF rectangle of the pin on its layer and in a GDS pin shape (datatype 2) of that layer;
+#     each LEF rectangle of the pin is such a labelled GDS pin shape (edges within 0.0025 um);
 #   - SIZE equals the GDS bounding box (0.005 um) and -ORIGIN its lower-left corner.
 #   tclsh lef/check.tcl ?-dir build/layout? ?-lefdir build/lef? ?-expect clean|fail? CELL[=LEFFILE] ...
 # CELL=LEFFILE checks a LEF copy (a planted fault) against CELL's layout; -expect fail counts a
@@ -126,6 +127,19 @@ foreach s $specs {
                     if {[dict exists $lname $ln/$dt] && [dict get $lname $ln/$dt] eq $ly && [inside $x $y $x0 $y0 $x1 $y1]} { set hit 1 }
                 }
                 if {!$hit} { lappend err "pin $p: label at $x $y on $ly has no GDS pin shape under it" }
+            }
+            # each LEF rectangle is a GDS pin shape of the pin (edges within half a grid step): a
+            # rectangle moved by one step still holds the label, so the label test alone misses it
+            foreach r $rects {
+                lassign $r ly rx0 ry0 rx1 ry1
+                set hit 0
+                foreach ps $pshapes {
+                    lassign $ps ln dt x0 y0 x1 y1
+                    if {![dict exists $lname $ln/$dt] || [dict get $lname $ln/$dt] ne $ly} continue
+                    if {abs($rx0-$x0) > 0.0025 || abs($ry0-$y0) > 0.0025 || abs($rx1-$x1) > 0.0025 || abs($ry1-$y1) > 0.0025} continue
+                    foreach l [dict get $lab $p] { if {[lindex $l 0] eq $ly && [inside [lindex $l 1] [lindex $l 2] $x0 $y0 $x1 $y1]} { set hit 1 } }
+                }
+                if {!$hit} { lappend err "pin $p: LEF RECT $rx0 $ry0 $rx1 $ry1 on $ly is no GDS pin shape of $p" }
             }
         }
         foreach p [dict keys $lpins] { if {![dict exists $pins $p]} { lappend err "LEF pin $p is not a pin of $c in cells.tcl" } }

@@ -3,6 +3,8 @@
 #   store_f_nopin.lef  pin we deleted
 #   ota_f_layer.lef    pin out moved from Metal3 to Metal4 (same rectangle)
 #   wta_f_dir.lef      pin win (out in cells.tcl) declared INPUT
+#   store_f_move.lef   pin vs moved right by one 5 nm grid step (edge twin: the unmoved LEF passes;
+#                      the label stays inside the moved rectangle, only the shape check sees it)
 #   wta8_f_size.lef    SIZE 0.54 um narrower (what Magic writes without the GDS bbox: it leaves
 #                      out the ThickGateOx/NWell its GDS output grows past the drawn shapes)
 # Prints the CELL=FILE arguments for lef/check.tcl.
@@ -34,6 +36,12 @@ edit wta dir {
     lassign [pinblock $t win] a b
     set blk [string range $t $a $b]
     string replace $t $a $b [string map {"DIRECTION OUTPUT ;" "DIRECTION INPUT ;"} $blk]
+}
+edit store move {
+    lassign [pinblock $t vs] a b
+    set blk [string range $t $a $b]
+    regexp {RECT (\S+) (\S+) (\S+) (\S+) ;} $blk r x0 y0 x1 y1
+    string replace $t $a $b [string map [list $r [format "RECT %.3f %s %.3f %s ;" [expr {$x0+0.005}] $y0 [expr {$x1+0.005}] $y1]] $blk]
 }
 edit wta8 size {
     regexp {SIZE (\S+) BY} $t - w

@@ -1,15 +1,17 @@
 # lvs/run.tcl - LVS of layout cells (issue 5): Magic extraction (ext2spice lvs) against the
 # xschem netlist of the cell (xschem/<cell>.sch, netlisted as scripts/check_cells.tcl does, the
-# top "**.subckt" made a real subckt), compared by netgen with the kit's setup file.
+# top "**.subckt" made a real subckt), compared by netgen with lvs/setup.tcl (the kit's setup
+# file, MOS W/L tolerance 0.1 % instead of 1 %).
 # netgen exits 0 in all cases: a cell passes only when the report says "Circuits match uniquely."
 # and has no "Property errors were found".
-#   tclsh lvs/run.tcl ?-dir build/layout? ?-expect clean|fail? CELL[=SCHEMATIC] ...
+#   tclsh lvs/run.tcl ?-dir build/layout? ?-expect clean|fail|prop? CELL[=SCHEMATIC] ...
 # CELL=SCHEMATIC compares a planted-fault layout cell (store_f_short=store) with the clean
 # schematic; CELL=FILE.spice compares with a reference netlist in DIR (subckt CELL);
-# -expect fail counts a check as passed when LVS fails.
+# -expect fail counts a check as passed when LVS fails; -expect prop only when the circuits
+# match and a property differs (a planted size error must not pass as a topology error).
 # Prints one line per cell and "lvs: N passed, M failed".
 source [file join [file dirname [file normalize [info script]]] .. drc common.tcl]
-set setup [file join $kit netgen ihp-sg13g2_setup.tcl]
+set setup [file join $root lvs setup.tcl]
 
 set pass 0; set fail 0
 foreach spec $cells {
@@ -55,6 +57,9 @@ foreach spec $cells {
             set prop [regexp {Property errors were found} $r]
             if {$match && !$prop} { set result match } else {
                 set result [expr {$match ? "property errors" : "mismatch"}]
+                # the differing properties, e.g. "w 1.155e-06 vs 1.15e-06 (delta=0.434%, cutoff=0.1%)"
+                set pl [regexp -all -inline -line {^ (\S+) circuit1: (\S+) +circuit2: (\S+) +(\(.*\))$} $r]
+                if {[llength $pl]} { append result ": [join [lmap {- k a b d} $pl {format "%s %s vs %s %s" $k $a $b $d}] {; }]" }
                 lappend err "netgen: $result (report $report)"
             }
         }
@@ -64,7 +69,8 @@ foreach spec $cells {
         if {![llength $err]} { incr pass; puts "ok   $c: circuits match uniquely, no property errors ($s s)" } \
         else { incr fail; puts "FAIL $c: [join $err {; }] ($s s)" }
     } else {
-        if {$result in {mismatch "property errors"}} { incr pass; puts "ok   $c: planted fault caught ($result vs $sch) ($s s)" } \
+        set caught [expr {[string match "property errors*" $result] || ($expect ne "prop" && $result eq "mismatch")}]
+        if {$caught} { incr pass; puts "ok   $c: planted fault caught ($result vs $sch) ($s s)" } \
         else { incr fail; puts "FAIL $c: planted fault NOT caught ($result; [join $err {; }]) ($s s)" }
     }
 }

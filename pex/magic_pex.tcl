@@ -1,10 +1,11 @@
 # pex/magic_pex.tcl - Magic parasitic extraction of one cell for simulation:
-#   magic ... pex/magic_pex.tcl DIR CELL OUT MODE     (MODE c | rc)
+#   magic ... pex/magic_pex.tcl DIR CELL OUT MODE CTHRESH     (MODE c | rc; CTHRESH fF, pex/run.tcl
+#   passes the spec's extraction cthresh_fF)
 # reads DIR/CELL.mag (the layout generator's output), flattens it into a scratch cell, extracts
-# devices with parasitic C to substrate and between nets (cthresh 0) and, with MODE rc, the
+# devices with parasitic C to substrate and between nets (cthresh CTHRESH) and, with MODE rc, the
 # wires' resistance (extresist); writes OUT/CELL.pex.raw.spice (ngspice format, one flat
 # subckt named CELL). pex/run.tcl then puts its ports into the schematic's pin order.
-lassign [lrange $argv end-3 end] dir c out mode
+lassign [lrange $argv end-4 end] dir c out mode cthresh
 cd $dir
 addpath $dir
 load $c
@@ -29,7 +30,7 @@ if {$mode eq "rc"} {
     extresist all
 }
 ext2spice format ngspice
-ext2spice cthresh 0
+ext2spice cthresh $cthresh
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice scale off

@@ -8,9 +8,10 @@
 # wire R, but its node capacitance does not reconcile with mode c (Magic 8.3.629: the OTA's
 # total parasitic C 288 fF against 144 fF, its tail-source net 24 fF against 5 fF: the .res.ext
 # node caps come on top of the node's own), so R is not used until that is understood.
+# Mode default and the coupling-C threshold: the spec's conditions, `extraction` (spec/spec.tcl).
 #   tclsh pex/run.tcl ?-dir build/layout? ?-out build/pex? ?-mode c|rc? CELL ...
 # -> OUT/CELL.pex.spice (never committed). Prints one line per cell and "pex: N passed, M failed".
-set pargs {}; set out ""; set mode c
+set pargs {}; set out ""; set mode ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         -out  { set out [file normalize [lindex $argv [incr i]]] }
@@ -20,6 +21,10 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 set argv $pargs
 source [file join [file dirname [file normalize [info script]]] .. drc common.tcl]
+source [file join $root scripts spec_check.tcl]
+set EXT [dict get [spec_check::conditions [file join $root spec spec.tcl]] extraction]
+if {$mode eq ""} { set mode [dict get $EXT mode] }
+set cthresh [dict get $EXT cthresh_fF]
 if {$out eq ""} { set out [file join $root build pex] }
 if {$mode ni {rc c}} { puts "pex: -mode must be rc or c"; exit 2 }
 set pexcells $cells
@@ -66,7 +71,7 @@ foreach c $pexcells {
         lappend err "no cell $c in xschem/cells.tcl"
     } else {
         set log [file join $out $c.magic.log]
-        catch {exec magic -dnull -noconsole -rcfile $rc [file join $root pex magic_pex.tcl] $dir $c $out $mode </dev/null >$log 2>@1}
+        catch {exec magic -dnull -noconsole -rcfile $rc [file join $root pex magic_pex.tcl] $dir $c $out $mode $cthresh </dev/null >$log 2>@1}
         if {![file exists $raw]} { lappend err "Magic wrote no netlist (log $log)" }
     }
     if {![llength $err]} {

@@ -213,7 +213,12 @@ proc bench::run {dir decks} {
             set n [lindex $queue 0]; set queue [lrange $queue 1 end]
             file delete [file join $dir $n.done]
             set f [open [file join $dir $n.cir] w]; puts $f [dict get $decks $n]; close $f
-            set ch [open "|sh -c {cd [list $dir] && exec ngspice -b $n.cir 2>&1}" r]
+            # one folder per worker: this ngspice's cwd is dir/.run/<name>, its own (.spiceinit
+            # included); no two decks running side by side share one (see below)
+            set w [file join $dir .run $n]
+            file delete -force $w; file mkdir $w
+            set f [open [file join $w .spiceinit] w]; puts $f $t; puts $f "set num_threads=1"; close $f
+            set ch [open "|sh -c {cd [list $w] && exec ngspice -b [list [file normalize [file join $dir $n.cir]]] 2>&1}" r]
             fconfigure $ch -blocking 0
             fileevent $ch readable [list bench::_read $ch $n]
             dict set running $n $ch
@@ -223,12 +228,17 @@ proc bench::run {dir decks} {
         foreach n [dict keys $running] {
             if {$n in $::bench::done} {
                 dict unset running $n; dict set logs $n $::bench::buf($n)
+                # what the deck wrote (named after it: <name>.res ...) moves up into dir
+                set w [file join $dir .run $n]
+                foreach g [glob -nocomplain -types f -directory $w *] { file rename -force $g $dir }
+                file delete -force $w
                 set f [open [file join $dir $n.log] w]; puts -nonewline $f $::bench::buf($n); close $f
                 # the run's identity: the deck it ran (reuse by content, never by file age)
                 set f [open [file join $dir $n.done] w]; puts $f [bench::deck_id [dict get $decks $n]]; close $f
             }
         }
     }
+    catch {file delete [file join $dir .run]}
     return $logs
 }
 proc bench::_read {ch n} {

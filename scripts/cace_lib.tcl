@@ -4,6 +4,7 @@
 # CACE results are in base units (V, fraction) and the results files in the
 # spec's units: value_in_spec_unit = cace_value * scale.
 set ::root [file normalize [file join [file dirname [info script]] ..]]
+if {![namespace exists ::spec_check]} { source [file join $::root scripts spec_check.tcl] }
 namespace eval cace {
     # datasheet (= DUT cell) -> parameter -> {bench template results}
     #   results: list of {cace_result spec_figure scale cace_unit}
@@ -17,17 +18,17 @@ namespace eval cace {
                       results {{nl nl_pct 100.0 %} {asym asym_mV 1e3 mV} {gain gain 1.0 {}} {offset offset_mV 1e3 mV}}}
         }
     }
-    variable mos  {mos_tt mos_ss mos_ff mos_sf mos_fs}
-    variable caps {cap_typ cap_bcs cap_wcs}
-    variable temps {-40 27 85}
-    # short set: typical and the two extremes CI uses
-    variable short {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
+    # the grid, the supply, the typical corner and the short set (typical and the two
+    # extremes CI uses): the spec's conditions (spec/spec.tcl)
+    variable cond [spec_check::conditions [file join $::root spec spec.tcl]]
+    variable mos   [dict get $cond mos_corners]
+    variable caps  [dict get $cond cap_corners]
+    variable temps [dict get $cond temps_C]
+    variable vdd   [dict get $cond supply_V]
+    variable typical [dict get $cond typical]
+    variable short [dict get $cond ci_corners]
 }
-proc cace::full_corners {} {
-    set l {}
-    foreach m $cace::mos { foreach c $cace::caps { foreach t $cace::temps { lappend l $m.$c.$t } } }
-    return $l
-}
+proc cace::full_corners {} { spec_check::grid $cace::cond }
 # spec figure of a CACE result name: {bench figure scale} or ""
 proc cace::figure_of {cell param result} {
     set p [dict get $cace::sheets $cell $param]

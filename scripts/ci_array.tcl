@@ -1,7 +1,7 @@
 # CI short form of the WTA, array and word-current benches, each row measured as its
 # condition says, at typical and the two CI extremes:
 #  - WTA (wta_resolution, CI margin set): the margin resolved inside the WTA's decision
-#    budget, swept down, at the three corners; MC40 yield at 20 mV;
+#    budget, swept down, at the three corners; Monte Carlo yield at 20 mV (mc_samples of spec/spec.tcl's conditions);
 #  - the 8x4 array (search_timing, stored values preset): the CI patterns, at least two at
 #    typical and one at each extreme (-cases_tt, -cases_x); every winner, address and valid
 #    right (acceptance criterion array_winner) and the decision row, worst pattern;
@@ -15,13 +15,16 @@
 #   tclsh scripts/ci_array.tcl ?-results results/ci_array? ?-jobs N? ?-cases_tt "a b"? ?-cases_x "c"?
 # Ends with "array: N passed, M failed, K open".
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set o [list -results results/ci_array -jobs "" -cases_tt {near20all_03 exact_01} -cases_x {near20all_03} -i_tol 0.15]
+# corners, Monte Carlo count, the independent checks' tolerance: the spec's conditions (spec/spec.tcl)
+source [file join $root scripts spec_check.tcl]
+set COND [spec_check::conditions [file join $root spec spec.tcl]]
+array set o [list -results results/ci_array -jobs "" -cases_tt {near20all_03 exact_01} -cases_x {near20all_03} -i_tol [dict get $COND indep_tol]]
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "ci_array: unknown option $k"; exit 2 }
     set o($k) $v
 }
 if {[llength $o(-cases_tt)] < 2 || [llength $o(-cases_x)] < 1} { puts stderr "ci_array: two typical patterns and one per extreme at least"; exit 2 }
-set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
+set corners [dict get $COND ci_corners]
 set tt [lindex $corners 0]
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
 set pass 0; set fail 0; set nopen 0
@@ -49,7 +52,7 @@ proc check {what args} {
     return $out
 }
 file delete -force $o(-results)
-set mc mc40.$tt
+set mc mc[dict get $COND mc_samples].[dict get $COND mc_corner]
 foreach args [list [list -corners $corners -points ci] [list -corners $mc -points ci]] {
     lassign [bench wta_resolution {*}$args] rc
     if {$rc} { incr fail } else { incr pass }
@@ -61,7 +64,8 @@ lassign [bench search_timing -corners $tt -points $o(-cases_tt)] rc1
 set half [expr {$o(-jobs) eq "" ? "" : [list -jobs [expr {max(1, $o(-jobs)/2)}]]}]
 set sx {}
 foreach c [lrange $corners 1 end] {
-    # its own work dir (the DUT netlist is written per process), seeded with typical's point
+    # its own work dir (the DUT netlist is written per process), seeded with typical's point:
+    # one folder per worker, the two extremes run side by side (steps) and share none
     set w [file join $root build sim_[string map {. _ - m} $c]]
     set wd [file join $w search_timing schematic]
     file delete -force $w; file mkdir $wd

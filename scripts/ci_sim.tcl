@@ -7,10 +7,16 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set o [list -results results/ci -jobs "" -grid 5]
 foreach {k v} $argv { set o($k) $v }
-set corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
+# corners, Monte Carlo counts: the spec's conditions (spec/spec.tcl)
+source [file join $root scripts spec_check.tcl]
+set COND [spec_check::conditions [file join $root spec spec.tcl]]
+set corners [dict get $COND ci_corners]
+set tt [lindex $corners 0]
 set jobs [expr {$o(-jobs) eq "" ? "" : "-jobs $o(-jobs)"}]
 set pass 0; set fail 0; set nopen 0
 source [file join $root scripts ci_lib.tcl]
+# one run_bench at a time (step waits for it): its work dir build/sim/<bench>/<tag> has no
+# other user; inside it bench::run gives each parallel ngspice its own folder
 proc bench {name args} {
     global root o jobs corners
     step "$name" [list tclsh $root/scripts/run_bench.tcl -bench $name -results $o(-results) {*}$jobs {*}$args]
@@ -26,14 +32,16 @@ lassign [step "spec check, schematic" [list tclsh $root/scripts/spec_check.tcl -
     -results $o(-results) -netlist schematic -corners $corners -rows {range nonlinearity asymmetry resolution droop}]] rc out
 if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n > 0} { incr pass } else { incr fail }
 if {[regexp {, ([1-9]\d*) open} $out -> k]} { incr nopen }
-# Monte Carlo, 40 samples, fixed seed: asymmetry and resolution (CI point sets)
-set mc mc40.mos_tt.cap_typ.27
+# Monte Carlo, mc_samples of the spec at its mc_corner, fixed seed: asymmetry and resolution (CI point sets)
+set mc mc[dict get $COND mc_samples].[dict get $COND mc_corner]
+# the planted fault's Monte Carlo: mc_fault_samples samples
+set mcf mc[dict get $COND mc_fault_samples].[dict get $COND mc_corner]
 set nfail0 $fail
 lassign [bench absdiff_transfer -corners $mc -points transfer_mc_ci] rc; if {$rc} { incr fail }
 lassign [bench absdiff_resolution -corners $mc -points resolution_ci] rc; if {$rc} { incr fail }
 if {$fail == $nfail0} {
     lassign [step "spec check, Monte Carlo $mc" [list tclsh $root/scripts/spec_check.tcl -spec $root/spec/spec.tcl \
-        -results $o(-results) -netlist schematic -corners mos_tt.cap_typ.27 -mc $mc -rows {asymmetry resolution}]] rc out
+        -results $o(-results) -netlist schematic -corners $tt -mc $mc -rows {asymmetry resolution}]] rc out
     if {$rc == 0 && [regexp {spec_check: (\d+) passed, 0 failed} $out -> n] && $n >= 4} { incr pass } else { incr fail }
     if {[regexp {, ([1-9]\d*) open} $out -> k]} { incr nopen }
 }
@@ -42,12 +50,12 @@ foreach {fault b pts row fig} {
     c1_plus30 absdiff_transfer transfer_mc asymmetry    asym_mV
     c3_half   absdiff_transfer diagonal    nonlinearity nl_pct
     sw_x4     store_droop      transfer    droop        droop_mV
-    c1_plus30 absdiff_transfer mc4         asymmetry    asym_mV
+    c1_plus30 absdiff_transfer mc          asymmetry    asym_mV
 } {
-    # mc4: the Monte Carlo check itself must catch the fault (4 samples)
-    set cn [expr {$pts eq "mc4" ? "mc4.mos_tt.cap_typ.27" : "mos_tt.cap_typ.27"}]
-    set mcopt [expr {$pts eq "mc4" ? [list -mc $cn] : {}}]
-    if {$pts eq "mc4"} { set pts transfer_mc_ci }
+    # mc: the Monte Carlo check itself must catch the fault ($mcf: mc_fault_samples samples)
+    set cn [expr {$pts eq "mc" ? $mcf : $tt}]
+    set mcopt [expr {$pts eq "mc" ? [list -mc $cn] : {}}]
+    if {$pts eq "mc"} { set pts transfer_mc_ci }
     lassign [bench $b -corners $cn -fault $fault -points $pts] rc
     lassign [step "spec check, fault $fault at $cn (must fail $row)" [list tclsh $root/scripts/spec_check.tcl \
         -spec $root/spec/spec.tcl -results $o(-results) -netlist schematic_$fault \

@@ -43,8 +43,8 @@ source [file join $::root xschem tb array.tcl]
 source [file join $::root xschem tb word.tcl]
 source [file join $::root xschem tb wta.tcl]
 
-array set o [list -points all -corner mos_tt.cap_typ.27 -params "" -jobs 2 -tol_mV 5 \
-    -fault {{km_wd_gain 1.1} {km_wta_res 2}} -reuse build/sim -work build/views -report "" -netlist schematic -run 1 -wta_tol_mV 0.125]
+array set o [list -points all -corner [dict get [spec_check::conditions $::root/spec/spec.tcl] typical] -params "" -jobs 2 -tol_mV [dict get [spec_check::conditions $::root/spec/spec.tcl] xview_l1_tol_mV] \
+    -fault {{km_wd_gain 1.1} {km_wta_res 2}} -reuse build/sim -work build/views -report "" -netlist schematic -run 1 -wta_tol_mV [dict get [spec_check::conditions $::root/spec/spec.tcl] xview_wta_tol_mV]]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "compare_views: unknown option $k"; exit 2 }; set o($k) $v }
 if {$o(-netlist) ne "schematic"} {
     puts stderr "compare_views: only the schematic transistor view exists (no extracted array8x4 yet)"; exit 2

@@ -3,7 +3,7 @@
 #   tclsh scripts/datasheet.tcl ?-results {results results/cace ...}? ?-out docs/datasheet.md?
 # Every results file under the given folders (not their subfolders) counts;
 # files of planted faults (netlist schematic_<fault>) do not. Per spec row
-# and figure: min / typical (mos_tt.cap_typ.27) / max over the corners of
+# and figure: min / typical (the spec's typical corner) / max over the corners of
 # the schematic and of the extracted netlist, and the Monte Carlo runs
 # (worst sample figure as the bench wrote it), each against the limit.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,6 +13,12 @@ source [file join $root scripts cells_db.tcl]
 source [file join $root scripts open_list.tcl]
 
 namespace eval datasheet {}
+# the typical corner and the temperatures: the spec's conditions (spec/spec.tcl)
+proc datasheet::cond {} {
+    variable cond
+    if {![info exists cond]} { set cond [spec_check::conditions [file join $::root spec spec.tcl]] }
+    return $cond
+}
 # results dirs -> dict {bench netlist} -> list {corner figs}
 proc datasheet::collect {dirs} {
     set db {}
@@ -51,7 +57,8 @@ proc datasheet::cell {vals op lim} {
     if {![dict size $vals]} { return "not measured" }
     set vs [dict values $vals]
     set mn [tcl::mathfunc::min {*}$vs]; set mx [tcl::mathfunc::max {*}$vs]
-    set typ [expr {[dict exists $vals mos_tt.cap_typ.27] ? [dict get $vals mos_tt.cap_typ.27] : ""}]
+    set tc [dict get [datasheet::cond] typical]
+    set typ [expr {[dict exists $vals $tc] ? [dict get $vals $tc] : ""}]
     set worst [expr {$op eq "<=" ? $mx : $mn}]
     set ok [expr {$op eq "<=" ? $worst <= $lim : $worst >= $lim}]
     return "[fmt $mn] / [fmt $typ] / [fmt $mx] ([dict size $vals], [expr {$ok ? "PASS" : "FAIL"}])"
@@ -86,7 +93,7 @@ proc datasheet::write {dirs out} {
         if {[info exists S($k)]} { append t "| $txt | $S($k) $u |\n" }
     }
     append t "| operand range | per the range row below |\n"
-    append t "| temperature | -40 / 27 / 85 C; corners cornerMOShv x cornerCAP |\n"
+    append t "| temperature | [join [dict get [datasheet::cond] temps_C] { / }] C; corners cornerMOShv x cornerCAP |\n"
     append t "\n## Specification\n\n"
     append t "Each cell: min / typical / max over the corners run (number of corners, PASS or FAIL against the limit);\n"
     append t "Monte Carlo: the bench's figure over all samples (worst sample, or the yield), per run.\n\n"

@@ -144,7 +144,7 @@ if {$o(-rerun) || ![file exists $cfile]} {
         append d "xsl$i va vs$i vref vref p1 p1b p2 p2b preb clk stb vbp vbn vpre vdd 0 slice\n"
         incr i
     }
-    append d ".control\nset noaskquit\ntran 0.1n 900n 0 1n uic\n"
+    append d ".control\nset num_threads=1\nset noaskquit\ntran 0.1n 900n 0 1n uic\n"
     set i 0
     foreach v $levels {
         append d "meas tran v0$i find v(vs$i) at=299n\nmeas tran v1$i find v(vs$i) at=899n\n"
@@ -260,7 +260,7 @@ if {$o(-rerun) || ![file exists $wfile]} {
             append d "vs$i s$i 0 [lindex $a $i]\nvwl$i wl$i 0 $S(park_V)\nxst$i wl$i we web m$i 0 store\n.ic v(m$i)=[lindex $b $i]\n"
         }
         append d "xd s0 s1 s2 s3 m0 m1 m2 m3 out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd 0 word_l1\n"
-        append d ".control\nset noaskquit\ntran 0.1n [format %.2f [dict get $ph end]]n\n"
+        append d ".control\nset num_threads=1\nset noaskquit\ntran 0.1n [format %.2f [dict get $ph end]]n\n"
         append d "meas tran o0 find v(out) at=[format %.2f [expr {[dict get $ph rst]-0.5}]]n\n"
         append d "meas tran o1 find v(out) at=[format %.2f [expr {[dict get $ph end]-0.3}]]n\n"
         append d "echo \"$k \$&o0 \$&o1\" > w$k.res\nquit\n.endc\n.end\n"

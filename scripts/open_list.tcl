@@ -117,10 +117,19 @@ proc openlist::print {rows} {
 # corners its scope asks for (corner: the CI corners; nominal: typical; mc: the CI Monte
 # Carlo; all: both), or listed. Views per row: spec/spec.tcl's optional `views` key
 # (default schematic extracted).
-set openlist::ci_corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}
-set openlist::ci_mc mc40.mos_tt.cap_typ.27
-proc openlist::coverage {rows spec ledger run} {
+# The CI corners and the CI Monte Carlo label (mc<mc_samples>.<mc_corner>) are the spec's
+# conditions (spec/spec.tcl beside this folder), read when first asked for.
+proc openlist::ci {} {
     variable ci_corners; variable ci_mc
+    if {![info exists ci_corners] || ![info exists ci_mc]} {
+        set c [spec_check::conditions [file join [file dirname $::openlist::dir] spec spec.tcl]]
+        set ci_corners [dict get $c ci_corners]
+        set ci_mc mc[dict get $c mc_samples].[dict get $c mc_corner]
+    }
+    list $ci_corners $ci_mc
+}
+proc openlist::coverage {rows spec ledger run} {
+    lassign [ci] ci_corners ci_mc
     set seen [dict create]
     if {[file exists $ledger]} {
         set f [open $ledger]

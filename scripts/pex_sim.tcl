@@ -11,7 +11,10 @@
 # (grid 5: the cell benches' CI grid, sim-test; the 3 x 3 grid hid the ss/85 C NL miss)
 # Ends with "pex_sim: N passed, M failed, K open".
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set o [list -results results/pex -jobs "" -grid 5 -schematic 0 -corners {mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40}]
+# the CI corners: the spec's conditions (spec/spec.tcl)
+source [file join $root scripts spec_check.tcl]
+set COND [spec_check::conditions [file join $root spec spec.tcl]]
+array set o [list -results results/pex -jobs "" -grid 5 -schematic 0 -corners [dict get $COND ci_corners]]
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "pex_sim: unknown option $k"; exit 2 }
     set o($k) $v
@@ -22,6 +25,7 @@ set pass 0; set fail 0; set nopen 0
 source [file join $root scripts ci_lib.tcl]
 file delete -force $o(-results)
 set nls [expr {$o(-schematic) ? {schematic extracted} : {extracted}}]
+# the benches one after another (step waits), each the only user of build/pexsim/<bench>
 foreach nl $nls {
     foreach {b extra} [list store_droop {} absdiff_transfer [list -grid $o(-grid)] wta_resolution {-points ci}] {
         lassign [step "$b $nl" [list tclsh $root/scripts/run_bench.tcl -bench $b -netlist $nl -corners $corners \

@@ -2,7 +2,7 @@
 # for the spec checker.
 #   tclsh scripts/run_bench.tcl -bench absdiff_transfer -corners {mos_tt.cap_typ.27 ...}
 #       ?-netlist schematic? ?-fault c1_plus30? ?-results results? ?-work build/sim?
-#       ?-grid 7? ?-points transfer? ?-seed 11? ?-jobs N? ?-set {t_sample_s 80e-9}?
+#       ?-grid 7? ?-points transfer? ?-seed 11 (mc_seed)? ?-jobs N? ?-set {t_sample_s 80e-9}?
 # Monte Carlo: a corner label mcN.mos_tt.cap_typ.27 runs N samples.
 package require math::statistics
 source [file join [file dirname [info script]] bench_lib.tcl]
@@ -10,8 +10,10 @@ source [file join $::root scripts spec_check.tcl]
 namespace eval tb {}
 foreach f [glob [file join $::root xschem tb *.tcl]] { source $f }
 
-array set o {-bench "" -corners mos_tt.cap_typ.27 -netlist schematic -fault "" -results results
-             -work build/sim -grid 7 -points transfer -seed 11 -jobs "" -set ""}
+# the default corner (typical) and the Monte Carlo seed: the spec's conditions
+set COND [spec_check::conditions [file join $::root spec spec.tcl]]
+array set o [list -bench "" -corners [dict get $COND typical] -netlist schematic -fault "" -results results \
+             -work build/sim -grid 7 -points transfer -seed [dict get $COND mc_seed] -jobs "" -set ""]
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "run_bench: unknown option $k"; exit 2 }
     set o($k) $v
@@ -33,6 +35,8 @@ set tag [expr {$o(-fault) eq "" ? $o(-netlist) : "$o(-netlist)_$o(-fault)"}]
 set rc 0
 foreach c $o(-corners) {
     set t0 [clock milliseconds]
+    # this process's folder: a caller running benches side by side gives each its own -work
+    # (ci_array); the parallel decks inside get their own folders from bench::run
     set dir [file join $o(-work) $o(-bench) $tag]
     file mkdir $dir $o(-results)
     if {[catch {tb::$o(-bench) [array get S] $c $o(-netlist) $o(-fault) $dir $o(-results) $opts} figs]} {

@@ -219,7 +219,8 @@ proc va::osdi {} {
     }
     return $l
 }
-# run one deck in dir (one ngspice process, synchronously) with the kit's .spiceinit,
+# run one deck in dir (one ngspice process, synchronously: nothing else runs in dir while it
+# does; va_check, va_smoke and compare_views each have their own -work) with the kit's .spiceinit,
 # plus the OSDI modules when osdi is 1; returns the wall time in seconds
 proc va::exec_deck {dir name text osdi} {
     file mkdir $dir

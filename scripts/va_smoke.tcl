@@ -29,7 +29,7 @@ foreach p $pts {
 # store: write 1.2 V (wl from 0.3) while we is high, park wl at 0.9, hold 1 ms
 append d [bench::pulse vwe we 0 $V 10 500]
 append d "vwl wl 0 pwl(0 0.3 100n 0.3 101n 1.2 520n 1.2 530n 0.9)\nxst wl we web vst 0 store\n"
-append d ".control\nset noaskquit\ntran 0.1n 200n\n"
+append d ".control\nset num_threads=1\nset noaskquit\ntran 0.1n 200n\n"
 set i 0
 foreach p $pts { append d "meas tran o$i find v(out$i) at=168n\necho \"ad $i \$&o$i\" >> smoke.res\n"; incr i }
 append d "tran 1n 1.0005m 0 10n\nmeas tran h find v(vst) at=510n\nmeas tran tr find v(vst) at=499n\nmeas tran e find v(vst) at=1.0005m\n"

@@ -61,6 +61,7 @@ vdn3 dn3 0 1.5
 XN4 dn4 0 0 0 sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
 vdn4 dn4 0 1.5
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 }
@@ -116,6 +117,7 @@ vgp7 gp7 0 0.9 ac 0
 ip7 vw7 sp7 dc 0.12u ac 0
 vgn6 gn6 0 pwl(0 0 10n 0 110n 3.3)
 .control
+set num_threads=1
 set resfile = cap.res
 }
     append d "save all [probe xn5 cgg] [probe xn5 cgs] [probe xn5 cgd] [probe xn5 cgsol] [probe xn5 cgdol]\n"
@@ -155,7 +157,7 @@ set resfile = cap.res
 proc cmimdeck {c} {
     set d "* devchar cap_cmim $c\n.lib cornerCAP.lib cap_$c\n"
     foreach s {5 10 20} { append d "XC$s t$s 0 cap_cmim w=${s}u l=${s}u\nvc$s t$s 0 0 ac 1\n" }
-    append d ".control\nset resfile = cmim_$c.res\nac lin 1 1e6 1e6\n"
+    append d ".control\nset num_threads=1\nset resfile = cmim_$c.res\nac lin 1 1e6 1e6\n"
     foreach s {5 10 20} { append d [out cmim_$s "-imag(vc$s#branch)/(2*pi*1e6)"] }
     return "$d.endc\n.end\n"
 }
@@ -174,6 +176,7 @@ vgp7 gp7 0 0
 XC7 t7 0 cap_cmim w=10u l=10u mm_ok=1
 vc7 t7 0 0 ac 1
 .control
+set num_threads=1
 set resfile = mc.res
 setseed 1
 }
@@ -213,7 +216,7 @@ proc gaindeck {c T {lsel {}} {vsel {}}} {
             lappend sv [probe x${x}l gm]
         }
     }
-    append d ".control\nset wr_singlescale\nset wr_vecnames\noption temp=$T\nsave all [join $sv]\n"
+    append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption temp=$T\nsave all [join $sv]\n"
     foreach vds [expr {$vsel eq "" ? $::GAINVDS : $vsel}] {
         foreach dv [list -$::GAINDV 0 $::GAINDV] {
             set v [expr {$vds + $dv}]
@@ -262,7 +265,13 @@ proc launch {} {
     while {$running < 2 && [llength $queue]} {
         set queue [lassign $queue n]
         set f [open $n.cir w]; puts -nonewline $f [dict get $decks $n]; close $f
-        set p [open "|ngspice -b $n.cir 2>@1" r]
+        # one folder per worker: each ngspice starts in its own .run/<deck> (a copy of the
+        # .spiceinit, num_threads=1), never in a folder another running deck uses; what it
+        # writes (named after its deck) moves up into the work dir when it ends (finish)
+        file delete -force .run/$n; file mkdir .run/$n; file copy .spiceinit .run/$n/.spiceinit
+        cd .run/$n
+        set p [open "|ngspice -b [file join $::work $n.cir] 2>@1" r]
+        cd $::work
         fconfigure $p -blocking 0
         set ::log($n) [open $n.log w]
         fileevent $p readable [list finish $n $p]
@@ -276,11 +285,14 @@ proc finish {n p} {
     close $::log($n)
     fconfigure $p -blocking 1
     if {[catch {close $p} e]} { puts stderr "devchar: ngspice $n: $e (see $n.log)" }
+    foreach g [glob -nocomplain -types f -directory .run/$n *] { file rename -force $g . }
+    file delete -force .run/$n
     incr ::running -1
     launch
 }
 launch
 vwait alldone
+catch {file delete .run}   ;# empty now: each deck's folder went when it ended
 
 # ---------------------------------------------------------------- read back and check
 proc fail {msg} { puts stderr "devchar: $msg"; exit 1 }

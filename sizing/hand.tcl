@@ -17,7 +17,8 @@ if {$opt(-spec) eq ""} { set opt(-spec) [file join $here .. spec spec.tcl] }
 foreach row [spec_check::load_spec $opt(-spec)] {
     foreach c [dict get $row checks] { set LIM([lindex $c 0]) [lindex $c 2] }
 }
-set VDD 3.3
+# the supply: the spec's conditions (supply_V)
+set VDD [dict get [spec_check::conditions $opt(-spec)] supply_V]
 set VLO $LIM(range_lo); set VHI $LIM(range_hi); set FSIN [expr {$VHI - $VLO}]
 set kB 1.380649e-23; set q 1.602177e-19
 set THOT 358.15

@@ -39,7 +39,9 @@ proc say {msg} {
     puts $line; flush stdout
     set f [open $log a]; puts $f $line; close $f
 }
-# one run_bench invocation, output echoed and logged; returns {rc seconds}
+# one run_bench invocation, output echoed and logged; returns {rc seconds}. One at a time
+# (the pipe is read to its end), so the shared -work has one user; bench::run gives its
+# parallel decks their own folders
 proc bench {name corners args} {
     global root o
     set cmd [list tclsh [file join $root scripts run_bench.tcl] -bench $name -corners $corners \

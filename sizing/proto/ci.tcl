@@ -17,7 +17,8 @@ foreach row [spec_check::load_spec [file join $root spec spec.tcl]] {
 }
 namespace eval ::est { variable est }
 namespace eval ::est [list source [file join $root sizing v2_estimates.tcl]]
-set corner mos_tt.cap_typ.27
+# the typical corner: the spec's conditions (spec/spec.tcl)
+set corner [dict get [spec_check::conditions [file join $root spec spec.tcl]] typical]
 set plan {0.3 0.9 1.5}
 file delete -force $o(-results)
 set pass 0; set fail 0

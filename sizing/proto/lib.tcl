@@ -389,7 +389,7 @@ proc proto::deck {P c prog resfile {drivers 0} {nsamp 0} {seed 1} {nwords 1} {tm
         for {set i 0} {$i < 4} {incr i} { lappend ic "v(xw$wn.xe$i.vs)=[lindex $vals $i]" }
     }
     if {[llength $ic]} { append d ".ic [join $ic]\n" }
-    append d ".control\nset noaskquit\n"
+    append d ".control\nset num_threads=1\nset noaskquit\n"
     if {$nsamp > 0} { append d "setseed $seed\n" }
     append d "let s = 0\nwhile s < [expr {max($nsamp,1)}]\n"
     if {$nsamp > 0} { append d "  reset\n" }

@@ -21,8 +21,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. scripts bench_lib.tcl]
 source [file join $here lib.tcl]
 source [file join $here figs.tcl]
-array set o {-cands "C" -corners "mos_tt.cap_typ.27" -mc 0 -jobs 4 -work build/proto -results results/proto
-             -parts "transfer current coupling mc" -seed 21 -sim 1 -plan "" -fault ""}
+# default corner: the spec's typical (spec/spec.tcl conditions)
+array set o [list -cands "C" -corners [dict get [spec_check::conditions [file join $::root spec spec.tcl]] typical] -mc 0 -jobs 4 -work build/proto -results results/proto \
+             -parts "transfer current coupling mc" -seed 21 -sim 1 -plan "" -fault ""]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "run: unknown option $k"; exit 2 }; set o($k) $v }
 set bench::jobs $o(-jobs)
 array set S [bench::sizes]
@@ -121,6 +122,8 @@ proc complete {dir n} {
     foreach kind {S W} { set ls [lsort -unique [lmap r [lsearch -all -inline -index 1 $rows $kind] {llength $r}]]; if {[llength $ls] > 1} { return 0 } }
     return 1
 }
+# dir is this candidate's (and fault's) own; the decks running side by side in it each get
+# their own folder from bench::run (one folder per worker)
 proc runparts {dir all} {
     if {!$::o(-sim)} return
     set todo $all

@@ -69,7 +69,7 @@ proc tb::absdiff_deck {Sl c dut pts nsamp seed resfile {retry 0} {skip 0}} {
     append d "xd va vs out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd 0 absdiff\n"
     set na {}; set nb {}
     foreach pt $pts { lappend na [lindex $pt 0]; lappend nb [lindex $pt 1] }
-    append d ".control\nset noaskquit\n"
+    append d ".control\nset num_threads=1\nset noaskquit\n"
     # a trailing spare value: compose with a single value makes a scalar that
     # cannot be indexed (a one-point retry then silently ran at va = vs = 0.9)
     append d "compose pa values $na 0\ncompose pb values $nb 0\n"

@@ -118,7 +118,7 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
         append d "xa s0 s1 s2 s3 wl0 wl1 wl2 wl3 a0 a1 a2 wen win0 win1 win2 win3 win4 win5 win6 win7 y0 y1 y2 valid vref p1 p1b p2 p2b preb clk stb rst wrst vbp vpre vbn vcn vcp vdd 0 array8x4\n"
         # the array's static supply current with the phases parked (no search running):
         # the independent check of the word bench's idle current
-        append d ".control\nset noaskquit\nop\nwrnodev $resfile\nlet iop = -vdd#branch - vpre#branch\necho \"\$&iop\" > [file rootname $resfile].iop\nquit\n.endc\n.end\n"
+        append d ".control\nset num_threads=1\nset noaskquit\nop\nwrnodev $resfile\nlet iop = -vdd#branch - vpre#branch\necho \"\$&iop\" > [file rootname $resfile].iop\nquit\n.endc\n.end\n"
         return $d
     }
     # write and refresh: per word an address slot; wl carries the word's
@@ -165,7 +165,7 @@ proc tb::arr_deck {Sl c dut cs resfile form {nodeset ""} {retry 0}} {
     append d [bench::pulse vclk clk 0 $V $clk0 $clk1] [bench::pulse vstb stb 0 $V [expr {$clk0+1.5}] $clk1]
     append d [bench::pulse vp2 p2 0 $V $p2a 1e6] [bench::pulse vp2b p2b $V 0 $p2a 1e6]
     append d "xa s0 s1 s2 s3 wl0 wl1 wl2 wl3 a0 a1 a2 wen win0 win1 win2 win3 win4 win5 win6 win7 y0 y1 y2 valid vref p1 p1b p2 p2b preb clk stb rst wrst vbp vpre vbn vcn vcp vdd 0 array8x4\n"
-    append d ".control\nset noaskquit\ntran 0.2n [format %.2f $tend]n\n"
+    append d ".control\nset num_threads=1\nset noaskquit\ntran 0.2n [format %.2f $tend]n\n"
     set out ""
     set th [expr {$V/2}]
     set sigs {win0 win1 win2 win3 win4 win5 win6 win7 y0 y1 y2 valid}
@@ -201,9 +201,10 @@ proc tb::arr_nodeset {Sl clabel c dut dir} {
     # away from typical the operating point converges only from a guess:
     # typical's (found first, if not there yet)
     set guess ""
-    if {$clabel ne "mos_tt.cap_typ.27"} {
-        set guess [file normalize [file join $dir arr_op_mos_tt_cap_typ_27.inc]]
-        if {![file exists $guess]} { tb::arr_nodeset $Sl mos_tt.cap_typ.27 [bench::corner mos_tt.cap_typ.27] $dut $dir }
+    set typ [dict get [spec_check::conditions [file join $::root spec spec.tcl]] typical]
+    if {$clabel ne $typ} {
+        set guess [file normalize [file join $dir arr_op_[string map {. _ - m} $typ].inc]]
+        if {![file exists $guess]} { tb::arr_nodeset $Sl $typ [bench::corner $typ] $dut $dir }
     }
     file delete [file join $dir $n.ns]
     bench::run $dir [dict create $n [tb::arr_deck $Sl $c $dut {} $n.ns op $guess]]

@@ -24,7 +24,7 @@ proc tb::store_deck {Sl c dut resfile} {
     # uic: at gmin 1e-15 (leakage-accurate) the slice's operating point does
     # not converge at some corners; the 1 us write settles every node from
     # zero instead (tt: within 0.04 mV of the op-started run)
-    append d ".control\nset noaskquit\ntran 1n 1.0012m 0 2u uic\n"
+    append d ".control\nset num_threads=1\nset noaskquit\ntran 1n 1.0012m 0 2u uic\n"
     set i 0
     foreach v {0.3 0.9 1.5} {
         append d "meas tran h$i find v(vs$i) at=1010n\nmeas tran e$i find v(vs$i) at=1.0011m\n"

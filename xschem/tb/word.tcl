@@ -132,7 +132,7 @@ proc tb::word_deck {Sl c dut pts kind resfile {retry 0}} {
     }
     for {set i 0} {$i < 4} {incr i} { append d "va$i va$i 0 0.9\nvs$i vs$i 0 0.9\n" }
     append d "xd va0 va1 va2 va3 vs0 vs1 vs2 vs3 out vref p1 p1b p2 p2b preb clk stb rst vbp vpre vbn vcn vcp vdd 0 word_l1\n"
-    append d ".control\nset noaskquit\n"
+    append d ".control\nset num_threads=1\nset noaskquit\n"
     # one vector per operand; a trailing spare value keeps a one-point
     # vector indexable (see absdiff_deck)
     for {set i 0} {$i < 4} {incr i} {
@@ -195,7 +195,7 @@ proc tb::wta_share_deck {Sl c dut cases kind resfile} {
         append d "bd$i d$i 0 v = v(vref) + v(stp)*(v(l1) + [expr {$i ? 0.02 : 0}])\n"
     }
     append d "xk d0 d1 d2 d3 d4 d5 d6 d7 w0 w1 w2 w3 w4 w5 w6 w7 wrst vbn vbp vdd 0 wta8\n"
-    append d ".control\nset noaskquit\n"
+    append d ".control\nset num_threads=1\nset noaskquit\n"
     append d "compose lv values [join [lmap cs $cases {lindex $cs 1}]] 0\n"
     append d "let npt = [llength $cases]\nlet k = 0\nwhile k < npt\n  alter vl1 dc = lv\[k\]\n"
     set t0 [format %.2f [expr {$kind eq "idle" ? $tend - $tb::word_idle_ns/2 : ($ncyc-1)*$T}]]; set t1 [format %.2f $tend]

@@ -80,7 +80,7 @@ proc tb::wta_deck {Sl c inc cell0 cases kind nsamp seed resfile {tstop 500}} {
         append d "xw$i in$i vs vc vr vbn vbp rst win$i vdd 0 [expr {$i == 0 ? $cell0 : "wta"}]\n"
     }
     append d "xtail vs vbp vdd wta_tail\n"
-    append d ".control\nset noaskquit\nset wr_singlescale\nset appendwrite\n"
+    append d ".control\nset num_threads=1\nset noaskquit\nset wr_singlescale\nset appendwrite\n"
     if {$kind eq "dc"} {
         # cases: {positions margins_mV l1ws}
         lassign $cases ps ms ls

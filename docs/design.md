@@ -261,6 +261,22 @@ The WTA is not compact: eight words take ~0.011 mm2, a fifth of the array's 0.05
 the 2 um well gap between the VDD row and the MP1 well and a 14-track channel for 11
 devices are the next things to squeeze.
 
+Layout gates at their edge: each gate has a case one 5 nm grid step past its limit (must fail)
+beside one inside it (must pass), in the same step as the far-off faults. `make layout-faults`:
+store_f_mim_059 (a second cap_cmim whose MiM is 0.59 um from Cs; MIM.b is 0.60 um in the kit's
+deck) must fail with MIM.b as the only rule in KLayout and in Magic (`drc/run.tcl -expect
+only:MIM.b`), store_f_mim_060 (0.60 um) must be clean in both; in both twins the second cap's
+Vmim/TopMetal1 is pulled back 1 um from the gap, else TopMetal1 spacing (TM1.b 1.64 um) fails
+first. store_f_sw_w (switch W 1.15 -> 1.155 um, a painted 5 nm strip: the generator rounds W
+to 0.01 um) must give a netgen property error on w, not a topology mismatch (`-expect prop`),
+while store matches. The kit's netgen setup allows 1 % on MOS W/L, which let 0.43 % through;
+lvs/setup.tcl takes 0.1 % (one grid step on any device up to W = 5 um). Not tighter: the
+OTA's input pair is drawn 7 x 9.15 = 64.05 um against 64 um in the schematic (0.078 %).
+ota_f_ringgap1 (the guard ring cut by 0.005 um, one Magic internal unit) must be found open;
+the intact ota is closed (`make guardring`). `make lef`: store_f_move.lef (pin vs moved 5 nm)
+must fail, which needs the check that each LEF rectangle is a labelled GDS pin shape (the label
+stays inside the moved rectangle); the unmoved LEF passes.
+
 ## Word (issue 4): first measurements, schematic (xschem/tb/word.tcl)
 `word_l1` (four slices on one virtual ground, one OTA, C3) over the CI pattern subset, and the
 supply current over back-to-back 190 ns searches (bias references counted 1/8 per word):
