@@ -22,8 +22,8 @@ proc spec_check::Bad {path msg} {
 
 # Read the spec as data: strip comment lines, then treat the text as a list.
 # Never eval: the table must not be able to run code.
-proc spec_check::load_spec {path} {
-    variable keys
+# the file's entries as a list, comment lines stripped
+proc spec_check::entries {path} {
     set f [open $path r]
     set text [read $f]
     close $f
@@ -33,6 +33,11 @@ proc spec_check::load_spec {path} {
     }
     set text [join $kept \n]
     if {![string is list $text]} {Bad $path "not a valid Tcl list (unbalanced braces or quotes?)"}
+    return $text
+}
+proc spec_check::load_spec {path} {
+    variable keys
+    set text [entries $path]
     set rows {}
     set ids {}
     set i 0
@@ -80,20 +85,16 @@ proc spec_check::load_spec {path} {
 # The conditions entry {conditions {key value ...}} of the spec, validated: every key
 # present, known and well formed. Every bench, CI script, datasheet and check reads these.
 namespace eval spec_check {
+    variable default_spec [file join [file dirname [file dirname [file normalize [info script]]]] spec spec.tcl]
     variable condkeys {kit supply_V mos_corners cap_corners temps_C typical ci_corners cap_pairing
         mc_samples mc_corner mc_seed mc_fault_samples xview_l1_tol_mV xview_wta_tol_mV xview_winner
         indep_tol extraction resolution nonnegative}
 }
 proc spec_check::conditions {{path ""}} {
     variable condkeys
-    if {$path eq ""} { set path [file join [file dirname [file dirname [file normalize [info script]]]] spec spec.tcl] }
-    set f [open $path r]; set text [read $f]; close $f
-    set kept {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {lappend kept $line}
-    }
-    set text [join $kept \n]
-    if {![string is list $text]} {Bad $path "not a valid Tcl list (unbalanced braces or quotes?)"}
+    variable default_spec
+    if {$path eq ""} { set path $default_spec }
+    set text [entries $path]
     set found {}
     foreach e $text {
         if {[string is list $e] && [llength $e] == 2 && [lindex $e 0] eq "conditions"} { lappend found [lindex $e 1] }
