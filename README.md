@@ -103,7 +103,7 @@ unsets PDK unless `KENMATCH_PDK` is given, and takes PDK_ROOT from `KENMATCH_PDK
 | `proto-ci` | CI: element v2 (candidate C) at typical on a transfer subset, its gain against the hand analysis; the brief's planted C1 +30 % must break the asymmetry row |
 | `spec` | prints `spec/spec.tcl`, the specification table (single source of every limit) |
 | `unit` | tcltest unit tests (spec checker, results parser, sizing faults, kit guard, corner labels, edge cases' planted faults) |
-| `edges` | every figure gate just inside and just past its limit, each case by name: each check of spec/spec.tcl by operator and scope (limit +- one unit of the figure's resolution, spec conditions), MC yield 94.9 %, negative figures rejected as malformed, the open list, the cross-view criteria, the independent check |
+| `edges` | every figure gate just inside and just past its limit (docs/gates.md), each case by name: each check of spec/spec.tcl by operator and scope (limit +- one unit of the figure's resolution, spec conditions), MC yield 94.9 %, negative figures rejected as malformed, the open list, the cross-view criteria, the independent check |
 | `sizing-check` | re-measures the devices and redoes the sizing; committed data must agree within 2 % |
 | `schematics` | xschem schematics and symbols generated from `xschem/cells.tcl` + `sizes.tcl` |
 | `cells-check` | committed `.sch`/`.sym` are current; xschem netlists equal the cell descriptions |
