@@ -246,7 +246,7 @@ lef-check: ## the LEFs agree with the GDS and cells.tcl (pins, layers, direction
 # extracted netlist at the CI corners (PEX_GRID x PEX_GRID operand grid), spec check; fails
 # when a row fails. PEX_SCH=1 also runs the schematic on the same grid and reports both columns.
 PEX_CELLS ?= $(LAYOUT_CELLS)
-PEX_MODE  ?= c
+PEX_MODE  ?= $(shell $(TCLSH) scripts/spec_cond.tcl extraction mode)
 PEX_GRID  ?= 5
 PEX_SCH   ?= 0
 
@@ -265,7 +265,7 @@ pex-sim: ## CI: layout, extraction, store_droop + absdiff_transfer on the extrac
 # operand grid, plus a planted gain +10 % that must fail. Heavy steps: prefix `taskset -c ...`.
 VA_DIR      := $(BUILD)/va
 VA_MODELS   := store absdiff word wta dec enc
-FIT_CORNERS := mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40
+FIT_CORNERS := $(CORNERS_CI)
 FIT_TEMPS   := mos_tt.cap_typ.-40 mos_tt.cap_typ.85
 FIT_SIM     ?= 0
 
@@ -310,7 +310,7 @@ views-ci: va ## CI: the array-test patterns (ARRAY_CI_CASES) through both views 
 # ---- Element v2 (issue 15): candidates prototyped at transistor level (sizing/proto, ideal
 # clocks and bias sources only), the floor plan's packing measured on the drawn cells, the
 # comparison table of docs/architecture.md. sizing/hand.tcl section 8 sizes the chosen element.
-PROTO_CORNERS ?= mos_tt.cap_typ.27 mos_ss.cap_wcs.85 mos_ff.cap_bcs.-40
+PROTO_CORNERS ?= $(CORNERS_CI)
 PROTO_CANDS   ?= C C0 B
 
 .PHONY: packing packing-check proto proto-ci
