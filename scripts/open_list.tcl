@@ -17,7 +17,7 @@ namespace eval openlist {
     variable criteria {
         array_winner  {wrong "the transistor array picks the expected winner (one-hot win, address, valid) on every pattern"}
         views_winner  {mismatches "the behavioural and the transistor view pick the same winner on every pattern"}
-        views_l1      {max_dl1_mV "the behavioural and the transistor view give L1 distances within 5 mV per word"}
+        views_l1      {max_dl1_mV "the behavioural and the transistor view give L1 distances within the cross-view tolerance per word (spec/spec.tcl conditions, xview_l1_tol_mV)"}
         write_read    {wrong "the write-and-read pattern test (written through the decoder and switches, held, refreshed, searched) finds the expected winner"}
     }
     # views a figure is judged in; hand = the hand analysis (sizing/hand.tcl)

@@ -87,7 +87,7 @@ proc spec_check::load_spec {path} {
 namespace eval spec_check {
     variable default_spec [file join [file dirname [file dirname [file normalize [info script]]]] spec spec.tcl]
     variable condkeys {kit supply_V mos_corners cap_corners temps_C typical ci_corners cap_pairing
-        mc_samples mc_corner mc_seed mc_fault_samples xview_l1_tol_mV xview_wta_tol_mV xview_winner
+        mc_samples mc_corner mc_seed mc_fault_samples xview_l1_tol_mV xview_wta_tol_mV
         indep_tol extraction resolution nonnegative}
 }
 proc spec_check::conditions {{path ""}} {

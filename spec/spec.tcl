@@ -95,7 +95,6 @@
     mc_fault_samples 4
     xview_l1_tol_mV 5.0
     xview_wta_tol_mV 0.125
-    xview_winner    {win address valid}
     indep_tol       0.15
     extraction      {tool magic mode c cthresh_fF 0 coupling 1}
     resolution      {range_lo 0.001 range_hi 0.001 nl_pct 0.01 asym_mV 0.01 resolved_mV 0.1 wta_margin_mV 0.1 wta_yield_pct 0.1 t_decision_ns 0.1 droop_mV 0.01 i_word_uA 0.1 area_mm2 0.001}
